@@ -1,0 +1,148 @@
+Design review findings
+======================
+
+The plan of the filter was reviewed twice by reading, before and after the first
+circuit work. Each finding below holds a failing case that was worked by hand or
+with a small transfer-function model, and the fix that the design took. The
+"Covered by" column names the bench or design run that shows the case, and the
+status column says where it stands in this revision. Figures quoted as results
+are in doc/design_notes, each with the run that made it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 20 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - U2's X resistance Rn2 is in series with the shunt bank and drifts with
+       temperature. At 42 to 60 ohm, code 0 misses -20% and f0 moves 3.3% at
+       85 C.
+     - serious
+     - X stage with local feedback, Rn of 15 ohm or less. Rn1 and Rn2 are part
+       of the trim law and of the model.
+     - trim_range at three corners, trim at -20 and 85 C, CFOA
+       characterisation (Rn, Ro) at each corner
+     - open, see the CFOA notes
+   * - F2
+     - A series rppd bank at 1.14 kohm has a 33 ohm LSB, so its switches
+       would need 2 to 3 ohm and add pF of code-dependent capacitance.
+     - serious
+     - Superseded by R4 below. Each series segment is bypassed by an rppd in
+       series with a transmission gate, so the gate is a small part of the
+       bypass resistance. The shunt bank's gates sit at the X2 end.
+     - trim_range with switch junctions and wire loads at three corners, peak
+       gain at codes 0, 8 and 15
+     - open, see the trim notes
+   * - F3
+     - With a plain follower X stage the Z-mirror current noise and Rn are
+       tied, and the noise reaches 39 to 41 nV/rtHz. Referring to the source
+       reads 2 dB high.
+     - serious
+     - Local-feedback X stage. The noise bench refers onoise to the input pin
+       with a noiseless 200 ohm source.
+     - noise at -20 and 85 C at three corners, CFOA en and in at 70 MHz
+     - open
+   * - F4
+     - U1's output resistance carries Rq's quadrature current and damps the
+       resonator, so gain and f0 fall.
+     - serious
+     - Ro1 of 20 ohm or less, counted in Rq's fixed part and in the model.
+     - CFOA output impedance at 70 MHz, peak_gain at -20 and 85 C
+     - open
+   * - F5
+     - NMOS followers carry about 0.36 V of body effect, and cascodes in the X
+       stacks left no headroom at 3.0 V, ss, -20 C.
+     - serious
+     - Device-by-device headroom count, VCM near 0.45 VDD, no cascodes in the
+       X-path stacks.
+     - DC sweep of one CFOA at ss_cold printing Vds - Vdsat, im3 at ss_cold
+     - open
+   * - F6
+     - The phase budget counted one integrator. One degree on each moves the
+       peak gain beyond 1.5 dB.
+     - serious
+     - The sum of both integrators' phase errors at 70 MHz within 0.6 deg,
+       Rz of 300 kohm or more.
+     - integrator phase at 70 MHz at each corner, peak_gain
+     - open
+   * - F7
+     - An offset loop at 0.5 MHz and 45 deg cannot settle in 2 us from a
+       discharged capacitor.
+     - moderate
+     - Unity gain of 1 MHz or more at ss_cold with 60 deg, loop capacitor
+       starting near mid-range, 0.2 us supply ramp.
+     - comp_loop at three corners, startup at three corners
+     - open
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 20 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - R1 ends at X1, which follows Y1, so the 200 ohm source is part of the
+       resonator. Measured against the pin, f0 hides a 3.8% shift that the
+       receiver sees.
+     - serious
+     - f0 is the peak of OUT against the source EMF behind 200 ohm in every
+       bench, the procedure and the datasheet. R1 is solved with the source
+       inside. Gain and noise stay at the pin.
+     - trim, trim_range
+     - fixed
+   * - R2
+     - The X stage's local loop has no stability check. A small margin at ff
+       with the trim gates on X2 passes every row.
+     - serious
+     - A margin of 45 deg or more for the X-stage loop of U1 and U2 with their
+       real X loads.
+     - CFOA design run of the X-loop margin
+     - open, listed
+   * - R3
+     - The extracted core is never simulated in the filter, so 0.25 pF of
+       layout capacitance at Z would pass unseen.
+     - serious
+     - The analog configuration of the drawn core puts the extracted
+       cfoa_core in the filter and runs trim, peak gain and noise there.
+     - not built yet
+     - listed
+   * - R4
+     - The specification asks for a trim bank of binary rppd segments
+       switched by transmission gates over 20% each way. The shunt bank alone
+       covers -11.8% to +9.3%, and switched MIM capacitors are not allowed.
+     - serious
+     - The MIM bank is dropped. R1 and Rq get matched series rppd banks,
+       each segment bypassed by an rppd and a transmission gate, and Rb keeps
+       the shunt bank.
+     - trim_range at three corners
+     - fixed in the circuit
+   * - R5
+     - Noise and IM3 at code 8 miss the state that a skewed part uses after
+       trim, where Rb is smaller and X2 carries more current.
+     - moderate
+     - The noise and im3 benches trim each process corner at 27 C and 3.3 V
+       with the procedure and measure at the trimmed code and f0.
+     - noise, im3
+     - fixed
+   * - R6
+     - A signed f0 error passes a row with a lone maximum however low f0 is.
+     - serious
+     - f0_err_pct is an absolute value, and its tests include a negative
+       error larger than the limit.
+     - trim measurement tests
+     - fixed
