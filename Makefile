@@ -3,6 +3,7 @@
 PDK ?= ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+SIGNOFF_FLAGS ?=
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -25,6 +26,22 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# trimmed filter at the typical corner, and the response plot of every code
+run: netlists
+	$(PYTHON) -m wimtrimfilter.run
+
+# unit tests, then every configuration; a failed signoff run fails make
+test: netlists
+	$(PYTHON) -m pytest
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "make test: signoff run $$config"; \
+	  signoff run $(SIGNOFF_FLAGS) $$config || status=$$?; \
+	done; \
+	echo "make test: signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,31 @@
+CFOA headroom with Y at VCM +/- 0.3 V and 0.45 mA at X
+.include corner.inc
+.include cells.inc
+.param vcm={0.45*vdd} dy=0 ix=0
+
+vsupply vdd 0 {vdd}
+ib ib 0 20u
+vy y 0 {vcm+dy}
+xu vdd 0 ib y x z o cfoa_core
+* ix flows out of X, so a negative value pushes current into X
+ixl x 0 {ix}
+vz z 0 {vcm+dy}
+cl o 0 2p
+
+.control
+foreach shift -0.3 0 0.3
+  foreach load -0.45m 0 0.45m
+    alterparam dy = $shift
+    alterparam ix = $load
+    reset
+    op
+    echo case dy=$shift ix=$load
+    let x_minus_y_mv = 1000 * (v(x) - v(y))
+    let o_minus_z_mv = 1000 * (v(o) - v(z))
+    echo margin x_minus_y_mv $&x_minus_y_mv
+    echo margin o_minus_z_mv $&o_minus_z_mv
+* device margins, Vds - Vdsat in volts
+  end
+end
+.endc
+.end
