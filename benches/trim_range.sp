@@ -22,6 +22,7 @@ rt2 d2 t2 1k
 rt3 d3 t3 1k
 
 xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter
+.include benches/nodeset.inc
 
 .control
 save v(out) v(emf) vdd

@@ -149,6 +149,7 @@ def fixture(code, tones=()):
         "rsource emf in 200 noisy=0",
         "cload out 0 2p",
         "xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter",
+        f".include {ROOT / 'benches' / 'nodeset.inc'}",
     ]
     for bit, level in enumerate(code_bits(code)):
         lines.append(f"vtrim{bit} drive{bit} 0 {'{vdd}' if level else '0'}")

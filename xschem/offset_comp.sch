@@ -115,7 +115,7 @@ C {lab_pin.sym} 920 260 0 0 {name=l24 sig_type=std_logic lab=nt}
 T {common-centroid quad, B half} 930 300 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 260 0 0 {name=MET
 l=1u
-w=20u
+w=16u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1220 290 0 0 {name=l25 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 1180 260 0 1 {name=l26 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1220 230 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 260 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {50 uA tail sets the loop gain and the slew} 1230 300 0 0 0.18 0.18 {}
+T {40 uA tail sets the loop gain and the slew} 1230 300 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 260 0 0 {name=MML1
 l=4u
 w=8u
@@ -265,23 +265,3 @@ C {lab_pin.sym} 1780 780 0 1 {name=l66 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1820 750 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 780 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {matches MSP in the CFOA} 1830 820 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 780 0 0 {name=CCP
-model=cap_cmim
-w=18u
-l=18u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 2100 750 0 0 {name=l69 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2100 810 0 0 {name=l70 sig_type=std_logic lab=VCP}
-T {0.5 pF, keeps subtractor noise off node A at 70 MHz} 2130 820 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 780 0 0 {name=CCN
-model=cap_cmim
-w=18u
-l=18u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 2400 750 0 0 {name=l71 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 2400 810 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {0.5 pF, keeps subtractor noise off node A at 70 MHz} 2430 820 0 0 0.18 0.18 {}

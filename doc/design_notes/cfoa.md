@@ -79,7 +79,7 @@ Cz is the admittance at the Z pin, so it holds the 30 fF wire load at the pin an
 
 At the ff crossing with 3.0 V (`ff_hot_3v0`) the four margins are 50.3, 49.4, 66.7 and 109 deg.
 
-`design/cfoa_headroom.sp` sets Y and Z to VCM - 0.3 V, VCM and VCM + 0.3 V with -0.45, 0 and +0.45 mA at X, and prints Vds - Vdsat of every device. At ss_cold (3.0 V, -20 C) every device of the signal path keeps at least 20 mV except at Y = VCM + 0.3 V, where the level-shifter sources MCP (-0.14 V), MSP (-0.20 V), MCPO (down to -0.16 V) and the subtractor tail MQT (-0.12 V) leave saturation. At Y = VCM - 0.3 V the error-amplifier load MML2 sits 80 mV inside triode. X - Y stays within -1.3 to +8.3 mV over the nine cases, because the offset loop moves node A. At tt only MCPO reaches -31 mV at the worst case, at ff_hot the smallest margin is 19 mV (M3Z), and at ff_hot_3v0 MCPO reaches -0.10 V.
+`design/cfoa_headroom.sp` sets Y and Z to VCM - 0.3 V, VCM and VCM + 0.3 V with -0.45, 0 and +0.45 mA at X, and prints Vds - Vdsat of every device. At ss_cold (3.0 V, -20 C) every device of the signal path keeps at least 20 mV except at Y = VCM + 0.3 V, where the level-shifter sources MCP (-0.14 V), MSP (-0.20 V), MCPO (down to -0.16 V) and the subtractor tail MQT (-0.12 V) leave saturation. At Y = VCM - 0.3 V the error-amplifier load MML2 sits 80 mV inside triode. X - Y stays within -1.3 to +8.3 mV over the nine cases, because the offset loop moves node A. At tt only MCPO reaches -31 mV at the worst case, at ff_hot the smallest margin is 19 mV (M3Z), and at ff_hot_3v0 MCPO, MSP and MCP reach -0.10, -0.07 and -0.04 V at Y = VCM + 0.3 V.
 
 ## Sign-off benches
 
@@ -89,7 +89,7 @@ These figures are from `signoff sim signoff/wimtrimfilter.toml BENCH --corner CO
 |---|---|---|---|
 | comp_loop, U1 | 57.3 deg at 1.83 MHz | 57.5 deg at 1.62 MHz | 60.3 deg at 1.91 MHz |
 | comp_loop, U2 | 72.4 deg at 1.19 MHz | 72.0 deg at 1.07 MHz | 74.2 deg at 1.22 MHz |
-| startup, U1 and U2 (us) | 0.66, 0.73 | 0.73, 0.85 | 0.57, 0.63 |
+| startup, U1 and U2 (us) | 0.66, 0.73 | 0.73, 0.84 | 0.57, 0.63 |
 | power (mW) | 19.15 | not run | not run |
 | offset sigma of 30 samples, U1 and U2 (mV) | 7.8, 5.5 | not run | not run |
 
@@ -108,6 +108,7 @@ The offset loop meets the 45 deg row with margin, but U1 misses the 60 deg desig
 | Longer NMOS and PMOS reference diodes moved the fold current by 33%. | A reference of another length than its mirrors changes the ratio. | The references keep the length of their mirrors. |
 | With RSZ at 160 ohm the startup bench oscillated near 30 MHz at ff_hot. | At 85 C the followers lag more, while the rppd and cap_cmim of the bcs corner give less lead. | RSZ is 220 ohm, which lowers Q at tt and ss_cold. |
 | A triode NMOS in parallel with RSZ, gated from AO, moved f0 of the stand-in filter from 51 to 147 MHz over the corners. | Its overdrive is the small difference between the level-shifter Vsg and the body-affected Vth. | Dropped, RSZ stays a plain rppd. |
+| Capacitors on IB (2 pF), VBN (1 pF), VBH (2 pF), VCP and VCN (0.5 pF) lowered en from 17 to 13 nV/rtHz, but the filter with the project's top level then held a 31 MHz limit cycle after the startup ramp at ff_hot. | The likely cause is that the decoupled references removed a coupling path that had damped Z (Rz rose from 34 kohm to 1.8 Mohm at 70 MHz), and the class-A stages clip once the swing grows. | Reverted. The noise figures above are without these capacitors. |
 
 ## Open items
 
