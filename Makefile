@@ -1,6 +1,7 @@
 # wimtrimfilter build
 
-PDK ?= ihp-sg13g2
+# The design is on IHP SG13G2 only; the machine's own PDK variable names another kit
+PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 SIGNOFF_FLAGS ?=

@@ -6,3 +6,4 @@
 .nodeset v(xdut.x2)={0.45*vdd} v(xdut.z1)={0.45*vdd} v(xdut.z2)={0.45*vdd}
 .nodeset v(xdut.xu1.xamp.d)=0.95 v(xdut.xu2.xamp.d)=0.95
 .nodeset v(xdut.xu1.xamp.do)=0.93 v(xdut.xu2.xamp.do)=0.93
+.nodeset v(xdut.xu1.vint)={0.38*vdd} v(xdut.xu2.vint)={0.38*vdd}

@@ -5,8 +5,10 @@ The plan of the filter was reviewed twice by reading, before and after the first
 circuit work. Each finding below holds a failing case that was worked by hand or
 with a small transfer-function model, and the fix that the design took. The
 "Covered by" column names the bench or design run that shows the case, and the
-status column says where it stands in this revision. Figures quoted as results
-are in doc/design_notes, each with the run that made it.
+status column says where it stands in this revision. The figures in the status
+column come from ``signoff run signoff/wimtrimfilter.toml`` on the schematic
+(2026-12-23), and those of the design benches from the runs named in
+doc/design_notes.
 
 First review
 ------------
@@ -28,9 +30,11 @@ First review
      - serious
      - X stage with local feedback, Rn of 15 ohm or less. Rn1 and Rn2 are part
        of the trim law and of the model.
-     - trim_range at three corners, trim at -20 and 85 C, CFOA
-       characterisation (Rn, Ro) at each corner
-     - open, see the CFOA notes
+     - trim_range and trim at three corners, trim at -20 and 85 C,
+       design/run_cfoa.sh (Rn, Ro) at five corners
+     - open: Rn is 0.5 to 4 ohm real but 28 to
+       40 ohm inductive at 70 MHz, and f0 after
+       trim drifts to 9.9% (f0_after_trim)
    * - F2
      - A series rppd bank at 1.14 kohm has a 33 ohm LSB, so its switches
        would need 2 to 3 ohm and add pF of code-dependent capacitance.
@@ -38,9 +42,11 @@ First review
      - Superseded by R4 below. Each series segment is bypassed by an rppd in
        series with a transmission gate, so the gate is a small part of the
        bypass resistance. The shunt bank's gates sit at the X2 end.
-     - trim_range with switch junctions and wire loads at three corners, peak
-       gain at codes 0, 8 and 15
-     - open, see the trim notes
+     - trim_range at three corners with switch
+       junctions and wire loads
+     - open: range met at tt and ss_cold, steps
+       3.4 to 3.9% (trim_step), trim_high
+       19.3% at ff_hot
    * - F3
      - With a plain follower X stage the Z-mirror current noise and Rn are
        tied, and the noise reaches 39 to 41 nV/rtHz. Referring to the source
@@ -48,39 +54,53 @@ First review
      - serious
      - Local-feedback X stage. The noise bench refers onoise to the input pin
        with a noiseless 200 ohm source.
-     - noise at -20 and 85 C at three corners, CFOA en and in at 70 MHz
-     - open
+     - noise at -20 and 85 C at three corners,
+       cfoa_noise design bench
+     - open: en 16 to 19 nV/rtHz, noise 147 to
+       208 nV/rtHz
    * - F4
      - U1's output resistance carries Rq's quadrature current and damps the
        resonator, so gain and f0 fall.
      - serious
      - Ro1 of 20 ohm or less, counted in Rq's fixed part and in the model.
-     - CFOA output impedance at 70 MHz, peak_gain at -20 and 85 C
-     - open
+     - cfoa_ac design bench (Ro at 70 MHz),
+       peak_gain at -20 and 85 C
+     - open: Ro is 39 to 49 ohm inductive, peak
+       gain -4.7 to +33 dB
    * - F5
      - NMOS followers carry about 0.36 V of body effect, and cascodes in the X
        stacks left no headroom at 3.0 V, ss, -20 C.
      - serious
      - Device-by-device headroom count, VCM near 0.45 VDD, no cascodes in the
        X-path stacks.
-     - DC sweep of one CFOA at ss_cold printing Vds - Vdsat, im3 at ss_cold
-     - open
+     - cfoa_headroom design bench at ss_cold,
+       im3 at ss_cold
+     - open: X - Y holds within -1.3 to +8.3 mV,
+       but the level-shifter sources leave
+       saturation at Y = VCM + 0.3 V
    * - F6
      - The phase budget counted one integrator. One degree on each moves the
        peak gain beyond 1.5 dB.
      - serious
      - The sum of both integrators' phase errors at 70 MHz within 0.6 deg,
        Rz of 300 kohm or more.
-     - integrator phase at 70 MHz at each corner, peak_gain
-     - open
+     - cfoa_ac design bench (integrator phases),
+       peak_gain
+     - open: per-integrator leads in the top,
+       but the phase sum still spreads by more
+       than 10 deg over corners
    * - F7
      - An offset loop at 0.5 MHz and 45 deg cannot settle in 2 us from a
        discharged capacitor.
      - moderate
      - Unity gain of 1 MHz or more at ss_cold with 60 deg, loop capacitor
        starting near mid-range, 0.2 us supply ramp.
-     - comp_loop at three corners, startup at three corners
-     - open
+     - comp_loop at three corners, startup at
+       three corners
+     - held at tt and ss_cold: margin 57 to 74
+       deg, unity gain 1.1 to 1.9 MHz, settled
+       in 0.61 to 0.83 us; startup at ff_hot
+       does not settle (peak_gain)
 
 Second review
 -------------
@@ -111,8 +131,12 @@ Second review
      - serious
      - A margin of 45 deg or more for the X-stage loop of U1 and U2 with their
        real X loads.
-     - CFOA design run of the X-loop margin
-     - open, listed
+     - x_loop bench and the project's row
+       local_loop_margin, at codes 0 and 15,
+       three corners
+     - still open, listed: U1's output loop has
+       39.3 to 42.3 deg, the X stages 52 to 64
+       deg
    * - R3
      - The extracted core is never simulated in the filter, so 0.25 pF of
        layout capacitance at Z would pass unseen.
@@ -130,7 +154,8 @@ Second review
        each segment bypassed by an rppd and a transmission gate, and Rb keeps
        the shunt bank.
      - trim_range at three corners
-     - fixed in the circuit
+     - fixed in the circuit, trim_step and
+       trim_high still open
    * - R5
      - Noise and IM3 at code 8 miss the state that a skewed part uses after
        trim, where Rb is smaller and X2 carries more current.

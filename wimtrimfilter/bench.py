@@ -101,7 +101,7 @@ def local_run(directory, corner="tt", vdd=3.3, temp=27.0):
         f".lib {models / 'cornerMOShv.lib'} {mos}\n"
         f".lib {models / 'cornerRES.lib'} {res}\n"
         f".lib {models / 'cornerCAP.lib'} {cap}\n"
-        ".option reltol=1e-4 method=gear\n"
+        ".option reltol=1e-4 method=gear rshunt=1e10\n"
         f".temp {temp:g}\n"
         f".param vdd={vdd:g}\n")
 

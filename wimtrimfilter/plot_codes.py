@@ -19,10 +19,13 @@ def plot_codes(responses, trimmed, path, caption):
     """
     figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=80)
     colours = plt.get_cmap("viridis")
+    highest = -np.inf
     for code in sorted(responses):
         freq, to_emf, _ = responses[code]
         inside = (freq >= 40e6) & (freq <= 120e6)
-        axes.plot(freq[inside] / 1e6, 20 * np.log10(np.abs(to_emf[inside])),
+        level = 20 * np.log10(np.abs(to_emf[inside]))
+        highest = max(highest, float(level.max()))
+        axes.plot(freq[inside] / 1e6, level,
                   color=colours(code / 15), linewidth=2.2 if code == trimmed else 0.8,
                   label=f"code {code}" if code in (0, 8, 15, trimmed) else None)
 
@@ -30,7 +33,7 @@ def plot_codes(responses, trimmed, path, caption):
     axes.axvline(70, color="black", linestyle=":", linewidth=0.8)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("|V(OUT)/V(EMF)| (dB)")
-    axes.set_ylim(-25, 3)
+    axes.set_ylim(-25, max(3.0, np.ceil(highest) + 1.0))
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     axes.set_title(caption, fontsize=8)
