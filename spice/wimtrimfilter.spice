@@ -14,7 +14,7 @@ xu2 VDD VSS ib2 vcm x2 z2 o2 cfoa_core
 * input and damping resistors, 1037 ohm at code 8, two matched banks with their switches away from x1
 xr1 VDD VSS IN r1b TRIM0 TRIM1 TRIM2 TRIM3 trim_series
 xrq VDD VSS OUT x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series
-* R1 extra, 400 ohm: the follower gains and the lead raise the pin gain, so R1 sits above Rq for 0 dB
+* R1 extra, 400 ohm: the follower gains and the phase lead raise the pin gain, so R1 sits above Rq for 0 dB
 xrx r1b x1 VSS rppd w=4e-6 l=5.903e-6 b=0
 
 * feedback resistor, 286 ohm at code 8, conductance rises with code

@@ -16,7 +16,7 @@ Z drives the same folded follower (MLSO, M1O, MCO, M3O), loaded by O. M3O carrie
 
 ### Compensation
 
-Each local loop is closed with a Miller capacitor across its shunt: CCX (0.3 pF, D to X) and CCO (0.6 pF, DO to O). The local loops are then stable with the real loads, but the followers add a lag of several degrees at 70 MHz. The lead that cancels it is not in the core. The filter's top puts an rppd in series with each integrator capacitor, so that each integrator gets its own lead of w Rc C (filter notes). An earlier revision had one lead resistor (RSZ, 220 ohm) inside the core between the Z mirror node and the Z pin, and the tables below were measured with it. Note that any such lead follows the rppd and cap_cmim corners, while the lag follows the MOS corner and temperature.
+Each local loop is closed with a Miller capacitor across its shunt: CCX (0.3 pF, D to X) and CCO (0.6 pF, DO to O). The local loops are then stable with the real loads, but the followers add a lag of several degrees at 70 MHz. The phase lead that cancels it is not in the core. The filter's top puts an rppd in series with each integrator capacitor, so that each integrator gets its own lead of w Rc C (filter notes). An earlier revision had one lead resistor (RSZ, 220 ohm) inside the core between the Z mirror node and the Z pin, and the tables below were measured with it. Note that any such lead follows the rppd and cap_cmim corners, while the lag follows the MOS corner and temperature.
 
 ### Bias
 
@@ -46,7 +46,7 @@ The loop output VINT and the subtractor input VCTL are separate ports of `offset
 
 ## Characterisation
 
-The figures of this section were measured with RSZ in the core, before the lead moved to the top, and have not been run again since.
+The figures of this section were measured with RSZ in the core, before the phase lead moved to the top, and have not been run again since.
 
 You run the design benches of one corner with `design/run_cfoa.sh CORNER` from the project root, where CORNER is `tt`, `ss_cold`, `ff_hot`, `tt_hot` (tt models at 3.3 V and 85 C) or `ff_hot_3v0`. The script netlists nothing, so run `make netlists` first. It writes its decks and logs to `build/design/CORNER`. The figures below are from runs made on 2026-12-23 with the cells as committed with this note.
 
@@ -110,7 +110,7 @@ The offset loop meets the 45 deg row with margin, but U1 misses the 60 deg desig
 | Longer NMOS and PMOS reference diodes moved the fold current by 33%. | A reference of another length than its mirrors changes the ratio. | The references keep the length of their mirrors. |
 | With RSZ at 160 ohm the startup bench oscillated near 30 MHz at ff_hot. | At 85 C the followers lag more, while the rppd and cap_cmim of the bcs corner give less lead. | RSZ is 220 ohm, which lowers Q at tt and ss_cold. |
 | A triode NMOS in parallel with RSZ, gated from AO, moved f0 of the stand-in filter from 51 to 147 MHz over the corners. | Its overdrive is the small difference between the level-shifter Vsg and the body-affected Vth. | Dropped, RSZ stays a plain rppd. |
-| With RSZ in the core, the filter at tt read Q 0.4 and -5.7 dB at the pin. | One lead resistor works on C1 = 4 C2, so U1 got four times the lead of U2 (+18.5 deg against -0.7 deg). | RSZ removed, and each integrator got its own rppd lead in the top. |
+| With RSZ in the core, the filter at tt read Q 0.4 and -5.7 dB at the pin. | One lead resistor works on C1 = 4 C2, so U1 got four times the phase lead of U2 (+18.5 deg against -0.7 deg). | RSZ removed, and each integrator got its own rppd lead in the top. |
 | Capacitors on IB (2 pF), VBN (1 pF), VBH (2 pF), VCP and VCN (0.5 pF) lowered en from 17 to 13 nV/rtHz, but the filter with the project's top level then held a 31 MHz limit cycle after the startup ramp at ff_hot. | The likely cause is that the decoupled references removed a coupling path that had damped Z (Rz rose from 34 kohm to 1.8 Mohm at 70 MHz), and the class-A stages clip once the swing grows. | Reverted. The noise figures above are without these capacitors. |
 
 ## Open items

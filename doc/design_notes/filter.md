@@ -26,16 +26,16 @@ These figures are AC runs of the filter at code 8 with the tuning values above, 
 | ss_cold, -20 C, 3.0 V | 56.67 MHz | -5.15 dB | 2.82 |
 | ff_hot, 85 C, 3.6 V | 83.25 MHz | +3.52 dB | 13.3 |
 
-The trim brings f0 back at every corner, but not Q. The lead follows the rppd and cap_cmim corners (less lead at RC bcs), and the lag follows the MOS corner and temperature (more lag when hot), so their sum spreads by more than 10 deg over the corners where the gain row allows about 2 deg.
+The trim brings f0 back at every corner, but not Q. The phase lead follows the rppd and cap_cmim corners (less lead at RC bcs), and the lag follows the MOS corner and temperature (more lag when hot), so their sum spreads by more than 10 deg over the corners where the gain row allows about 2 deg.
 
 ## Failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
-| With the core's 220 ohm Z lead, the filter read Q 0.4 and -5.7 dB at tt (`make run` of 2026-12-23). | One lead resistor gave U1, with C1 = 4 C2, four times the lead of U2. | The lead left the core, and each integrator got its own rppd lead in the top. |
+| With the core's 220 ohm Z lead, the filter read Q 0.4 and -5.7 dB at tt (`make run` of 2026-12-23). | One lead resistor gave U1, with C1 = 4 C2, four times the phase lead of U2. | The phase lead left the core, and each integrator got its own rppd lead in the top. |
 | The operating point of some decks landed in a latched state, with f0 reading 196 to 290 MHz. | The filter has a second DC state in which U1's X stage is out of source current. | Every bench starts from `benches/nodeset.inc`. The latched state itself is open. |
 | A tuning step that raised the Rq extra lowered the pin gain. | On the transistor core the pin gain is above 0 dB for a Q of 5, so Rq must sit below R1, not above it. | The extra rppd moved to the R1 side. |
-| A capacitor across Rb in place of the series leads gave f0 of 29.6 MHz at code 0 and 69.0 MHz at code 15 at tt (scratch run). | The lead w Rb Cb falls with the code, as Rb does, and it distorted the trim law. | Dropped. |
+| A capacitor across Rb in place of the series leads gave f0 of 29.6 MHz at code 0 and 69.0 MHz at code 15 at tt (scratch run). | The phase lead w Rb Cb falls with the code, as Rb does, and it distorted the trim law. | Dropped. |
 
 ## Open items
 
