@@ -46,7 +46,25 @@ The loop output VINT and the subtractor input VCTL are separate ports of `offset
 
 ## Characterisation
 
-The figures of this section were measured with RSZ in the core, before the phase lead moved to the top, and have not been run again since.
+The first two tables of this section were measured with RSZ in the core, before the phase lead moved to the top. The present core, without RSZ, was run again with `design/run_cfoa.sh CORNER` on 2026-12-23:
+
+| Figure at 70 MHz, present core | tt | ss_cold | ff_hot | tt, 85 C |
+|---|---|---|---|---|
+| Rn (ohm) | -1.9 + j29.1 | -2.2 + j26.5 | -1.4 + j35.4 | -1.4 + j39.3 |
+| Ro (ohm) | -0.7 + j34.1 | -0.9 + j36.1 | -0.3 + j34.8 | 0.1 + j42.5 |
+| Iz/Ix | 0.996, -2.6 deg | 0.997, -2.3 deg | 0.995, -3.1 deg | 0.995, -3.1 deg |
+| Rz (kohm) | 34.2 | 25.9 | 36.4 | 37.6 |
+| Cz (fF) | 111 | 119 | 111 | 116 |
+| Cn (fF) | 144 | 159 | 122 | 129 |
+| Vx/Vy | 0.840, -5.4 deg | 0.822, -6.1 deg | 0.852, -5.0 deg | 0.841, -6.0 deg |
+| U1 integrator, no lead (deg) | -25.1 | -25.9 | -26.0 | -29.6 |
+| U2 integrator, no lead (deg) | -13.5 | -12.4 | -15.3 | -17.0 |
+| sum (deg) | -38.6 | -38.4 | -41.2 | -46.6 |
+| U1 X stage loop | 50.0 deg at 468 MHz | 50.6 deg at 487 MHz | 50.8 deg at 425 MHz | 53.3 deg at 400 MHz |
+| U1 output loop | 41.8 deg at 299 MHz | 42.6 deg at 294 MHz | 42.8 deg at 292 MHz | 47.0 deg at 264 MHz |
+| en (nV/rtHz), in (pA/rtHz) | 17.5, 23.2 | 16.2, 22.2 | 18.7, 23.9 | 19.1, 23.5 |
+
+Without a lead the two integrators lag by 38 to 47 deg, which the rppd leads of the top cancel at tt only. The U1 output loop's margin here is below the 46.8 deg it had with RSZ, and close to the 39 to 42 deg that the x_loop bench measures in the filter. The headroom run at ss_cold found the same devices out of saturation as the paragraph on cfoa_headroom below reports (MCP -0.14 V, MSP -0.20 V, MCPO -0.11 V, MQT -0.12 V, MML2 -82 mV).
 
 You run the design benches of one corner with `design/run_cfoa.sh CORNER` from the project root, where CORNER is `tt`, `ss_cold`, `ff_hot`, `tt_hot` (tt models at 3.3 V and 85 C) or `ff_hot_3v0`. The script netlists nothing, so run `make netlists` first. It writes its decks and logs to `build/design/CORNER`. The figures below are from runs made on 2026-12-23 with the cells as committed with this note.
 
