@@ -4,13 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {Bias mirrors} -200 -400 0 0 0.6 0.6 {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 -240 0 0 {name=p3 lab=IREF}
-C {iopin.sym} -400 -210 0 0 {name=p4 lab=IB1}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=IB2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MCI
+T {Bias mirrors and gm servo} -400 -600 0 0 0.6 0.6 {}
+C {iopin.sym} -400 -500 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -470 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -440 0 0 {name=p3 lab=IREF}
+C {iopin.sym} -400 -410 0 0 {name=p4 lab=IB1}
+C {iopin.sym} -400 -380 0 0 {name=p5 lab=IB2}
+C {iopin.sym} -400 -350 0 0 {name=p6 lab=IB3}
+T {Replica scale} -300 240 0 0 0.4 0.4 {}
+C {code_shown.sym} 0 300 0 0 {name=PARAMS only_toplevel=false value=".param replica_ratio=7.5 branch_ratio=4"}
+T {replica_ratio is the CFOA X follower width over the replica width; branch_ratio is the beta-multiplier ratio} 300 260 0 0 0.18 0.18 {}
+T {Reference} -300 540 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MCI
 l=1u
 w=4u
 ng=1
@@ -18,12 +23,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 220 -30 0 0 {name=l7 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 220 30 0 0 {name=l8 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 220 0 0 0 {name=l9 sig_type=std_logic lab=VSS}
-T {stacked diode sets the cascode gate} 240 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 0 0 0 {name=MI
+C {lab_pin.sym} 20 570 0 0 {name=l1 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} -20 600 0 1 {name=l2 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 20 630 0 0 {name=l3 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 20 600 0 0 {name=l4 sig_type=std_logic lab=VSS}
+T {stacked diode, level for the tail} 30 640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=MI
 l=2u
 w=4u
 ng=1
@@ -31,76 +36,383 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 0 0 0 {name=l10 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 480 -30 0 0 {name=l11 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 480 30 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 0 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {long mirror device for low mismatch} 500 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MC1
-l=1u
-w=4u
+C {lab_pin.sym} 320 570 0 0 {name=l5 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 280 600 0 1 {name=l6 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 320 630 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 600 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {IREF mirror reference} 330 640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MT
+l=2u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 700 0 0 0 {name=l14 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 740 -30 0 0 {name=l15 sig_type=std_logic lab=IB1}
-C {lab_pin.sym} 740 30 0 0 {name=l16 sig_type=std_logic lab=nc1}
-C {lab_pin.sym} 740 0 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {cascode, raises output resistance} 760 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 0 0 0 {name=MO1
+C {lab_pin.sym} 620 570 0 0 {name=l9 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 580 600 0 1 {name=l10 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 620 630 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 600 0 0 {name=l12 sig_type=std_logic lab=VSS}
+T {10 uA servo amplifier tail} 630 640 0 0 0.18 0.18 {}
+T {Servo amplifier} -300 840 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MA
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 870 0 0 {name=l13 sig_type=std_logic lab=na}
+C {lab_pin.sym} -20 900 0 1 {name=l14 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 20 930 0 0 {name=l15 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 20 900 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {large pair, servo offset about 2%} 30 940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 900 0 0 {name=MB
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 870 0 0 {name=l17 sig_type=std_logic lab=pgo}
+C {lab_pin.sym} 280 900 0 1 {name=l18 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 320 930 0 0 {name=l19 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 320 900 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {matched to MA} 330 940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 900 0 0 {name=MLA
 l=2u
 w=4u
 ng=1
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 960 0 0 0 {name=l18 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1000 -30 0 0 {name=l19 sig_type=std_logic lab=nc1}
-C {lab_pin.sym} 1000 30 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1000 0 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 0 0 0 {name=MC2
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 0 0 0 {name=l22 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 1260 -30 0 0 {name=l23 sig_type=std_logic lab=IB2}
-C {lab_pin.sym} 1260 30 0 0 {name=l24 sig_type=std_logic lab=nc2}
-C {lab_pin.sym} 1260 0 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MO2
+C {lab_pin.sym} 620 870 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 900 0 1 {name=l22 sig_type=std_logic lab=na}
+C {lab_pin.sym} 620 930 0 0 {name=l23 sig_type=std_logic lab=na}
+C {lab_pin.sym} 620 900 0 0 {name=l24 sig_type=std_logic lab=VDD}
+T {mirror load} 630 940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=MLB
 l=2u
 w=4u
 ng=1
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 0 0 0 {name=l26 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1520 -30 0 0 {name=l27 sig_type=std_logic lab=nc2}
-C {lab_pin.sym} 1520 30 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 0 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1760 0 0 0 {name=CB
+C {lab_pin.sym} 920 870 0 0 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 900 0 1 {name=l26 sig_type=std_logic lab=na}
+C {lab_pin.sym} 920 930 0 0 {name=l27 sig_type=std_logic lab=pgo}
+C {lab_pin.sym} 920 900 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {matched to MLA} 930 940 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=RZ
+w=0.5u
+l=5u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 870 0 0 {name=l29 sig_type=std_logic lab=pgo}
+C {lab_pin.sym} 1200 930 0 0 {name=l30 sig_type=std_logic lab=pg}
+T {about 2.6 kohm, loop probe point and zero} 1230 940 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 900 0 0 {name=CC
 model=cap_cmim
-w=10e-6
-l=10e-6
+w=20u
+l=20u
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 1760 -30 0 0 {name=l30 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1760 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {filters mirror gate against coupled noise} 1800 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 2020 0 0 0 {name=CWI model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l32 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 2020 30 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {wire load estimates} 2060 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 170 0 0 {name=l34 sig_type=std_logic lab=IB1}
-C {lab_pin.sym} 200 230 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 460 200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 460 170 0 0 {name=l36 sig_type=std_logic lab=IB2}
-C {lab_pin.sym} 460 230 0 0 {name=l37 sig_type=std_logic lab=VSS}
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 870 0 0 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1500 930 0 0 {name=l32 sig_type=std_logic lab=pg}
+T {dominant pole, holds Vsg at RF} 1530 940 0 0 0.18 0.18 {}
+T {Servo branches} -300 1140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MP1
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1170 0 0 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1200 0 1 {name=l34 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 20 1230 0 0 {name=l35 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 20 1200 0 0 {name=l36 sig_type=std_logic lab=VDD}
+T {long source, matched to MP2 and MP3} 30 1240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1200 0 0 {name=MP2
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 1170 0 0 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 1200 0 1 {name=l38 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 320 1230 0 0 {name=l39 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 320 1200 0 0 {name=l40 sig_type=std_logic lab=VDD}
+T {matched to MP1} 330 1240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=MRP1
+l=0.45u
+w='40u/replica_ratio'
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1170 0 0 {name=l41 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 580 1200 0 1 {name=l42 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 620 1230 0 0 {name=l43 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 620 1200 0 0 {name=l44 sig_type=std_logic lab=t1}
+T {replica of the PMOS X follower, own well} 630 1240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1200 0 0 {name=MRN1
+l=0.45u
+w='20u/replica_ratio'
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1170 0 0 {name=l45 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 880 1200 0 1 {name=l46 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 920 1230 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1200 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {replica of the NMOS X follower} 930 1240 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RG
+w=0.5u
+l=25.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 1170 0 0 {name=l49 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 1200 1230 0 0 {name=l50 sig_type=std_logic lab=u2}
+T {gm reference, 12.7 kohm sets 20 uA at tt} 1230 1240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1200 0 0 {name=MRP2
+l=0.45u
+w='branch_ratio*40u/replica_ratio'
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1170 0 0 {name=l51 sig_type=std_logic lab=u2}
+C {lab_pin.sym} 1480 1200 0 1 {name=l52 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 1520 1230 0 0 {name=l53 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 1520 1200 0 0 {name=l54 sig_type=std_logic lab=u2}
+T {branch_ratio times MRP1} 1530 1240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1200 0 0 {name=MRN2
+l=0.45u
+w='branch_ratio*20u/replica_ratio'
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 1170 0 0 {name=l55 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 1780 1200 0 1 {name=l56 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 1820 1230 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 1200 0 0 {name=l58 sig_type=std_logic lab=VSS}
+T {branch_ratio times MRN1} 1830 1240 0 0 0.18 0.18 {}
+T {Start-up} -300 1440 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MSP
+l=40u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1470 0 0 {name=l59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1500 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1530 0 0 {name=l61 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 20 1500 0 0 {name=l62 sig_type=std_logic lab=VDD}
+T {weak pull-up, under 1 uA} 30 1540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1500 0 0 {name=MSN
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 1470 0 0 {name=l63 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 280 1500 0 1 {name=l64 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 320 1530 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1500 0 0 {name=l66 sig_type=std_logic lab=VSS}
+T {releases start-up once the replica conducts} 330 1540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1500 0 0 {name=MSU
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1470 0 0 {name=l67 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 580 1500 0 1 {name=l68 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 620 1530 0 0 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 1500 0 0 {name=l70 sig_type=std_logic lab=VSS}
+T {pulls the servo gate down from the zero state} 630 1540 0 0 0.18 0.18 {}
+T {Output mirrors} -300 1740 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MP3
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1770 0 0 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1800 0 1 {name=l72 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 20 1830 0 0 {name=l73 sig_type=std_logic lab=no}
+C {lab_pin.sym} 20 1800 0 0 {name=l74 sig_type=std_logic lab=VDD}
+T {servo copy, drain VSS-referenced like MP1} 30 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1800 0 0 {name=MCS
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 1770 0 0 {name=l75 sig_type=std_logic lab=no}
+C {lab_pin.sym} 280 1800 0 1 {name=l76 sig_type=std_logic lab=no}
+C {lab_pin.sym} 320 1830 0 0 {name=l77 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 320 1800 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {stacked diode sets the cascode gate} 330 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1800 0 0 {name=MOS
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1770 0 0 {name=l79 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 580 1800 0 1 {name=l80 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 620 1830 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 1800 0 0 {name=l82 sig_type=std_logic lab=VSS}
+T {output mirror reference} 630 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1800 0 0 {name=CB
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 900 1770 0 0 {name=l83 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 900 1830 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {1 pF, holds the mirror gate to VSS at 70 MHz} 930 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CBC
+model=cap_cmim
+w=18u
+l=18u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 1770 0 0 {name=l85 sig_type=std_logic lab=no}
+C {lab_pin.sym} 1200 1830 0 0 {name=l86 sig_type=std_logic lab=VSS}
+T {0.5 pF, holds the cascode gate} 1230 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1800 0 0 {name=MC1
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1770 0 0 {name=l87 sig_type=std_logic lab=IB1}
+C {lab_pin.sym} 1480 1800 0 1 {name=l88 sig_type=std_logic lab=no}
+C {lab_pin.sym} 1520 1830 0 0 {name=l89 sig_type=std_logic lab=nc1}
+C {lab_pin.sym} 1520 1800 0 0 {name=l90 sig_type=std_logic lab=VSS}
+T {cascode} 1530 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1800 0 0 {name=MO1
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 1770 0 0 {name=l91 sig_type=std_logic lab=nc1}
+C {lab_pin.sym} 1780 1800 0 1 {name=l92 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 1820 1830 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 1800 0 0 {name=l94 sig_type=std_logic lab=VSS}
+T {long mirror device} 1830 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1800 0 0 {name=MC2
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 1770 0 0 {name=l95 sig_type=std_logic lab=IB2}
+C {lab_pin.sym} 2080 1800 0 1 {name=l96 sig_type=std_logic lab=no}
+C {lab_pin.sym} 2120 1830 0 0 {name=l97 sig_type=std_logic lab=nc2}
+C {lab_pin.sym} 2120 1800 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1800 0 0 {name=MO2
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 1770 0 0 {name=l99 sig_type=std_logic lab=nc2}
+C {lab_pin.sym} 2380 1800 0 1 {name=l100 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 2420 1830 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 1800 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MC3
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1970 0 0 {name=l103 sig_type=std_logic lab=IB3}
+C {lab_pin.sym} -20 2000 0 1 {name=l104 sig_type=std_logic lab=no}
+C {lab_pin.sym} 20 2030 0 0 {name=l105 sig_type=std_logic lab=nc3}
+C {lab_pin.sym} 20 2000 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2000 0 0 {name=MO3
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 1970 0 0 {name=l107 sig_type=std_logic lab=nc3}
+C {lab_pin.sym} 280 2000 0 1 {name=l108 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 320 2030 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 2000 0 0 {name=l110 sig_type=std_logic lab=VSS}
+T {Wire load estimates} -300 2240 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2300 0 0 {name=CWI model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 2270 0 0 {name=l111 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 0 2330 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 2300 0 0 {name=CWG model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 2270 0 0 {name=l113 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 300 2330 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 2300 0 0 {name=CWT1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 2270 0 0 {name=l115 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 600 2330 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 2300 0 0 {name=CWT2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 900 2270 0 0 {name=l117 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 900 2330 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 2300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 2270 0 0 {name=l119 sig_type=std_logic lab=IB1}
+C {lab_pin.sym} 1200 2330 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1500 2300 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1500 2270 0 0 {name=l121 sig_type=std_logic lab=IB2}
+C {lab_pin.sym} 1500 2330 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 2300 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1800 2270 0 0 {name=l123 sig_type=std_logic lab=IB3}
+C {lab_pin.sym} 1800 2330 0 0 {name=l124 sig_type=std_logic lab=VSS}
