@@ -12,7 +12,7 @@ C {iopin.sym} -400 -410 0 0 {name=p4 lab=IB1}
 C {iopin.sym} -400 -380 0 0 {name=p5 lab=IB2}
 C {iopin.sym} -400 -350 0 0 {name=p6 lab=IB3}
 T {Replica scale} -300 240 0 0 0.4 0.4 {}
-C {code_shown.sym} 0 300 0 0 {name=PARAMS only_toplevel=false value=".param replica_ratio=7.5 branch_ratio=4"}
+C {code_shown.sym} 0 300 0 0 {name=PARAMS only_toplevel=false value=".param replica_ratio=7.5 branch_ratio=8"}
 T {replica_ratio is the CFOA X follower width over the replica width; branch_ratio is the beta-multiplier ratio} 300 260 0 0 0.18 0.18 {}
 T {Reference} -300 540 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MCI
@@ -184,7 +184,7 @@ C {lab_pin.sym} 920 1200 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {replica of the NMOS X follower} 930 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RG
 w=0.5u
-l=25.4u
+l=35.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -193,7 +193,7 @@ m=1
 }
 C {lab_pin.sym} 1200 1170 0 0 {name=l49 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1200 1230 0 0 {name=l50 sig_type=std_logic lab=u2}
-T {gm reference, 12.7 kohm sets 20 uA at tt} 1230 1240 0 0 0.18 0.18 {}
+T {gm reference, 18 kohm sets 20 uA at tt} 1230 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1200 0 0 {name=MRP2
 l=0.45u
 w='branch_ratio*40u/replica_ratio'

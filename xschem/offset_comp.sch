@@ -153,8 +153,8 @@ C {lab_pin.sym} 1820 630 0 0 {name=l35 sig_type=std_logic lab=ml2}
 C {lab_pin.sym} 1820 600 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {matched to MML1} 1830 640 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RML1
-w=0.5u
-l=19u
+w=2u
+l=76u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -163,10 +163,10 @@ m=1
 }
 C {lab_pin.sym} 2100 570 0 0 {name=l37 sig_type=std_logic lab=ml1}
 C {lab_pin.sym} 2100 630 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {degeneration, lowers the load's weight at the input} 2130 640 0 0 0.18 0.18 {}
+T {degeneration, wide for matching} 2130 640 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=RML2
-w=0.5u
-l=19u
+w=2u
+l=76u
 model=rppd
 body=VSS
 spiceprefix=X
