@@ -60,7 +60,7 @@ At 70 MHz the output as a current source (IB2 held at a fixed voltage against VS
 | Failure | Cause | Fix |
 |---|---|---|
 | In the first servo at tt and -20 C, the two stacks settled 25 mV apart and the current read 28 uA against 30 uA at 27 C. | The start-up pull-down was still half on (its gate at 0.75 V), because MSN was too weak against the pull-up MSP. | MSP became 0.5/40 um and MSN 4/1 um, and the start-up gate now sits below 30 mV at every corner. |
-| With a `branch_ratio` of 4, the replica's resistance moved -4.7% against RG from -20 to 85 C at tt. | The follower pair runs away from square law at this density, and the beta-multiplier condition holds 1/gm only in square law. | A `branch_ratio` of 8 with RG rescaled for 20 uA, which leaves 1.5%. Ratios of 6 and 12 gave 2.7% and 0.8% over temperature, 12 with a wider second branch. |
+| With a `branch_ratio` of 4, the replica's resistance moved -4.7% against RG from -20 to 85 C at tt. | The follower pair runs away from square law at this density, and the beta-multiplier condition holds 1/gm only in square law. | A `branch_ratio` of 8 with RG rescaled for 20 uA, which leaves 1.5%. Ratios of 6 and 12 gave 2.6% and 0.8% over temperature, 12 with a wider second branch. |
 | The output, held at a fixed voltage, moved by 10%/V of supply at 70 MHz. | The output mirror gate had 0.15 pF to VSS, and the cascode gate none, against the drain capacitance of MP3 to VDD. | CB is 1 pF and CBC 0.5 pF, which gives 1.1 to 1.6%/V. |
 
 ## Common-mode reference
