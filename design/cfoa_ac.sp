@@ -1,4 +1,4 @@
-CFOA small-signal figures at 70 MHz in filter-like loads
+CFOA small-signal figures at 70 MHz in the loads of the filter
 .include corner.inc
 .include cells.inc
 .param vcm={0.45*vdd}
@@ -7,113 +7,118 @@ CFOA small-signal figures at 70 MHz in filter-like loads
 vsupply vdd 0 {vdd}
 vcm cm 0 {vcm}
 
-* A: X impedance and current transfer, X loaded by R1 parallel Rq
-iba iba 0 20u
-xa vdd 0 iba cm xa za oa cfoa_core
-rla xa cm 570
-cla xa 0 0.2p
-ixa 0 xa dc 0 ac 1
-vza za 0 {vcm}
-coa oa 0 50f
+* U1: Y driven, X into R1 with the source and Rq, C1 at Z, O into Rq, Rb and out_buf
+ib1 ib1 0 20u
+vy1 y1 0 dc {vcm} ac 1
+xu1 vdd 0 ib1 y1 x1 z1 o1 cfoa_core
+vix1 x1 x1m 0
+r11 x1m cm 1.2k
+rq1 x1m cm 2k
+viz1 z1 z1m 0
+c11 z1m 0 5.7p
+* 1 H to VCM holds the DC point of each integrator and is open at 70 MHz
+ldc1 z1m zdc1 1
+vdc1 zdc1 0 {vcm}
+rqo1 o1 cm 2k
+rbo1 o1 cm 600
+cbo1 o1 0 0.3p
 
-* B: Z admittance, Rz and Cz
-ibb ibb 0 20u
-xb vdd 0 ibb cm xb zb ob cfoa_core
-rlb xb cm 570
-vzb zb 0 dc {vcm} ac 1
-cob ob 0 50f
+* U2: X driven through Rb, C2 at Z, O into the gate of Y1
+ib2 ib2 0 20u
+vs2 s2 0 dc {vcm} ac 1
+rb2 s2 x2m 600
+vix2 x2m x2 0
+xu2 vdd 0 ib2 cm x2 z2 o2 cfoa_core
+viz2 z2 z2m 0
+c22 z2m 0 2p
+ldc2 z2m zdc2 1
+vdc2 zdc2 0 {vcm}
+co2 o2 0 0.1p
 
-* C: output impedance into Rq, Rb and 2 pF
-ibc ibc 0 20u
-xc vdd 0 ibc cm xc zc oc cfoa_core
-rlc xc cm 570
-vzc zc 0 {vcm}
-ioc 0 oc dc 0 ac 1
-rloc oc cm 276
-cloc oc 0 2p
+* Rn: X driven by a current, Y and Z held
+ib3 ib3 0 20u
+xu3 vdd 0 ib3 cm x3 z3 o3 cfoa_core
+ix3 0 x3 dc 0 ac 1
+vz3 z3 0 {vcm}
+co3 o3 0 0.1p
 
-* D: U2 integrator, Rb in, 2.4 pF at Z, U1 input as load
-ibd ibd 0 20u
-vind ind 0 dc {vcm} ac 1
-rbd ind xd 336
-xd vdd 0 ibd cm xd zd od cfoa_core
-c2d zd 0 2.4p
-cod od 0 50f
-* 1 H to VCM holds the DC point of the integrator and is open at 70 MHz
-ldcd zd zdcd 1
-vdcd zdcd 0 {vcm}
+* Ro: O driven by a current, Z held
+ib4 ib4 0 20u
+xu4 vdd 0 ib4 cm x4 z4 o4 cfoa_core
+rx4 x4 cm 750
+vz4 z4 0 {vcm}
+io4 0 o4 dc 0 ac 1
 
-* E: U1 integrator, driven at Y, R1 and Rq to ground, 9.9 pF at Z, OUT loads on O
-ibe ibe 0 20u
-vye ye 0 dc {vcm} ac 1
-xe vdd 0 ibe ye xe ze oe cfoa_core
-r1e xe cm 1137
-rqe xe cm 1323
-c1e ze 0 9.9p
-rboe oe cm 336
-cloe oe 0 2p
-ldce ze zdce 1
-vdce zdce 0 {vcm}
+* Rz and Cz: Z driven, X loaded as in U1
+ib5 ib5 0 20u
+xu5 vdd 0 ib5 cm x5 z5 o5 cfoa_core
+rx5 x5 cm 750
+vz5 z5 0 dc {vcm} ac 1
+co5 o5 0 0.1p
 
-* F: X-node capacitance, Y driven, X unloaded
-ibf ibf 0 20u
-vyf yf 0 dc {vcm} ac 1
-xf vdd 0 ibf yf xf zf of cfoa_core
-rlf xf cm 1meg
-vzf zf 0 {vcm}
-cof of 0 50f
+* Cn: Y driven, X open, Z held
+ib6 ib6 0 20u
+vy6 y6 0 dc {vcm} ac 1
+xu6 vdd 0 ib6 y6 x6 z6 o6 cfoa_core
+vz6 z6 0 {vcm}
+co6 o6 0 0.1p
+
+* rppd reference for the tracking of Rn and Ro
+xrppd rp 0 0 rppd w=0.5u l=4u b=0 m=1
+ipp 0 rp dc 0 ac 1
 
 .control
 op
+let iq_x1_ua = 1e6 * @n.xu1.xamp.xmxn.nsg13_hv_nmos[ids]
+let iq_o1_ua = 1e6 * @n.xu1.xamp.xmon.nsg13_hv_nmos[ids]
+let idd_ma = -1e3 * i(vsupply) / 6
+print iq_x1_ua iq_o1_ua idd_ma
 ac lin 1 70meg 70meg
 let w = 2 * pi * 70e6
+let deg = 180 / pi
 
-* X impedance without its load, current gain into Z
-let zx = v(xa)
-let rn = 1 / (1 / zx - 1 / 570 - j(w) * 0.2p)
-let ix = 1 - v(xa) / 570 - j(w) * 0.2p * v(xa)
-let alpha = -i(vza) / ix
+* U1 elements
+let vx_vy = v(x1) / v(y1)
+let iz_ix1 = i(viz1) / i(vix1)
+let o_z1 = v(o1) / v(z1)
+let u1_vxvy_mag = mag(vx_vy)
+let u1_vxvy_deg = deg * cph(vx_vy)
+let u1_izix_mag = mag(iz_ix1)
+let u1_izix_deg = deg * cph(iz_ix1)
+let u1_oz_mag = mag(o_z1)
+let u1_oz_deg = deg * cph(o_z1)
+
+* U2 elements: X current against the ideal Vs / Rb
+let ix2 = i(vix2)
+let rb_path = ix2 * 600 / v(s2)
+let iz_ix2 = -i(viz2) / ix2
+let o_z2 = v(o2) / v(z2)
+let u2_rb_mag = mag(rb_path)
+let u2_rb_deg = deg * cph(rb_path)
+let u2_izix_mag = mag(iz_ix2)
+let u2_izix_deg = deg * cph(iz_ix2)
+let u2_oz_mag = mag(o_z2)
+let u2_oz_deg = deg * cph(o_z2)
+let lag_sum_deg = u1_vxvy_deg + u1_izix_deg + u1_oz_deg + u2_rb_deg + u2_izix_deg + u2_oz_deg
+
+* terminal figures
+let rn = v(x3)
 let rn_re = real(rn)
 let rn_im = imag(rn)
-let alpha_mag = mag(alpha)
-let alpha_deg = 180 / pi * cph(alpha)
-
-* Z admittance
-let yz = -i(vzb)
-let rz_kohm = 1e-3 / real(yz)
-let cz_ff = 1e15 * imag(yz) / w
-
-* output impedance without its load
-let ro = 1 / (1 / v(oc) - 1 / 276 - j(w) * 2p)
+let ro = v(o4)
 let ro_re = real(ro)
 let ro_im = imag(ro)
+let yz = -i(vz5)
+let rz_kohm = 1e-3 / real(yz)
+let cz_ff = 1e15 * imag(yz) / w
+let cn_ff = 1e15 * imag(-i(vz6) / v(x6)) / w
+let rppd_ohm = real(v(rp))
+let rn_rppd = rn_re / rppd_ohm
+let ro_rppd = ro_re / rppd_ohm
 
-* integrator phase errors against an ideal +90 deg
-let int2_deg = 180 / pi * cph(v(od) / v(ind)) - 90
-let int1_deg = 180 / pi * cph(v(oe) / v(ye)) + 90
-let int_sum_deg = int1_deg + int2_deg
-* phase that U1's output impedance adds to the Rb current of U2
-let rb_path_deg = -180 / pi * atan(ro_im / (336 + ro_re))
-
-* X follows Y, and the X-node capacitance seen from Z
-let kxy = mag(v(xf) / v(yf))
-let kxy_deg = 180 / pi * cph(v(xf) / v(yf))
-let cn_ff = -1e15 * imag(-i(vzf) / v(xf)) / w
-
-print rn_re
-print rn_im
-print alpha_mag
-print alpha_deg
-print rz_kohm
-print cz_ff
-print ro_re
-print ro_im
-print kxy
-print kxy_deg
-print cn_ff
-print int1_deg
-print int2_deg
-print int_sum_deg
-print rb_path_deg
+print u1_vxvy_mag u1_vxvy_deg u1_izix_mag u1_izix_deg u1_oz_mag u1_oz_deg
+print u2_rb_mag u2_rb_deg u2_izix_mag u2_izix_deg u2_oz_mag u2_oz_deg
+print lag_sum_deg
+print rn_re rn_im ro_re ro_im rz_kohm cz_ff cn_ff rppd_ohm rn_rppd ro_rppd
 .endc
 .end

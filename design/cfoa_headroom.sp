@@ -1,4 +1,4 @@
-CFOA headroom with Y at VCM +/- 0.3 V and 0.45 mA at X
+CFOA headroom with Y at VCM +/- 0.4 V and 0.4 mA at X
 .include corner.inc
 .include cells.inc
 .param vcm={0.45*vdd} dy=0 ix=0
@@ -10,11 +10,13 @@ xu vdd 0 ib y x z o cfoa_core
 * ix flows out of X, so a negative value pushes current into X
 ixl x 0 {ix}
 vz z 0 {vcm+dy}
-cl o 0 2p
+* O carries the same peak current as X, as U1 does into Rq and Rb
+iol o 0 {ix}
+cl o 0 0.3p
 
 .control
-foreach shift -0.3 0 0.3
-  foreach load -0.45m 0 0.45m
+foreach shift -0.4 0 0.4
+  foreach load -0.4m 0 0.4m
     alterparam dy = $shift
     alterparam ix = $load
     reset

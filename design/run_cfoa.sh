@@ -1,5 +1,5 @@
 #!/bin/sh
-# CFOA design benches at one corner: tt, ss_cold, ff_hot or ff_hot_3v0
+# CFOA design benches at one corner: tt, ss_cold, ff_hot, tt_hot or ff_hot_3v0
 set -e
 corner=${1:-tt}
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -39,18 +39,6 @@ cat > "$work/cells.inc" <<INC
 .include $root/build/xschem/offset_comp.spice
 .include $root/spice/cfoa_core.spice
 INC
-cat > "$work/cells_probe.inc" <<INC
-.include $work/cfoa_probe.spice
-.include $root/build/xschem/offset_comp.spice
-.include $root/spice/cfoa_core.spice
-INC
-
-# copy of the CFOA with loop-break probes at the gates of both shunts
-sed -e 's/^\(XM3 nx\) D /\1 dg /' -e 's/^\(XM3Z nz\) D /\1 dg /' -e 's/^\(XM3O O\) DO /\1 dog /' \
-    -e 's/^\.ends/vprobex D dg dc 0 ac 0\niprobex 0 dg dc 0 ac 0\nvprobeo DO dog dc 0 ac 0\niprobeo 0 dog dc 0 ac 0\n.ends/' \
-    "$root/build/xschem/cfoa.spice" > "$work/cfoa_probe.spice"
-grep -q '^vprobex' "$work/cfoa_probe.spice"
-
 # device list for the headroom bench
 awk '/^X/ && /sg13_hv_/ { print $1 }' "$root/build/xschem/cfoa.spice" > "$work/devices_cfoa.txt"
 awk '/^X/ && /sg13_hv_/ { print $1 }' "$root/build/xschem/offset_comp.spice" > "$work/devices_comp.txt"
@@ -68,7 +56,7 @@ awk '/^X/ && /sg13_hv_/ { print $1 }' "$root/build/xschem/offset_comp.spice" > "
 } > "$work/margins.inc"
 
 # run every deck
-for deck in cfoa_ac cfoa_loops cfoa_noise cfoa_headroom; do
+for deck in cfoa_ac cfoa_noise cfoa_headroom; do
     sed -e "/^\* device margins/r $work/margins.inc" "$root/design/$deck.sp" > "$work/$deck.sp"
     echo "run_cfoa: $deck at $corner ($vdd V, $temp C)"
     (cd "$work" && ngspice -b "$deck.sp" > "$deck.log" 2>&1) || { echo "run_cfoa: $deck failed, see $work/$deck.log" >&2; exit 1; }
