@@ -24,8 +24,10 @@ foreach shift -0.4 0 0.4
     echo case dy=$shift ix=$load
     let x_minus_y_mv = 1000 * (v(x) - v(y))
     let o_minus_z_mv = 1000 * (v(o) - v(z))
+    let z_current_ua = -1e6 * i(vz)
     echo margin x_minus_y_mv $&x_minus_y_mv
     echo margin o_minus_z_mv $&o_minus_z_mv
+    echo margin z_current_ua $&z_current_ua
 * device margins, Vds - Vdsat in volts
   end
 end

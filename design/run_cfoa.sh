@@ -56,11 +56,12 @@ awk '/^X/ && /sg13_hv_/ { print $1 }' "$root/build/xschem/offset_comp.spice" > "
 } > "$work/margins.inc"
 
 # run every deck
-for deck in cfoa_ac cfoa_noise cfoa_headroom; do
+for deck in cfoa_ac cfoa_noise cfoa_headroom cfoa_startup; do
     sed -e "/^\* device margins/r $work/margins.inc" "$root/design/$deck.sp" > "$work/$deck.sp"
     echo "run_cfoa: $deck at $corner ($vdd V, $temp C)"
     (cd "$work" && ngspice -b "$deck.sp" > "$deck.log" 2>&1) || { echo "run_cfoa: $deck failed, see $work/$deck.log" >&2; exit 1; }
-    if grep -qiE '^error|failed' "$work/$deck.log"; then
+    # gmin and source stepping may give way to the transient operating point outside the window
+    if grep -iE '^error|failed' "$work/$deck.log" | grep -qv 'stepping failed'; then
         echo "run_cfoa: $deck reported an error, see $work/$deck.log" >&2
         exit 1
     fi
