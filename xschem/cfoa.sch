@@ -199,7 +199,7 @@ T {0.5 pF, holds the cascode gates at 70 MHz} 4230 40 0 0 0.18 0.18 {}
 T {Steering} -300 240 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RCP
 w=0.5u
-l=188u
+l=94u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -208,21 +208,21 @@ m=1
 }
 C {lab_pin.sym} 0 230 0 0 {name=l45 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 0 290 0 0 {name=l46 sig_type=std_logic lab=VCPF}
-T {100 kohm} 30 300 0 0 0.18 0.18 {}
+T {50 kohm} 30 300 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 300 260 0 0 {name=CCP
 model=cap_cmim
-w=14.5u
-l=14.5u
+w=11.5u
+l=11.5u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 300 230 0 0 {name=l47 sig_type=std_logic lab=VCPF}
 C {lab_pin.sym} 300 290 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {0.32 pF, 5 MHz, filters the offset loop noise} 330 300 0 0 0.18 0.18 {}
+T {0.2 pF, 16 MHz, filters the offset loop noise} 330 300 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 260 0 0 {name=MSP
 l=1u
-w=32u
-ng=4
+w=24u
+ng=3
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -231,10 +231,10 @@ C {lab_pin.sym} 620 290 0 0 {name=l49 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 580 260 0 1 {name=l50 sig_type=std_logic lab=VCPF}
 C {lab_pin.sym} 620 230 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 260 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {Icp steering, four copies of the VCP diode, 0 to 160 uA} 630 300 0 0 0.18 0.18 {}
+T {Icp steering, three copies of the VCP diode, 0 to 120 uA} 630 300 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 900 260 0 0 {name=RCN
 w=0.5u
-l=188u
+l=94u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -243,21 +243,21 @@ m=1
 }
 C {lab_pin.sym} 900 230 0 0 {name=l53 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 900 290 0 0 {name=l54 sig_type=std_logic lab=VCNF}
-T {100 kohm} 930 300 0 0 0.18 0.18 {}
+T {50 kohm} 930 300 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 260 0 0 {name=CCN
 model=cap_cmim
-w=14.5u
-l=14.5u
+w=11.5u
+l=11.5u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1200 230 0 0 {name=l55 sig_type=std_logic lab=VCNF}
 C {lab_pin.sym} 1200 290 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {0.32 pF} 1230 300 0 0 0.18 0.18 {}
+T {0.2 pF} 1230 300 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 260 0 0 {name=MSN
 l=1u
-w=16u
-ng=4
+w=12u
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -266,12 +266,12 @@ C {lab_pin.sym} 1520 230 0 0 {name=l57 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 1480 260 0 1 {name=l58 sig_type=std_logic lab=VCNF}
 C {lab_pin.sym} 1520 290 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 260 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {Icn steering, four copies of the VCN diode, 0 to 160 uA} 1530 300 0 0 0.18 0.18 {}
+T {Icn steering, three copies of the VCN diode, 0 to 120 uA} 1530 300 0 0 0.18 0.18 {}
 T {Input buffer} -300 500 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MCSP
 l=1u
-w=24u
-ng=3
+w=32u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -280,7 +280,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l61 sig_type=std_logic lab=AP}
 C {lab_pin.sym} -20 520 0 1 {name=l62 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 490 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 520 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {Icp base, 60 uA} 30 560 0 0 0.18 0.18 {}
+T {Icp base, 80 uA} 30 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 520 0 0 {name=MLSP
 l=0.45u
 w=22.5u
@@ -296,8 +296,8 @@ C {lab_pin.sym} 320 520 0 0 {name=l68 sig_type=std_logic lab=AP}
 T {own well, Vsg near Vgs of MXN, drain returns the gate current of MXN to Z} 330 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 520 0 0 {name=MCSN
 l=1u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -306,7 +306,7 @@ C {lab_pin.sym} 620 490 0 0 {name=l69 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 580 520 0 1 {name=l70 sig_type=std_logic lab=VBNF}
 C {lab_pin.sym} 620 550 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 520 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {Icn base, 20 uA} 630 560 0 0 0.18 0.18 {}
+T {Icn base, 40 uA} 630 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=MLSN
 l=0.45u
 w=8u
@@ -523,8 +523,8 @@ C {lab_pin.sym} 3320 780 0 0 {name=l132 sig_type=std_logic lab=VSS}
 T {Z-side cascode} 3330 820 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 780 0 0 {name=MSPZ
 l=1u
-w=32u
-ng=4
+w=24u
+ng=3
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -562,8 +562,8 @@ C {lab_pin.sym} 4220 780 0 0 {name=l144 sig_type=std_logic lab=SPZ}
 T {cascode, keeps the copies' capacitance off Z} 4230 820 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4500 780 0 0 {name=MSNZ
 l=1u
-w=16u
-ng=4
+w=12u
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
