@@ -332,7 +332,7 @@ C {lab_pin.sym} 1220 490 0 0 {name=l77 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1180 520 0 1 {name=l78 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 1220 550 0 0 {name=l79 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1220 520 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {X follower, about 0.17 mA idle} 1230 560 0 0 0.18 0.18 {}
+T {X follower, about 0.18 mA idle} 1230 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 520 0 0 {name=MXP
 l=0.45u
 w=40u
