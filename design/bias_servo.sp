@@ -25,7 +25,7 @@ xdut vdd 0 iref ib1 ib2 ib3 bias
 
 * copy of the servo's gm reference
 vrcopy rcopy 0 1
-xrcopy rcopy 0 0 rppd w=0.5u l=35.2u b=0
+xrcopy rcopy 0 0 rppd w=0.5u l=33.5u b=0
 
 .control
 op

@@ -12,8 +12,8 @@ C {iopin.sym} -400 -410 0 0 {name=p4 lab=IB1}
 C {iopin.sym} -400 -380 0 0 {name=p5 lab=IB2}
 C {iopin.sym} -400 -350 0 0 {name=p6 lab=IB3}
 T {Replica scale} -300 240 0 0 0.4 0.4 {}
-C {code_shown.sym} 0 300 0 0 {name=PARAMS only_toplevel=false value=".param replica_ratio=7.5 branch_ratio=8"}
-T {replica_ratio is the CFOA X follower width over the replica width; branch_ratio is the beta-multiplier ratio} 300 260 0 0 0.18 0.18 {}
+C {code_shown.sym} 0 300 0 0 {name=PARAMS only_toplevel=false value=".param replica_ratio=8 branch_ratio=8"}
+T {replica_ratio is the CFOA X follower width (MXN 48 um, MXP 40 um, 8 fingers) over the replica width; branch_ratio is the beta-multiplier ratio} 300 260 0 0 0.18 0.18 {}
 T {Reference} -300 540 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MCI
 l=1u
@@ -159,7 +159,7 @@ T {matched to MP1} 330 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=MRP1
 l=0.45u
 w='40u/replica_ratio'
-ng=1
+ng='8/replica_ratio'
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -168,11 +168,11 @@ C {lab_pin.sym} 620 1170 0 0 {name=l41 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 580 1200 0 1 {name=l42 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 620 1230 0 0 {name=l43 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 620 1200 0 0 {name=l44 sig_type=std_logic lab=t1}
-T {replica of the PMOS X follower, own well} 630 1240 0 0 0.18 0.18 {}
+T {replica of MXP, own well, 5 um fingers} 630 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1200 0 0 {name=MRN1
 l=0.45u
-w='20u/replica_ratio'
-ng=1
+w='48u/replica_ratio'
+ng='8/replica_ratio'
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -181,10 +181,10 @@ C {lab_pin.sym} 920 1170 0 0 {name=l45 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 880 1200 0 1 {name=l46 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 920 1230 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1200 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {replica of the NMOS X follower} 930 1240 0 0 0.18 0.18 {}
+T {replica of MXN, 6 um fingers} 930 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RG
 w=0.5u
-l=35.2u
+l=33.5u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -193,11 +193,11 @@ m=1
 }
 C {lab_pin.sym} 1200 1170 0 0 {name=l49 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1200 1230 0 0 {name=l50 sig_type=std_logic lab=u2}
-T {gm reference, 18 kohm sets 20 uA at tt} 1230 1240 0 0 0.18 0.18 {}
+T {gm reference, 17 kohm sets 20 uA at tt} 1230 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1200 0 0 {name=MRP2
 l=0.45u
 w='branch_ratio*40u/replica_ratio'
-ng=1
+ng='branch_ratio*8/replica_ratio'
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -209,8 +209,8 @@ C {lab_pin.sym} 1520 1200 0 0 {name=l54 sig_type=std_logic lab=u2}
 T {branch_ratio times MRP1} 1530 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1200 0 0 {name=MRN2
 l=0.45u
-w='branch_ratio*20u/replica_ratio'
-ng=1
+w='branch_ratio*48u/replica_ratio'
+ng='branch_ratio*8/replica_ratio'
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -263,7 +263,7 @@ T {pulls the servo gate down from the zero state} 630 1540 0 0 0.18 0.18 {}
 T {Output mirrors} -300 1740 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MP3
 l=2u
-w=8u
+w=7u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -273,7 +273,7 @@ C {lab_pin.sym} 20 1770 0 0 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1800 0 1 {name=l72 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 1830 0 0 {name=l73 sig_type=std_logic lab=no}
 C {lab_pin.sym} 20 1800 0 0 {name=l74 sig_type=std_logic lab=VDD}
-T {servo copy, drain VSS-referenced like MP1} 30 1840 0 0 0.18 0.18 {}
+T {7/8 of the replica current, 20 uA at tt; drain VSS-referenced like MP1} 30 1840 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1800 0 0 {name=MCS
 l=1u
 w=4u
@@ -320,99 +320,183 @@ spiceprefix=X
 C {lab_pin.sym} 1200 1770 0 0 {name=l85 sig_type=std_logic lab=no}
 C {lab_pin.sym} 1200 1830 0 0 {name=l86 sig_type=std_logic lab=VSS}
 T {0.5 pF, holds the cascode gate} 1230 1840 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1800 0 0 {name=MC1
+C {sg13g2_pr/cap_cmim.sym} 1500 1800 0 0 {name=CBR
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 1770 0 0 {name=l87 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1500 1830 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {1 pF, holds the reference gate to VSS at 70 MHz} 1530 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1800 0 0 {name=MC1
 l=1u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 1770 0 0 {name=l87 sig_type=std_logic lab=IB1}
-C {lab_pin.sym} 1480 1800 0 1 {name=l88 sig_type=std_logic lab=no}
-C {lab_pin.sym} 1520 1830 0 0 {name=l89 sig_type=std_logic lab=nc1}
-C {lab_pin.sym} 1520 1800 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {cascode} 1530 1840 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1800 0 0 {name=MO1
+C {lab_pin.sym} 1820 1770 0 0 {name=l89 sig_type=std_logic lab=IB1}
+C {lab_pin.sym} 1780 1800 0 1 {name=l90 sig_type=std_logic lab=no}
+C {lab_pin.sym} 1820 1830 0 0 {name=l91 sig_type=std_logic lab=nc1}
+C {lab_pin.sym} 1820 1800 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {cascode, servo half} 1830 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1800 0 0 {name=MO1
 l=2u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 1770 0 0 {name=l91 sig_type=std_logic lab=nc1}
-C {lab_pin.sym} 1780 1800 0 1 {name=l92 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 1820 1830 0 0 {name=l93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 1800 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {long mirror device} 1830 1840 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1800 0 0 {name=MC2
+C {lab_pin.sym} 2120 1770 0 0 {name=l93 sig_type=std_logic lab=nc1}
+C {lab_pin.sym} 2080 1800 0 1 {name=l94 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 2120 1830 0 0 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 1800 0 0 {name=l96 sig_type=std_logic lab=VSS}
+T {10 uA at tt from the servo} 2130 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1800 0 0 {name=MCR1
 l=1u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 1770 0 0 {name=l95 sig_type=std_logic lab=IB2}
-C {lab_pin.sym} 2080 1800 0 1 {name=l96 sig_type=std_logic lab=no}
-C {lab_pin.sym} 2120 1830 0 0 {name=l97 sig_type=std_logic lab=nc2}
-C {lab_pin.sym} 2120 1800 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1800 0 0 {name=MO2
+C {lab_pin.sym} 2420 1770 0 0 {name=l97 sig_type=std_logic lab=IB1}
+C {lab_pin.sym} 2380 1800 0 1 {name=l98 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 2420 1830 0 0 {name=l99 sig_type=std_logic lab=nr1}
+C {lab_pin.sym} 2420 1800 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {cascode, fixed half} 2430 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MOR1
 l=2u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 1770 0 0 {name=l99 sig_type=std_logic lab=nc2}
-C {lab_pin.sym} 2380 1800 0 1 {name=l100 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 2420 1830 0 0 {name=l101 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 1800 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MC3
+C {lab_pin.sym} 20 1970 0 0 {name=l101 sig_type=std_logic lab=nr1}
+C {lab_pin.sym} -20 2000 0 1 {name=l102 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 20 2030 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2000 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {10 uA from IREF} 30 2040 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2000 0 0 {name=MC2
 l=1u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1970 0 0 {name=l103 sig_type=std_logic lab=IB3}
-C {lab_pin.sym} -20 2000 0 1 {name=l104 sig_type=std_logic lab=no}
-C {lab_pin.sym} 20 2030 0 0 {name=l105 sig_type=std_logic lab=nc3}
-C {lab_pin.sym} 20 2000 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 2000 0 0 {name=MO3
+C {lab_pin.sym} 320 1970 0 0 {name=l105 sig_type=std_logic lab=IB2}
+C {lab_pin.sym} 280 2000 0 1 {name=l106 sig_type=std_logic lab=no}
+C {lab_pin.sym} 320 2030 0 0 {name=l107 sig_type=std_logic lab=nc2}
+C {lab_pin.sym} 320 2000 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2000 0 0 {name=MO2
 l=2u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1970 0 0 {name=l107 sig_type=std_logic lab=nc3}
-C {lab_pin.sym} 280 2000 0 1 {name=l108 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 320 2030 0 0 {name=l109 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 2000 0 0 {name=l110 sig_type=std_logic lab=VSS}
-T {Wire load estimates} -300 2240 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2300 0 0 {name=CWI model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 2270 0 0 {name=l111 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 0 2330 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 2300 0 0 {name=CWG model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 2270 0 0 {name=l113 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 300 2330 0 0 {name=l114 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 2300 0 0 {name=CWT1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 2270 0 0 {name=l115 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 600 2330 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 2300 0 0 {name=CWT2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 2270 0 0 {name=l117 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 900 2330 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 2300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 2270 0 0 {name=l119 sig_type=std_logic lab=IB1}
-C {lab_pin.sym} 1200 2330 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 2300 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 2270 0 0 {name=l121 sig_type=std_logic lab=IB2}
-C {lab_pin.sym} 1500 2330 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 2300 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 2270 0 0 {name=l123 sig_type=std_logic lab=IB3}
-C {lab_pin.sym} 1800 2330 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 1970 0 0 {name=l109 sig_type=std_logic lab=nc2}
+C {lab_pin.sym} 580 2000 0 1 {name=l110 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 620 2030 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 2000 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 2000 0 0 {name=MCR2
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1970 0 0 {name=l113 sig_type=std_logic lab=IB2}
+C {lab_pin.sym} 880 2000 0 1 {name=l114 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 920 2030 0 0 {name=l115 sig_type=std_logic lab=nr2}
+C {lab_pin.sym} 920 2000 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2000 0 0 {name=MOR2
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1970 0 0 {name=l117 sig_type=std_logic lab=nr2}
+C {lab_pin.sym} 1180 2000 0 1 {name=l118 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1220 2030 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 2000 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2000 0 0 {name=MC3
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1970 0 0 {name=l121 sig_type=std_logic lab=IB3}
+C {lab_pin.sym} 1480 2000 0 1 {name=l122 sig_type=std_logic lab=no}
+C {lab_pin.sym} 1520 2030 0 0 {name=l123 sig_type=std_logic lab=nc3}
+C {lab_pin.sym} 1520 2000 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2000 0 0 {name=MO3
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 1970 0 0 {name=l125 sig_type=std_logic lab=nc3}
+C {lab_pin.sym} 1780 2000 0 1 {name=l126 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 1820 2030 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 2000 0 0 {name=l128 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2000 0 0 {name=MCR3
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 1970 0 0 {name=l129 sig_type=std_logic lab=IB3}
+C {lab_pin.sym} 2080 2000 0 1 {name=l130 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 2120 2030 0 0 {name=l131 sig_type=std_logic lab=nr3}
+C {lab_pin.sym} 2120 2000 0 0 {name=l132 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2000 0 0 {name=MOR3
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 1970 0 0 {name=l133 sig_type=std_logic lab=nr3}
+C {lab_pin.sym} 2380 2000 0 1 {name=l134 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2420 2030 0 0 {name=l135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 2000 0 0 {name=l136 sig_type=std_logic lab=VSS}
+T {Wire load estimates} -300 2440 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2500 0 0 {name=CWI model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 2470 0 0 {name=l137 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 0 2530 0 0 {name=l138 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 2500 0 0 {name=CWG model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 2470 0 0 {name=l139 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 300 2530 0 0 {name=l140 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 2500 0 0 {name=CWT1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 2470 0 0 {name=l141 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 600 2530 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 2500 0 0 {name=CWT2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 900 2470 0 0 {name=l143 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 900 2530 0 0 {name=l144 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 2500 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 2470 0 0 {name=l145 sig_type=std_logic lab=IB1}
+C {lab_pin.sym} 1200 2530 0 0 {name=l146 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1500 2500 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1500 2470 0 0 {name=l147 sig_type=std_logic lab=IB2}
+C {lab_pin.sym} 1500 2530 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 2500 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1800 2470 0 0 {name=l149 sig_type=std_logic lab=IB3}
+C {lab_pin.sym} 1800 2530 0 0 {name=l150 sig_type=std_logic lab=VSS}
