@@ -18,7 +18,7 @@ C {iopin.sym} -400 -230 0 0 {name=p10 lab=VCTL}
 T {Averaging} -300 240 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RAP
 w=0.5u
-l=48u
+l=16u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -30,7 +30,7 @@ C {lab_pin.sym} 0 330 0 0 {name=l2 sig_type=std_logic lab=VPF}
 T {light load on Y} 30 340 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RAN
 w=0.5u
-l=48u
+l=16u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -179,8 +179,8 @@ T {matched to RML1} 2430 640 0 0 0.18 0.18 {}
 T {Loop capacitor} -300 1040 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=CL1
 model=cap_cmim
-w=36u
-l=36u
+w=33u
+l=33u
 m=1
 spiceprefix=X
 }
@@ -189,8 +189,8 @@ C {lab_pin.sym} 0 1130 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {2 pF to VSS} 30 1140 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1100 0 0 {name=CL2
 model=cap_cmim
-w=36u
-l=36u
+w=33u
+l=33u
 m=1
 spiceprefix=X
 }
