@@ -2,27 +2,27 @@
 
 ## Bias mirrors and gm servo
 
-The bias cell sinks one current for each CFOA core (IB1, IB2) and one for out_buf (IB3). All three are servo-scaled copies of one current, so the follower conductances of every stage track the rppd resistors of the filter. IB3 is servo-scaled as well, because the output resistance of out_buf sits in series with its rppd divider. At tt each output is 20 uA.
+The bias cell sinks one current for each CFOA core (IB1, IB2) and one for out_buf (IB3). Each output is the sum of two cascoded 10 uA sinks at tt. One half is a copy of the gm servo's current and moves with it, and the other half is a fixed copy of IREF. IB3 is built the same way, because the output resistance of out_buf sits in series with its rppd divider.
 
-The servo is a constant-gm loop in the manner of a beta multiplier, built from a replica of the CFOA's X follower pair. Each of its two branches holds an NMOS diode (MRN1, MRN2) under a PMOS diode in its own well (MRP1, MRP2), so the stack voltage is Vgs + Vsg of the pair and neither device has body effect. The second branch is `branch_ratio` times wider and carries the rppd RG in series. The amplifier MA, MB, MLA and MLB drives the common gate of the PMOS sources MP1 and MP2 until both stacks reach the same voltage at equal currents. The small-signal resistance of the pair, 1/(gm_n + gm_p), is then a fixed fraction of RG at every corner and temperature. MP3 copies the branch current into the cascoded NMOS output mirrors (MCS, MOS, MC1 to MC3, MO1 to MO3).
+The servo is a constant-gm loop in the manner of a beta multiplier, built from a replica of the CFOA's X follower pair. Each of its two branches holds an NMOS diode (MRN1, MRN2) under a PMOS diode in its own well (MRP1, MRP2), so the stack voltage is Vgs + Vsg of the pair and neither device has body effect. The second branch is `branch_ratio` times wider and carries the rppd RG in series. The amplifier MA, MB, MLA and MLB drives the common gate of the PMOS sources MP1 and MP2 until both stacks reach the same voltage at equal currents. The small-signal resistance of the replica pair, 1/(gm_n + gm_p), is then a fixed fraction of RG at every corner and temperature. MP3 copies 7/8 of the branch current into the output mirror (MCS, MOS), whose half-size copies MC1 to MC3 and MO1 to MO3 give the servo halves. MCR1 to MCR3 and MOR1 to MOR3 give the fixed halves from the IREF diodes MCI and MI.
 
-The replica is a scaled copy of the CFOA's X followers at the same length and current density. One parameter line in the schematic sets both ratios:
+The replica is one finger of each X follower of `cfoa` (MXN, 48/0.45 um in 8 fingers, and MXP, 40/0.45 um in 8 fingers), so it has their length and finger width. At tt it carries 22.9 uA, which is the density of the 183 uA that the followers carry with 20 uA at IB. One parameter line in the schematic sets both ratios:
 
 | Parameter | Value | Meaning |
 |---|---|---|
-| `replica_ratio` | 7.5 | CFOA X follower width over replica width, so 0.15 mA in the followers matches 20 uA in the replica |
-| `branch_ratio` | 8 | width of the second branch over the first |
+| `replica_ratio` | 8 | CFOA X follower width over replica width, with the finger count scaled alike |
+| `branch_ratio` | 8 | width and finger count of the second branch over the first |
 
-The replica sizes are placeholders for an NMOS follower of 20/0.45 um and a PMOS follower of 40/0.45 um. When the follower sizes change, change the widths in the note beside MRN1 and MRP1 only if the follower length changes too. Otherwise a new `replica_ratio` is enough. A `branch_ratio` of 8 was chosen over 4 because it flattens the tracking over temperature (table below).
+The output takes only half of the servo's correction because the CFOA's translinear loop already moves its follower current with the corner. At a fixed IB the followers carry 149 uA at ss_cold and 211 uA at ff_hot against 183 uA at tt, which holds the CFOA's Rn within -3% and +10% of rppd. A full servo doubled that correction and left Rn at +14% (ss_cold) and -8% (ff_hot) against rppd (table below).
 
-The 20 uA reference that the bench sources into IREF still feeds the cell. It sets the amplifier tail (MT, 10 uA) through the diodes MCI and MI. The output currents follow the servo, not IREF.
+The 20 uA that the bench sources into IREF also sets the servo amplifier's tail (MT, 10 uA).
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | |
 | IREF | input | 20 uA sourced by the bench, pin at two gate-source voltages above VSS |
-| IB1, IB2 | output | one core each, 20 uA at tt, servo-scaled |
-| IB3 | output | out_buf, 20 uA at tt, servo-scaled |
+| IB1, IB2 | output | one core each, 20 uA at tt, half servo-scaled |
+| IB3 | output | out_buf, 20 uA at tt, half servo-scaled |
 
 ### Loop and start-up
 
@@ -34,33 +34,48 @@ A loop of this kind also has a zero-current state. MSP (a weak, long PMOS) pulls
 
 ### Design runs
 
-You run both decks of one corner with `design/run_bias.sh CORNER` after `make netlists`, where CORNER is `tt`, `ss_cold`, `ff_hot`, `tt_cold` and `tt_hot` (tt models at 3.3 V and -20 or 85 C), `ff_hot_3v0`, `sf_rcbcs` (sf models, RC bcs, 3.3 V, 27 C) or `fs_rcwcs`. The script writes to `build/design/bias_CORNER`. `design/bias_servo.sp` prints the replica's 1/(gm_n + gm_p), RG, their ratio, the output current and its sensitivity to VDD. The figures below were printed by that script on 2026-12-23, on the schematic. Rn is the replica figure divided by `replica_ratio`, so it is the follower pair's 1/(gm_n + gm_p) at 0.15 mA without body effect.
+You run both decks of one corner with `design/run_bias.sh CORNER` after `make netlists`, where CORNER is `tt`, `ss_cold`, `ff_hot`, `tt_cold` and `tt_hot` (tt models at 3.3 V and -20 or 85 C), `ff_hot_3v0`, `sf_rcbcs` (sf models, RC bcs, 3.3 V, 27 C) or `fs_rcwcs`. The script writes to `build/design/bias_CORNER`. `design/bias_servo.sp` prints the replica's 1/(gm_n + gm_p), RG, their ratio, the output current and its sensitivity to VDD. The figures below were printed by that script on 2026-12-23, on the schematic. The column Rn is the replica figure divided by `replica_ratio`, which is the follower pair's 1/(gm_n + gm_p) at its density, without body effect.
 
-| Corner | Rn (ohm) | RG (kohm) | Rn x 7.5 / RG | IB (uA) | pm_deg | UGF (MHz) | start_us | DC (%/V) | 70 MHz, source (%/V) | 70 MHz, core copy (%/V) | 70 MHz, copy with 1 pF (%/V) |
+| Corner | Rn (ohm) | RG (kohm) | Rn x 8 / RG | IB (uA) | pm_deg | UGF (MHz) | start_us | DC (%/V) | 70 MHz, source (%/V) | 70 MHz, core copy (%/V) | 70 MHz, copy with 1 pF (%/V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 455 | 18.02 | 0.1895 | 20.06 | 80.8 | 7.33 | 0.364 | 0.18 | 1.34 | 56 | 14 |
-| ss_cold | 497 | 19.67 | 0.1896 | 14.46 | 80.7 | 7.28 | 0.433 | 0.26 | 1.32 | 83 | 18 |
-| ff_hot | 416 | 16.40 | 0.1901 | 28.81 | 81.2 | 7.14 | 0.320 | 0.16 | 1.29 | 36 | 10 |
-| tt, -20 C | 457 | 17.89 | 0.1914 | 16.19 | 80.4 | 7.83 | 0.364 | 0.14 | 1.55 | 69 | 16 |
-| tt, 85 C | 458 | 18.21 | 0.1885 | 25.10 | 81.4 | 6.62 | 0.370 | 0.32 | 1.11 | 45 | 11 |
-| ff, 85 C, 3.0 V | 416 | 16.40 | 0.1902 | 28.65 | 81.3 | 7.06 | 0.342 | 1.09 | 1.59 | 36 | 10 |
-| sf, RC bcs | 416 | 16.23 | 0.1923 | 23.70 | 81.2 | 7.58 | 0.336 | 0.28 | 1.56 | 44 | 12 |
-| fs, RC wcs | 494 | 19.80 | 0.1871 | 17.32 | 80.5 | 7.09 | 0.397 | 0.13 | 1.16 | 69 | 15 |
+| tt | 339 | 17.15 | 0.1579 | 19.92 | 80.7 | 7.81 | 0.352 | 0.10 | 0.67 | 57 | 14 |
+| ss_cold | 366 | 18.73 | 0.1561 | 17.99 | 80.4 | 7.97 | 0.403 | 0.16 | 0.63 | 68 | 16 |
+| ff_hot | 314 | 15.61 | 0.1609 | 22.98 | 81.1 | 7.41 | 0.314 | 0.09 | 0.70 | 45 | 12 |
+| tt, -20 C | 333 | 17.04 | 0.1564 | 18.97 | 80.1 | 8.66 | 0.337 | 0.08 | 0.75 | 60 | 15 |
+| tt, 85 C | 347 | 17.33 | 0.1602 | 21.33 | 81.4 | 6.84 | 0.362 | 0.16 | 0.58 | 53 | 12 |
+| ff, 85 C, 3.0 V | 314 | 15.61 | 0.1610 | 22.92 | 81.2 | 7.34 | 0.331 | 0.50 | 0.82 | 46 | 12 |
+| sf, RC bcs | 309 | 15.45 | 0.1599 | 21.59 | 81.0 | 8.08 | 0.323 | 0.16 | 0.81 | 49 | 13 |
+| fs, RC wcs | 368 | 18.85 | 0.1561 | 18.64 | 80.4 | 7.55 | 0.375 | 0.08 | 0.57 | 65 | 14 |
 
-The ratio of the replica's resistance to RG stays within -1.3% and +1.5% of its tt value over every case, and within 1.5% from -20 to 85 C at tt. The same replica at a fixed 20 uA moves from -16% (ss_cold) to +23% (ff_hot) against the rppd, in a scratch run on the same corners. The output current moves from 14.5 uA (ss_cold) to 28.8 uA (ff_hot), so every stage that the bias feeds must work over that range. Over 30 fixed-seed mismatch samples at tt (seeds 1 to 30, scratch runs of the same decks), the ratio has a sigma of 2.4% and the current 4.7%, `pm_deg` stays between 77.5 and 83.2 deg and `start_us` between 0.35 and 0.37 us. That spread is common to both cores, so the f0 trim takes it out.
+The servo holds its replica within -1.2% and +2.0% of its tt ratio to RG over every case. The output current moves from 18.0 uA (ss_cold) to 23.0 uA (ff_hot). Over 30 fixed-seed mismatch samples at tt (seeds 1 to 30, scratch runs of the same decks), the replica ratio has a sigma of 2.1% and the current 2.1%, `pm_deg` stays between 78.4 and 83.0 deg and `start_us` between 0.34 and 0.36 us. That spread is common to both cores, so the f0 trim takes it out.
+
+What counts is the CFOA's own Rn and Ro against rppd. These come from `design/cfoa_ac.sp` run in the run folder with its ideal 20 uA IB sources replaced by two bias cells (scratch runs, 2026-12-23, schematic, the cfoa as merged):
+
+| Corner | Rn/rppd, fixed IB | Rn/rppd, bias cell | Ro/rppd, fixed IB | Ro/rppd, bias cell |
+|---|---|---|---|---|
+| tt | 0.1446 | 0.1449 | 0.0825 | 0.0827 |
+| ss_cold | 0.1402 | 0.1498 | 0.0786 | 0.0847 |
+| ff_hot | 0.1589 | 0.1453 | 0.0899 | 0.0824 |
+| tt, -20 C | 0.1398 | 0.1446 | 0.0802 | 0.0832 |
+| tt, 85 C | 0.1535 | 0.1474 | 0.0864 | 0.0829 |
+| sf, RC bcs | 0.1649 | 0.1555 | 0.0907 | 0.0862 |
+| fs, RC wcs | 0.1386 | 0.1444 | 0.0757 | 0.0794 |
+
+With the bias cell, Rn tracks rppd within -0.2% and +1.7% from -20 to 85 C at tt and within +3.4% at the three corners, against -3.3% to +6.2% and +9.9% at a fixed IB. The sf crossing still leaves +7.3%. The half-and-half split was set from the tt, ss_cold and ff_hot rows, and a larger servo share would help ff_hot and sf but hurt ss_cold.
 
 ### Supply sensitivity
 
-The DC sensitivity is the change of IB1 for 0.1 V either side of the corner's supply, relative to IB1. It stays below 0.32%/V except at ff, 85 C and 3.0 V, where the PMOS sources approach triode at 29 uA and it reaches 1.1%/V. The servo holds its own branch current against VDD, and MP3 has its drain referred to VSS like MP1 and MP2, so its Vds moves with VDD exactly as theirs does.
+The DC sensitivity is the change of IB1 for 0.1 V either side of the corner's supply, relative to IB1. It stays at or below 0.16%/V except at ff, 85 C and 3.0 V, where the servo's PMOS sources approach triode and it reaches 0.5%/V. The servo holds its own branch current against VDD, and MP3 has its drain referred to VSS like MP1 and MP2, so its Vds moves with VDD exactly as theirs does.
 
-At 70 MHz the output as a current source (IB2 held at a fixed voltage against VSS) moves by 1.1 to 1.6% of its value per volt of supply. CC holds the PMOS gates to VDD, and CB (1 pF) and CBC (0.5 pF) hold the output mirror gates to VSS. The column "core copy" is the current in a PMOS copy of an 8/1 um diode load at IB1, as a core mirrors its bias: 36 to 83%/V. That path is the capacitance of the IB node to VSS (the output cascode's drain and the wire), which moves the load diode's gate with VDD. It is not in the bias cell, and a 1 pF capacitor from the diode's gate to VDD lowers it to 10 to 18%/V. Each block that takes a current from IB1 to IB3 should therefore decouple its diode to VDD, or filter the gate line of its mirrors.
+At 70 MHz the output as a current source (IB2 held at a fixed voltage against VSS) moves by 0.57 to 0.82% of its value per volt of supply. CC holds the PMOS gates to VDD, and CB, CBR (1 pF each) and CBC (0.5 pF) hold the output mirror gates to VSS. The column "core copy" is the current in a PMOS copy of an 8/1 um diode load at IB1, as a core mirrors its bias: 45 to 68%/V. That path is the capacitance of the IB node to VSS (the output cascodes' drains and the wire), which moves the load diode's gate with VDD. It is not in the bias cell, and a 1 pF capacitor from the diode's gate to VDD lowers it to 12 to 16%/V. Each block that takes a current from IB1 to IB3 should therefore decouple its diode to VDD, or filter the gate line of its mirrors as `cfoa` does.
 
 ### Design failures
 
 | Failure | Cause | Fix |
 |---|---|---|
 | In the first servo at tt and -20 C, the two stacks settled 25 mV apart and the current read 28 uA against 30 uA at 27 C. | The start-up pull-down was still half on (its gate at 0.75 V), because MSN was too weak against the pull-up MSP. | MSP became 0.5/40 um and MSN 4/1 um, and the start-up gate now sits below 30 mV at every corner. |
-| With a `branch_ratio` of 4, the replica's resistance moved -4.7% against RG from -20 to 85 C at tt. | The follower pair runs away from square law at this density, and the beta-multiplier condition holds 1/gm only in square law. | A `branch_ratio` of 8 with RG rescaled for 20 uA, which leaves 1.5%. Ratios of 6 and 12 gave 2.6% and 0.8% over temperature, 12 with a wider second branch. |
+| With the placeholder replica (NMOS 2.7/0.45 um at 20 uA) and a `branch_ratio` of 4, the replica's resistance moved -4.7% against RG from -20 to 85 C at tt. | The follower pair runs away from square law at that density, and the beta-multiplier condition holds 1/gm only in square law. | A `branch_ratio` of 8, which left 1.5%. At the density of the class-AB cfoa's followers, ratios of 4 to 8 all gave +2.4 to +2.6% over temperature, and 8 was kept. |
+| With the full servo on each output, the class-AB cfoa's Rn moved +14% (ss_cold) and -8% (ff_hot) against rppd, worse than at a fixed IB. | The cfoa's translinear loop already moves the follower current with the corner, so the servo's correction came twice. | Half of each output comes from the servo and half from IREF. |
 | The output, held at a fixed voltage, moved by 10%/V of supply at 70 MHz. | The output mirror gate had 0.15 pF to VSS, and the cascode gate none, against the drain capacitance of MP3 to VDD. | CB is 1 pF and CBC 0.5 pF, which gives 1.1 to 1.6%/V. |
 
 ## Common-mode reference
