@@ -13,7 +13,7 @@ C {iopin.sym} -400 -380 0 0 {name=p5 lab=IB2}
 C {iopin.sym} -400 -350 0 0 {name=p6 lab=IB3}
 T {Replica scale} -300 240 0 0 0.4 0.4 {}
 C {code_shown.sym} 0 300 0 0 {name=PARAMS only_toplevel=false value=".param replica_ratio=8 branch_ratio=8"}
-T {replica_ratio is the CFOA X follower width (MXN 48 um, MXP 40 um, 8 fingers) over the replica width; branch_ratio is the beta-multiplier ratio} 300 260 0 0 0.18 0.18 {}
+T {replica_ratio is the CFOA X follower width (MXN 48 um, MXP 40 um, 8 fingers) over the replica width. branch_ratio is the beta-multiplier ratio.} 300 260 0 0 0.18 0.18 {}
 T {Reference} -300 540 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MCI
 l=1u
@@ -273,7 +273,7 @@ C {lab_pin.sym} 20 1770 0 0 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1800 0 1 {name=l72 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 1830 0 0 {name=l73 sig_type=std_logic lab=no}
 C {lab_pin.sym} 20 1800 0 0 {name=l74 sig_type=std_logic lab=VDD}
-T {7/8 of the replica current, 20 uA at tt; drain VSS-referenced like MP1} 30 1840 0 0 0.18 0.18 {}
+T {7/8 of the replica current, drain held like that of MP1} 30 1840 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1800 0 0 {name=MCS
 l=1u
 w=4u

@@ -49,7 +49,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 600 270 0 0 {name=l5 sig_type=std_logic lab=VPF}
 C {lab_pin.sym} 600 330 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {with the pair's gates, a pole near 9 MHz} 630 340 0 0 0.18 0.18 {}
+T {with the pair's gates, a pole near 28 MHz} 630 340 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=CAN
 model=cap_cmim
 w=8u
@@ -186,7 +186,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 0 1070 0 0 {name=l41 sig_type=std_logic lab=VINT}
 C {lab_pin.sym} 0 1130 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {2 pF to VSS} 30 1140 0 0 0.18 0.18 {}
+T {1.7 pF to VSS} 30 1140 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1100 0 0 {name=CL2
 model=cap_cmim
 w=33u
@@ -196,7 +196,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 300 1070 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 300 1130 0 0 {name=l44 sig_type=std_logic lab=VINT}
-T {2 pF to VDD, so VINT starts at mid-supply} 330 1140 0 0 0.18 0.18 {}
+T {1.7 pF to VDD, so VINT starts at mid-supply} 330 1140 0 0 0.18 0.18 {}
 T {Subtractors} -300 1340 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MQT
 l=1u
@@ -249,7 +249,7 @@ C {lab_pin.sym} 920 1370 0 0 {name=l57 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 880 1400 0 1 {name=l58 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 920 1430 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1400 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {matches MSN in the CFOA} 930 1440 0 0 0.18 0.18 {}
+T {unit that MSN and MSNZ copy} 930 1440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1400 0 0 {name=MK1
 l=1u
 w=4u
@@ -288,4 +288,21 @@ C {lab_pin.sym} 1820 1370 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 1400 0 1 {name=l70 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1820 1430 0 0 {name=l71 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1820 1400 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {matches MSP in the CFOA} 1830 1440 0 0 0.18 0.18 {}
+T {unit that MSP and MSPZ copy} 1830 1440 0 0 0.18 0.18 {}
+T {Wire load estimates} -300 1640 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1700 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1670 0 0 {name=l73 sig_type=std_logic lab=VPF}
+C {lab_pin.sym} 0 1730 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 1700 0 0 {name=CWN model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 300 1670 0 0 {name=l75 sig_type=std_logic lab=VNRF}
+C {lab_pin.sym} 300 1730 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {equal on both averaging nodes} 330 1740 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1700 0 0 {name=CWI model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 1670 0 0 {name=l77 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 600 1730 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 1700 0 0 {name=CWCP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 900 1670 0 0 {name=l79 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 900 1730 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 1700 0 0 {name=CWCN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 1670 0 0 {name=l81 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1200 1730 0 0 {name=l82 sig_type=std_logic lab=VSS}
