@@ -76,6 +76,18 @@ These are from the project's decks run with ngspice on 2026-12-23 at each corner
 
 The benches `offset`, `comp_loop` and `startup` found the operating point without node sets at all three corners. The error amplifier's tail of 36 to 46 uA slews the 3.4 pF loop capacitor at 10 to 14 V/us, so VINT crosses its 0.6 V steering range in under 0.1 us (hand estimate).
 
+At the crossings, with the top level of the filter as it stands after out_buf was added (scratch runs, 2026-12-23, schematic):
+
+| Crossing | comp_loop U1 | comp_loop U2 | startup settle_us, U1 and U2 |
+|---|---|---|---|
+| ff, 85 C, 3.0 V | 63.4 deg, 2.00 MHz | 75.8 deg, 1.23 MHz | 0.96, 1.05 |
+| sf, RC bcs, 27 C, 3.3 V | 73.9 deg, 1.39 MHz | 80.3 deg, 0.93 MHz | 0.99, 1.13 |
+| fs, RC wcs, 27 C, 3.3 V | 68.1 deg, 1.29 MHz | 76.8 deg, 0.86 MHz | 1.29, 1.40 |
+| ss, RC bcs, -20 C, 3.0 V | 61.4 deg, 2.24 MHz | 74.2 deg, 1.40 MHz | 0.93, 1.00 |
+| ff, RC wcs, 85 C, 3.6 V | 69.6 deg, 1.28 MHz | 78.1 deg, 0.86 MHz | 1.24, 1.38 |
+
+U2's unity gain falls to 0.86 MHz where the RC corner is wcs with fast or typical devices, below the 1 MHz that the design sets at ss_cold, and the settling stays under 1.4 us.
+
 `benches/core_offset.sp` holds one cfoa_core with its own copy of the bias block. Y is at VCM through 200 ohm. X has 1 kohm to a source at VCM and 2 kohm (Rq) to O, and O has Rq, 600 ohm (Rb) to VCM and 300 fF. Z carries 8 pF to VSS. It prints `vos_mv`, which is Y - X in mV.
 
 ### Offset budget
@@ -128,6 +140,17 @@ With the followers and replica alone at the lengths below (widths scaled with th
 | 0.9 | 0.61 | 0.62 |
 
 An equal replica alone does not help at 0.45 um, because the length term is the same for any width. The replica must carry exactly the main pair's density (the same reference and mirror ratio as the followers' quiescent current), and its drains must sit at the main followers' drain voltages, as they do now on DN and DP. The steering copies at Z (MSNZ, MSPZ) should match MSN and MSP in length and layout. The steering range itself needs no matching, because the subtractors sit after the integrator.
+
+### Attempts at the offset rows
+
+| Attempt | Run | offset_u1, offset_u2 (mV) |
+|---|---|---|
+| First-cut cfoa and offset_comp | signoff run, tt, 30 samples | 7.80, 7.10 |
+| offset_comp sized as above, first-cut cfoa | `benches/offset.sp`, scratch, tt, seeds 1 to 30 | 6.81, 6.11 |
+| offset_comp sized as above, class-AB cfoa | the same | 4.56, 5.55 |
+| the same with the top level that holds out_buf | the same | 4.56, 5.55 |
+
+Both rows stay unmet until the cfoa groups above are resized. The scratch copy with the changes of the last line of the sizes table gives 2.44 mV on `benches/core_offset.sp`.
 
 ### Offset loop failures
 
