@@ -63,6 +63,15 @@ What counts is the CFOA's own Rn and Ro against rppd. These come from `design/cf
 
 With the bias cell, Rn tracks rppd within -0.2% and +1.7% from -20 to 85 C at tt and within +3.4% at the three corners, against -3.3% to +6.2% and +9.9% at a fixed IB. The sf crossing still leaves +7.3%. The half-and-half split was set from the tt, ss_cold and ff_hot rows, and a larger servo share would help ff_hot and sf but hurt ss_cold.
 
+Because the filter is trimmed at 27 C and 3.3 V, the drift from that point matters most. At 3.3 V, with each MOS corner on its own RC corner (same scratch deck):
+
+| MOS corner | Rn/rppd at -20, 27, 85 C, fixed IB | Rn/rppd at -20, 27, 85 C, bias cell | Ro/rppd at -20, 27, 85 C, bias cell |
+|---|---|---|---|
+| ss, RC wcs | 0.1351, 0.1395, 0.1479 | 0.1446, 0.1451, 0.1476 | 0.0831, 0.0825, 0.0826 |
+| ff, RC bcs | 0.1459, 0.1511, 0.1608 | 0.1450, 0.1453, 0.1476 | 0.0834, 0.0831, 0.0833 |
+
+From 27 C, Rn moves -0.3 to +1.7% with the bias cell against -3.4 to +6.4% at a fixed IB, and Ro stays within 0.8%. The larger ss_cold figure in the table above comes from the 3.0 V supply of that corner.
+
 ### Supply sensitivity
 
 The DC sensitivity is the change of IB1 for 0.1 V either side of the corner's supply, relative to IB1. It stays at or below 0.16%/V except at ff, 85 C and 3.0 V, where the servo's PMOS sources approach triode and it reaches 0.5%/V. The servo holds its own branch current against VDD, and MP3 has its drain referred to VSS like MP1 and MP2, so its Vds moves with VDD exactly as theirs does.
