@@ -1,10 +1,10 @@
 wimtrimfilter bias gm servo loop margin and start-up
 
-* supply and reference ramp together from zero in the transient
+* ramp the supply and the reference together from zero in the transient
 vsupply vdd 0 dc {vdd} pwl(0 0 0.2u {vdd})
 iref vdd iref dc 20u pwl(0 0 0.2u 20u)
 
-* each output loaded by a PMOS diode, as the bias input of a core
+* load each output with a PMOS diode, as the bias input of a core
 xload1 load1 load1 vdd vdd sg13_hv_pmos w=8u l=1u ng=1
 xload2 load2 load2 vdd vdd sg13_hv_pmos w=8u l=1u ng=1
 xload3 load3 load3 vdd vdd sg13_hv_pmos w=8u l=1u ng=1
@@ -13,8 +13,8 @@ vsense2 load2 ib2 0
 vsense3 load3 ib3 0
 xdut vdd 0 iref ib1 ib2 ib3 bias
 
-* loop break across the servo's RZ: a series voltage equals a current across
-* the resistor, so the copy xrcopy gives RZ at this corner to scale the injection
+* Break the loop across the servo's RZ. A series voltage equals a current across
+* the resistor, so the copy xrcopy gives RZ at this corner to scale the injection.
 vrcopy rcopy 0 1
 xrcopy rcopy 0 0 rppd w=0.5u l=5u b=0
 ivolt xdut.pg xdut.pgo dc 0 ac 0
@@ -28,7 +28,7 @@ let ivolt_ac = 1 / rz
 let ib_ua = 1e6 * i(vsense1)
 print ib_ua
 
-* voltage, then current injection (Tian)
+* inject a voltage, then a current (Tian)
 alter ivolt acmag = $&ivolt_ac
 ac dec 40 1k 1g
 alter ivolt acmag = 0
@@ -49,7 +49,7 @@ let ugf_mhz = ugf / 1e6
 print pm_deg
 print ugf_mhz
 
-* start-up from a discharged circuit
+* start up from a discharged circuit
 tran 2n 10u 0 5n uic
 let last = length(time) - 1
 let final1 = i(vsense1)[last]

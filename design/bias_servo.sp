@@ -1,15 +1,15 @@
 wimtrimfilter bias servo tracking and supply sensitivity
 
-* supply with a 1 V AC test signal, and the reference
+* drive the supply with a 1 V AC test signal
 vsupply vdd 0 dc {vdd} ac 1
 iref vdd iref 20u
 
-* outputs loaded by PMOS diodes, as the bias inputs of the cores
+* load the outputs with PMOS diodes, as the bias inputs of the cores
 xload1 load1 load1 vdd vdd sg13_hv_pmos w=8u l=1u ng=1
 xload3 load3 load3 vdd vdd sg13_hv_pmos w=8u l=1u ng=1
 
-* copies of the IB1 and IB3 load diodes into a quiet node, as a core mirrors its bias;
-* IB3's diode is bypassed to VDD with 1 pF
+* Copy the IB1 and IB3 load diodes into a quiet node, as a core mirrors its bias.
+* IB3's diode is bypassed to VDD with 1 pF.
 xcopy1 copy1 load1 vdd vdd sg13_hv_pmos w=8u l=1u ng=1
 vcopy1 copy1 0 dc 1.2
 xcopy3 copy3 load3 vdd vdd sg13_hv_pmos w=8u l=1u ng=1
@@ -18,19 +18,19 @@ xbypass3 vdd load3 cap_cmim w=26u l=26u
 vsense1 load1 ib1 0
 vsense3 load3 ib3 0
 
-* IB2 held at a fixed level, for the current source alone
+* hold IB2 at a fixed level, for the current source alone
 vhold2 hold2 0 dc {vdd-1.1}
 vsense2 hold2 ib2 0
 xdut vdd 0 iref ib1 ib2 ib3 bias
 
-* copy of the servo's gm reference
+* copy the servo's gm reference
 vrcopy rcopy 0 1
 xrcopy rcopy 0 0 rppd w=0.5u l=33.5u b=0
 
 .control
 op
 
-* replica conductance against the rppd
+* compare the replica's conductance with the rppd
 let gmn = @n.xdut.xmrn1.nsg13_hv_nmos[gm]
 let gmp = @n.xdut.xmrp1.nsg13_hv_pmos[gm]
 let replica_rn = 1 / (gmn + gmp)
@@ -39,7 +39,7 @@ let rn_over_rg = replica_rn / rg
 let ib_ua = 1e6 * i(vsense1)
 print replica_rn rg rn_over_rg ib_ua
 
-* DC supply sensitivity, from 0.1 V either side
+* take the DC supply sensitivity from 0.1 V either side
 let ib0 = i(vsense1)
 alter vsupply dc = {vdd} + 0.1
 op
@@ -51,7 +51,7 @@ let dc_ppm_per_v = 1e6 * (op2.ibhigh - op3.iblow) / 0.2 / op1.ib0
 print dc_ppm_per_v
 alter vsupply dc = {vdd}
 
-* AC supply sensitivity at 70 MHz
+* take the AC supply sensitivity at 70 MHz
 ac lin 1 70meg 70meg
 let ac_pct_per_v = 100 * mag(i(vsense1)) / op1.ib0
 let ac_source_pct_per_v = 100 * mag(i(vsense2)) / op1.ib0

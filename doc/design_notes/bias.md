@@ -30,7 +30,7 @@ The loop's dominant pole is CC (about 0.6 pF from the servo gate to VDD), which 
 
 A loop of this kind also has a zero-current state. MSP (a weak, long PMOS) pulls the gate of MSU high, and MSU pulls the servo gate down, until the replica conducts and MSN takes the gate of MSU back to VSS. With the circuit running, the start-up branch draws well under 1 uA.
 
-`benches/gm_servo.sp` prints `pm_deg` once and `start_us` once for each output, where `start_us` is the time from the start of a 0.2 us supply ramp, with every capacitor discharged, until the output stays within 1% of its final value. It also prints `ugf_mhz` and `ib_ua`. The limit for `pm_deg` is the 45 deg that the specification sets for each loop.
+`benches/gm_servo.sp` prints `pm_deg` once and `start_us` once for each output, where `start_us` is the time from the start of a 0.2 us supply ramp, with every capacitor discharged, until the output stays within 1% of its final value. It also prints `ugf_mhz` and `ib_ua`. `pm_deg` needs a row of the project's own at 45 deg or more, as the specification asks of the offset loop.
 
 ### Design runs
 
