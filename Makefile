@@ -16,9 +16,13 @@ export PDK PDK_ROOT
 
 .PHONY: all netlists run test signoff pending clean
 
-all: netlists
+all: netlists build/cfoa_core.spice
 
 netlists: $(NETLISTS)
+
+# schematic of the drawn core: cfoa_core with its two leaf cells
+build/cfoa_core.spice: build/xschem/cfoa.spice build/xschem/offset_comp.spice spice/cfoa_core.spice
+	cat $^ > $@
 
 # netlist one leaf cell as a subcircuit
 build/xschem/%.spice: xschem/%.sch

@@ -1,14 +1,9 @@
 wimtrimfilter core offset, one cfoa_core loaded as U1
 .include spice/cfoa_core.spice
 
-* feed the core from its own bias cell
+* feed the core's bias input with the bias block's 20 uA
 vsupply vdd 0 {vdd}
-iref vdd iref 20u
-xbias vdd 0 iref ib ib2 ib3 bias
-xload2 load2 load2 vdd vdd sg13_hv_pmos w=8u l=1u ng=1
-xload3 load3 load3 vdd vdd sg13_hv_pmos w=8u l=1u ng=1
-vsense2 load2 ib2 0
-vsense3 load3 ib3 0
+ibias ib 0 20u
 
 * hold Y at VCM through the output resistance of the driving follower
 vcm vcm 0 {0.45*vdd}
