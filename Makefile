@@ -14,9 +14,12 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 export PDK PDK_ROOT
 
-.PHONY: all netlists run test signoff pending clean
+.PHONY: all netlists layout layout-plot run test signoff pending clean
 
-all: netlists build/cfoa_core.spice
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+all: netlists build/cfoa_core.spice layout
 
 netlists: $(NETLISTS)
 
@@ -31,6 +34,19 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# drawn core: Magic draws it from the netlists, then EXTBlock goes onto the rppd bodies
+layout: build/layout/cfoa_core.gds
+
+build/layout/cfoa_core.gds: layout/cfoa_core.tcl layout/fix_gds.py build/xschem/cfoa.spice build/xschem/offset_comp.spice spice/cfoa_core.spice
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cfoa_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	grep -q '^cfoa_core: wrote' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_KLAYOUT) layout/fix_gds.py $@
+
+# picture of the drawn core for the documents
+layout-plot: build/layout/cfoa_core.gds
+	$(PYTHON_KLAYOUT) layout/plot_layout.py $< doc/cfoa_core_layout.png $(PDK_ROOT)
 
 # trimmed filter at the typical corner, and the response plot of every code
 run: netlists
