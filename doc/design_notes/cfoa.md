@@ -152,6 +152,17 @@ An equal replica alone does not help at 0.45 um, because the length term is the 
 
 Both rows stay unmet until the cfoa groups above are resized. The scratch copy with the changes of the last line of the sizes table gives 2.44 mV on `benches/core_offset.sp`.
 
+### Attempts at the offset sizes in the filter loads
+
+The sizes of the last line of the table above were run with `design/cfoa_ac.sp` and `design/cfoa_noise.sp` at each corner on 2026-12-23 (scratch copy of the netlist, schematic view, IB from an ideal 20 uA source). The committed cell is listed for comparison. Neither line changes the cell as committed.
+
+| Cell | Corner | X follower current (uA) | U2 Iz/Ix | Sum of the six phases (deg) | Rn (ohm) | Rz (kohm) | en, eo (nV/rtHz), iz (pA/rtHz) |
+|---|---|---|---|---|---|---|---|
+| committed | tt, ss_cold, ff_hot, tt at 85 C | 183, 149, 210, 196 | | -9.96, -10.33, -10.57, -11.23 | 314, 332, 315, 336 | 237, 282, 144, 149 | en 5.03, 4.67, 5.52, 5.63; eo 3.91, 3.63, 4.25, 4.30; iz 11.3, 10.5, 11.8, 11.7 |
+| followers and replica 64/0.6 and 53.3/0.6, Z mirrors at 0.9 um | tt, ss_cold, ff_hot, tt at 85 C | 128, 116, 133, 141 | -9.1, -8.6, -10.2, -9.9 deg | -21.7, -20.5, -25.4, -24.8 | 404, 403, 429, 426 | 564, 931, 259, 239 | en 4.96, 4.54, 5.53, 5.59; eo 3.91, 3.63, 4.25, 4.30; iz 11.1, 10.5, 11.2, 11.4 |
+
+The longer followers lose their match to the 0.45 um level shifters, so the translinear loop idles 30 to 37% lower and Rn rises above 400 ohm. The 0.9 um Z mirrors move the PMOS mirror pole down, and the summed lag spreads over 4.9 deg. The offset sizes therefore need the level shifters at the followers' length and the mirrors' poles restored before they can be used.
+
 ### Offset loop failures
 
 | Failure | Cause | Fix |
