@@ -22,11 +22,11 @@ rt2 d2 t2 1k
 rt3 d3 t3 1k
 
 xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter
-.include benches/nodeset.inc
 
 .control
-save v(out) v(emf) vdd
+save v(out) v(emf) v(in) vdd
 let f0 = vector(16)
+let gain = vector(16)
 
 * supply level for the trim pins
 op
@@ -50,11 +50,14 @@ while code < 16
   ac dec 2500 30e6 150e6
   let slope = deriv(db(v(out) / v(emf)))
   meas ac fpeak when slope=0 fall=1
+  let pin = vecmax(db(v(out) / v(in)))
   set run = $curplot
   setplot const
   let f0[code] = {$run}.fpeak
+  let gain[code] = {$run}.pin
   let fcode = f0[code]
-  echo code $&code f0_hz $&fcode
+  let gcode = gain[code]
+  echo code $&code f0_hz $&fcode pin_peak_db $&gcode
   destroy $run
   let code = code + 1
 end
@@ -74,5 +77,13 @@ let top = (f0[15] / f0[8] - 1) * 100
 echo low_pct = $&low
 echo high_pct = $&top
 echo step_pct = $&step
+
+* pin peak gain at both ends and the mid code
+let gain_low = gain[0]
+let gain_mid = gain[8]
+let gain_high = gain[15]
+echo gain0_db = $&gain_low
+echo gain8_db = $&gain_mid
+echo gain15_db = $&gain_high
 .endc
 .end

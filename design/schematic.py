@@ -87,5 +87,6 @@ def rppd_length_um(ohm, width_um):
 
 
 def cmim_side_um(farad):
-    """Side of a square cap_cmim, 1.5 fF/um2."""
-    return (farad / 1.5e-15) ** 0.5
+    """Side of a square cap_cmim at tt, 1.5 fF/um2 and 0.04 fF/um of edge."""
+    area, edge = 1.5e-15, 0.04e-15
+    return (-4 * edge + (16 * edge ** 2 + 4 * area * farad) ** 0.5) / (2 * area)

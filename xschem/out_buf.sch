@@ -141,7 +141,7 @@ C {lab_pin.sym} 460 230 0 0 {name=l38 sig_type=std_logic lab=OUT}
 T {divider top, 150 ohm: low source impedance against the 2 pF pin load} 500 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=RB
 w=2e-6
-l=3.676e-6
+l=4.063e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -150,7 +150,7 @@ m=1
 }
 C {lab_pin.sym} 720 170 0 0 {name=l39 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 720 230 0 0 {name=l40 sig_type=std_logic lab=foot}
-T {divider foot, 510 ohm: the pin at 1/G of O1 at f0} 760 240 0 0 0.18 0.18 {}
+T {divider foot, 560 ohm: with the follower gain the pin sits at 1/G of O1 at f0} 760 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 980 200 0 0 {name=CF0
 model=cap_cmim
 w=58e-6
@@ -159,7 +159,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 980 170 0 0 {name=l41 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 980 230 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {foot low-pass, 20 pF in four plates, corner near 12 MHz} 1020 240 0 0 0.18 0.18 {}
+T {foot low-pass, 10 pF in two plates, corner near 22 MHz} 1020 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1240 200 0 0 {name=CF1
 model=cap_cmim
 w=58e-6
@@ -168,32 +168,16 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1240 170 0 0 {name=l43 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 1240 230 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1500 200 0 0 {name=CF2
-model=cap_cmim
-w=58e-6
-l=58e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1500 170 0 0 {name=l45 sig_type=std_logic lab=foot}
+C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=CWF model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1500 170 0 0 {name=l45 sig_type=std_logic lab=fol}
 C {lab_pin.sym} 1500 230 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1760 200 0 0 {name=CF3
-model=cap_cmim
-w=58e-6
-l=58e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1760 170 0 0 {name=l47 sig_type=std_logic lab=foot}
+T {wire load estimates} 1540 240 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1760 200 0 0 {name=CWO model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1760 170 0 0 {name=l47 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1760 230 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2020 200 0 0 {name=CWF model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 0 {name=l49 sig_type=std_logic lab=fol}
+C {sg13g2_pr/cap_cpara.sym} 2020 200 0 0 {name=CWN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2020 170 0 0 {name=l49 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 2020 230 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {wire load estimates} 2060 240 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=CWO model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 370 0 0 {name=l51 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 370 0 0 {name=l51 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 200 430 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 460 400 0 0 {name=CWN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 460 370 0 0 {name=l53 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 460 430 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 400 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 720 370 0 0 {name=l55 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 720 430 0 0 {name=l56 sig_type=std_logic lab=VSS}

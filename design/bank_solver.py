@@ -1,0 +1,402 @@
+"""Filter top and trim bank solver"""
+
+import argparse
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# run from a checkout without installing the package
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from wimtrimfilter.bench import local_run, read_wrdata, response  # noqa: E402
+from wimtrimfilter.measure import half_power_q, peak  # noqa: E402
+
+import banks  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design"
+SOLUTION = DESIGN / "bank_solution.json"
+
+F0_HZ = 70e6
+Q_TARGET = 5.0
+CODES = 16
+MID = 8
+
+# impedance level from the noise budget: one series bank, the shunt bank
+SERIES_MID_OHM = 1400.0
+SHUNT_MID_OHM = 450.0
+
+# designed range with margin for the corners
+LOW_TARGET_PCT = -20.3
+NEWTON_STEPS = 12
+LEAD_STEPS = 6
+CALIBRATIONS = 4
+BISECTIONS = 9
+SHUNT_STEPS = np.linspace(0.034, 0.038, 3)
+
+# core figures printed by the CFOA design benches, and the model parameter each sets
+CORE_FIGURES = {
+    "rn_re": ("core_rn", 1.0),
+    "kxy": ("core_ax", 1.0),
+    "alpha_mag": ("core_az", 1.0),
+    "rz_kohm": ("core_rz", 1e3),
+    "cz_ff": ("core_cz", 1e-15),
+    "cn_ff": ("core_cn", 1e-15),
+    "ro_re": ("core_ro", 1.0),
+}
+# a lag in degrees at 70 MHz becomes a time constant
+CORE_LAGS = {"alpha_deg": "core_tz", "kxy_deg": "core_tx"}
+
+MODEL_DEFAULTS = {
+    "core_ax": 0.9, "core_tx": 0.0, "core_rn": 150.0, "core_cn": 0.2e-12, "core_az": 1.0,
+    "core_tz": 120e-12, "core_cz": 0.2e-12, "core_rz": 300e3, "core_ao": 0.9,
+    "core_to": 30e-12, "core_ro": 150.0,
+}
+
+
+def say(message):
+    print(f"bank_solver: {message}", flush=True)
+
+
+def core_from_logs(paths):
+    """Model parameters from the key = value lines of the CFOA design benches."""
+    params = dict(MODEL_DEFAULTS)
+    found = set()
+    for path in paths:
+        for line in Path(path).read_text(errors="replace").splitlines():
+            match = re.match(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if not match:
+                continue
+            key, value = match.group(1), float(match.group(2))
+            if key in CORE_FIGURES:
+                name, scale = CORE_FIGURES[key]
+                params[name] = value * scale
+                found.add(key)
+            elif key in CORE_LAGS:
+                params[CORE_LAGS[key]] = max(0.0, -value) * math.pi / 180 / (2 * math.pi * F0_HZ)
+                found.add(key)
+    missing = sorted(set(CORE_FIGURES) | set(CORE_LAGS) - found)
+    if missing:
+        say(f"kept model defaults for {', '.join(missing)}")
+    return params
+
+
+def law(design, code):
+    """Series bank resistance and shunt bank conductance at one code."""
+    series = design["series_mid"] * (1 - design["series_step"] * (code - MID))
+    shunt = (1 + design["shunt_step"] * (code - MID)) / design["shunt_mid"]
+    return series, shunt
+
+
+def deck(run, core, design, codes, real=False):
+    """Filter on the CCII model, one AC sweep a code.
+
+    The capacitors are ideal. The banks are ideal resistors on the law, or with
+    real=True the netlisted bank schematics driven from the trim pins.
+    """
+    params = " ".join(f"{key}={value:.6g}" for key, value in core.items())
+    lines = [
+        "* bank solver filter",
+        f".include {run.header}",
+        f".include {DESIGN / 'cfoa_model.spice'}",
+        f".param {params}",
+        f".include {DESIGN / 'bias_standin.spice'}",
+        f".include {ROOT / 'build' / 'xschem' / 'vcm_gen.spice'}",
+        f".include {ROOT / 'build' / 'xschem' / 'out_buf.spice'}",
+    ]
+    if real:
+        lines += [f".include {ROOT / 'build' / 'xschem' / 'trim_series.spice'}",
+                  f".include {ROOT / 'build' / 'xschem' / 'trim_shunt.spice'}"]
+    else:
+        lines += [".param rser=700 gsh=2m",
+                  ".subckt trim_series VDD VSS A B T0 T1 T2 T3", "r A B {rser}", ".ends",
+                  ".subckt trim_shunt VDD VSS A B T0 T1 T2 T3", "r A B {1/gsh}", ".ends"]
+    lines += [
+        top_text(design, ideal=True),
+        "vsupply vdd 0 {vdd}",
+        "iref vdd iref 20u",
+        "vemf emf 0 dc {0.45*vdd} ac 1",
+        "rsource emf in 200",
+        "cload out 0 2p",
+        "xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter",
+        *[f"vt{bit} d{bit} 0 0\nrt{bit} d{bit} t{bit} 1k" for bit in range(4)],
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for code in codes:
+        series, shunt = law(design, code)
+        if real:
+            lines += [f"alter vt{bit} dc = {run.vdd * ((code >> bit) & 1):g}" for bit in range(4)]
+        else:
+            lines += [f"alterparam rser={series:.6g}", f"alterparam gsh={shunt:.6g}", "reset"]
+        lines += [
+                  "ac dec 400 20meg 300meg", f"wrdata code{code}.txt v(out) v(in) v(emf)",
+                  f"wrdata loop{code}.txt v(xdut.o1) v(xdut.o2) v.xdut.xu1.vsense#branch"]
+    lines += [".endc", ".end", ""]
+    path = run.directory / "solver.sp"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def excess_phase_deg(path, f0):
+    """Sum of both integrators' phase errors at f0, a lead positive.
+
+    U2 gives O2 = -O1 / (s Rb C2) and U1 gives O1 = -Ix1 / (s C1), so each
+    ideal integrator turns its input by +90 deg.
+    """
+    vectors = read_wrdata(path)
+    freq = vectors["frequency"]
+    index = int(np.argmin(np.abs(freq - f0)))
+    o1, o2 = vectors["v(xdut.o1)"][index], vectors["v(xdut.o2)"][index]
+    current = vectors["v.xdut.xu1.vsense#branch"][index]
+    error2 = math.degrees(np.angle(o2 / o1)) - 90
+    error1 = math.degrees(np.angle(o1 / current)) - 90
+    return error1 + error2
+
+
+def evaluate(run, core, design, codes, real=False):
+    """f0, pin peak gain, Q and loop phase at each code."""
+    path = deck(run, core, design, codes, real)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=run.directory, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {path.name}:\n{result.stdout[-2000:]}")
+    figures = {}
+    for code in codes:
+        freq, to_emf, to_pin = response(read_wrdata(run.directory / f"code{code}.txt"), f"code{code}")
+        f0 = peak(freq, to_emf).freq_hz
+        figures[code] = (f0, peak(freq, to_pin).gain_db, half_power_q(freq, to_emf),
+                         excess_phase_deg(run.directory / f"loop{code}.txt", f0))
+    return figures
+
+
+def solve_mid(run, core, design, real=False):
+    """C1, C2 and the Rq fixed part for f0, Q and 0 dB at the pin at the mid code."""
+    names = ("c1", "c2", "rf")
+
+    def error(values):
+        trial = dict(design, **dict(zip(names, np.exp(values))))
+        f0, gain, quality, _ = evaluate(run, core, trial, [MID], real)[MID]
+        return np.array([math.log(f0 / F0_HZ), gain * math.log(10) / 20, math.log(quality / Q_TARGET)])
+
+    # damped Newton on the logarithms
+    values = np.log(np.array([design[name] for name in names]))
+    for step in range(NEWTON_STEPS):
+        current = error(values)
+        say(f"mid code step {step}: f0 {F0_HZ * math.exp(current[0]) / 1e6:.3f} MHz, "
+            f"gain {current[1] * 20 / math.log(10):+.3f} dB, Q {Q_TARGET * math.exp(current[2]):.3f}, "
+            + ", ".join(f"{n} {v:.4g}" for n, v in zip(names, np.exp(values))))
+        if np.max(np.abs(current)) < 1e-3:
+            design.update(zip(names, np.exp(values)))
+            return design
+        jacobian = np.zeros((3, 3))
+        for column in range(3):
+            probe = values.copy()
+            probe[column] += 0.05
+            jacobian[:, column] = (error(probe) - current) / 0.05
+        values = values + np.clip(-np.linalg.solve(jacobian, current), -0.4, 0.4)
+        values[2] = max(values[2], math.log(20.0))
+    raise RuntimeError("the mid code did not converge")
+
+
+def solve_lead(run, core, design):
+    """Lead across Rb that brings the loop's excess phase at f0 to zero, then the mid code again.
+
+    A loop that already leads gets no capacitor, since a cap_cmim across Rb can only add lead.
+    """
+    omega = 2 * math.pi * F0_HZ
+    rb = design["shunt_mid"]
+    for step in range(LEAD_STEPS):
+        design = solve_mid(run, core, design)
+        phase = evaluate(run, core, design, [MID])[MID][3]
+        say(f"lead step {step}: Cc {design['cc'] * 1e15:.0f} fF, loop phase at f0 {phase:+.3f} deg")
+        if abs(phase) < 0.05 or (phase > 0 and design["cc"] == 0):
+            return design
+        lead = math.atan(omega * rb * design["cc"] * rb / (rb + core["core_rn"]))
+        wanted = lead - math.radians(phase)
+        design["cc"] = max(0.0, math.tan(wanted) * (rb + core["core_rn"]) / (omega * rb ** 2))
+    say("the lead did not settle; the last one is kept")
+    return design
+
+
+def steps_pct(f0):
+    return [100 * (f0[code] / f0[code - 1] - 1) for code in range(1, CODES)]
+
+
+def solve_law(run, core, design):
+    """Series and shunt steps: low end on target, then the smallest largest step."""
+    best = None
+    for shunt_step in SHUNT_STEPS:
+        low, high = 0.0, 0.1
+        for _ in range(BISECTIONS):
+            trial = dict(design, series_step=(low + high) / 2, shunt_step=shunt_step)
+            figures = evaluate(run, core, trial, [0, MID])
+            low_pct = 100 * (figures[0][0] / figures[MID][0] - 1)
+            if low_pct > LOW_TARGET_PCT:
+                low = trial["series_step"]
+            else:
+                high = trial["series_step"]
+        trial["series_step"] = high
+        figures = evaluate(run, core, trial, range(CODES))
+        f0 = [figures[code][0] for code in range(CODES)]
+        largest = max(steps_pct(f0))
+        high_pct = 100 * (f0[-1] / f0[MID] - 1)
+        say(f"shunt step {shunt_step:.4f}, series step {high:.4f}: largest step {largest:.3f} %, "
+            f"high end {high_pct:+.2f} %")
+        if high > 0.099 or high_pct < -LOW_TARGET_PCT:
+            continue
+        if best is None or largest < best[0]:
+            best = (largest, trial, figures)
+    if best is None:
+        raise RuntimeError("no law reached the designed range")
+    return best[1], best[2]
+
+
+def top_text(design, ideal=False):
+    """The filter top, with ideal parts for the solver or kit parts for the product."""
+    from schematic import cmim_side_um, rppd_length_um
+
+    def capacitor(name, plus, farad, note):
+        if ideal:
+            return [f"c{name} {plus} VSS {farad:.6g}"]
+        plates = max(1, math.ceil(farad / 2.2e-12))
+        side = cmim_side_um(farad / plates)
+        return [f"* {note}"] + [f"xc{name}{chr(97 + plate)} {plus} VSS cap_cmim w={side:.4g}e-6 l={side:.4g}e-6"
+                                for plate in range(plates)]
+
+    lead_side = cmim_side_um(design["cc"]) if design["cc"] > 5e-15 else None
+    lines = [
+        "* wimtrimfilter top",
+        "",
+        ".subckt wimtrimfilter VDD VSS IREF IN OUT TRIM0 TRIM1 TRIM2 TRIM3",
+        "",
+        "* bias and common-mode reference",
+        "xbias VDD VSS IREF ib1 ib2 ib3 bias",
+        "xvcm VDD VSS vcm vcm_gen",
+        "",
+        "* lossy summing integrator",
+        "xu1 VDD VSS ib1 o2 x1 z1 o1 cfoa_core",
+        "* inverting integrator",
+        "xu2 VDD VSS ib2 vcm x2 z2 o2 cfoa_core",
+        "",
+        "* input resistor, two banks in parallel with their switches at IN",
+        "xr1a VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series",
+        "xr1b VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series",
+        "* damping resistor, one bank matched to them with its switches at o1, and a fixed part at x1",
+        "xrq VDD VSS o1 rqf TRIM0 TRIM1 TRIM2 TRIM3 trim_series",
+    ]
+    if ideal:
+        lines.append(f"rf rqf x1 {design['rf']:.6g}")
+    else:
+        width = 10 if design["rf"] < 60 else 4
+        lines.append(f"* fixed part, {design['rf']:.0f} ohm: G for 0 dB at the pin with the core's gains and Ro1")
+        lines.append(f"xrf rqf x1 VSS rppd w={width}e-6 l={rppd_length_um(design['rf'], width):.4g}e-6 b=0")
+    lines += [
+        "",
+        "* feedback resistor, switches at x2",
+        "xrb VDD VSS o1 x2 TRIM0 TRIM1 TRIM2 TRIM3 trim_shunt",
+    ]
+    if ideal:
+        lines.append(f"ccc o1 x2 {max(design['cc'], 1e-18):.6g}")
+    elif lead_side:
+        lines.append(f"* phase lead across Rb, {design['cc'] * 1e15:.0f} fF: Rb Cc is fixed after trim")
+        lines.append(f"xcc o1 x2 cap_cmim w={lead_side:.4g}e-6 l={lead_side:.4g}e-6")
+    lines.append("")
+    lines += capacitor("1", "z1", design["c1"], f"C1, {design['c1'] * 1e12:.2f} pF: Q of 5 with Rq at code 8")
+    lines += capacitor("2", "z2", design["c2"], f"C2, {design['c2'] * 1e12:.2f} pF: f0 of 70 MHz at code 8")
+    lines += [
+        "",
+        "* pin driver outside the loop",
+        "xob VDD VSS ib3 o1 OUT out_buf",
+        "",
+        ".ends wimtrimfilter",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--core", nargs="*", default=[],
+                        help="logs of design/run_cfoa.sh whose figures replace the model defaults")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--write", action="store_true",
+                        help="write spice/wimtrimfilter.spice and design/bank_solution.json")
+    args = parser.parse_args()
+
+    core = core_from_logs(args.core)
+    say("core " + ", ".join(f"{k} {v:.4g}" for k, v in core.items()))
+    run = local_run(ROOT / "build" / "bank_solver", args.corner)
+
+    # first cut of the mid code from the closed-form loop
+    rq = SERIES_MID_OHM + 3 * core["core_rn"] + core["core_ro"]
+    design = {
+        "series_mid": SERIES_MID_OHM, "shunt_mid": SHUNT_MID_OHM, "series_step": 0.035,
+        "shunt_step": 0.035, "rf": 300.0,
+        "c1": Q_TARGET / (2 * math.pi * F0_HZ * rq) - core["core_cz"], "c2": 2e-12, "cc": 0.0,
+    }
+    say("solving the mid code")
+    design = solve_lead(run, core, design)
+    say("mid code: " + ", ".join(f"{k} {v:.4g}" for k, v in design.items()))
+    say("solving the law")
+    design, figures = solve_law(run, core, design)
+
+    for code in range(CODES):
+        f0, gain, quality, phase = figures[code]
+        series, shunt = law(design, code)
+        say(f"code {code:2d}: series bank {series:7.1f} ohm, shunt bank {1 / shunt:6.1f} ohm, "
+            f"f0 {f0 / 1e6:7.3f} MHz, pin peak {gain:+.2f} dB, Q {quality:.2f}, loop phase {phase:+.2f} deg")
+    f0 = [figures[code][0] for code in range(CODES)]
+    say("steps " + " ".join(f"{value:.2f}" for value in steps_pct(f0)))
+    say(f"low {100 * (f0[0] / f0[MID] - 1):+.2f} %, high {100 * (f0[-1] / f0[MID] - 1):+.2f} %, "
+        f"largest step {max(steps_pct(f0)):.3f} %")
+    if args.write:
+        ideal_steps = steps_pct([figures[code][0] for code in range(CODES)])
+        weights = list(banks.BIT_WEIGHTS)
+        for calibration in range(CALIBRATIONS):
+            series = banks.write_series(ROOT / "xschem" / "trim_series.sch", design["series_mid"],
+                                        design["series_step"], weights)
+            shunt = banks.write_shunt(ROOT / "xschem" / "trim_shunt.sch", design["shunt_mid"], design["shunt_step"])
+            subprocess.run(["make", "-s", "netlists"], cwd=ROOT, check=True, capture_output=True)
+
+            # mid code again on the netlisted banks, with their switches and wire loads
+            say(f"calibration {calibration}: bit weights " + " ".join(f"{w:.4f}" for w in weights))
+            design = solve_mid(run, core, design, real=True)
+            figures = evaluate(run, core, design, range(CODES), real=True)
+            f0 = [figures[code][0] for code in range(CODES)]
+            steps = steps_pct(f0)
+            say("steps " + " ".join(f"{value:.2f}" for value in steps))
+
+            # each bit's weight from the steps at which it turns on, against the law
+            ratios = [[] for _ in range(banks.BITS)]
+            for code in range(1, CODES):
+                trailing = (code ^ (code - 1)).bit_length() - 1
+                ratios[trailing].append(steps[code - 1] / ideal_steps[code - 1])
+            acting = []
+            for bit in range(banks.BITS):
+                acting.append(float(np.mean(ratios[bit])) + sum(acting))
+            acting = [value / 2 ** bit for bit, value in enumerate(acting)]
+            if max(abs(value - 1) for value in acting) < 0.01:
+                break
+            weights = [w / value for w, value in zip(weights, acting)]
+
+        for code in range(CODES):
+            say(f"bank schematics, code {code:2d}: f0 {f0[code] / 1e6:7.3f} MHz, "
+                f"pin peak {figures[code][1]:+.2f} dB, Q {figures[code][2]:.2f}")
+        say(f"bank schematics: low {100 * (f0[0] / f0[MID] - 1):+.2f} %, high {100 * (f0[-1] / f0[MID] - 1):+.2f} %, "
+            f"largest step {max(steps):.3f} %")
+        SOLUTION.write_text(json.dumps({"core": core, "design": design, "series_bank": series,
+                                        "shunt_bank": shunt}, indent=1) + "\n")
+        (ROOT / "spice" / "wimtrimfilter.spice").write_text(top_text(design))
+        say(f"wrote {SOLUTION.relative_to(ROOT)}, spice/wimtrimfilter.spice and both bank schematics")
+
+
+if __name__ == "__main__":
+    main()
