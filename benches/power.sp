@@ -9,7 +9,6 @@ vemf emf 0 {0.45*vdd}
 rsource emf in 200
 cload out 0 2p
 xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter
-.include benches/nodeset.inc
 
 * trim pins at code 8
 vtrim0 drive0 0 0

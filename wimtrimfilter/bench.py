@@ -28,7 +28,7 @@ FAILURE = re.compile(
     r"no such vector|can't find|cannot open|not found|transient op failed",
     re.IGNORECASE | re.MULTILINE)
 
-LEAF_CELLS = ("cfoa", "offset_comp", "trim_shunt", "trim_series", "bias", "vcm_gen")
+LEAF_CELLS = ("cfoa", "offset_comp", "trim_shunt", "trim_series", "bias", "vcm_gen", "out_buf")
 
 CORNER_LIBS = {
     "tt": ("mos_tt", "res_typ", "cap_typ"),
@@ -149,7 +149,6 @@ def fixture(code, tones=()):
         "rsource emf in 200 noisy=0",
         "cload out 0 2p",
         "xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter",
-        f".include {ROOT / 'benches' / 'nodeset.inc'}",
     ]
     for bit, level in enumerate(code_bits(code)):
         lines.append(f"vtrim{bit} drive{bit} 0 {'{vdd}' if level else '0'}")
