@@ -37,6 +37,7 @@ LOW_TARGET_PCT = -20.3
 NEWTON_STEPS = 12
 LEAD_STEPS = 6
 CALIBRATIONS = 4
+TRANSISTOR_RF_OHM = 50.0
 BISECTIONS = 9
 SHUNT_STEPS = np.linspace(0.034, 0.038, 3)
 
@@ -81,7 +82,7 @@ def core_from_logs(paths):
             elif key in CORE_LAGS:
                 params[CORE_LAGS[key]] = max(0.0, -value) * math.pi / 180 / (2 * math.pi * F0_HZ)
                 found.add(key)
-    missing = sorted(set(CORE_FIGURES) | set(CORE_LAGS) - found)
+    missing = sorted((set(CORE_FIGURES) | set(CORE_LAGS)) - found)
     if missing:
         say(f"kept model defaults for {', '.join(missing)}")
     return params
@@ -100,16 +101,17 @@ def deck(run, core, design, codes, real=False):
     The capacitors are ideal. The banks are ideal resistors on the law, or with
     real=True the netlisted bank schematics driven from the trim pins.
     """
-    params = " ".join(f"{key}={value:.6g}" for key, value in core.items())
-    lines = [
-        "* bank solver filter",
-        f".include {run.header}",
-        f".include {DESIGN / 'cfoa_model.spice'}",
-        f".param {params}",
-        f".include {DESIGN / 'bias_standin.spice'}",
-        f".include {ROOT / 'build' / 'xschem' / 'vcm_gen.spice'}",
-        f".include {ROOT / 'build' / 'xschem' / 'out_buf.spice'}",
-    ]
+    lines = ["* bank solver filter", f".include {run.header}"]
+    if core is None:
+        cells = ("cfoa", "offset_comp", "bias", "vcm_gen", "out_buf")
+        lines += [f".include {ROOT / 'build' / 'xschem' / (cell + '.spice')}" for cell in cells]
+        lines.append(f".include {ROOT / 'spice' / 'cfoa_core.spice'}")
+    else:
+        params = " ".join(f"{key}={value:.6g}" for key, value in core.items())
+        lines += [f".include {DESIGN / 'cfoa_model.spice'}", f".param {params}",
+                  f".include {DESIGN / 'bias_standin.spice'}",
+                  f".include {ROOT / 'build' / 'xschem' / 'vcm_gen.spice'}",
+                  f".include {ROOT / 'build' / 'xschem' / 'out_buf.spice'}"]
     if real:
         lines += [f".include {ROOT / 'build' / 'xschem' / 'trim_series.spice'}",
                   f".include {ROOT / 'build' / 'xschem' / 'trim_shunt.spice'}"]
@@ -137,25 +139,27 @@ def deck(run, core, design, codes, real=False):
         else:
             lines += [f"alterparam rser={series:.6g}", f"alterparam gsh={shunt:.6g}", "reset"]
         lines += [
-                  "ac dec 400 20meg 300meg", f"wrdata code{code}.txt v(out) v(in) v(emf)",
-                  f"wrdata loop{code}.txt v(xdut.o1) v(xdut.o2) v.xdut.xu1.vsense#branch"]
+                  "ac dec 400 20meg 300meg", f"wrdata code{code}.txt v(out) v(in) v(emf)"]
+        if not real:
+            lines.append(f"wrdata loop{code}.txt v(xdut.o1) v(xdut.o2) v(xdut.x1) v(in)")
     lines += [".endc", ".end", ""]
     path = run.directory / "solver.sp"
     path.write_text("\n".join(lines))
     return path
 
 
-def excess_phase_deg(path, f0):
+def excess_phase_deg(path, f0, design, code):
     """Sum of both integrators' phase errors at f0, a lead positive.
 
     U2 gives O2 = -O1 / (s Rb C2) and U1 gives O1 = -Ix1 / (s C1), so each
-    ideal integrator turns its input by +90 deg.
+    ideal integrator turns its input by +90 deg. Ix1 comes from the node
+    voltages and the ideal banks of the solver deck.
     """
     vectors = read_wrdata(path)
-    freq = vectors["frequency"]
-    index = int(np.argmin(np.abs(freq - f0)))
-    o1, o2 = vectors["v(xdut.o1)"][index], vectors["v(xdut.o2)"][index]
-    current = vectors["v.xdut.xu1.vsense#branch"][index]
+    index = int(np.argmin(np.abs(vectors["frequency"] - f0)))
+    o1, o2, x1, pin = (vectors[name][index] for name in ("v(xdut.o1)", "v(xdut.o2)", "v(xdut.x1)", "v(in)"))
+    series, _ = law(design, code)
+    current = (pin - x1) / (series / 2) + (o1 - x1) / (series + design["rf"])
     error2 = math.degrees(np.angle(o2 / o1)) - 90
     error1 = math.degrees(np.angle(o1 / current)) - 90
     return error1 + error2
@@ -172,14 +176,13 @@ def evaluate(run, core, design, codes, real=False):
     for code in codes:
         freq, to_emf, to_pin = response(read_wrdata(run.directory / f"code{code}.txt"), f"code{code}")
         f0 = peak(freq, to_emf).freq_hz
-        figures[code] = (f0, peak(freq, to_pin).gain_db, half_power_q(freq, to_emf),
-                         excess_phase_deg(run.directory / f"loop{code}.txt", f0))
+        phase = math.nan if real else excess_phase_deg(run.directory / f"loop{code}.txt", f0, design, code)
+        figures[code] = (f0, peak(freq, to_pin).gain_db, half_power_q(freq, to_emf), phase)
     return figures
 
 
-def solve_mid(run, core, design, real=False):
-    """C1, C2 and the Rq fixed part for f0, Q and 0 dB at the pin at the mid code."""
-    names = ("c1", "c2", "rf")
+def solve_mid(run, core, design, real=False, names=("c1", "c2", "rf")):
+    """C1, C2 and the Rq fixed part (or the lead) for f0, Q and 0 dB at the pin at the mid code."""
 
     def error(values):
         trial = dict(design, **dict(zip(names, np.exp(values))))
@@ -202,11 +205,14 @@ def solve_mid(run, core, design, real=False):
             probe[column] += 0.05
             jacobian[:, column] = (error(probe) - current) / 0.05
         values = values + np.clip(-np.linalg.solve(jacobian, current), -0.4, 0.4)
-        values[2] = max(values[2], math.log(20.0))
-    raise RuntimeError("the mid code did not converge")
+        if names[2] == "rf":
+            values[2] = max(values[2], math.log(20.0))
+    design.update(zip(names, np.exp(values)))
+    say("the mid code did not converge in this round")
+    return design
 
 
-def solve_lead(run, core, design):
+def solve_lead(run, core, design, rn):
     """Lead across Rb that brings the loop's excess phase at f0 to zero, then the mid code again.
 
     A loop that already leads gets no capacitor, since a cap_cmim across Rb can only add lead.
@@ -214,16 +220,17 @@ def solve_lead(run, core, design):
     omega = 2 * math.pi * F0_HZ
     rb = design["shunt_mid"]
     for step in range(LEAD_STEPS):
-        design = solve_mid(run, core, design)
-        phase = evaluate(run, core, design, [MID])[MID][3]
-        say(f"lead step {step}: Cc {design['cc'] * 1e15:.0f} fF, loop phase at f0 {phase:+.3f} deg")
-        if abs(phase) < 0.05 or (phase > 0 and design["cc"] == 0):
+        f0, gain, quality, phase = evaluate(run, core, design, [MID])[MID]
+        say(f"lead step {step}: Cc {design['cc'] * 1e15:.0f} fF, loop phase at f0 {phase:+.3f} deg, "
+            f"f0 {f0 / 1e6:.3f} MHz, gain {gain:+.3f} dB, Q {quality:.3f}")
+        settled = abs(f0 / F0_HZ - 1) < 1e-3 and abs(gain) < 0.01 and abs(quality / Q_TARGET - 1) < 2e-3
+        if settled and (abs(phase) < 0.05 or (phase > 0 and design["cc"] == 0)):
             return design
-        lead = math.atan(omega * rb * design["cc"] * rb / (rb + core["core_rn"]))
+        lead = math.atan(omega * rb * design["cc"] * rb / (rb + rn))
         wanted = lead - math.radians(phase)
-        design["cc"] = max(0.0, math.tan(wanted) * (rb + core["core_rn"]) / (omega * rb ** 2))
-    say("the lead did not settle; the last one is kept")
-    return design
+        design["cc"] = max(0.0, math.tan(wanted) * (rb + rn) / (omega * rb ** 2))
+        design = solve_mid(run, core, design)
+    raise RuntimeError("the mid code and its lead did not settle")
 
 
 def steps_pct(f0):
@@ -327,23 +334,41 @@ def main():
     parser.add_argument("--core", nargs="*", default=[],
                         help="logs of design/run_cfoa.sh whose figures replace the model defaults")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--transistor", action="store_true",
+                        help="solve on the transistor core and bias in place of the model")
+    parser.add_argument("--start", action="store_true",
+                        help="start from design/bank_solution.json in place of the closed-form first cut")
     parser.add_argument("--write", action="store_true",
                         help="write spice/wimtrimfilter.spice and design/bank_solution.json")
     args = parser.parse_args()
 
     core = core_from_logs(args.core)
     say("core " + ", ".join(f"{k} {v:.4g}" for k, v in core.items()))
-    run = local_run(ROOT / "build" / "bank_solver", args.corner)
+    supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[args.corner]
+    temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[args.corner]
+    run = local_run(ROOT / "build" / "bank_solver", args.corner, supply, temp)
 
-    # first cut of the mid code from the closed-form loop
+    # first cut of the mid code from the closed-form loop, or the last solution
     rq = SERIES_MID_OHM + 3 * core["core_rn"] + core["core_ro"]
     design = {
         "series_mid": SERIES_MID_OHM, "shunt_mid": SHUNT_MID_OHM, "series_step": 0.035,
         "shunt_step": 0.035, "rf": 300.0,
         "c1": Q_TARGET / (2 * math.pi * F0_HZ * rq) - core["core_cz"], "c2": 2e-12, "cc": 0.0,
     }
+    if args.start:
+        design.update(json.loads(SOLUTION.read_text())["design"])
+    rn = core["core_rn"]
+    if args.transistor:
+        say("solving on the transistor core and bias")
+        core = None
     say("solving the mid code")
-    design = solve_lead(run, core, design)
+    if core is None:
+        # the transistor loop lags more than its phase errors show, so the lead takes the pin gain
+        design["rf"] = TRANSISTOR_RF_OHM
+        design["cc"] = max(design["cc"], 0.3e-12)
+        design = solve_mid(run, core, design, names=("c1", "c2", "cc"))
+    else:
+        design = solve_lead(run, core, design, rn)
     say("mid code: " + ", ".join(f"{k} {v:.4g}" for k, v in design.items()))
     say("solving the law")
     design, figures = solve_law(run, core, design)
@@ -368,7 +393,8 @@ def main():
 
             # mid code again on the netlisted banks, with their switches and wire loads
             say(f"calibration {calibration}: bit weights " + " ".join(f"{w:.4f}" for w in weights))
-            design = solve_mid(run, core, design, real=True)
+            design = solve_mid(run, core, design, real=True,
+                               names=("c1", "c2", "cc") if core is None else ("c1", "c2", "rf"))
             figures = evaluate(run, core, design, range(CODES), real=True)
             f0 = [figures[code][0] for code in range(CODES)]
             steps = steps_pct(f0)
@@ -392,7 +418,7 @@ def main():
                 f"pin peak {figures[code][1]:+.2f} dB, Q {figures[code][2]:.2f}")
         say(f"bank schematics: low {100 * (f0[0] / f0[MID] - 1):+.2f} %, high {100 * (f0[-1] / f0[MID] - 1):+.2f} %, "
             f"largest step {max(steps):.3f} %")
-        SOLUTION.write_text(json.dumps({"core": core, "design": design, "series_bank": series,
+        SOLUTION.write_text(json.dumps({"core": core or "transistor", "design": design, "series_bank": series,
                                         "shunt_bank": shunt}, indent=1) + "\n")
         (ROOT / "spice" / "wimtrimfilter.spice").write_text(top_text(design))
         say(f"wrote {SOLUTION.relative_to(ROOT)}, spice/wimtrimfilter.spice and both bank schematics")

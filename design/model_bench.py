@@ -29,8 +29,10 @@ def main():
     run = local_run(ROOT / "build" / "model_bench" / f"{name}_{args.corner}", args.corner, supply, temp)
 
     # deck: the bench with the model core, stand-in bias and the leaf netlists
-    solution = json.loads((DESIGN / "bank_solution.json").read_text())
-    params = " ".join(f"{key}={value:.6g}" for key, value in solution["core"].items())
+    core = json.loads((DESIGN / "bank_solution.json").read_text())["core"]
+    if not isinstance(core, dict):
+        core = {}
+    params = " ".join(f"{key}={value:.6g}" for key, value in core.items()) or "core_rn=150"
     text = (ROOT / args.deck).read_text().splitlines()
     body = [line for line in text[1:] if not line.startswith(".include")]
     lines = [text[0], f".include {run.header}", f".include {DESIGN / 'cfoa_model.spice'}", f".param {params}",

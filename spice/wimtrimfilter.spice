@@ -16,20 +16,19 @@ xr1a VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series
 xr1b VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series
 * damping resistor, one bank matched to them with its switches at o1, and a fixed part at x1
 xrq VDD VSS o1 rqf TRIM0 TRIM1 TRIM2 TRIM3 trim_series
-* fixed part, 334 ohm: G for 0 dB at the pin with the core's gains and Ro1
-xrf rqf x1 VSS rppd w=4e-6 l=4.891e-6 b=0
+* fixed part, 50 ohm: G for 0 dB at the pin with the core's gains and Ro1
+xrf rqf x1 VSS rppd w=10e-6 l=1.655e-6 b=0
 
 * feedback resistor, switches at x2
 xrb VDD VSS o1 x2 TRIM0 TRIM1 TRIM2 TRIM3 trim_shunt
-* phase lead across Rb, 9 fF: Rb Cc is fixed after trim
-xcc o1 x2 cap_cmim w=2.383e-6 l=2.383e-6
+* phase lead across Rb, 917 fF: Rb Cc is fixed after trim
+xcc o1 x2 cap_cmim w=24.67e-6 l=24.67e-6
 
-* C1, 5.65 pF: Q of 5 with Rq at code 8
-xc1a z1 VSS cap_cmim w=35.38e-6 l=35.38e-6
-xc1b z1 VSS cap_cmim w=35.38e-6 l=35.38e-6
-xc1c z1 VSS cap_cmim w=35.38e-6 l=35.38e-6
-* C2, 0.94 pF: f0 of 70 MHz at code 8
-xc2a z2 VSS cap_cmim w=24.95e-6 l=24.95e-6
+* C1, 3.96 pF: Q of 5 with Rq at code 8
+xc1a z1 VSS cap_cmim w=36.3e-6 l=36.3e-6
+xc1b z1 VSS cap_cmim w=36.3e-6 l=36.3e-6
+* C2, 0.74 pF: f0 of 70 MHz at code 8
+xc2a z2 VSS cap_cmim w=22.21e-6 l=22.21e-6
 
 * pin driver outside the loop
 xob VDD VSS ib3 o1 OUT out_buf

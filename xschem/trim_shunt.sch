@@ -112,7 +112,7 @@ C {lab_pin.sym} 2040 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2040 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RF
 w=4e-6
-l=9.485e-6
+l=9.709e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -121,10 +121,10 @@ m=1
 }
 C {lab_pin.sym} 200 170 0 0 {name=l33 sig_type=std_logic lab=A}
 C {lab_pin.sym} 200 230 0 0 {name=l34 sig_type=std_logic lab=B}
-T {fixed part, 632 ohm} 240 240 0 0 0.18 0.18 {}
+T {fixed part, 647 ohm} 240 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 460 200 0 0 {name=R0
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -133,7 +133,7 @@ m=1
 }
 C {lab_pin.sym} 460 170 0 0 {name=l35 sig_type=std_logic lab=A}
 C {lab_pin.sym} 460 230 0 0 {name=l36 sig_type=std_logic lab=s0_0}
-T {one branch, 12.01 kohm with its gate; bit k repeats it 2^k times} 500 240 0 0 0.18 0.18 {}
+T {one branch, 11.36 kohm with its gate; bit k repeats it 2^k times} 500 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=MN0
 l=0.45u
 w=6u
@@ -161,7 +161,7 @@ C {lab_pin.sym} 1000 230 0 0 {name=l43 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1000 200 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 1240 200 0 0 {name=R1
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -196,7 +196,7 @@ C {lab_pin.sym} 1780 230 0 0 {name=l53 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1780 200 0 0 {name=l54 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 2020 200 0 0 {name=R2
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -231,7 +231,7 @@ C {lab_pin.sym} 480 430 0 0 {name=l63 sig_type=std_logic lab=B}
 C {lab_pin.sym} 480 400 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 720 400 0 0 {name=R3
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -266,7 +266,7 @@ C {lab_pin.sym} 1260 430 0 0 {name=l73 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1260 400 0 0 {name=l74 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=R4
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -301,7 +301,7 @@ C {lab_pin.sym} 2040 430 0 0 {name=l83 sig_type=std_logic lab=B}
 C {lab_pin.sym} 2040 400 0 0 {name=l84 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R5
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -336,7 +336,7 @@ C {lab_pin.sym} 740 630 0 0 {name=l93 sig_type=std_logic lab=B}
 C {lab_pin.sym} 740 600 0 0 {name=l94 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 980 600 0 0 {name=R6
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -371,7 +371,7 @@ C {lab_pin.sym} 1520 630 0 0 {name=l103 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1520 600 0 0 {name=l104 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 1760 600 0 0 {name=R7
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -406,7 +406,7 @@ C {lab_pin.sym} 220 830 0 0 {name=l113 sig_type=std_logic lab=B}
 C {lab_pin.sym} 220 800 0 0 {name=l114 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 460 800 0 0 {name=R8
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -441,7 +441,7 @@ C {lab_pin.sym} 1000 830 0 0 {name=l123 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1000 800 0 0 {name=l124 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 1240 800 0 0 {name=R9
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -476,7 +476,7 @@ C {lab_pin.sym} 1780 830 0 0 {name=l133 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1780 800 0 0 {name=l134 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 2020 800 0 0 {name=R10
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -511,7 +511,7 @@ C {lab_pin.sym} 480 1030 0 0 {name=l143 sig_type=std_logic lab=B}
 C {lab_pin.sym} 480 1000 0 0 {name=l144 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 720 1000 0 0 {name=R11
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -546,7 +546,7 @@ C {lab_pin.sym} 1260 1030 0 0 {name=l153 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1260 1000 0 0 {name=l154 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 1500 1000 0 0 {name=R12
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -581,7 +581,7 @@ C {lab_pin.sym} 2040 1030 0 0 {name=l163 sig_type=std_logic lab=B}
 C {lab_pin.sym} 2040 1000 0 0 {name=l164 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=R13
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -616,7 +616,7 @@ C {lab_pin.sym} 740 1230 0 0 {name=l173 sig_type=std_logic lab=B}
 C {lab_pin.sym} 740 1200 0 0 {name=l174 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 980 1200 0 0 {name=R14
 w=1e-6
-l=46.51e-6
+l=43.94e-6
 model=rppd
 body=VSS
 spiceprefix=X
