@@ -126,10 +126,16 @@ def write_shunt(path, mid_ohm, step):
             leaf.rppd(f"R{index}", "A", node, 1, length,
                       note=f"one branch, {branch / 1e3:.2f} kohm with its gate; bit k repeats it 2^k times"
                       if index == 0 else "")
-            leaf.mos(f"MN{index}", "nmos", node, f"T{bit}", "B", "VSS", SHUNT_NMOS, "0.45u",
+            leaf.mos(f"MN{index}", "nmos", node, f"GN{bit}", "B", "VSS", SHUNT_NMOS, "0.45u",
                      note="gate at the x2 end, where U2 holds the node at VCM" if index == 0 else "")
-            leaf.mos(f"MP{index}", "pmos", "B", f"TB{bit}", node, "VDD", SHUNT_PMOS, "0.45u")
+            leaf.mos(f"MP{index}", "pmos", "B", f"GP{bit}", node, "VDD", SHUNT_PMOS, "0.45u")
             index += 1
+
+        # gates fed through high resistance, so an on switch adds little capacitance at x2
+        feed = rppd_length_um(GATE_FEED_OHM, 0.5)
+        leaf.rppd(f"RGN{bit}", f"T{bit}", f"GN{bit}", 0.5, feed,
+                  note="gate feed, 50 kohm: Rn2 is large, so charge at x2 turns U2's input current" if bit == 0 else "")
+        leaf.rppd(f"RGP{bit}", f"TB{bit}", f"GP{bit}", 0.5, feed)
     leaf.wire("CWA", "A", "10f", note="wire load estimates")
     leaf.wire("CWB", "B", "20f")
     leaf.write(path)

@@ -142,7 +142,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 700 200 0 1 {name=l37 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 700 200 0 1 {name=l37 sig_type=std_logic lab=GN0}
 C {lab_pin.sym} 740 170 0 0 {name=l38 sig_type=std_logic lab=s0_0}
 C {lab_pin.sym} 740 230 0 0 {name=l39 sig_type=std_logic lab=B}
 C {lab_pin.sym} 740 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
@@ -155,11 +155,34 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 960 200 0 1 {name=l41 sig_type=std_logic lab=TB0}
+C {lab_pin.sym} 960 200 0 1 {name=l41 sig_type=std_logic lab=GP0}
 C {lab_pin.sym} 1000 170 0 0 {name=l42 sig_type=std_logic lab=s0_0}
 C {lab_pin.sym} 1000 230 0 0 {name=l43 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1000 200 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 1240 200 0 0 {name=R1
+C {sg13g2_pr/rppd.sym} 1240 200 0 0 {name=RGN0
+w=0.5e-6
+l=98.22e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1240 170 0 0 {name=l45 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 1240 230 0 0 {name=l46 sig_type=std_logic lab=GN0}
+T {gate feed, 50 kohm: Rn2 is large, so charge at x2 turns U2's input current} 1280 240 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=RGP0
+w=0.5e-6
+l=98.22e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1500 170 0 0 {name=l47 sig_type=std_logic lab=TB0}
+C {lab_pin.sym} 1500 230 0 0 {name=l48 sig_type=std_logic lab=GP0}
+C {sg13g2_pr/rppd.sym} 1760 200 0 0 {name=R1
 w=1e-6
 l=43.94e-6
 model=rppd
@@ -168,9 +191,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1240 170 0 0 {name=l45 sig_type=std_logic lab=A}
-C {lab_pin.sym} 1240 230 0 0 {name=l46 sig_type=std_logic lab=s1_0}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MN1
+C {lab_pin.sym} 1760 170 0 0 {name=l49 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1760 230 0 0 {name=l50 sig_type=std_logic lab=s1_0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 200 0 0 {name=MN1
 l=0.45u
 w=6u
 ng=1
@@ -178,11 +201,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 200 0 1 {name=l47 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 1520 170 0 0 {name=l48 sig_type=std_logic lab=s1_0}
-C {lab_pin.sym} 1520 230 0 0 {name=l49 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1520 200 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 200 0 0 {name=MP1
+C {lab_pin.sym} 2000 200 0 1 {name=l51 sig_type=std_logic lab=GN1}
+C {lab_pin.sym} 2040 170 0 0 {name=l52 sig_type=std_logic lab=s1_0}
+C {lab_pin.sym} 2040 230 0 0 {name=l53 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2040 200 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 400 0 0 {name=MP1
 l=0.45u
 w=1.5u
 ng=1
@@ -190,11 +213,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1740 200 0 1 {name=l51 sig_type=std_logic lab=TB1}
-C {lab_pin.sym} 1780 170 0 0 {name=l52 sig_type=std_logic lab=s1_0}
-C {lab_pin.sym} 1780 230 0 0 {name=l53 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1780 200 0 0 {name=l54 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 2020 200 0 0 {name=R2
+C {lab_pin.sym} 180 400 0 1 {name=l55 sig_type=std_logic lab=GP1}
+C {lab_pin.sym} 220 370 0 0 {name=l56 sig_type=std_logic lab=s1_0}
+C {lab_pin.sym} 220 430 0 0 {name=l57 sig_type=std_logic lab=B}
+C {lab_pin.sym} 220 400 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 460 400 0 0 {name=R2
 w=1e-6
 l=43.94e-6
 model=rppd
@@ -203,9 +226,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2020 170 0 0 {name=l55 sig_type=std_logic lab=A}
-C {lab_pin.sym} 2020 230 0 0 {name=l56 sig_type=std_logic lab=s1_1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=MN2
+C {lab_pin.sym} 460 370 0 0 {name=l59 sig_type=std_logic lab=A}
+C {lab_pin.sym} 460 430 0 0 {name=l60 sig_type=std_logic lab=s1_1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=MN2
 l=0.45u
 w=6u
 ng=1
@@ -213,11 +236,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 180 400 0 1 {name=l57 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 220 370 0 0 {name=l58 sig_type=std_logic lab=s1_1}
-C {lab_pin.sym} 220 430 0 0 {name=l59 sig_type=std_logic lab=B}
-C {lab_pin.sym} 220 400 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 400 0 0 {name=MP2
+C {lab_pin.sym} 700 400 0 1 {name=l61 sig_type=std_logic lab=GN1}
+C {lab_pin.sym} 740 370 0 0 {name=l62 sig_type=std_logic lab=s1_1}
+C {lab_pin.sym} 740 430 0 0 {name=l63 sig_type=std_logic lab=B}
+C {lab_pin.sym} 740 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 400 0 0 {name=MP2
 l=0.45u
 w=1.5u
 ng=1
@@ -225,11 +248,33 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 400 0 1 {name=l61 sig_type=std_logic lab=TB1}
-C {lab_pin.sym} 480 370 0 0 {name=l62 sig_type=std_logic lab=s1_1}
-C {lab_pin.sym} 480 430 0 0 {name=l63 sig_type=std_logic lab=B}
-C {lab_pin.sym} 480 400 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 720 400 0 0 {name=R3
+C {lab_pin.sym} 960 400 0 1 {name=l65 sig_type=std_logic lab=GP1}
+C {lab_pin.sym} 1000 370 0 0 {name=l66 sig_type=std_logic lab=s1_1}
+C {lab_pin.sym} 1000 430 0 0 {name=l67 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1000 400 0 0 {name=l68 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 1240 400 0 0 {name=RGN1
+w=0.5e-6
+l=98.22e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1240 370 0 0 {name=l69 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 1240 430 0 0 {name=l70 sig_type=std_logic lab=GN1}
+C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=RGP1
+w=0.5e-6
+l=98.22e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1500 370 0 0 {name=l71 sig_type=std_logic lab=TB1}
+C {lab_pin.sym} 1500 430 0 0 {name=l72 sig_type=std_logic lab=GP1}
+C {sg13g2_pr/rppd.sym} 1760 400 0 0 {name=R3
 w=1e-6
 l=43.94e-6
 model=rppd
@@ -238,9 +283,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 720 370 0 0 {name=l65 sig_type=std_logic lab=A}
-C {lab_pin.sym} 720 430 0 0 {name=l66 sig_type=std_logic lab=s2_0}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 400 0 0 {name=MN3
+C {lab_pin.sym} 1760 370 0 0 {name=l73 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1760 430 0 0 {name=l74 sig_type=std_logic lab=s2_0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 400 0 0 {name=MN3
 l=0.45u
 w=6u
 ng=1
@@ -248,11 +293,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 960 400 0 1 {name=l67 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 1000 370 0 0 {name=l68 sig_type=std_logic lab=s2_0}
-C {lab_pin.sym} 1000 430 0 0 {name=l69 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1000 400 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 400 0 0 {name=MP3
+C {lab_pin.sym} 2000 400 0 1 {name=l75 sig_type=std_logic lab=GN2}
+C {lab_pin.sym} 2040 370 0 0 {name=l76 sig_type=std_logic lab=s2_0}
+C {lab_pin.sym} 2040 430 0 0 {name=l77 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2040 400 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MP3
 l=0.45u
 w=1.5u
 ng=1
@@ -260,11 +305,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 400 0 1 {name=l71 sig_type=std_logic lab=TB2}
-C {lab_pin.sym} 1260 370 0 0 {name=l72 sig_type=std_logic lab=s2_0}
-C {lab_pin.sym} 1260 430 0 0 {name=l73 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1260 400 0 0 {name=l74 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=R4
+C {lab_pin.sym} 180 600 0 1 {name=l79 sig_type=std_logic lab=GP2}
+C {lab_pin.sym} 220 570 0 0 {name=l80 sig_type=std_logic lab=s2_0}
+C {lab_pin.sym} 220 630 0 0 {name=l81 sig_type=std_logic lab=B}
+C {lab_pin.sym} 220 600 0 0 {name=l82 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 460 600 0 0 {name=R4
 w=1e-6
 l=43.94e-6
 model=rppd
@@ -273,9 +318,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1500 370 0 0 {name=l75 sig_type=std_logic lab=A}
-C {lab_pin.sym} 1500 430 0 0 {name=l76 sig_type=std_logic lab=s2_1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 400 0 0 {name=MN4
+C {lab_pin.sym} 460 570 0 0 {name=l83 sig_type=std_logic lab=A}
+C {lab_pin.sym} 460 630 0 0 {name=l84 sig_type=std_logic lab=s2_1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=MN4
 l=0.45u
 w=6u
 ng=1
@@ -283,11 +328,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1740 400 0 1 {name=l77 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 1780 370 0 0 {name=l78 sig_type=std_logic lab=s2_1}
-C {lab_pin.sym} 1780 430 0 0 {name=l79 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1780 400 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 400 0 0 {name=MP4
+C {lab_pin.sym} 700 600 0 1 {name=l85 sig_type=std_logic lab=GN2}
+C {lab_pin.sym} 740 570 0 0 {name=l86 sig_type=std_logic lab=s2_1}
+C {lab_pin.sym} 740 630 0 0 {name=l87 sig_type=std_logic lab=B}
+C {lab_pin.sym} 740 600 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 600 0 0 {name=MP4
 l=0.45u
 w=1.5u
 ng=1
@@ -295,11 +340,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2000 400 0 1 {name=l81 sig_type=std_logic lab=TB2}
-C {lab_pin.sym} 2040 370 0 0 {name=l82 sig_type=std_logic lab=s2_1}
-C {lab_pin.sym} 2040 430 0 0 {name=l83 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2040 400 0 0 {name=l84 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R5
+C {lab_pin.sym} 960 600 0 1 {name=l89 sig_type=std_logic lab=GP2}
+C {lab_pin.sym} 1000 570 0 0 {name=l90 sig_type=std_logic lab=s2_1}
+C {lab_pin.sym} 1000 630 0 0 {name=l91 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1000 600 0 0 {name=l92 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 1240 600 0 0 {name=R5
 w=1e-6
 l=43.94e-6
 model=rppd
@@ -308,9 +353,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 200 570 0 0 {name=l85 sig_type=std_logic lab=A}
-C {lab_pin.sym} 200 630 0 0 {name=l86 sig_type=std_logic lab=s2_2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 600 0 0 {name=MN5
+C {lab_pin.sym} 1240 570 0 0 {name=l93 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1240 630 0 0 {name=l94 sig_type=std_logic lab=s2_2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=MN5
 l=0.45u
 w=6u
 ng=1
@@ -318,11 +363,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 600 0 1 {name=l87 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 480 570 0 0 {name=l88 sig_type=std_logic lab=s2_2}
-C {lab_pin.sym} 480 630 0 0 {name=l89 sig_type=std_logic lab=B}
-C {lab_pin.sym} 480 600 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 600 0 0 {name=MP5
+C {lab_pin.sym} 1480 600 0 1 {name=l95 sig_type=std_logic lab=GN2}
+C {lab_pin.sym} 1520 570 0 0 {name=l96 sig_type=std_logic lab=s2_2}
+C {lab_pin.sym} 1520 630 0 0 {name=l97 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1520 600 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 600 0 0 {name=MP5
 l=0.45u
 w=1.5u
 ng=1
@@ -330,11 +375,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 700 600 0 1 {name=l91 sig_type=std_logic lab=TB2}
-C {lab_pin.sym} 740 570 0 0 {name=l92 sig_type=std_logic lab=s2_2}
-C {lab_pin.sym} 740 630 0 0 {name=l93 sig_type=std_logic lab=B}
-C {lab_pin.sym} 740 600 0 0 {name=l94 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 980 600 0 0 {name=R6
+C {lab_pin.sym} 1740 600 0 1 {name=l99 sig_type=std_logic lab=GP2}
+C {lab_pin.sym} 1780 570 0 0 {name=l100 sig_type=std_logic lab=s2_2}
+C {lab_pin.sym} 1780 630 0 0 {name=l101 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1780 600 0 0 {name=l102 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 2020 600 0 0 {name=R6
 w=1e-6
 l=43.94e-6
 model=rppd
@@ -343,9 +388,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 980 570 0 0 {name=l95 sig_type=std_logic lab=A}
-C {lab_pin.sym} 980 630 0 0 {name=l96 sig_type=std_logic lab=s2_3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 600 0 0 {name=MN6
+C {lab_pin.sym} 2020 570 0 0 {name=l103 sig_type=std_logic lab=A}
+C {lab_pin.sym} 2020 630 0 0 {name=l104 sig_type=std_logic lab=s2_3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MN6
 l=0.45u
 w=6u
 ng=1
@@ -353,11 +398,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 600 0 1 {name=l97 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 1260 570 0 0 {name=l98 sig_type=std_logic lab=s2_3}
-C {lab_pin.sym} 1260 630 0 0 {name=l99 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1260 600 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 600 0 0 {name=MP6
+C {lab_pin.sym} 180 800 0 1 {name=l105 sig_type=std_logic lab=GN2}
+C {lab_pin.sym} 220 770 0 0 {name=l106 sig_type=std_logic lab=s2_3}
+C {lab_pin.sym} 220 830 0 0 {name=l107 sig_type=std_logic lab=B}
+C {lab_pin.sym} 220 800 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 800 0 0 {name=MP6
 l=0.45u
 w=1.5u
 ng=1
@@ -365,11 +410,33 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 600 0 1 {name=l101 sig_type=std_logic lab=TB2}
-C {lab_pin.sym} 1520 570 0 0 {name=l102 sig_type=std_logic lab=s2_3}
-C {lab_pin.sym} 1520 630 0 0 {name=l103 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1520 600 0 0 {name=l104 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 1760 600 0 0 {name=R7
+C {lab_pin.sym} 440 800 0 1 {name=l109 sig_type=std_logic lab=GP2}
+C {lab_pin.sym} 480 770 0 0 {name=l110 sig_type=std_logic lab=s2_3}
+C {lab_pin.sym} 480 830 0 0 {name=l111 sig_type=std_logic lab=B}
+C {lab_pin.sym} 480 800 0 0 {name=l112 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 720 800 0 0 {name=RGN2
+w=0.5e-6
+l=98.22e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 720 770 0 0 {name=l113 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 720 830 0 0 {name=l114 sig_type=std_logic lab=GN2}
+C {sg13g2_pr/rppd.sym} 980 800 0 0 {name=RGP2
+w=0.5e-6
+l=98.22e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 980 770 0 0 {name=l115 sig_type=std_logic lab=TB2}
+C {lab_pin.sym} 980 830 0 0 {name=l116 sig_type=std_logic lab=GP2}
+C {sg13g2_pr/rppd.sym} 1240 800 0 0 {name=R7
 w=1e-6
 l=43.94e-6
 model=rppd
@@ -378,9 +445,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1760 570 0 0 {name=l105 sig_type=std_logic lab=A}
-C {lab_pin.sym} 1760 630 0 0 {name=l106 sig_type=std_logic lab=s3_0}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 600 0 0 {name=MN7
+C {lab_pin.sym} 1240 770 0 0 {name=l117 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1240 830 0 0 {name=l118 sig_type=std_logic lab=s3_0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 800 0 0 {name=MN7
 l=0.45u
 w=6u
 ng=1
@@ -388,11 +455,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2000 600 0 1 {name=l107 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 2040 570 0 0 {name=l108 sig_type=std_logic lab=s3_0}
-C {lab_pin.sym} 2040 630 0 0 {name=l109 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2040 600 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 800 0 0 {name=MP7
+C {lab_pin.sym} 1480 800 0 1 {name=l119 sig_type=std_logic lab=GN3}
+C {lab_pin.sym} 1520 770 0 0 {name=l120 sig_type=std_logic lab=s3_0}
+C {lab_pin.sym} 1520 830 0 0 {name=l121 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1520 800 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 800 0 0 {name=MP7
 l=0.45u
 w=1.5u
 ng=1
@@ -400,11 +467,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 180 800 0 1 {name=l111 sig_type=std_logic lab=TB3}
-C {lab_pin.sym} 220 770 0 0 {name=l112 sig_type=std_logic lab=s3_0}
-C {lab_pin.sym} 220 830 0 0 {name=l113 sig_type=std_logic lab=B}
-C {lab_pin.sym} 220 800 0 0 {name=l114 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 460 800 0 0 {name=R8
+C {lab_pin.sym} 1740 800 0 1 {name=l123 sig_type=std_logic lab=GP3}
+C {lab_pin.sym} 1780 770 0 0 {name=l124 sig_type=std_logic lab=s3_0}
+C {lab_pin.sym} 1780 830 0 0 {name=l125 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1780 800 0 0 {name=l126 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 2020 800 0 0 {name=R8
 w=1e-6
 l=43.94e-6
 model=rppd
@@ -413,9 +480,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 460 770 0 0 {name=l115 sig_type=std_logic lab=A}
-C {lab_pin.sym} 460 830 0 0 {name=l116 sig_type=std_logic lab=s3_1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=MN8
+C {lab_pin.sym} 2020 770 0 0 {name=l127 sig_type=std_logic lab=A}
+C {lab_pin.sym} 2020 830 0 0 {name=l128 sig_type=std_logic lab=s3_1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=MN8
 l=0.45u
 w=6u
 ng=1
@@ -423,11 +490,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 700 800 0 1 {name=l117 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 740 770 0 0 {name=l118 sig_type=std_logic lab=s3_1}
-C {lab_pin.sym} 740 830 0 0 {name=l119 sig_type=std_logic lab=B}
-C {lab_pin.sym} 740 800 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 800 0 0 {name=MP8
+C {lab_pin.sym} 180 1000 0 1 {name=l129 sig_type=std_logic lab=GN3}
+C {lab_pin.sym} 220 970 0 0 {name=l130 sig_type=std_logic lab=s3_1}
+C {lab_pin.sym} 220 1030 0 0 {name=l131 sig_type=std_logic lab=B}
+C {lab_pin.sym} 220 1000 0 0 {name=l132 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 1000 0 0 {name=MP8
 l=0.45u
 w=1.5u
 ng=1
@@ -435,11 +502,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 960 800 0 1 {name=l121 sig_type=std_logic lab=TB3}
-C {lab_pin.sym} 1000 770 0 0 {name=l122 sig_type=std_logic lab=s3_1}
-C {lab_pin.sym} 1000 830 0 0 {name=l123 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1000 800 0 0 {name=l124 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 1240 800 0 0 {name=R9
+C {lab_pin.sym} 440 1000 0 1 {name=l133 sig_type=std_logic lab=GP3}
+C {lab_pin.sym} 480 970 0 0 {name=l134 sig_type=std_logic lab=s3_1}
+C {lab_pin.sym} 480 1030 0 0 {name=l135 sig_type=std_logic lab=B}
+C {lab_pin.sym} 480 1000 0 0 {name=l136 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 720 1000 0 0 {name=R9
 w=1e-6
 l=43.94e-6
 model=rppd
@@ -448,9 +515,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1240 770 0 0 {name=l125 sig_type=std_logic lab=A}
-C {lab_pin.sym} 1240 830 0 0 {name=l126 sig_type=std_logic lab=s3_2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 800 0 0 {name=MN9
+C {lab_pin.sym} 720 970 0 0 {name=l137 sig_type=std_logic lab=A}
+C {lab_pin.sym} 720 1030 0 0 {name=l138 sig_type=std_logic lab=s3_2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1000 0 0 {name=MN9
 l=0.45u
 w=6u
 ng=1
@@ -458,11 +525,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 800 0 1 {name=l127 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 1520 770 0 0 {name=l128 sig_type=std_logic lab=s3_2}
-C {lab_pin.sym} 1520 830 0 0 {name=l129 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1520 800 0 0 {name=l130 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 800 0 0 {name=MP9
+C {lab_pin.sym} 960 1000 0 1 {name=l139 sig_type=std_logic lab=GN3}
+C {lab_pin.sym} 1000 970 0 0 {name=l140 sig_type=std_logic lab=s3_2}
+C {lab_pin.sym} 1000 1030 0 0 {name=l141 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1000 1000 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1000 0 0 {name=MP9
 l=0.45u
 w=1.5u
 ng=1
@@ -470,11 +537,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1740 800 0 1 {name=l131 sig_type=std_logic lab=TB3}
-C {lab_pin.sym} 1780 770 0 0 {name=l132 sig_type=std_logic lab=s3_2}
-C {lab_pin.sym} 1780 830 0 0 {name=l133 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1780 800 0 0 {name=l134 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 2020 800 0 0 {name=R10
+C {lab_pin.sym} 1220 1000 0 1 {name=l143 sig_type=std_logic lab=GP3}
+C {lab_pin.sym} 1260 970 0 0 {name=l144 sig_type=std_logic lab=s3_2}
+C {lab_pin.sym} 1260 1030 0 0 {name=l145 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1260 1000 0 0 {name=l146 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 1500 1000 0 0 {name=R10
 w=1e-6
 l=43.94e-6
 model=rppd
@@ -483,9 +550,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2020 770 0 0 {name=l135 sig_type=std_logic lab=A}
-C {lab_pin.sym} 2020 830 0 0 {name=l136 sig_type=std_logic lab=s3_3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=MN10
+C {lab_pin.sym} 1500 970 0 0 {name=l147 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1500 1030 0 0 {name=l148 sig_type=std_logic lab=s3_3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1000 0 0 {name=MN10
 l=0.45u
 w=6u
 ng=1
@@ -493,11 +560,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 180 1000 0 1 {name=l137 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 220 970 0 0 {name=l138 sig_type=std_logic lab=s3_3}
-C {lab_pin.sym} 220 1030 0 0 {name=l139 sig_type=std_logic lab=B}
-C {lab_pin.sym} 220 1000 0 0 {name=l140 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 1000 0 0 {name=MP10
+C {lab_pin.sym} 1740 1000 0 1 {name=l149 sig_type=std_logic lab=GN3}
+C {lab_pin.sym} 1780 970 0 0 {name=l150 sig_type=std_logic lab=s3_3}
+C {lab_pin.sym} 1780 1030 0 0 {name=l151 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1780 1000 0 0 {name=l152 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 1000 0 0 {name=MP10
 l=0.45u
 w=1.5u
 ng=1
@@ -505,11 +572,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 1000 0 1 {name=l141 sig_type=std_logic lab=TB3}
-C {lab_pin.sym} 480 970 0 0 {name=l142 sig_type=std_logic lab=s3_3}
-C {lab_pin.sym} 480 1030 0 0 {name=l143 sig_type=std_logic lab=B}
-C {lab_pin.sym} 480 1000 0 0 {name=l144 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 720 1000 0 0 {name=R11
+C {lab_pin.sym} 2000 1000 0 1 {name=l153 sig_type=std_logic lab=GP3}
+C {lab_pin.sym} 2040 970 0 0 {name=l154 sig_type=std_logic lab=s3_3}
+C {lab_pin.sym} 2040 1030 0 0 {name=l155 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2040 1000 0 0 {name=l156 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=R11
 w=1e-6
 l=43.94e-6
 model=rppd
@@ -518,9 +585,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 720 970 0 0 {name=l145 sig_type=std_logic lab=A}
-C {lab_pin.sym} 720 1030 0 0 {name=l146 sig_type=std_logic lab=s3_4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 1000 0 0 {name=MN11
+C {lab_pin.sym} 200 1170 0 0 {name=l157 sig_type=std_logic lab=A}
+C {lab_pin.sym} 200 1230 0 0 {name=l158 sig_type=std_logic lab=s3_4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 1200 0 0 {name=MN11
 l=0.45u
 w=6u
 ng=1
@@ -528,11 +595,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 960 1000 0 1 {name=l147 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 1000 970 0 0 {name=l148 sig_type=std_logic lab=s3_4}
-C {lab_pin.sym} 1000 1030 0 0 {name=l149 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1000 1000 0 0 {name=l150 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1000 0 0 {name=MP11
+C {lab_pin.sym} 440 1200 0 1 {name=l159 sig_type=std_logic lab=GN3}
+C {lab_pin.sym} 480 1170 0 0 {name=l160 sig_type=std_logic lab=s3_4}
+C {lab_pin.sym} 480 1230 0 0 {name=l161 sig_type=std_logic lab=B}
+C {lab_pin.sym} 480 1200 0 0 {name=l162 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1200 0 0 {name=MP11
 l=0.45u
 w=1.5u
 ng=1
@@ -540,11 +607,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1000 0 1 {name=l151 sig_type=std_logic lab=TB3}
-C {lab_pin.sym} 1260 970 0 0 {name=l152 sig_type=std_logic lab=s3_4}
-C {lab_pin.sym} 1260 1030 0 0 {name=l153 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1260 1000 0 0 {name=l154 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 1500 1000 0 0 {name=R12
+C {lab_pin.sym} 700 1200 0 1 {name=l163 sig_type=std_logic lab=GP3}
+C {lab_pin.sym} 740 1170 0 0 {name=l164 sig_type=std_logic lab=s3_4}
+C {lab_pin.sym} 740 1230 0 0 {name=l165 sig_type=std_logic lab=B}
+C {lab_pin.sym} 740 1200 0 0 {name=l166 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 980 1200 0 0 {name=R12
 w=1e-6
 l=43.94e-6
 model=rppd
@@ -553,9 +620,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1500 970 0 0 {name=l155 sig_type=std_logic lab=A}
-C {lab_pin.sym} 1500 1030 0 0 {name=l156 sig_type=std_logic lab=s3_5}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1000 0 0 {name=MN12
+C {lab_pin.sym} 980 1170 0 0 {name=l167 sig_type=std_logic lab=A}
+C {lab_pin.sym} 980 1230 0 0 {name=l168 sig_type=std_logic lab=s3_5}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1200 0 0 {name=MN12
 l=0.45u
 w=6u
 ng=1
@@ -563,11 +630,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1740 1000 0 1 {name=l157 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 1780 970 0 0 {name=l158 sig_type=std_logic lab=s3_5}
-C {lab_pin.sym} 1780 1030 0 0 {name=l159 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1780 1000 0 0 {name=l160 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 1000 0 0 {name=MP12
+C {lab_pin.sym} 1220 1200 0 1 {name=l169 sig_type=std_logic lab=GN3}
+C {lab_pin.sym} 1260 1170 0 0 {name=l170 sig_type=std_logic lab=s3_5}
+C {lab_pin.sym} 1260 1230 0 0 {name=l171 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1260 1200 0 0 {name=l172 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1200 0 0 {name=MP12
 l=0.45u
 w=1.5u
 ng=1
@@ -575,11 +642,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2000 1000 0 1 {name=l161 sig_type=std_logic lab=TB3}
-C {lab_pin.sym} 2040 970 0 0 {name=l162 sig_type=std_logic lab=s3_5}
-C {lab_pin.sym} 2040 1030 0 0 {name=l163 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2040 1000 0 0 {name=l164 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=R13
+C {lab_pin.sym} 1480 1200 0 1 {name=l173 sig_type=std_logic lab=GP3}
+C {lab_pin.sym} 1520 1170 0 0 {name=l174 sig_type=std_logic lab=s3_5}
+C {lab_pin.sym} 1520 1230 0 0 {name=l175 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1520 1200 0 0 {name=l176 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 1760 1200 0 0 {name=R13
 w=1e-6
 l=43.94e-6
 model=rppd
@@ -588,9 +655,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 200 1170 0 0 {name=l165 sig_type=std_logic lab=A}
-C {lab_pin.sym} 200 1230 0 0 {name=l166 sig_type=std_logic lab=s3_6}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 1200 0 0 {name=MN13
+C {lab_pin.sym} 1760 1170 0 0 {name=l177 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1760 1230 0 0 {name=l178 sig_type=std_logic lab=s3_6}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 1200 0 0 {name=MN13
 l=0.45u
 w=6u
 ng=1
@@ -598,11 +665,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 1200 0 1 {name=l167 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 480 1170 0 0 {name=l168 sig_type=std_logic lab=s3_6}
-C {lab_pin.sym} 480 1230 0 0 {name=l169 sig_type=std_logic lab=B}
-C {lab_pin.sym} 480 1200 0 0 {name=l170 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 1200 0 0 {name=MP13
+C {lab_pin.sym} 2000 1200 0 1 {name=l179 sig_type=std_logic lab=GN3}
+C {lab_pin.sym} 2040 1170 0 0 {name=l180 sig_type=std_logic lab=s3_6}
+C {lab_pin.sym} 2040 1230 0 0 {name=l181 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2040 1200 0 0 {name=l182 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1400 0 0 {name=MP13
 l=0.45u
 w=1.5u
 ng=1
@@ -610,11 +677,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 700 1200 0 1 {name=l171 sig_type=std_logic lab=TB3}
-C {lab_pin.sym} 740 1170 0 0 {name=l172 sig_type=std_logic lab=s3_6}
-C {lab_pin.sym} 740 1230 0 0 {name=l173 sig_type=std_logic lab=B}
-C {lab_pin.sym} 740 1200 0 0 {name=l174 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 980 1200 0 0 {name=R14
+C {lab_pin.sym} 180 1400 0 1 {name=l183 sig_type=std_logic lab=GP3}
+C {lab_pin.sym} 220 1370 0 0 {name=l184 sig_type=std_logic lab=s3_6}
+C {lab_pin.sym} 220 1430 0 0 {name=l185 sig_type=std_logic lab=B}
+C {lab_pin.sym} 220 1400 0 0 {name=l186 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 460 1400 0 0 {name=R14
 w=1e-6
 l=43.94e-6
 model=rppd
@@ -623,9 +690,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 980 1170 0 0 {name=l175 sig_type=std_logic lab=A}
-C {lab_pin.sym} 980 1230 0 0 {name=l176 sig_type=std_logic lab=s3_7}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1200 0 0 {name=MN14
+C {lab_pin.sym} 460 1370 0 0 {name=l187 sig_type=std_logic lab=A}
+C {lab_pin.sym} 460 1430 0 0 {name=l188 sig_type=std_logic lab=s3_7}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1400 0 0 {name=MN14
 l=0.45u
 w=6u
 ng=1
@@ -633,11 +700,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1200 0 1 {name=l177 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 1260 1170 0 0 {name=l178 sig_type=std_logic lab=s3_7}
-C {lab_pin.sym} 1260 1230 0 0 {name=l179 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1260 1200 0 0 {name=l180 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1200 0 0 {name=MP14
+C {lab_pin.sym} 700 1400 0 1 {name=l189 sig_type=std_logic lab=GN3}
+C {lab_pin.sym} 740 1370 0 0 {name=l190 sig_type=std_logic lab=s3_7}
+C {lab_pin.sym} 740 1430 0 0 {name=l191 sig_type=std_logic lab=B}
+C {lab_pin.sym} 740 1400 0 0 {name=l192 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 1400 0 0 {name=MP14
 l=0.45u
 w=1.5u
 ng=1
@@ -645,14 +712,36 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 1200 0 1 {name=l181 sig_type=std_logic lab=TB3}
-C {lab_pin.sym} 1520 1170 0 0 {name=l182 sig_type=std_logic lab=s3_7}
-C {lab_pin.sym} 1520 1230 0 0 {name=l183 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1520 1200 0 0 {name=l184 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 1760 1200 0 0 {name=CWA model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1760 1170 0 0 {name=l185 sig_type=std_logic lab=A}
-C {lab_pin.sym} 1760 1230 0 0 {name=l186 sig_type=std_logic lab=VSS}
-T {wire load estimates} 1800 1240 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 2020 1200 0 0 {name=CWB model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 0 {name=l187 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2020 1230 0 0 {name=l188 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 960 1400 0 1 {name=l193 sig_type=std_logic lab=GP3}
+C {lab_pin.sym} 1000 1370 0 0 {name=l194 sig_type=std_logic lab=s3_7}
+C {lab_pin.sym} 1000 1430 0 0 {name=l195 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1000 1400 0 0 {name=l196 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 1240 1400 0 0 {name=RGN3
+w=0.5e-6
+l=98.22e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1240 1370 0 0 {name=l197 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 1240 1430 0 0 {name=l198 sig_type=std_logic lab=GN3}
+C {sg13g2_pr/rppd.sym} 1500 1400 0 0 {name=RGP3
+w=0.5e-6
+l=98.22e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1500 1370 0 0 {name=l199 sig_type=std_logic lab=TB3}
+C {lab_pin.sym} 1500 1430 0 0 {name=l200 sig_type=std_logic lab=GP3}
+C {sg13g2_pr/cap_cpara.sym} 1760 1400 0 0 {name=CWA model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1760 1370 0 0 {name=l201 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1760 1430 0 0 {name=l202 sig_type=std_logic lab=VSS}
+T {wire load estimates} 1800 1440 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 2020 1400 0 0 {name=CWB model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2020 1370 0 0 {name=l203 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2020 1430 0 0 {name=l204 sig_type=std_logic lab=VSS}
