@@ -1,44 +1,56 @@
 # Filter top level
 
-The top level, `spice/wimtrimfilter.spice`, joins two `cfoa_core` instances, the three trim banks, two fixed capacitors, two lead resistors, `bias` and `vcm_gen`. Its values were set on the transistor core at tt, 27 C and 3.3 V, for f0 of 70 MHz, Q of 5 and 0 dB at the pin at the mid code 8.
+The top level, `spice/wimtrimfilter.spice`, is written by `design/bank_solver.py`. It joins two `cfoa_core` instances, the R1, Rq and Rb banks, C1, C2, the lead capacitor Cc across Rb, `out_buf`, `bias` (with IB3 for out_buf) and `vcm_gen`. The resonator runs at an internal gain of about 2. `out_buf` drives OUT from O1 outside the loop, so the 2 pF pin load never sits on a loop node.
 
-| Element | Value | Reason |
+| Element | Value at code 8 | Reason |
 |---|---|---|
-| R1, Rq (trim_series) | 1037 ohm at code 8 | matched, falling with the code |
-| R1 extra (rppd, R1 bank to X1) | 400 ohm | 0 dB at the pin with the follower gains and leads of the core |
-| Rb (trim_shunt) | 286 ohm at code 8 | conductance rising with the code |
-| C1, C2 (cap_cmim) | 8.43 pF, 1.98 pF | f0 of 70 MHz at code 8 with the core's follower gains of about 0.84 |
-| Rc1, Rc2 (rppd leads, Z pin to capacitor) | 117 ohm, 225 ohm | Q of 5 at tt: each lead w Rc C cancels most of its integrator's lag |
+| R1 | two trim_series banks in parallel, 700 ohm | switches at IN, away from X1 |
+| Rq | one trim_series bank, 1400 ohm, and a fixed rppd of 50 ohm at X1 | matched to R1, so G holds over the code |
+| Rb | trim_shunt, 450 ohm | switches at X2 |
+| Cc | cap_cmim across Rb, about 1 pF | lead whose time constant Rb Cc is fixed after trim |
+| C1, C2 | about 3.5 pF and 0.8 pF | Q of 5 and f0 of 70 MHz at code 8 on the transistor core |
 
-Each integrator's lead is a resistor in series with its capacitor, so the output follower, which senses the Z pin, sees Vc + Rc Iz. One resistor could not serve both integrators, because C1 is four times C2.
+The exact values are in `design/bank_solution.json`. The rppd leads in series with C1 and C2 and the 400 ohm R1 extra are gone.
+
+## out_buf
+
+`out_buf` is a class-AB source follower (PMOS and NMOS level shifters, NMOS and PMOS output devices) followed by a 150 ohm and 560 ohm rppd divider whose foot is the follower output low-passed by 10 pF. It draws 0.34 mA. The figures below are from `design/out_buf.sp` (scratch runs on 2026-12-23, schematic, 20 uA ideal bias sink, 2 pF load).
+
+| Corner | Gain at 70 MHz | Phase | VDD to OUT at 70 MHz |
+|---|---|---|---|
+| tt | -6.0 dB | -25 deg | -34 dB |
+
+## Supply rejection
+
+`python3 design/supply_rejection.py --corner CORNER` (2026-12-23, schematic, code 8) gives the ripple from VDD to OUT at f0 against a pin gain at f0 of about -1.4 dB.
+
+| Corner | VDD to OUT | VDD to VCM | VDD to O1 |
+|---|---|---|---|
+| tt | -30.5 dB | -27.1 dB | -23.5 dB |
+| ss_cold | -30.2 dB | -26.6 dB | -20.8 dB |
+| ff_hot | -29.4 dB | -27.3 dB | -31.3 dB |
+
+A second low-pass in vcm_gen (10 kohm into 4 pF) brought VCM to -45 dB but raised OUT to -21 to -24 dB at the three corners, because the VCM ripple had partly cancelled the ripple that the cores inject at O1. The change was dropped. The dominant path is the cores' own supply sensitivity.
 
 ## Operating point
 
-Every bench includes `benches/nodeset.inc`, which starts the DC solver near the normal state (the filter nodes at 0.45 VDD and the shunt gates of both CFOAs near 0.95 V). Without it the operating point of some decks lands in a second, latched DC state. In that state U1's X stage runs out of source current (X1 at 1.91 V against Y1 at 2.08 V, U1's shunt gate at 0.08 V), and the filter loop holds O2 and Z2 high. The AC response then reads f0 near 290 MHz at -15 dB. The start-up bench ramps the supply from zero with every capacitor discharged and has reached the normal state at every corner where it was run, but the latched state exists, so it stays an open design item of the core.
+No bench uses nodesets. On the class-AB core, trim_range, trim, power and startup found their operating points without them at the corners run below.
 
-## Results at the mid code
+## Results on the transistor core
 
-These figures are AC runs of the filter at code 8 with the tuning values above, made in a scratch folder with the kit corner libraries, temperatures and supplies of the three corners (2026-12-23). They are not a project bench.
+All runs on 2026-12-23, schematic view, `signoff sim` with a scratch copy of the configuration that adds out_buf to the cell lists.
 
-| Corner | f0 at code 8 | Pin gain | Q |
-|---|---|---|---|
-| tt, 27 C, 3.3 V | 70.23 MHz | +0.31 dB | 4.94 |
-| ss_cold, -20 C, 3.0 V | 56.67 MHz | -5.15 dB | 2.82 |
-| ff_hot, 85 C, 3.6 V | 83.25 MHz | +3.52 dB | 13.3 |
-
-The trim brings f0 back at every corner, but not Q. The phase lead follows the rppd and cap_cmim corners (less lead at RC bcs), and the lag follows the MOS corner and temperature (more lag when hot), so their sum spreads by more than 10 deg over the corners where the gain row allows about 2 deg.
+| Bench | Corner | Figures |
+|---|---|---|
+| trim | tt | code 8, f0 70.01 MHz (0.02 %), gain -0.03 dB; over -20/85 C and 3.0/3.6 V f0 error up to 6.4 % and gain down to -3.3 dB |
+| trim | ss_cold | code 15, f0 63.7 MHz (9.0 %), gain +10.8 dB |
+| startup | tt, ss_cold, ff_hot | settle_us 1.32, 1.58, 1.12 (worst of U1 and U2) |
+| power | tt | 13.43 mW |
 
 ## Failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
-| With the core's 220 ohm Z lead, the filter read Q 0.4 and -5.7 dB at tt (`make run` of 2026-12-23). | One lead resistor gave U1, with C1 = 4 C2, four times the phase lead of U2. | The phase lead left the core, and each integrator got its own rppd lead in the top. |
-| The operating point of some decks landed in a latched state, with f0 reading 196 to 290 MHz. | The filter has a second DC state in which U1's X stage is out of source current. | Every bench starts from `benches/nodeset.inc`. The latched state itself is open. |
-| A tuning step that raised the Rq extra lowered the pin gain. | On the transistor core the pin gain is above 0 dB for a Q of 5, so Rq must sit below R1, not above it. | The extra rppd moved to the R1 side. |
-| A capacitor across Rb in place of the series leads gave f0 of 29.6 MHz at code 0 and 69.0 MHz at code 15 at tt (scratch run). | The phase lead w Rb Cb falls with the code, as Rb does, and it distorted the trim law. | Dropped. |
-
-## Open items
-
-- The peak gain after trim misses the 1.5 dB limit over temperature and supply at every corner, and f0 drifts past 5% at tt, 85 C and 3.0 V, because Q moves with the lag of the core.
-- The trim step reaches 3.6% above code 8 at tt. The banks have not been re-solved since the top was tuned on the transistor core.
-- The latched DC state of the core.
+| Pin gain jumped by up to 15 dB between codes with the Rq bank made of two banks in series | the switches of the second bank loaded the mid node of Rq | R1 is two banks in parallel and Rq one bank |
+| Pin gain rose by up to 23 dB at code 15 on the transistor core | channel capacitance of on switches at inner nodes of Rq and at X2, where Rn2 is about 310 ohm | switch gates fed through 50 kohm rppd; code 15 still reads +18 dB at tt (open) |
+| f0 at code 8 spreads from 53.4 MHz (ss_cold) to 88.2 MHz (ff_hot) | rppd and cap_cmim corners alone move RC by +20 and -18 %, and the core adds about 7 % | open: ss_cold cannot be trimmed to within 5 % |
