@@ -611,8 +611,6 @@ load $top
 lassign [place_rows $rows $ports] row_units row_height xmax
 route_core $row_units $row_height $xmax $ports
 file mkdir $out
-cellname filepath $top $out
-save $top
 gds write $out/$top.gds
 puts "cfoa_core: wrote $out/$top.gds"
 quit -noprompt

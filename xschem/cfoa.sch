@@ -665,20 +665,3 @@ C {lab_pin.sym} 1480 1040 0 1 {name=l174 sig_type=std_logic lab=ANO}
 C {lab_pin.sym} 1520 1010 0 0 {name=l175 sig_type=std_logic lab=O}
 C {lab_pin.sym} 1520 1040 0 0 {name=l176 sig_type=std_logic lab=O}
 T {output follower, own well} 1530 1080 0 0 0.18 0.18 {}
-T {Wire loads} -300 1280 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CWX model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 0 {name=l177 sig_type=std_logic lab=X}
-C {lab_pin.sym} 0 1330 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {estimated X wiring} 30 1340 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1300 0 0 {name=CWZ model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 300 1270 0 0 {name=l179 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 300 1330 0 0 {name=l180 sig_type=std_logic lab=VSS}
-T {estimated Z wiring} 330 1340 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1300 0 0 {name=CWO model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 600 1270 0 0 {name=l181 sig_type=std_logic lab=O}
-C {lab_pin.sym} 600 1330 0 0 {name=l182 sig_type=std_logic lab=VSS}
-T {estimated O wiring} 630 1340 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1300 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 1270 0 0 {name=l183 sig_type=std_logic lab=VNR}
-C {lab_pin.sym} 900 1330 0 0 {name=l184 sig_type=std_logic lab=VSS}
-T {estimated VNR wiring} 930 1340 0 0 0.18 0.18 {}

@@ -289,20 +289,3 @@ C {lab_pin.sym} 1780 1400 0 1 {name=l70 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1820 1430 0 0 {name=l71 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1820 1400 0 0 {name=l72 sig_type=std_logic lab=VDD}
 T {unit that MSP and MSPZ copy} 1830 1440 0 0 0.18 0.18 {}
-T {Wire load estimates} -300 1640 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1700 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1670 0 0 {name=l73 sig_type=std_logic lab=VPF}
-C {lab_pin.sym} 0 1730 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 1700 0 0 {name=CWN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 1670 0 0 {name=l75 sig_type=std_logic lab=VNRF}
-C {lab_pin.sym} 300 1730 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {equal on both averaging nodes} 330 1740 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1700 0 0 {name=CWI model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 1670 0 0 {name=l77 sig_type=std_logic lab=VINT}
-C {lab_pin.sym} 600 1730 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 1700 0 0 {name=CWCP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 1670 0 0 {name=l79 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 900 1730 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 1700 0 0 {name=CWCN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 1670 0 0 {name=l81 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1200 1730 0 0 {name=l82 sig_type=std_logic lab=VSS}
