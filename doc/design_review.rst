@@ -131,20 +131,19 @@ Second review
      - serious
      - A margin of 45 deg or more for the X-stage loop of U1 and U2 with their
        real X loads.
-     - x_loop bench and the project's row
-       local_loop_margin, at codes 0 and 15,
-       three corners
-     - still open, listed: U1's output loop has
-       39.3 to 42.3 deg, the X stages 52 to 64
-       deg
+     - the local loops and their row are gone: the class-AB cfoa has no
+       local loop in the signal path (doc/design_notes/cfoa.md), so there is
+       no such loop to check
+     - closed by the redesign
    * - R3
      - The extracted core is never simulated in the filter, so 0.25 pF of
        layout capacitance at Z would pass unseen.
      - serious
      - The analog configuration of the drawn core puts the extracted
        cfoa_core in the filter and runs trim, peak gain and noise there.
-     - not built yet
-     - listed
+     - every row of signoff/wimtrimfilter.toml, with cfoa_core a leaf
+       with its layout
+     - built: the filter rows run on the extracted core
    * - R4
      - The specification asks for a trim bank of binary rppd segments
        switched by transmission gates over 20% each way. The shunt bank alone
@@ -171,3 +170,56 @@ Second review
        error larger than the limit.
      - trim measurement tests
      - fixed
+
+Second review
+-------------
+
+The second revision of the plan (class-AB CFOA, resonator at G of about 2
+with out_buf, trim by one ratio, lead across Rb) was reviewed by reading.
+Its four findings are listed here with the runs that cover them. The
+figures are from the runs named in doc/design_notes (2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 20 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F8
+     - The noise budget used Q/G at the pin and a Z-mirror noise that a
+       mirror ratio below 1 was said to lower; at 0.5 mA and 0.3 V the
+       mirrors give 13 to 15 pA/rtHz and the noise reaches 34 to 40 nV/rtHz.
+     - serious
+     - Budget at f0 with the real pin gain, X followers near 0.15 mA,
+       k_z = 1, degenerated mirrors.
+     - noise at every corner; design/run_cfoa.sh (en, eo, iz)
+     - open: iz is 10.3 to 11.8 pA/rtHz and en 4.7 to 5.6 nV/rtHz, so the
+       noise row is listed
+   * - F9
+     - At 3.0 V and -20 C the X stage of U1 has about 0.33 V of window for
+       0.64 V of two-tone swing.
+     - serious
+     - Mirror inputs folded to the rails; each half counted at ss_cold with
+       Y at VCM plus and minus 0.4 V.
+     - design/cfoa_headroom.sp at ss_cold; im3 at every corner
+     - open: the window is VCM - 0.15 V to VCM + 0.21 V at ss_cold, limited
+       by the translinear stack; im3 is listed
+   * - F10
+     - Untracked Rn and Ro of about 160 ohm move f0 by 2.5 to 4% over
+       temperature, and Ro1 damps the loop.
+     - serious
+     - A gm servo in the bias block; Rn and Ro are parts of R1, Rq and Rb.
+     - gm_servo (rows gm_servo_margin and gm_servo_start);
+       design/run_bias.sh (Rn against rppd); trim at -20 and 85 C
+     - servo built: Rn moves -0.3 to +1.7% against rppd from 27 C (bias
+       note); f0_after_trim still listed
+   * - F11
+     - A fixed rppd lead cannot hold Q over the RC corners.
+     - serious
+     - The lead is a cap_cmim across the trimmed Rb.
+     - trim (peak_gain) at every corner and temperature end
+     - built in the top; peak_gain still listed
