@@ -29,41 +29,43 @@ so the peak gain from the IN pin is Rq/R1 and the trim code moves w0 through Rb,
 
 ## Results
 
-Every figure below is from `signoff run signoff/wimtrimfilter.toml` on 2026-12-23, on the schematic view of every cell (no layout is drawn yet), with the worst value over the corners tt (3.3 V, 27 °C), ss_cold (ss, 3.0 V, −20 °C, RC wcs) and ff_hot (ff, 3.6 V, 85 °C, RC bcs) and over the temperatures and supplies that each row names. The main function meets its row at the typical corner, and most of the other rows are not met yet. Every unmet row stands in `signoff/pending` with its figure and reason, so the last line of that run is SIGNOFF OPEN, not SIGNOFF PASS: the macro is not signed off.
+Every figure below is from `signoff run signoff/wimtrimfilter.toml` and `signoff run signoff/cfoa_core.toml` on 2026-12-23. The filter rows simulate the drawn and extracted cfoa_core (view "extracted") with every other cell on its schematic. The macro is not signed off: the last line of both runs is SIGNOFF OPEN, and every unmet row stands in `signoff/pending` with its figure and reason.
 
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|
-| f0_typical | at most 5 % | 0.35 % | tt | schematic | met |
-| f0_corners | at most 5 % | 0.60 % | ss_cold | schematic | met |
-| f0_after_trim | at most 5 % | 9.87 % | ss_cold, 85 °C, 3.0 V | schematic | not met |
-| peak_gain | −1.5 to +1.5 dB | −4.7 to +33.0 dB | ff_hot, 85 °C, 3.0 V | schematic | not met |
-| noise | at most 30 nV/√Hz | 208 nV/√Hz | ff_hot, 85 °C | schematic | not met |
-| im3 | at most −40 dBc | −20.6 dBc, and no value at 85 °C | ss_cold, −20 °C | schematic | not met |
-| offset_u1, offset_u2 | sigma at most 3 mV | 7.80 mV, 7.10 mV | tt, 30 samples | schematic | not met |
-| offset_settle | at most 2 µs | 0.83 µs, and no value at ff_hot | ss_cold | schematic | not met |
-| power | at most 20 mW | 19.15 mW | tt | schematic | met |
-| offset_loop_margin | at least 45° | 57.3° | tt | schematic | met |
-| trim_low | at most −20 % | −20.5 % | ff_hot | schematic | met |
-| trim_high | at least 20 % | 19.3 % | ff_hot | schematic | not met |
-| trim_step | at most 3 % | 3.87 % | ss_cold | schematic | not met |
-| local_loop_margin (project row) | at least 45° | 39.3° | ss_cold | schematic | not met |
+| f0_typical, f0_corners | at most 5 % | no value: f0 at the mid code is 51.3 MHz, outside the trim reach | tt | extracted | not met |
+| f0_after_trim | at most 5 % | no value in 8 of 12 runs | | extracted | not met |
+| peak_gain | −1.5 to +1.5 dB | no value in 8 of 12 runs | | extracted | not met |
+| noise | at most 30 nV/√Hz | no value in 4 of 6 runs | | extracted | not met |
+| im3 | at most −40 dBc | no value | | extracted | not met |
+| offset_u1, offset_u2 | sigma at most 3 mV | 3.44 mV, 3.18 mV | tt, 30 samples | extracted | not met |
+| offset_settle | at most 2 µs | not settled in 4 µs | tt | extracted | not met |
+| power | at most 20 mW | 13.11 mW | tt | extracted | met |
+| offset_loop_margin | at least 45° | no value (the loop break is inside the drawn core) | | extracted | not met |
+| trim_low | at most −20 % | −16.50 % | ff_hot | extracted | not met |
+| trim_high | at least 20 % | +16.85 % | ff_hot | extracted | not met |
+| trim_step | at most 3 % | 2.56 % | worst corner | extracted | met |
+| gm_servo_margin (project row) | at least 45° | 80.4° | worst corner | schematic | met |
+| gm_servo_start (project row) | at most 1 µs | 0.40 µs | worst corner | schematic | met |
 | model_f0 | at most 3 % | no model yet | | model | not built |
+| core_offset (cfoa_core) | sigma at most 3 mV | 4.02 mV | tt, 30 samples | extracted | not met |
 
-The stretch rows (noise at most 20 nV/√Hz, IM3 at most −50 dBc) are printed and gate nothing; both are missed. The planted fault (one trim bit of the shunt bank inverted) is caught by f0_typical. `make run` at tt, 27 °C and 3.3 V (2026-12-23) trims to code 8 and reads f0 70.24 MHz (0.35 % from 70 MHz), a pin gain of +0.29 dB, Q 4.81, 154 nV/√Hz of input noise and 19.15 mW. It also draws the response of every code below.
+The drawn core is DRC- and LVS-clean, and its area is 109 390 µm² (signoff's figure cfoa_core.area_um2). Its rows are long, so its wiring puts 280 fF on Z, 440 fF on X and 540 fF on each mirror input, where the schematic estimated 20 to 30 fF. The top was solved on the schematic before the layout existed, so on the extracted core f0 at the mid code falls from 70.0 MHz to 51.3 MHz and the trim bench cannot reach 70 MHz. On the schematic, the trim at tt gave 70.01 MHz and −0.03 dB at code 8 (`signoff sim ... trim --corner tt` before the layout was switched in).
 
-![Response at every trim code, tt](doc/response_codes.png)
+![Drawn cfoa_core](doc/cfoa_core_layout.png)
 
 ## Blocks
 
 | Cell | View | Contents |
 |---|---|---|
-| wimtrimfilter | SPICE top (`spice/wimtrimfilter.spice`) | U1, U2, R1 and Rq banks, Rb bank, C1, C2, integrator leads, bias, vcm_gen |
-| cfoa_core | SPICE (`spice/cfoa_core.spice`), the future drawn core | cfoa and offset_comp |
-| cfoa | xschem leaf | level-shifted super source follower at X with its Miller-compensated local loop, Z copy cascoded on the Z side, folded follower output, Vnr replica |
-| offset_comp | xschem leaf | averaging RC, common-centroid error quad, loop capacitor split to VDD and VSS, subtractors setting VCP and VCN |
-| trim_series | xschem leaf | R1 or Rq: binary rppd segments, each bypassed by an rppd and a transmission gate |
-| trim_shunt | xschem leaf | Rb: binary rppd branches, each switched by a transmission gate at the X2 end |
-| bias | xschem leaf | IREF diode and cascoded NMOS mirrors, 20 µA to each core |
+| wimtrimfilter | SPICE top (`spice/wimtrimfilter.spice`) | U1, U2, R1 (two trim_series in parallel), Rq (trim_series and a fixed rppd), Rb (trim_shunt) with its lead cap_cmim, C1, C2, out_buf, bias, vcm_gen |
+| cfoa_core | SPICE (`spice/cfoa_core.spice`), drawn by `layout/cfoa_core.tcl` | cfoa and offset_comp |
+| cfoa | xschem leaf | class-AB translinear CCII: complementary level shifters and X followers, push-pull Z mirrors cascoded on the Z side, class-AB follower output, Vnr replica, steering of Icp and Icn |
+| offset_comp | xschem leaf | averaging RC, common-centroid error quad, split loop capacitor, subtractors setting VCP and VCN |
+| trim_series | xschem leaf | binary rppd segments in series, each bypassed by an rppd and a transmission gate |
+| trim_shunt | xschem leaf | binary rppd branches in parallel, each switched by a transmission gate at the X2 end |
+| out_buf | xschem leaf | class-AB follower from O1 and a 1/G rppd divider driving OUT outside the loop |
+| bias | xschem leaf | IREF diode and cascoded mirrors, with a gm servo that holds a replica of the X followers to an rppd |
 | vcm_gen | xschem leaf | rppd divider at 0.45 VDD with cap_cmim decoupling |
 
 ## Pins
@@ -94,11 +96,12 @@ It returns the code whose designed ratio brings f0 nearest to 70 MHz, with the p
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem leaf cell into `build/xschem` |
+| `make` | netlists every xschem leaf cell into `build/xschem` and draws the core into `build/layout/cfoa_core.gds` |
+| `make layout-plot` | draws `doc/cfoa_core_layout.png` from the GDS |
 | `make run` | trims the filter at tt, 27 °C and 3.3 V, prints the code, f0, f0_err_pct, gain, Q, noise and power, and writes `doc/response_codes.png` (the response at all 16 codes) |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `python3 design/ratio_table.py` | regenerates `wimtrimfilter/ratio_table.py` from a tt run of the transistor filter |
-| `design/run_cfoa.sh CORNER` | runs the CFOA design benches (Rn, Ro, Rz, Cz, en, in, integrator phases, local loops, headroom) at one corner |
+| `design/run_cfoa.sh CORNER` | runs the CFOA design benches (Rn, Ro, Rz, Cz, en, eo, iz, in-loop phases, headroom) at one corner |
 
 CI runs `.ci/run`, which installs what it uses and then calls `make` and `make test`.
 
@@ -109,6 +112,7 @@ CI runs `.ci/run`, which installs what it uses and then calls `make` and `make t
 | IHP SG13G2 PDK under `PDK_ROOT` | devices and models (`PDK=ihp-sg13g2`) |
 | xschem | leaf cell schematics and their netlists |
 | ngspice | every simulation, one thread a run |
+| Magic, netgen, KLayout (Python module) | drawing the core, its extraction and LVS, the GDS post-step and the layout picture |
 | signoff | the project's sign-off: it runs every bench at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
 | Python 3 with numpy, matplotlib and pytest | trim procedure, measurements, command benches, plots and tests |
 | make, patch, rsync | build, planted faults, copying the locked limits |
