@@ -24,21 +24,22 @@ set split_units {comp.MQ1 2 comp.MQ2 2 comp.MML1 2 comp.MML2 2 comp.RAP 2 comp.R
 set rows {
   {
     {dummy sg13_hv_nmos 3 0.45 VSS} {mix amp.MNI amp.MNO} {dummy sg13_hv_nmos 3 0.45 VSS}
-    amp.MNC {mix amp.MSNZ amp.MSN} amp.MSNC {mix amp.MCSN amp.MCSNO} amp.MIST amp.MND amp.MBP3 amp.MBN2
-    amp.MLSN amp.MLSNO
+    amp.MNC amp.MSNC {mix amp.MSNZ amp.MSN} {mix amp.MCSN amp.MCSNO} amp.MIST amp.MND amp.MBP3 amp.MBN2
   }
   {
     {dummy sg13_hv_nmos 3 0.45 VSS} {mix amp.MXN amp.MRN} {dummy sg13_hv_nmos 3 0.45 VSS}
-    amp.MON
+    amp.MLSN amp.MLSNO amp.MON
   }
   {
     {dummy sg13_hv_pmos 3 0.45 VDD} {mix amp.MXP amp.MRP} {dummy sg13_hv_pmos 3 0.45 VDD}
-    amp.MOP
+    amp.MLSP amp.MLSPO amp.MOP
   }
   {
     {dummy sg13_hv_pmos 3 0.45 VDD} {mix amp.MPI amp.MPO} {dummy sg13_hv_pmos 3 0.45 VDD}
-    amp.MPC {mix amp.MSPZ amp.MSP} amp.MPZB amp.MSPC {mix amp.MCSP amp.MCSPO}
-    amp.MLSP amp.MLSPO amp.MPD amp.MPN amp.MBP2 amp.MBN1 amp.MISB
+    amp.MPC amp.MSPC {mix amp.MSPZ amp.MSP} amp.MPZB
+  }
+  {
+    {mix amp.MCSP amp.MCSPO} amp.MPD amp.MPN amp.MBP2 amp.MBN1 amp.MISB
   }
   {
     {dummy sg13_hv_pmos 8 3 VDD} comp.MEA1A comp.MEA2A comp.MEA2B comp.MEA1B {dummy sg13_hv_pmos 8 3 VDD}
@@ -452,6 +453,7 @@ proc place_rows {rows ports} {
     }
     lappend row_units $placed
     lappend row_height $height
+    puts "row [llength $row_units]: [llength $placed] units, length [format %.1f $x] um, height [format %.1f $height] um"
     set xmax [expr {max($xmax, $x)}]
   }
   foreach name [array names unit_data] {
@@ -515,6 +517,7 @@ proc route_core {row_units row_height xmax ports} {
 
   # move the rows into place and lift their terminals to metal3
   set stubs {}
+  set metal5_blocks {}
   for {set r 0} {$r < $nrows} {incr r} {
     foreach unit [lindex $row_units $r] {
       lassign $unit instance gen labels nets
@@ -524,6 +527,11 @@ proc route_core {row_units row_height xmax ports} {
       select clear
       lassign [dict get $labels _origin] ox oy
       dict set labels _origin [list $ox [expr {$oy + $dy}]]
+      if {$gen eq "cap_cmim"} {
+        lassign [dict get $labels _size] sx sy
+        set oy [expr {$oy + $dy}]
+        lappend metal5_blocks [list [expr {$ox - 2.6}] [expr {$oy - 0.5}] [expr {$ox + $sx + 0.5}] [expr {$oy + $sy + 0.5}]]
+      }
       foreach point [unit_terminals $gen $labels $nets] {
         lassign $point net x ty direction
         if {$direction eq "up"} {
@@ -540,21 +548,29 @@ proc route_core {row_units row_height xmax ports} {
     }
   }
 
-  # trunks on metal5 right of the rows, for nets on several tracks and for ports
+  # trunks on metal5 for nets on several tracks and for ports, each near the
+  # middle of its own stubs so that no track runs further than its devices;
+  # a trunk keeps clear of the other trunks and of the capacitors' metal5
   set spans [dict create]
+  set xs_of [dict create]
   dict for {key xs} $stubs {
     lassign $key c track net
     dict lappend spans $net $track
+    foreach x $xs { dict lappend xs_of $net $x }
   }
   set trunk_x [dict create]
-  set x [expr {$xmax + 1.0}]
+  set taken {}
   foreach net [lsort [dict keys $spans]] {
-    if {[llength [dict get $spans $net]] > 1 || $net in $ports} {
-      set w [net_width $net]
-      set x [expr {$x + $w / 2.0}]
-      dict set trunk_x $net $x
-      set x [expr {$x + $w / 2.0 + 0.4}]
-    }
+    set ys [dict get $spans $net]
+    if {[llength $ys] < 2 && $net ni $ports} continue
+    set w [net_width $net]
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    set xs [lsort -real [dict get $xs_of $net]]
+    set want [lindex $xs [expr {[llength $xs] / 2}]]
+    set x [free_trunk_x $want $w $y0 $y1 $taken $metal5_blocks $xmax]
+    dict set trunk_x $net $x
+    lappend taken [list $x $w $y0 $y1]
   }
 
   # tracks on metal4, carried to the trunk
@@ -564,22 +580,44 @@ proc route_core {row_units row_height xmax ports} {
     set x0 [tcl::mathfunc::min {*}$xs]
     set x1 [tcl::mathfunc::max {*}$xs]
     if {[dict exists $trunk_x $net]} {
-      set x1 [dict get $trunk_x $net]
-      draw_cut 4 $x1 $track
+      set tx [dict get $trunk_x $net]
+      set x0 [expr {min($x0, $tx)}]
+      set x1 [expr {max($x1, $tx)}]
+      draw_cut 4 $tx $track
     }
     if {$x1 - $x0 < 0.8} { set x1 [expr {$x0 + 0.8}] }
     draw_wire metal4 $w $x0 $track $x1 $track
   }
-  dict for {net x} $trunk_x {
-    set ys [dict get $spans $net]
-    set y0 [tcl::mathfunc::min {*}$ys]
-    set y1 [tcl::mathfunc::max {*}$ys]
-    if {$net in $ports} {
-      set y1 [expr {$ymax + 1.0}]
-      draw_pin $net metal5 $x $y1
-    }
-    draw_wire metal5 [net_width $net] $x $y0 $x $y1
+  foreach trunk $taken net [dict keys $trunk_x] {
+    lassign $trunk x w y0 y1
+    draw_wire metal5 $w $x $y0 $x $y1 0
+    if {$net in $ports} { draw_pin $net metal5 $x [expr {$y1 - 0.2}] }
   }
+}
+
+# x of a metal5 trunk near want, clear of the trunks taken and of the blocked
+# boxes where their heights overlap; right of every row if nothing nearer is free
+proc free_trunk_x {want w y0 y1 taken blocks xmax} {
+  set step 0.25
+  for {set k 0} {$k < 2000} {incr k} {
+    set x [expr {$want + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * $step}]
+    if {$x < 0.5} continue
+    set free 1
+    foreach trunk $taken {
+      lassign $trunk tx tw ty0 ty1
+      if {$ty1 + 0.5 < $y0 || $ty0 - 0.5 > $y1} continue
+      if {abs($x - $tx) < ($w + $tw) / 2.0 + 0.4} { set free 0; break }
+    }
+    if {$free} {
+      foreach box $blocks {
+        lassign $box bx0 by0 bx1 by1
+        if {$by1 < $y0 || $by0 > $y1} continue
+        if {$x + $w / 2.0 + 0.5 > $bx0 && $x - $w / 2.0 - 0.5 < $bx1} { set free 0; break }
+      }
+    }
+    if {$free} { return [on_grid $x] }
+  }
+  error "no room for a trunk near $want"
 }
 
 # ------------------------------------------------------------------
