@@ -95,6 +95,10 @@ def law(design, code):
     return series, shunt
 
 
+# extracted netlist of the drawn core, used in place of its schematic when given
+EXTRACTED = None
+
+
 def deck(run, core, design, codes, real=False):
     """Filter on the CCII model, one AC sweep a code.
 
@@ -103,9 +107,14 @@ def deck(run, core, design, codes, real=False):
     """
     lines = ["* bank solver filter", f".include {run.header}"]
     if core is None:
-        cells = ("cfoa", "offset_comp", "bias", "vcm_gen", "out_buf")
-        lines += [f".include {ROOT / 'build' / 'xschem' / (cell + '.spice')}" for cell in cells]
-        lines.append(f".include {ROOT / 'spice' / 'cfoa_core.spice'}")
+        if EXTRACTED:
+            cells = ("bias", "vcm_gen", "out_buf")
+            lines += [f".include {ROOT / 'build' / 'xschem' / (cell + '.spice')}" for cell in cells]
+            lines.append(f".include {EXTRACTED}")
+        else:
+            cells = ("cfoa", "offset_comp", "bias", "vcm_gen", "out_buf")
+            lines += [f".include {ROOT / 'build' / 'xschem' / (cell + '.spice')}" for cell in cells]
+            lines.append(f".include {ROOT / 'spice' / 'cfoa_core.spice'}")
     else:
         params = " ".join(f"{key}={value:.6g}" for key, value in core.items())
         lines += [f".include {DESIGN / 'cfoa_model.spice'}", f".param {params}",
@@ -336,12 +345,19 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--transistor", action="store_true",
                         help="solve on the transistor core and bias in place of the model")
+    parser.add_argument("--extracted", type=Path,
+                        help="with --transistor, the extracted netlist of the drawn cfoa_core in place of its schematic")
     parser.add_argument("--start", action="store_true",
                         help="start from design/bank_solution.json in place of the closed-form first cut")
     parser.add_argument("--write", action="store_true",
                         help="write spice/wimtrimfilter.spice and design/bank_solution.json")
     args = parser.parse_args()
 
+    global EXTRACTED
+    if args.extracted:
+        if not args.transistor or not args.extracted.is_file():
+            parser.error("--extracted needs --transistor and an existing netlist (signoff extract signoff/cfoa_core.toml cfoa_core)")
+        EXTRACTED = args.extracted.resolve()
     core = core_from_logs(args.core)
     say("core " + ", ".join(f"{k} {v:.4g}" for k, v in core.items()))
     supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[args.corner]
