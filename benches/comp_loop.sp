@@ -1,13 +1,6 @@
 wimtrimfilter offset loop gain of each CFOA at code 8
-.include spice/wimtrimfilter.spice
-
-* CFOA core with a Tian probe between the loop capacitor and the subtractors
-.subckt cfoa_core VDD VSS IB Y X Z O
-xamp VDD VSS IB Y X Z O vnr vcp vcn vbn cfoa
-xcomp VDD VSS IB vbn Y vnr vcp vcn vint vctl offset_comp
-vprobe vint vctl dc 0 ac 0
-iprobe 0 vctl dc 0 ac 0
-.ends cfoa_core
+.include spice/cfoa_core.spice
+.include benches/comp_loop_top.spice
 
 * supply, reference and source
 vsupply vdd 0 {vdd}
@@ -15,7 +8,7 @@ iref vdd iref 20u
 vemf emf 0 {0.45*vdd}
 rsource emf in 200
 cload out 0 2p
-xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter
+xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter_loop
 
 * trim pins at code 8
 vtrim0 drive0 0 0
@@ -29,24 +22,24 @@ rtrim3 drive3 t3 1k
 
 .control
 * voltage and current injection in U1, then in U2
-alter v.xdut.xu1.vprobe acmag=1
+alter v.xdut.vprobe1 acmag=1
 ac dec 40 10k 100meg
-alter v.xdut.xu1.vprobe acmag=0
-alter i.xdut.xu1.iprobe acmag=1
+alter v.xdut.vprobe1 acmag=0
+alter i.xdut.iprobe1 acmag=1
 ac dec 40 10k 100meg
-alter i.xdut.xu1.iprobe acmag=0
-alter v.xdut.xu2.vprobe acmag=1
+alter i.xdut.iprobe1 acmag=0
+alter v.xdut.vprobe2 acmag=1
 ac dec 40 10k 100meg
-alter v.xdut.xu2.vprobe acmag=0
-alter i.xdut.xu2.iprobe acmag=1
+alter v.xdut.vprobe2 acmag=0
+alter i.xdut.iprobe2 acmag=1
 ac dec 40 10k 100meg
 
 * combine the two injections (Tian): T = (Tv Ti - 1) / (Tv + Ti + 2)
-let tv1 = -ac1.xdut.xu1.vint / ac1.xdut.xu1.vctl
-let ti1 = -ac2.v.xdut.xu1.vprobe#branch / (ac2.v.xdut.xu1.vprobe#branch + 1)
+let tv1 = -ac1.xdut.vint1 / ac1.xdut.vctl1
+let ti1 = -ac2.v.xdut.vprobe1#branch / (ac2.v.xdut.vprobe1#branch + 1)
 let loop1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
-let tv2 = -ac3.xdut.xu2.vint / ac3.xdut.xu2.vctl
-let ti2 = -ac4.v.xdut.xu2.vprobe#branch / (ac4.v.xdut.xu2.vprobe#branch + 1)
+let tv2 = -ac3.xdut.vint2 / ac3.xdut.vctl2
+let ti2 = -ac4.v.xdut.vprobe2#branch / (ac4.v.xdut.vprobe2#branch + 1)
 let loop2 = (tv2 * ti2 - 1) / (tv2 + ti2 + 2)
 let gain1 = mag(loop1)
 let phase1 = 180 / pi * cph(loop1)

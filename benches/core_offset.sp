@@ -20,7 +20,7 @@ cout o 0 300f
 * give Z its integrating capacitor
 cz z 0 8p
 
-xdut vdd 0 ib y x z o cfoa_core
+xdut vdd 0 ib y x z o vint vint cfoa_core
 
 .control
 op

@@ -275,8 +275,12 @@ def solve_law(run, core, design):
     return best[1], best[2]
 
 
-def top_text(design, ideal=False):
-    """The filter top, with ideal parts for the solver or kit parts for the product."""
+def top_text(design, ideal=False, probe=False):
+    """The filter top, with ideal parts for the solver or kit parts for the product.
+
+    With probe=True it is the comp_loop bench's copy, named wimtrimfilter_loop,
+    with a Tian probe in each offset loop between VINT and VCTL.
+    """
     from schematic import cmim_side_um, rppd_length_um
 
     def capacitor(name, plus, farad, note):
@@ -289,18 +293,18 @@ def top_text(design, ideal=False):
 
     lead_side = cmim_side_um(design["cc"]) if design["cc"] > 5e-15 else None
     lines = [
-        "* wimtrimfilter top",
+        "* wimtrimfilter top with offset-loop probes" if probe else "* wimtrimfilter top",
         "",
-        ".subckt wimtrimfilter VDD VSS IREF IN OUT TRIM0 TRIM1 TRIM2 TRIM3",
+        f".subckt wimtrimfilter{'_loop' if probe else ''} VDD VSS IREF IN OUT TRIM0 TRIM1 TRIM2 TRIM3",
         "",
         "* bias and common-mode reference",
         "xbias VDD VSS IREF ib1 ib2 ib3 bias",
         "xvcm VDD VSS vcm vcm_gen",
         "",
         "* lossy summing integrator",
-        "xu1 VDD VSS ib1 o2 x1 z1 o1 cfoa_core",
+        f"xu1 VDD VSS ib1 o2 x1 z1 o1 vint1 {'vctl1' if probe else 'vint1'} cfoa_core",
         "* inverting integrator",
-        "xu2 VDD VSS ib2 vcm x2 z2 o2 cfoa_core",
+        f"xu2 VDD VSS ib2 vcm x2 z2 o2 vint2 {'vctl2' if probe else 'vint2'} cfoa_core",
         "",
         "* input resistor, two banks in parallel with their switches at IN",
         "xr1a VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series",
@@ -327,15 +331,28 @@ def top_text(design, ideal=False):
     lines.append("")
     lines += capacitor("1", "z1", design["c1"], f"C1, {design['c1'] * 1e12:.2f} pF: Q of 5 with Rq at code 8")
     lines += capacitor("2", "z2", design["c2"], f"C2, {design['c2'] * 1e12:.2f} pF: f0 of 70 MHz at code 8")
+    if probe:
+        lines += ["", "* loop breaks: voltage and current injection"]
+        for unit in (1, 2):
+            lines += [f"vprobe{unit} vint{unit} vctl{unit} dc 0 ac 0", f"iprobe{unit} VSS vctl{unit} dc 0 ac 0"]
     lines += [
         "",
         "* pin driver outside the loop",
         "xob VDD VSS ib3 o1 OUT out_buf",
         "",
-        ".ends wimtrimfilter",
+        f".ends wimtrimfilter{'_loop' if probe else ''}",
         "",
     ]
     return "\n".join(lines)
+
+
+def write_tops(design):
+    """The product top and the comp_loop bench's probed copy, both from one design."""
+    note = "* written by design/bank_solver.py from design/bank_solution.json"
+    for path, probe in ((ROOT / "spice" / "wimtrimfilter.spice", False),
+                        (ROOT / "benches" / "comp_loop_top.spice", True)):
+        title, rest = top_text(design, probe=probe).split("\n", 1)
+        path.write_text(f"{title}\n{note}\n{rest}")
 
 
 def main():
@@ -351,7 +368,13 @@ def main():
                         help="start from design/bank_solution.json in place of the closed-form first cut")
     parser.add_argument("--write", action="store_true",
                         help="write spice/wimtrimfilter.spice and design/bank_solution.json")
+    parser.add_argument("--tops", action="store_true",
+                        help="only rewrite the filter tops from design/bank_solution.json")
     args = parser.parse_args()
+    if args.tops:
+        write_tops(json.loads(SOLUTION.read_text())["design"])
+        say("wrote spice/wimtrimfilter.spice and benches/comp_loop_top.spice")
+        return
 
     global EXTRACTED
     if args.extracted:
@@ -436,8 +459,9 @@ def main():
             f"largest step {max(steps):.3f} %")
         SOLUTION.write_text(json.dumps({"core": core or "transistor", "design": design, "series_bank": series,
                                         "shunt_bank": shunt}, indent=1) + "\n")
-        (ROOT / "spice" / "wimtrimfilter.spice").write_text(top_text(design))
-        say(f"wrote {SOLUTION.relative_to(ROOT)}, spice/wimtrimfilter.spice and both bank schematics")
+        write_tops(design)
+        say(f"wrote {SOLUTION.relative_to(ROOT)}, spice/wimtrimfilter.spice, benches/comp_loop_top.spice "
+            "and both bank schematics")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ vcm cm 0 {vcm}
 * U1: Y driven, X into R1 with the source and Rq, C1 at Z, O into Rq, Rb and out_buf
 ib1 ib1 0 20u
 vy1 y1 0 dc {vcm} ac 1
-xu1 vdd 0 ib1 y1 x1 z1 o1 cfoa_core
+xu1 vdd 0 ib1 y1 x1 z1 o1 vintu1 vintu1 cfoa_core
 vix1 x1 x1m 0
 r11 x1m cm 1.2k
 rq1 x1m cm 2k
@@ -28,7 +28,7 @@ ib2 ib2 0 20u
 vs2 s2 0 dc {vcm} ac 1
 rb2 s2 x2m 600
 vix2 x2m x2 0
-xu2 vdd 0 ib2 cm x2 z2 o2 cfoa_core
+xu2 vdd 0 ib2 cm x2 z2 o2 vintu2 vintu2 cfoa_core
 viz2 z2 z2m 0
 c22 z2m 0 2p
 ldc2 z2m zdc2 1
@@ -37,21 +37,21 @@ co2 o2 0 0.1p
 
 * Rn: X driven by a current, Y and Z held
 ib3 ib3 0 20u
-xu3 vdd 0 ib3 cm x3 z3 o3 cfoa_core
+xu3 vdd 0 ib3 cm x3 z3 o3 vintu3 vintu3 cfoa_core
 ix3 0 x3 dc 0 ac 1
 vz3 z3 0 {vcm}
 co3 o3 0 0.1p
 
 * Ro: O driven by a current, Z held
 ib4 ib4 0 20u
-xu4 vdd 0 ib4 cm x4 z4 o4 cfoa_core
+xu4 vdd 0 ib4 cm x4 z4 o4 vintu4 vintu4 cfoa_core
 rx4 x4 cm 750
 vz4 z4 0 {vcm}
 io4 0 o4 dc 0 ac 1
 
 * Rz and Cz: Z driven, X loaded as in U1
 ib5 ib5 0 20u
-xu5 vdd 0 ib5 cm x5 z5 o5 cfoa_core
+xu5 vdd 0 ib5 cm x5 z5 o5 vintu5 vintu5 cfoa_core
 rx5 x5 cm 750
 vz5 z5 0 dc {vcm} ac 1
 co5 o5 0 0.1p
@@ -59,7 +59,7 @@ co5 o5 0 0.1p
 * Cn: Y driven, X open, Z held
 ib6 ib6 0 20u
 vy6 y6 0 dc {vcm} ac 1
-xu6 vdd 0 ib6 y6 x6 z6 o6 cfoa_core
+xu6 vdd 0 ib6 y6 x6 z6 o6 vintu6 vintu6 cfoa_core
 vz6 z6 0 {vcm}
 co6 o6 0 0.1p
 

@@ -6,7 +6,7 @@ CFOA headroom with Y at VCM +/- 0.4 V and 0.4 mA at X
 vsupply vdd 0 {vdd}
 ib ib 0 20u
 vy y 0 {vcm+dy}
-xu vdd 0 ib y x z o cfoa_core
+xu vdd 0 ib y x z o vint vint cfoa_core
 * ix flows out of X, so a negative value pushes current into X
 ixl x 0 {ix}
 vz z 0 {vcm+dy}

@@ -2,11 +2,11 @@
 
 * Ports match cfoa_core. The terminal laws are ideal controlled sources with
 * the characterised Rn, Cn, Cz, Rz, Ro, follower gains and lags as parameters.
-* IB is left open, so the bias block sees no load from this model.
+* IB, VINT and VCTL are left open, so the bias block sees no load from this model.
 .param core_ax=0.9 core_rn=150 core_cn=0.2p core_az=1 core_tz=120p
 .param core_cz=0.2p core_rz=300k core_ao=0.9 core_to=30p core_ro=150
 
-.subckt cfoa_core VDD VSS IB Y X Z O
+.subckt cfoa_core VDD VSS IB Y X Z O VINT VCTL
 * reference at the common-mode level
 vref ref VSS {0.45*vdd}
 

@@ -8,14 +8,14 @@ vcm cm 0 dc {vcm} ac 1
 
 * en: X nearly open, Z held
 ib1 ib1 0 20u
-xu1 vdd 0 ib1 cm x1 z1 o1 cfoa_core
+xu1 vdd 0 ib1 cm x1 z1 o1 vintu1 vintu1 cfoa_core
 rx1 x1 cm 1meg noisy=0
 vz1 z1 0 {vcm}
 co1 o1 0 0.1p
 
 * iz: X nearly open, Z short-circuit current through 1 ohm
 ib2 ib2 0 20u
-xu2 vdd 0 ib2 cm x2 z2 o2 cfoa_core
+xu2 vdd 0 ib2 cm x2 z2 o2 vintu2 vintu2 cfoa_core
 rx2 x2 cm 1meg noisy=0
 rz2 z2 zs2 1 noisy=0
 vzs2 zs2 0 {vcm}
@@ -23,7 +23,7 @@ co2 o2 0 0.1p
 
 * eo: Z held by the same node as Y, O into Rq, Rb and out_buf
 ib3 ib3 0 20u
-xu3 vdd 0 ib3 cm x3 cm o3 cfoa_core
+xu3 vdd 0 ib3 cm x3 cm o3 vintu3 vintu3 cfoa_core
 rx3 x3 cm 750 noisy=0
 rq3 o3 cm 2k noisy=0
 rb3 o3 cm 600 noisy=0

@@ -9,7 +9,7 @@ vcm cm 0 pwl(0 0 0.2u {vcm})
 
 * U1 as in the filter: X into R1 and Rq, C1 on Z, Rq, Rb and out_buf on O
 ib1 ib1 0 pwl(0 0 0.2u 20u)
-xu1 vdd 0 ib1 cm x1 z1 o1 cfoa_core
+xu1 vdd 0 ib1 cm x1 z1 o1 vintu1 vintu1 cfoa_core
 r11 x1 cm 1.2k
 rq1 x1 o1 2k
 c11 z1 0 5.7p
@@ -18,7 +18,7 @@ cb1 o1 0 0.3p
 
 * U2 as an integrator with a DC path from O to X
 ib2 ib2 0 pwl(0 0 0.2u 20u)
-xu2 vdd 0 ib2 cm x2 z2 o2 cfoa_core
+xu2 vdd 0 ib2 cm x2 z2 o2 vintu2 vintu2 cfoa_core
 rb2 x2 cm 600
 c22 z2 0 2p
 rf2 o2 x2 10k

@@ -1,4 +1,5 @@
 * wimtrimfilter top
+* written by design/bank_solver.py from design/bank_solution.json
 
 .subckt wimtrimfilter VDD VSS IREF IN OUT TRIM0 TRIM1 TRIM2 TRIM3
 
@@ -7,9 +8,9 @@ xbias VDD VSS IREF ib1 ib2 ib3 bias
 xvcm VDD VSS vcm vcm_gen
 
 * lossy summing integrator
-xu1 VDD VSS ib1 o2 x1 z1 o1 cfoa_core
+xu1 VDD VSS ib1 o2 x1 z1 o1 vint1 vint1 cfoa_core
 * inverting integrator
-xu2 VDD VSS ib2 vcm x2 z2 o2 cfoa_core
+xu2 VDD VSS ib2 vcm x2 z2 o2 vint2 vint2 cfoa_core
 
 * input resistor, two banks in parallel with their switches at IN
 xr1a VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series
