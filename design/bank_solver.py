@@ -355,6 +355,32 @@ def write_tops(design):
         path.write_text(f"{title}\n{note}\n{rest}")
 
 
+def mid_only(args):
+    """C1, C2 and the fixed part of Rq on the netlisted banks, the law kept."""
+    supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[args.corner]
+    temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[args.corner]
+    run = local_run(ROOT / "build" / "bank_solver", args.corner, supply, temp)
+    solution = json.loads(SOLUTION.read_text())
+    design = solution["design"]
+    if args.lead_ff is not None:
+        design["cc"] = args.lead_ff * 1e-15
+    subprocess.run(["make", "-s", "netlists"], cwd=ROOT, check=True, capture_output=True)
+    say("solving the mid code on the netlisted banks")
+    design = solve_mid(run, None, design, real=True, names=("c1", "c2", "rf"))
+    figures = evaluate(run, None, design, range(CODES), real=True)
+    f0 = [figures[code][0] for code in range(CODES)]
+    for code in range(CODES):
+        say(f"bank schematics, code {code:2d}: f0 {f0[code] / 1e6:7.3f} MHz, "
+            f"pin peak {figures[code][1]:+.2f} dB, Q {figures[code][2]:.2f}")
+    say(f"bank schematics: low {100 * (f0[0] / f0[MID] - 1):+.2f} %, high {100 * (f0[-1] / f0[MID] - 1):+.2f} %, "
+        f"largest step {max(steps_pct(f0)):.3f} %")
+    if args.write:
+        solution["design"] = design
+        SOLUTION.write_text(json.dumps(solution, indent=1) + "\n")
+        write_tops(design)
+        say(f"wrote {SOLUTION.relative_to(ROOT)}, spice/wimtrimfilter.spice and benches/comp_loop_top.spice")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--core", nargs="*", default=[],
@@ -368,6 +394,11 @@ def main():
                         help="start from design/bank_solution.json in place of the closed-form first cut")
     parser.add_argument("--write", action="store_true",
                         help="write spice/wimtrimfilter.spice and design/bank_solution.json")
+    parser.add_argument("--mid-only", action="store_true",
+                        help="keep the law and the bank schematics of design/bank_solution.json and "
+                             "re-solve only C1, C2 and the fixed part of Rq on the netlisted banks")
+    parser.add_argument("--lead-ff", type=float, default=None,
+                        help="with --mid-only, the lead capacitor across Rb in fF")
     parser.add_argument("--tops", action="store_true",
                         help="only rewrite the filter tops from design/bank_solution.json")
     args = parser.parse_args()
@@ -382,6 +413,9 @@ def main():
             parser.error("--extracted needs --transistor and an existing netlist (signoff extract signoff/cfoa_core.toml cfoa_core)")
         EXTRACTED = args.extracted.resolve()
     core = core_from_logs(args.core)
+    if args.mid_only:
+        mid_only(args)
+        return
     say("core " + ", ".join(f"{k} {v:.4g}" for k, v in core.items()))
     supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[args.corner]
     temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[args.corner]

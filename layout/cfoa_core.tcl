@@ -12,6 +12,9 @@ set out build/layout
 set max_res_l 40.0
 set max_cap_side 30.0
 
+# space between metal4 tracks in a channel
+set track_gap 0.3
+
 # space between units in a row
 set unit_gap 2.0
 
@@ -21,25 +24,29 @@ set unit_gap 2.0
 # draw these devices in more units than their fingers, for common centroid
 set split_units {comp.MQ1 2 comp.MQ2 2 comp.MML1 2 comp.MML2 2 comp.RAP 2 comp.RAN 2}
 
+# draw these in fewer, wider units: each unit's stubs couple its terminals by
+# about 1.5 fF, which the signal nodes can't afford
+set merge_units {
+  amp.MON 2 amp.MOP 2 amp.MXN 2 amp.MRN 2 amp.MXP 2 amp.MRP 2
+  amp.MCSPO 2 amp.MPI 2 amp.MPO 2 amp.MPC 2
+}
+
 set rows {
   {
     {dummy sg13_hv_nmos 3 0.45 VSS} {mix amp.MNI amp.MNO} {dummy sg13_hv_nmos 3 0.45 VSS}
-    amp.MNC amp.MSNC {mix amp.MSNZ amp.MSN} {mix amp.MCSN amp.MCSNO} amp.MIST amp.MND amp.MBP3 amp.MBN2
+    amp.MNC amp.MSNC {mix amp.MSNZ amp.MSN} amp.MIST amp.MND amp.MBP3 amp.MBN2
   }
   {
     {dummy sg13_hv_nmos 3 0.45 VSS} {mix amp.MXN amp.MRN} {dummy sg13_hv_nmos 3 0.45 VSS}
-    amp.MLSN amp.MLSNO amp.MON
+    amp.MLSN amp.MCSN amp.MLSNO amp.MCSNO amp.MON
   }
   {
     {dummy sg13_hv_pmos 3 0.45 VDD} {mix amp.MXP amp.MRP} {dummy sg13_hv_pmos 3 0.45 VDD}
-    amp.MLSP amp.MLSPO amp.MOP
+    amp.MLSP amp.MCSP amp.MLSPO amp.MCSPO amp.MOP
   }
   {
     {dummy sg13_hv_pmos 3 0.45 VDD} {mix amp.MPI amp.MPO} {dummy sg13_hv_pmos 3 0.45 VDD}
-    amp.MPC amp.MSPC {mix amp.MSPZ amp.MSP} amp.MPZB
-  }
-  {
-    {mix amp.MCSP amp.MCSPO} amp.MPD amp.MPN amp.MBP2 amp.MBN1 amp.MISB
+    amp.MPC amp.MSPC {mix amp.MSPZ amp.MSP} amp.MPZB amp.MPD amp.MPN amp.MBP2 amp.MBN1 amp.MISB
   }
   {
     {dummy sg13_hv_pmos 8 3 VDD} comp.MEA1A comp.MEA2A comp.MEA2B comp.MEA1B {dummy sg13_hv_pmos 8 3 VDD}
@@ -149,7 +156,7 @@ proc on_grid {x} {
 
 # split the flat devices into units {unit device model gen params terminals}
 proc make_units {devices} {
-  global max_res_l max_cap_side split
+  global max_res_l max_cap_side split merge
   set units {}
   foreach device $devices {
     lassign $device name nets model params
@@ -158,6 +165,11 @@ proc make_units {devices} {
         lassign $nets d g s b
         set fingers [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
         if {[dict exists $split $name]} { set fingers [expr {$fingers * [dict get $split $name]}] }
+        if {[dict exists $merge $name]} {
+          set by [dict get $merge $name]
+          if {$fingers % $by} { error "$name has $fingers fingers, which can't be drawn in units of $by" }
+          set fingers [expr {$fingers / $by}]
+        }
         set w [expr {[spice_value [dict get $params w]] * 1e6 / $fingers}]
         set l [expr {[spice_value [dict get $params l]] * 1e6}]
         for {set k 0} {$k < $fingers} {incr k} {
@@ -474,11 +486,12 @@ proc unit_directions {gen nets} {
 # tracks of one group: {net offset} from the group's lower edge, and its height
 proc stack_tracks {nets} {
   set offsets {}
-  set y 0.3
+  global track_gap
+  set y $track_gap
   foreach net $nets {
     set w [net_width $net]
     dict set offsets $net [expr {$y + $w / 2.0}]
-    set y [expr {$y + $w + 0.3}]
+    set y [expr {$y + $w + $track_gap}]
   }
   return [list $offsets $y]
 }
@@ -629,6 +642,11 @@ set split [dict create]
 dict for {short count} $split_units {
   lassign [split $short .] instance device
   dict set split "x${instance}_X$device" $count
+}
+set merge [dict create]
+dict for {short count} $merge_units {
+  lassign [split $short .] instance device
+  dict set merge "x${instance}_X$device" $count
 }
 set cells [read_netlists $netlists]
 set ports [dict get $cells $top ports]
