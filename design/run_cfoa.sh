@@ -2,10 +2,15 @@
 # CFOA design benches at one corner: tt, ss_cold, ff_hot, tt_hot or ff_hot_3v0
 set -e
 corner=${1:-tt}
+view=${2:-schematic}
 root=$(cd "$(dirname "$0")/.." && pwd)
 kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 models=$kit/libs.tech/ngspice/models
-work=$root/build/design/$corner
+case $view in
+schematic) work=$root/build/design/$corner ;;
+extracted) work=$root/build/design/$corner-extracted ;;
+*) echo "run_cfoa: unknown view $view, expected schematic or extracted" >&2; exit 2 ;;
+esac
 mkdir -p "$work"
 
 # pick the corner
@@ -34,31 +39,30 @@ cat > "$work/corner.inc" <<INC
 .temp $temp
 .option reltol=1e-4 method=gear
 INC
-cat > "$work/cells.inc" <<INC
+# pick the view of the core
+if [ "$view" = extracted ]; then
+    netlist=$root/build/extracted/cfoa_core.spice
+    if [ ! -s "$netlist" ]; then
+        echo "run_cfoa: $netlist is missing, run signoff extract signoff/cfoa_core.toml cfoa_core" >&2
+        exit 1
+    fi
+    echo ".include $netlist" > "$work/cells.inc"
+else
+    cat > "$work/cells.inc" <<INC
 .include $root/build/xschem/cfoa.spice
 .include $root/build/xschem/offset_comp.spice
 .include $root/spice/cfoa_core.spice
 INC
-# device list for the headroom bench
-awk '/^X/ && /sg13_hv_/ { print $1 }' "$root/build/xschem/cfoa.spice" > "$work/devices_cfoa.txt"
-awk '/^X/ && /sg13_hv_/ { print $1 }' "$root/build/xschem/offset_comp.spice" > "$work/devices_comp.txt"
-{
-    while read -r d; do
-        model=$(awk -v d="$d" '$1 == d { for (i = 1; i <= NF; i++) if ($i ~ /^sg13_hv_/) print $i }' "$root/build/xschem/cfoa.spice")
-        echo "let m_$d = abs(@n.xu.xamp.$(echo "$d" | tr 'A-Z' 'a-z').n$model[vds]) - @n.xu.xamp.$(echo "$d" | tr 'A-Z' 'a-z').n$model[vdss]"
-        echo "echo margin cfoa.$d \$&m_$d"
-    done < "$work/devices_cfoa.txt"
-    while read -r d; do
-        model=$(awk -v d="$d" '$1 == d { for (i = 1; i <= NF; i++) if ($i ~ /^sg13_hv_/) print $i }' "$root/build/xschem/offset_comp.spice")
-        echo "let c_$d = abs(@n.xu.xcomp.$(echo "$d" | tr 'A-Z' 'a-z').n$model[vds]) - @n.xu.xcomp.$(echo "$d" | tr 'A-Z' 'a-z').n$model[vdss]"
-        echo "echo margin offset_comp.$d \$&c_$d"
-    done < "$work/devices_comp.txt"
-} > "$work/margins.inc"
+fi
+
+# device margins for the headroom bench, the least over the fingers of each device
+python3 "$root/design/core_view.py" margins "$view" > "$work/margins.inc"
 
 # run every deck
 for deck in cfoa_ac cfoa_noise cfoa_headroom cfoa_startup; do
-    sed -e "/^\* device margins/r $work/margins.inc" "$root/design/$deck.sp" > "$work/$deck.sp"
-    echo "run_cfoa: $deck at $corner ($vdd V, $temp C)"
+    python3 "$root/design/core_view.py" rewrite "$view" "$root/design/$deck.sp" |
+        sed -e "/^\* device margins/r $work/margins.inc" > "$work/$deck.sp"
+    echo "run_cfoa: $deck at $corner ($vdd V, $temp C), $view view"
     (cd "$work" && ngspice -b "$deck.sp" > "$deck.log" 2>&1) || { echo "run_cfoa: $deck failed, see $work/$deck.log" >&2; exit 1; }
     # gmin and source stepping may give way to the transient operating point outside the window
     if grep -iE '^error|failed' "$work/$deck.log" | grep -qv 'stepping failed'; then
