@@ -448,9 +448,9 @@ C {lab_pin.sym} 1520 750 0 0 {name=l111 sig_type=std_logic lab=PZ}
 C {lab_pin.sym} 1520 780 0 0 {name=l112 sig_type=std_logic lab=PZ}
 T {Z-side cascode} 1530 820 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 780 0 0 {name=MNI
-l=0.45u
-w=12u
-ng=2
+l=0.9u
+w=24u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -459,7 +459,7 @@ C {lab_pin.sym} 1820 750 0 0 {name=l113 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 1780 780 0 1 {name=l114 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1820 810 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 780 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {NMOS mirror input} 1830 820 0 0 0.18 0.18 {}
+T {NMOS mirror input, 0.9 um for its match (offset)} 1830 820 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 2100 780 0 0 {name=RSN
 w=0.5u
 l=65u
@@ -496,9 +496,9 @@ C {lab_pin.sym} 2720 750 0 0 {name=l123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2720 780 0 0 {name=l124 sig_type=std_logic lab=VDD}
 T {10 uA shift current} 2730 820 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 780 0 0 {name=MNO
-l=0.45u
-w=12u
-ng=2
+l=0.9u
+w=24u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -507,7 +507,7 @@ C {lab_pin.sym} 3020 750 0 0 {name=l125 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 2980 780 0 1 {name=l126 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 3020 810 0 0 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 780 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {NMOS mirror output, k_z = 1} 3030 820 0 0 0.18 0.18 {}
+T {NMOS mirror output, k_z = 1, 0.9 um as MNI} 3030 820 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 780 0 0 {name=MNC
 l=0.45u
 w=12u
@@ -602,8 +602,8 @@ C {lab_pin.sym} 20 1040 0 0 {name=l156 sig_type=std_logic lab=VDD}
 T {160 uA, the PMOS shifter runs faster} 30 1080 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1040 0 0 {name=MLSPO
 l=0.45u
-w=24u
-ng=4
+w=48u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -612,7 +612,7 @@ C {lab_pin.sym} 320 1070 0 0 {name=l157 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 1040 0 1 {name=l158 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 320 1010 0 0 {name=l159 sig_type=std_logic lab=APO}
 C {lab_pin.sym} 320 1040 0 0 {name=l160 sig_type=std_logic lab=APO}
-T {own well, Vsg near Vgs of MON} 330 1080 0 0 0.18 0.18 {}
+T {own well, wide for gm (eo)} 330 1080 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1040 0 0 {name=MCSNO
 l=1u
 w=20u
@@ -654,8 +654,8 @@ C {lab_pin.sym} 1220 1040 0 0 {name=l172 sig_type=std_logic lab=VSS}
 T {output follower, about 0.33 mA idle} 1230 1080 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1040 0 0 {name=MOP
 l=0.45u
-w=64u
-ng=8
+w=96u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -664,4 +664,4 @@ C {lab_pin.sym} 1520 1070 0 0 {name=l173 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 1040 0 1 {name=l174 sig_type=std_logic lab=ANO}
 C {lab_pin.sym} 1520 1010 0 0 {name=l175 sig_type=std_logic lab=O}
 C {lab_pin.sym} 1520 1040 0 0 {name=l176 sig_type=std_logic lab=O}
-T {output follower, own well} 1530 1080 0 0 0.18 0.18 {}
+T {output follower, own well, wide to hold the pair current with MLSPO} 1530 1080 0 0 0.18 0.18 {}

@@ -14,11 +14,11 @@ The drain of MLSP goes to the NMOS mirror input DP and the drain of MLSN to the 
 
 ### Z mirrors
 
-The drain of MXN feeds the PMOS mirror MPI, MPO and the drain of MXP the NMOS mirror MNI, MNO, both with k_z = 1. Each output is cascoded on the Z side (MPC, MNC). Neither mirror input is a plain diode. The gate of each input device sits 0.35 V beyond its drain, held by 10 uA through a 35 kohm rppd (RSP, RSN) that a 1 pF cap_cmim (CSP, CSN) bypasses at signal frequencies, so the follower drains sit about 0.35 V closer to the rails than a diode would leave them (F9). MIST and MISB set the two shift currents, and each flows through its mirror input and out of its mirror output, so the two cancel at Z. The cascode gates come from diodes of the cascodes' density on rppd drops (RBP, RBN) that put PZ and NZ at the drain voltages of MPI and MNI. Both cascode gate nodes carry 0.5 pF (CBP, CBN). Without them the gates followed Z through the cascodes' Cgd at 70 MHz, which cost 3 deg of Iz/Ix and 35 fF of Cz.
+The drain of MXN feeds the PMOS mirror MPI, MPO and the drain of MXP the NMOS mirror MNI, MNO, both with k_z = 1. Each output is cascoded on the Z side (MPC, MNC). MNI and MNO are 24/0.9 um, because the NMOS mirror was the largest term of the offset at 0.45 um (see Offset budget). Neither mirror input is a plain diode. The gate of each input device sits 0.35 V beyond its drain, held by 10 uA through a 35 kohm rppd (RSP, RSN) that a 1 pF cap_cmim (CSP, CSN) bypasses at signal frequencies, so the follower drains sit about 0.35 V closer to the rails than a diode would leave them (F9). MIST and MISB set the two shift currents, and each flows through its mirror input and out of its mirror output, so the two cancel at Z. The cascode gates come from diodes of the cascodes' density on rppd drops (RBP, RBN) that put PZ and NZ at the drain voltages of MPI and MNI. Both cascode gate nodes carry 0.5 pF (CBP, CBN). Without them the gates followed Z through the cascodes' Cgd at 70 MHz, which cost 3 deg of Iz/Ix and 35 fF of Cz.
 
 ### Output stage
 
-Z drives the same translinear pair. MLSPO (160 uA) and MLSNO (100 uA) set the gates of MON and MOP, whose sources form O. The pair idles at about 0.33 mA and Ro is 178 to 189 ohm. The followers' drains go to the rails. The PMOS level shifters of both stages run at more current than the NMOS ones because they are the slow nodes of their stages.
+Z drives the same translinear pair. MLSPO (160 uA) and MLSNO (100 uA) set the gates of MON and MOP, whose sources form O. MLSPO is 48/0.45 um, twice the width of the first translinear cut, because its noise and that of its source MCSPO made 78% of eo, and MOP is 96/0.45 um so that the pair still idles near the current that its Ro needs. The pair idles at about 0.19 mA and Ro is 183 to 199 ohm. The followers' drains go to the rails. The PMOS level shifters of both stages run at more current than the NMOS ones because they are the slow nodes of their stages.
 
 ### Replica
 
@@ -43,8 +43,8 @@ The figures of this section are from `design/run_cfoa.sh` and a DC operating poi
 | | MXP, sg13_hv_pmos, own well | 40u/0.45u, ng 8 | same as MXN |
 | Replica | MRN, sg13_hv_nmos | 24u/0.45u, ng 4 | 92, 74, 106, 99 uA |
 | | MRP, sg13_hv_pmos, own well | 20u/0.45u, ng 4 | same as MRN |
-| Output followers | MON, sg13_hv_nmos | 80u/0.45u, ng 10 | 326, 307, 343, 333 uA |
-| | MOP, sg13_hv_pmos, own well | 64u/0.45u, ng 8 | same as MON |
+| Output followers | MON, sg13_hv_nmos | 80u/0.45u, ng 10 | 185, 171, 196, 186 uA |
+| | MOP, sg13_hv_pmos, own well | 96u/0.45u, ng 16 | same as MON |
 | IB | MPD, PMOS diode to VDD | 8u/1u | 20 uA sunk by the bias block |
 | VBN | MND, NMOS diode | 4u/1u | 20 uA |
 
@@ -188,37 +188,43 @@ The longer followers lose their match to the 0.45 um level shifters, so the tran
 
 ## Characterisation
 
-You run the design benches of one corner with `design/run_cfoa.sh CORNER` from the project root, where CORNER is `tt`, `ss_cold`, `ff_hot`, `tt_hot` (tt models at 3.3 V and 85 C) or `ff_hot_3v0`. The script netlists nothing, so run `make netlists` first. It writes its decks and logs to `build/design/CORNER`. Every figure in this section is from runs made on 2026-12-23 on the schematic view of the cell as committed with this note, with IB from an ideal 20 uA source.
+You run the design benches of one corner with `design/run_cfoa.sh CORNER [VIEW]` from the project root, where CORNER is `tt`, `ss_cold`, `ff_hot`, `tt_hot` (tt models at 3.3 V and 85 C) or `ff_hot_3v0`, and VIEW is `schematic` (the default) or `extracted`. The script netlists nothing, so run `make netlists` first, and for the extracted view `make layout` and `signoff extract signoff/cfoa_core.toml cfoa_core`, which write the flat netlist `build/extracted/cfoa_core.spice`. The decks and logs go to `build/design/CORNER` or `build/design/CORNER-extracted`. The decks name devices as in the schematic, and `design/core_view.py` maps each device onto its extracted fingers (by model, length, gate, body and the pair of drain and source nets), so that a current is the sum over the fingers and a headroom margin the least over them.
+
+Every figure in this section is from `design/run_cfoa.sh` at the four corners in both views, run on 2026-12-23 with the cell as committed with this note, with IB from an ideal 20 uA source.
 
 `design/cfoa_ac.sp` loads each core as in the filter. U1 has Y driven, R1 with the source (1.2 kohm) and Rq (2 kohm) on X, C1 = 5.7 pF on Z and Rq, Rb (600 ohm) and 0.3 pF of out_buf's gate on O. U2 has X driven from an ideal source through Rb, C2 = 2 pF on Z and 0.1 pF (the gate of Y1) on O. A 1 H inductor to VCM holds each Z node at DC and is open at 70 MHz. Each element of the loop is printed as a gain and a phase at 70 MHz, a negative phase being a lag. The Rb path of U2 is the X current against the ideal Vs/Rb. Rn, Ro, Rz and Cz come from separate copies with one terminal driven, Rn with Y and Z held, Ro with Z held and X loaded, Rz and Cz with X loaded as in U1. A 0.5 um by 4 um rppd is simulated beside them, so Rn/rppd shows how far Rn tracks the filter's resistors at a fixed IB.
 
-| Figure at 70 MHz | tt | ss_cold | ff_hot | tt, 85 C |
-|---|---|---|---|---|
-| X follower current (uA) | 182 | 149 | 210 | 196 |
-| Output follower current (uA) | 331 | 317 | 341 | 333 |
-| Supply current of one cfoa_core (mA) | 1.77 | 1.60 | 1.92 | 1.84 |
-| U1 Vx/Vy | 0.585, -2.71 deg | 0.566, -2.92 deg | 0.589, -2.69 deg | 0.570, -2.92 deg |
-| U1 Iz/Ix | 0.952, -0.51 deg | 1.004, -0.33 deg | 0.902, -0.91 deg | 0.928, -0.76 deg |
-| U1 O/Z | 0.608, -4.17 deg | 0.603, -4.13 deg | 0.604, -4.35 deg | 0.590, -4.49 deg |
-| U2 Rn2 against Rb | 0.656, -0.41 deg | 0.644, -0.37 deg | 0.656, -0.48 deg | 0.641, -0.49 deg |
-| U2 Iz/Ix | 0.898, -3.32 deg | 0.920, -3.40 deg | 0.855, -3.32 deg | 0.875, -3.47 deg |
-| U2 O/Z | 0.837, -2.46 deg | 0.828, -2.49 deg | 0.842, -2.50 deg | 0.833, -2.67 deg |
-| Sum of the six phases (deg) | -13.57 | -13.65 | -14.25 | -14.79 |
-| Rn (ohm) | 314 + j9.6 | 332 + j9.4 | 315 + j10.7 | 336 + j11.0 |
-| Ro (ohm) | 179 + j6.2 | 186 + j5.7 | 178 + j7.1 | 189 + j7.2 |
-| Rn/rppd, Ro/rppd | 0.145, 0.083 | 0.140, 0.079 | 0.159, 0.090 | 0.153, 0.086 |
-| Rz (kohm) | 243 | 292 | 146 | 152 |
-| Cz (fF) | 59 | 64 | 56 | 60 |
-| Cn, X node seen from Z (fF) | -98 | -106 | -83 | -93 |
-| en (nV/rtHz) | 5.02 | 4.66 | 5.52 | 5.62 |
-| iz, Z short-circuit, X open (pA/rtHz) | 11.3 | 10.5 | 11.7 | 11.6 |
-| eo, referred through O/Z (nV/rtHz) | 3.91 | 3.63 | 4.25 | 4.30 |
+| Figure at 70 MHz | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted | tt_hot, schematic | tt_hot, extracted |
+|---|---|---|---|---|---|---|---|---|
+| X follower current (uA) | 183 | 183 | 149 | 149 | 211 | 211 | 196 | 197 |
+| Output follower current (uA) | 185 | 185 | 171 | 171 | 196 | 196 | 186 | 186 |
+| Supply current of one cfoa_core (mA) | 1.70 | 1.71 | 1.53 | 1.53 | 1.86 | 1.86 | 1.78 | 1.78 |
+| U1 Vx/Vy (gain, deg) | 0.591, -1.65 | 0.581, -5.63 | 0.572, -2.10 | 0.560, -6.18 | 0.594, -1.52 | 0.585, -5.51 | 0.575, -1.93 | 0.564, -6.09 |
+| U1 Iz/Ix (gain, deg) | 0.959, 0.80 | 0.975, 0.02 | 1.018, 0.97 | 1.030, -0.16 | 0.902, 0.34 | 0.920, -0.31 | 0.936, 0.50 | 0.951, -0.69 |
+| U1 O/Z (gain, deg) | 0.577, -3.59 | 0.571, -6.91 | 0.567, -3.52 | 0.562, -6.79 | 0.579, -3.80 | 0.572, -7.25 | 0.561, -3.89 | 0.555, -7.49 |
+| U2 Rn2 against Rb (gain, deg) | 0.656, -0.50 | 0.656, -0.57 | 0.644, -0.48 | 0.643, -0.56 | 0.656, -0.57 | 0.655, -0.65 | 0.641, -0.59 | 0.640, -0.69 |
+| U2 Iz/Ix (gain, deg) | 0.915, -3.82 | 0.879, -8.56 | 0.939, -3.84 | 0.900, -8.70 | 0.870, -3.91 | 0.836, -8.72 | 0.893, -4.04 | 0.856, -9.18 |
+| U2 O/Z (gain, deg) | 0.838, -2.00 | 0.834, -5.15 | 0.830, -2.02 | 0.826, -5.11 | 0.842, -2.05 | 0.838, -5.32 | 0.833, -2.17 | 0.829, -5.60 |
+| Sum of the six phases (deg) | -10.76 | -26.80 | -10.99 | -27.50 | -11.51 | -27.75 | -12.12 | -29.74 |
+| Rn (ohm) | 315 | 317 | 332 | 335 | 315 | 318 | 337 | 340 |
+| Ro (ohm) | 187 | 188 | 199 | 199 | 183 | 184 | 195 | 196 |
+| Rn/rppd | 0.145 | 0.146 | 0.141 | 0.142 | 0.159 | 0.161 | 0.154 | 0.155 |
+| Rz (kohm) | 363 | 323 | 502 | 488 | 177 | 142 | 194 | 169 |
+| Cz (fF) | 34 | 104 | 36 | 108 | 34 | 103 | 35 | 106 |
+| Cn, X node seen from Z (fF) | -161 | -292 | -169 | -291 | -144 | -276 | -154 | -277 |
+| en (nV/rtHz) | 5.04 | 4.80 | 4.68 | 4.47 | 5.53 | 5.28 | 5.64 | 5.39 |
+| iz, Z short-circuit, X open (pA/rtHz) | 11.1 | 10.6 | 10.3 | 9.9 | 11.5 | 11.0 | 11.4 | 11.0 |
+| eo, referred through O/Z (nV/rtHz) | 3.07 | 2.94 | 2.77 | 2.65 | 3.44 | 3.31 | 3.45 | 3.31 |
+| Start-up X follower current (uA) | 182 | 182 | 155 | 155 | 202 | 202 | 193 | 193 |
+| Start-up settling of X1 (us) | 0.96 | 0.98 | 1.08 | 1.11 | 0.91 | 0.92 | 1.03 | 1.06 |
+
+The layout adds about 16 deg to the summed lag at 70 MHz (-26.8 to -29.7 deg against -10.8 to -12.1 deg), and it widens the spread over the four corners from -0.78/+0.58 deg to -1.79/+1.15 deg around the mean. Each element loses 3 to 5 deg except U1's Iz/Ix and U2's Rn2 path. The wiring on the level-shifter outputs AP, AN (144 and 109 fF), APO and ANO (139 and 102 fF) slows the followers' gate drive, and the 150 fF on each mirror input DN and DP moves the mirror poles down. Rn and Ro rise by 1 to 3 ohm, Cz rises from 34 to 36 fF to 103 to 108 fF and Rz falls by 4 to 20% with the layout. The same comparison before the sizing changes of this revision (the committed cell before this note) gave -26.3 to -29.0 deg extracted against -10.4 to -11.7 deg on the schematic, and Cz 94 to 99 fF.
 
 `design/cfoa_noise.sp` gives en at an open X with Z held, iz as the short-circuit Z current with X open (the mirror noise, which k_z = 1 refers to X unchanged), and eo as the output noise with Z tied to Y and O loaded as in U1, divided by the loaded O/Z gain. Cn is negative because the level-shifter drains return the X node's gate currents to Z. Rz falls with frequency (1.6 Mohm at 1 MHz, 0.5 Mohm at 30 MHz at tt), and most of its loss at 70 MHz is in the PMOS cascode branch and the steering copies.
 
-The gains below 1 are real gain errors. Vx/Vy and O/Z are mostly Rn and Ro against the loads of U1 (750 ohm at X, 460 ohm at O) times the body-affected follower gain of about 0.85. Iz/Ix of U2 is 0.86 to 0.92 because part of the mirror current goes into the output conductance of the devices on DN and DP and about 3% into Cz against 2 pF.
+The gains below 1 are real gain errors. Vx/Vy and O/Z are mostly Rn and Ro against the loads of U1 (750 ohm at X, 460 ohm at O) times the body-affected follower gain of about 0.85. Iz/Ix of U2 is 0.84 to 0.94 because part of the mirror current goes into the output conductance of the devices on DN and DP and about 3% into Cz against 2 pF.
 
-`design/cfoa_startup.sp` ramps the supply, VCM and IB from zero in 0.2 us under two cores, one loaded as U1 and one as an integrator with a 10 kohm DC path from O to X, with the loop capacitors discharged and no nodeset. At every corner both cores reach their X follower current (155 to 201 uA) and X is within 3.1 mV of Y at 3 us. X1 stays within 2 mV of its final value after 0.98 to 1.11 us.
+`design/cfoa_startup.sp` ramps the supply, VCM and IB from zero in 0.2 us under two cores, one loaded as U1 and one as an integrator with a 10 kohm DC path from O to X, with the loop capacitors discharged and no nodeset. At every corner and in both views both cores reach their X follower current (155 to 202 uA) and X is within 3.9 mV of Y at 3 us. X1 stays within 2 mV of its final value after 0.91 to 1.11 us.
 
 ### Headroom
 
@@ -226,14 +232,32 @@ The gains below 1 are real gain errors. Vx/Vy and O/Z are mostly Rn and Ro again
 
 | Corner | Y = VCM - 0.4 V | Y = VCM + 0.4 V |
 |---|---|---|
-| ss_cold | MSN -0.25 V, MCSN -0.18 V, MCSNO -0.15 V, MNC -0.14 V, MSNC -0.11 V, MRP -0.04 V; offset_comp MML2 -0.21 V | MPC -0.17 V, MSP -0.12 V, MCSP -0.09 V, MCSPO -0.09 V, MSPC -0.08 V; offset_comp MQT -0.17 V, MEA2A and MEA2B -0.09 V |
-| tt | MSN -0.16 V, MCSN -0.09 V, MCSNO -0.04 V | MSP -0.03 V; offset_comp MQT -0.06 V, MEA2A and MEA2B -0.03 V |
-| ff_hot | MPO -0.02 V with 0.4 mA out of X | offset_comp MEA2A and MEA2B -0.09 V |
-| tt, 85 C | MSN -0.17 V, MCSN -0.11 V, MRP -0.08 V, MCSNO -0.07 V | MPC -0.05 V, MSP -0.04 V; offset_comp MEA2A and MEA2B -0.10 V, MQT -0.08 V |
+| ss_cold | MSN -0.25 V, MCSN -0.18 V, MCSNO -0.15 V, MNC -0.14 V, MSNC -0.11 V, MRP -0.08 V; offset_comp MML2 -0.45 V | MPC -0.17 V, MSP -0.12 V, MCSP -0.09 V, MSPC -0.08 V; offset_comp MQT -0.17 V, MEA2A and MEA2B -0.09 V |
+| tt | MSN -0.16 V, MCSN -0.09 V, MRP -0.06 V, MCSNO -0.04 V; offset_comp MML2 -0.13 V | MSP -0.03 V; offset_comp MQT -0.06 V, MEA2A and MEA2B -0.05 V |
+| ff_hot | MRP -0.02 V, MPO -0.02 V with 0.4 mA out of X | MNO -0.03 V with 0.4 mA into X; offset_comp MEA2A and MEA2B -0.09 V |
+| tt, 85 C | MSN -0.18 V, MRP -0.13 V, MCSN -0.11 V, MCSNO -0.07 V, MNC -0.04 V, MSNC -0.04 V, MXP -0.02 V; offset_comp MML2 -0.09 V | MPC -0.05 V, MSP -0.04 V; offset_comp MEA2A and MEA2B -0.10 V, MQT -0.08 V |
 
-With Y at VCM every device keeps a positive margin at every corner and X current. At ss_cold the window of the translinear stack is the binding limit, not the mirrors. The level-shifter sinks need AN = Y - Vgs(MLSN) about 0.3 V above VSS, the level-shifter sources need AP = Y + Vsg(MLSP) about 0.3 V below VDD, and Vgs(MLSN) + Vsg(MLSP) equals the two followers' Vgs (about 2.1 V at -20 C with body effect). The window at 3.0 V is then about 0.4 V, from VCM - 0.15 V to VCM + 0.23 V, against the 0.8 V asked. The low side misses by about 0.25 V and the high side by about 0.17 V, so VCM at about 0.465 VDD would centre the window, but no choice of VCM gives plus or minus 0.4 V at ss_cold.
+The extracted view gives the same margins within 0.01 V, except offset_comp MML2 at ss_cold (-0.45 V).
 
-At ss_cold with Y = VCM + 0.4 V and no X current, ngspice's operating point failed and its transient fallback returned a point with the gate of MNI at VDD, which 35 kohm to a node at 56 mV and a 10 uA source cannot hold, so that row is left out of the table. A supply ramp at the same point settles in the normal state (gate of MNI at 1.09 V, X 26 mV below Y with the offset loop at its end).
+With Y at VCM every device keeps a positive margin at every corner and X current, except MNO and MPO at ff_hot by 0.01 to 0.02 V with 0.4 mA through X. At ss_cold the window of the translinear stack is the binding limit, not the mirrors. The level-shifter sinks need AN = Y - Vgs(MLSN) about 0.3 V above VSS, the level-shifter sources need AP = Y + Vsg(MLSP) about 0.3 V below VDD, and Vgs(MLSN) + Vsg(MLSP) equals the two followers' Vgs (about 2.1 V at -20 C with body effect). A sweep of Y and Z together in steps of 50 mV at ss_cold with no X current (a scratch copy of the headroom deck, 2026-12-23) keeps every device of cfoa above zero margin from VCM - 0.05 V to VCM + 0.20 V, and X within 20 mV of Y over the same range. The steering sink MSN is the first device to leave saturation on the low side, the level-shifter sink MCSN follows at VCM - 0.2 V. Against the plus or minus 0.4 V asked, the low side misses by 0.35 V and the high side by 0.2 V, and no choice of VCM gives plus or minus 0.4 V at ss_cold.
+
+### Attempts at the noise, offset and headroom figures
+
+Each line changed the cell in a scratch copy of its netlist, or in the schematic for the extracted runs, and was run on 2026-12-23. "Design benches" is `design/run_cfoa.sh` at the corners named. The offset is `signoff sim signoff/cfoa_core.toml core_offset --corner tt` (30 samples, extracted). The window is the ss_cold sweep of Headroom, first with every device above zero margin and X within 20 mV of Y, then by margins alone. The noise row estimate is the Q-group of the architecture's budget at 85 C, 1.18 (Q/G) times the root sum of en, eo, the thermal noise of a 400 ohm Rb and iz (Rb + Rn), from the tt, 85 C extracted figures.
+
+| Change from the cell before this note | Run | Figures |
+|---|---|---|
+| none | design benches, four corners, both views | extracted: en 4.46 to 5.37 nV/rtHz, iz 10.2 to 11.4 pA/rtHz, eo 3.51 to 4.17 nV/rtHz, noise row estimate 32.8 nV/rtHz, lag -26.3 to -29.0 deg; window -0.05 to +0.20 V; offset 4.02 mV |
+| A: level shifters twice as wide (MLSP 45/0.45, MLSN 16/0.45), MXP 60/0.45 and MRP 30/0.45 | design benches, tt and ss_cold, schematic | en 4.17 and 3.80, iz 10.4 and 9.9, but the X pair fell to 92 and 85 uA and Rn rose to 425 and 439 ohm; window -0.15 to +0.15 V (+0.20 V by margins) |
+| B: A with the followers at 84/0.45 (MXN, 14 fingers) and 80/0.45 (MXP, 16 fingers), replica half of each | the same | en 3.98 and 3.63, iz 10.8 and 10.4, X pair 142 and 125 uA, Rn 289 and 295 ohm, lag -13.0 and -11.8 deg; window -0.15 to +0.20 V (+0.25 V by margins) |
+| C: B with MNI and MNO at 24/0.9, MLSPO 48/0.45 and MOP 96/0.45 | design benches, four corners, both views; offset | extracted: en 3.44 to 4.31, iz 9.7 to 10.7, eo 2.66 to 3.31, noise row estimate 28.6 nV/rtHz; offset 2.52 mV; lag -30.6 to -36.2 deg extracted (spread -2.95/+2.63) and -12.2 to -15.3 deg on the schematic (spread -1.43/+1.70); area 112 970 um2 |
+| C with MNI and MNO at 16/0.6 | design benches, tt, extracted; offset | offset 2.96 mV, lag -30.2 deg |
+| D: C with the replica at a quarter of the followers (MRN 24/0.45, MRP 20/0.45) | design benches, tt and ss_cold, schematic | iz 10.5 and 10.0, lag -13.7 and -12.4 deg |
+| E: C with MPI, MPO and MPC at 16/0.45 (higher overdrive) | the same | iz 10.2 and 9.8, lag -13.0 and -11.6 deg; window -0.15 to +0.15 V (+0.30 V by margins) |
+| G: C with MXP 60/0.45 and MRP 30/0.45 | design benches, four corners, schematic | X pair 104 to 129 uA, Rn 331 to 357 ohm, lag -12.4 to -15.5 deg |
+| F, committed: MNI and MNO at 24/0.9, MLSPO 48/0.45 and MOP 96/0.45, input stage unchanged | design benches, four corners, both views; offset | extracted: en 4.47 to 5.39, iz 9.9 to 11.0, eo 2.65 to 3.31, noise row estimate 31.5 nV/rtHz, lag -26.8 to -29.7 deg (spread -1.79/+1.15); schematic lag spread -0.78/+0.58 deg; window -0.05 to +0.20 V; offset 3.41 mV; area 80 760 um2 |
+
+The wider input stage of C meets the offset row with 0.5 mV to spare and lowers en by about 20%, but it spreads the summed lag over the corners to about plus or minus 1.5 deg on the schematic, against the plus or minus 0.9 deg of the budget, so the committed cell keeps the input stage of the first translinear cut. iz stays above 9.7 pA/rtHz in every attempt, against 6.3 pA/rtHz. The Z mirrors carry the X pair, the replica and both level-shifter currents (0.38 and 0.43 mA at tt) and make 74% of iz, and the steering copies at Z and the level-shifter sources most of the rest. Neither a smaller replica (D) nor a higher mirror overdrive (E) takes more than 0.4 pA/rtHz off, and the mirrors and cascodes have no headroom left at ss_cold for degeneration. After these attempts iz and the Y window at ss_cold are out of reach of sizing alone in this topology. iz needs the level-shifter and replica currents out of the mirrors, which undoes the return of the followers' gate currents to Z.
 
 ### Attempts on the loop phase
 
@@ -285,18 +309,21 @@ The first rows come from the class-A core of the first cut, which this cell repl
 | With the level-shifter drains on the mirror inputs, Z needed 45 to 86 uA of DC current with X held at Y. | The steering currents pass through the level shifters into the mirrors, so Z carried Icp - Icn, which the offset loop moves. | MSPZ and MSNZ inject the steering at Z with the opposite sign, MPZB cancels the base difference. The residue is -8 to +10 uA. |
 | With the steering copies on PZ and NZ, Rz fell to 140 kohm and the summed lag grew by 1 deg. | The copies' drain capacitance sat on the cascode sources. | Each copy reaches Z through its own small cascode. |
 | With four copies of each subtractor diode, comp_loop gave U1 28 deg of margin at 1.5 MHz (tt) and 24 deg (ss_cold). | Once the copies took the steering out of Z, the full steering gain reached X, and the 5 MHz filter on the steering gates added lag at the crossing. | Three copies and a 16 MHz filter, 52 to 62 deg at 1.2 to 1.3 MHz. |
+| The input stage of attempt C (level shifters and followers about twice as wide) spread the summed lag to -1.43/+1.70 deg on the schematic and -2.95/+2.63 deg extracted. | Not isolated. The X pair then runs at a lower current density (142 uA in 84 um against 183 uA in 48 um) and every element of U1 moved more with temperature. A narrower MXP (attempt G) did not narrow the spread. | The committed cell keeps the input stage of the first translinear cut, and the offset row stays unmet (3.41 mV). |
+| On the extracted core the summed lag is about 16 deg larger than on the schematic and spreads -1.79/+1.15 deg, against -0.78/+0.58 deg. | Wiring of 100 to 150 fF on the level-shifter outputs AP, AN, APO, ANO and on the mirror inputs DN, DP, each a node of 1 to 2 kohm. | None in this revision. The floorplan must shorten these nets, or the level shifters must run at more current. |
 | The design-bench script stopped at the ss_cold headroom run. | ngspice's operating point gave way to its transient fallback at Y = VCM + 0.4 V, and the script read the stepping warnings as failures. | The script ignores the stepping warnings, and the headroom table leaves that point out (see Headroom). |
 
 ## Open items
 
-The following targets are not met in this revision. Each figure is from the runs above.
+The following targets are not met in this revision. Each figure is from the runs above, extracted view unless stated.
 
-- The six loop elements lag 13.6 to 14.8 deg in sum at 70 MHz, against at most about 6 deg. The spread over the corners and 85 C is -0.7 to +0.5 deg around its mean, inside the plus or minus 0.9 deg asked, so the lead of a trimmed cap_cmim must supply about 8 deg more than planned.
-- Rn is 314 to 336 ohm, above the 100 to 250 ohm range, because the X pair idles at 0.15 to 0.21 mA. Reaching 250 ohm needs about 0.25 mA, which raises iz further.
-- Rz is 146 to 292 kohm at 70 MHz, below 300 kohm at every corner.
-- en is 4.7 to 5.6 nV/rtHz (budget 3), eo 3.6 to 4.3 nV/rtHz (budget 3), iz 10.5 to 11.7 pA/rtHz (budget 6.3 at 85 C). The mirrors carry the X pair, the replica, the level-shifter currents and the shift current (about 0.4 mA each), which is what the gate-current return costs in iz.
-- The headroom window at ss_cold is about 0.4 V, against plus or minus 0.4 V (see Headroom).
-- One cfoa_core draws 1.60 to 1.92 mA (1.77 mA at tt), against 1.45 mA for cfoa and offset_comp in the power budget, mostly in the faster PMOS shifters and in the steering copies.
-- Rn/rppd moves from 0.140 to 0.159 over the corners at a fixed IB (plus or minus 6%), which is what the gm servo of the bias block must take out.
-- With X held at Y, Z still needs -8 to +10 uA over the corners, which in the filter appears as up to 3 mV of X - Y through Rn.
+- The six loop elements lag 26.8 to 29.7 deg in sum at 70 MHz (10.8 to 12.1 deg on the schematic), against at most about 6 deg. The spread over the four corners is -1.79 to +1.15 deg around its mean, outside the plus or minus 0.9 deg asked. On the schematic it is -0.78 to +0.58 deg.
+- core_offset is 3.41 mV, against 3 mV (budget 2 mV). The sizes of attempt C give 2.52 mV but break the phase spread.
+- Rn is 317 to 340 ohm, above the 100 to 250 ohm range, because the X pair idles at 0.15 to 0.21 mA.
+- Rz is 142 to 488 kohm at 70 MHz, below 300 kohm at ff_hot and at tt, 85 C.
+- en is 4.5 to 5.4 nV/rtHz (budget 3), eo 2.7 to 3.3 nV/rtHz (budget 3, missed at ff_hot and at tt, 85 C), iz 9.9 to 11.0 pA/rtHz (budget 6.3 at 85 C). By the budget's formula the noise that enters at U2's input alone is about 31.5 nV/rtHz at 85 C, against 30 nV/rtHz for the whole filter.
+- The Y window at ss_cold is VCM - 0.05 V to VCM + 0.20 V, against plus or minus 0.4 V (see Headroom).
+- One cfoa_core draws 1.53 to 1.86 mA (1.70 mA at tt), against 1.45 mA for cfoa and offset_comp in the power budget.
+- Rn/rppd moves from 0.142 to 0.161 over the corners at a fixed IB (plus or minus 6%), which is what the gm servo of the bias block must take out.
+- With X held at Y and no X current, Z still needs -14 to +8 uA over the corners (headroom bench at Y = VCM, -14 uA at ff_hot), against -8 to +10 uA before MNI and MNO were lengthened. In the filter this appears as up to 4.5 mV of X - Y through Rn.
 - Vx/Vy and O/Z carry the followers' body effect (gain about 0.85).
