@@ -14,7 +14,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 export PDK PDK_ROOT
 
-.PHONY: all netlists layout layout-plot run test signoff pending clean
+.PHONY: all netlists layout layout-plot run test signoff pending clean crossings
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -47,6 +47,14 @@ build/layout/cfoa_core.gds: layout/cfoa_core.tcl layout/fix_gds.py build/xschem/
 # picture of the drawn core for the documents
 layout-plot: build/layout/cfoa_core.gds
 	$(PYTHON_KLAYOUT) layout/plot_layout.py $< doc/cfoa_core_layout.png $(PDK_ROOT)
+
+# extracted core, which the filter rows simulate
+build/extracted/cfoa_core.spice: build/layout/cfoa_core.gds
+	signoff extract signoff/cfoa_core.toml cfoa_core
+
+# each block's shortest bench at the corner crossings, outside CI
+crossings: netlists build/cfoa_core.spice build/extracted/cfoa_core.spice
+	$(PYTHON) design/crossings.py
 
 # trimmed filter at the typical corner, and the response plot of every code
 run: netlists
