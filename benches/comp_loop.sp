@@ -55,6 +55,8 @@ let pm_deg = 180 + phase_u1
 let ugf_mhz = ugf1 / 1e6
 print pm_deg
 print ugf_mhz
+* a failed measure keeps its old value, so U2 starts from no figure at all
+unlet pm_deg ugf_mhz
 let pm_deg = 180 + phase_u2
 let ugf_mhz = ugf2 / 1e6
 print pm_deg

@@ -356,7 +356,12 @@ def write_tops(design):
 
 
 def mid_only(args):
-    """C1, C2 and the fixed part of Rq on the netlisted banks, the law kept."""
+    """C1, C2 and the lead on the netlisted banks, the law kept.
+
+    The drawn core lags enough that the loop is unstable without a large lead,
+    and an AC sweep of an unstable loop still shows a finite peak, so start
+    from a lead on the stable side (--lead-ff).
+    """
     supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[args.corner]
     temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[args.corner]
     run = local_run(ROOT / "build" / "bank_solver", args.corner, supply, temp)
@@ -366,7 +371,7 @@ def mid_only(args):
         design["cc"] = args.lead_ff * 1e-15
     subprocess.run(["make", "-s", "netlists"], cwd=ROOT, check=True, capture_output=True)
     say("solving the mid code on the netlisted banks")
-    design = solve_mid(run, None, design, real=True, names=("c1", "c2", "rf"))
+    design = solve_mid(run, None, design, real=True, names=("c1", "c2", "cc"))
     figures = evaluate(run, None, design, range(CODES), real=True)
     f0 = [figures[code][0] for code in range(CODES)]
     for code in range(CODES):
@@ -396,9 +401,9 @@ def main():
                         help="write spice/wimtrimfilter.spice and design/bank_solution.json")
     parser.add_argument("--mid-only", action="store_true",
                         help="keep the law and the bank schematics of design/bank_solution.json and "
-                             "re-solve only C1, C2 and the fixed part of Rq on the netlisted banks")
+                             "re-solve only C1, C2 and the lead on the netlisted banks")
     parser.add_argument("--lead-ff", type=float, default=None,
-                        help="with --mid-only, the lead capacitor across Rb in fF")
+                        help="with --mid-only, the starting lead capacitor across Rb in fF")
     parser.add_argument("--tops", action="store_true",
                         help="only rewrite the filter tops from design/bank_solution.json")
     args = parser.parse_args()

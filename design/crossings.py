@@ -76,7 +76,7 @@ BENCHES = (
           shown=("f0_mid_mhz",)),
     Bench("filter", "startup", "benches/startup.sp", "extracted", {"settle_us": 2},
           post="wimtrimfilter.startup_post"),
-    Bench("offset loop", "comp_loop", "benches/comp_loop.sp", "probe",
+    Bench("offset loop", "comp_loop", "benches/comp_loop.sp", "extracted",
           {"pm_deg": 2, "ugf_mhz": 2}),
     Bench("bias", "gm_servo", "benches/gm_servo.sp", "schematic",
           {"pm_deg": 1, "start_us": 3, "ugf_mhz": 1, "ib_ua": 1}),
@@ -276,9 +276,6 @@ def cells_text(view):
         core = [ROOT / "build" / "extracted" / "cfoa_core.spice"]
     elif view == "schematic":
         core = [xschem / "cfoa.spice", xschem / "offset_comp.spice", ROOT / "spice" / "cfoa_core.spice"]
-    elif view == "probe":
-        # the deck defines its own cfoa_core around the two leaf cells
-        core = [xschem / "cfoa.spice", xschem / "offset_comp.spice"]
     else:
         raise CrossingError(f"unknown view {view!r}")
     paths = core + [xschem / f"{cell}.spice" for cell in OTHER_CELLS]
