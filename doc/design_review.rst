@@ -102,8 +102,8 @@ First review
        in 0.61 to 0.83 us; startup at ff_hot
        does not settle (peak_gain)
 
-Second review
--------------
+Review of the first cut
+-----------------------
 
 .. list-table::
    :header-rows: 1
@@ -171,8 +171,8 @@ Second review
      - trim measurement tests
      - fixed
 
-Second review
--------------
+Review of the second revision
+-----------------------------
 
 The second revision of the plan (class-AB CFOA, resonator at G of about 2
 with out_buf, trim by one ratio, lead across Rb) was reviewed by reading.
@@ -223,3 +223,57 @@ figures are from the runs named in doc/design_notes (2026-12-23).
      - The lead is a cap_cmim across the trimmed Rb.
      - trim (peak_gain) at every corner and temperature end
      - built in the top; peak_gain still listed
+
+Cases found in the runs of the drawn core
+-----------------------------------------
+
+These cases came out of the runs after the core was drawn and extracted, not
+out of a review. They are kept here beside the review findings because each
+changed the design or its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 20 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The drawn core's wiring loads the signal nodes with 80 to 150 fF
+       (0.3 to 0.5 pF in the first floorplan), which adds about 14 deg to the
+       loop's lag at 70 MHz. With the lead solved on the schematic (0.8 pF)
+       the filter oscillates at tt and at 9 of 10 crossings.
+     - serious
+     - Floorplan compacted (trunks beside their stubs, fewer units on the
+       large devices); C1, C2 and the lead re-solved on the extracted core.
+     - startup and trim_range at every corner; make crossings;
+       design/run_cfoa.sh CORNER extracted
+     - open: stable at code 8 at the three corners with a 4.2 pF lead, but
+       the peak gain after trim runs -6 to +22 dB (peak_gain)
+   * - D2
+     - An AC sweep of an unstable loop still shows a finite peak, whose Q
+       first rises as the lead grows, so the bank solver's Newton steps took
+       the lead toward zero.
+     - serious
+     - The solver starts from a lead on the stable side, and stability is
+       judged by the startup transient, not by the AC peak.
+     - startup at every corner
+     - fixed in design/bank_solver.py
+   * - D3
+     - comp_loop broke the offset loop inside cfoa_core, which has no such
+       node once the core is drawn and extracted.
+     - moderate
+     - VINT and VCTL are ports of cfoa_core, tied in the top; comp_loop runs
+       a probed copy of the top written by the same generator.
+     - comp_loop at every corner
+     - fixed: 58 to 73 deg on the extracted core
+   * - D4
+     - When U2's unity-gain measure failed, comp_loop printed U1's margin a
+       second time, because a failed measure keeps its old value.
+     - moderate
+     - The deck clears its figures before U2's.
+     - comp_loop at the crossings
+     - fixed
