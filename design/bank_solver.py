@@ -99,12 +99,14 @@ def law(design, code):
 EXTRACTED = None
 
 
-def deck(run, core, design, codes, real=False):
+def deck(run, core, design, codes, real=False, kit=False):
     """Filter on the CCII model, one AC sweep a code.
 
     The capacitors are ideal. The banks are ideal resistors on the law, or with
-    real=True the netlisted bank schematics driven from the trim pins.
+    real=True the netlisted bank schematics driven from the trim pins. With
+    kit=True the top is the product's, with cap_cmim and rppd at the run's corner.
     """
+    real = real or kit
     lines = ["* bank solver filter", f".include {run.header}"]
     if core is None:
         if EXTRACTED:
@@ -129,7 +131,7 @@ def deck(run, core, design, codes, real=False):
                   ".subckt trim_series VDD VSS A B T0 T1 T2 T3", "r A B {rser}", ".ends",
                   ".subckt trim_shunt VDD VSS A B T0 T1 T2 T3", "r A B {1/gsh}", ".ends"]
     lines += [
-        top_text(design, ideal=True),
+        top_text(design, ideal=not kit),
         "vsupply vdd 0 {vdd}",
         "iref vdd iref 20u",
         "vemf emf 0 dc {0.45*vdd} ac 1",
@@ -174,9 +176,10 @@ def excess_phase_deg(path, f0, design, code):
     return error1 + error2
 
 
-def evaluate(run, core, design, codes, real=False):
+def evaluate(run, core, design, codes, real=False, kit=False):
     """f0, pin peak gain, Q and loop phase at each code."""
-    path = deck(run, core, design, codes, real)
+    real = real or kit
+    path = deck(run, core, design, codes, real, kit)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=run.directory, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True)
     if result.returncode != 0:
@@ -284,12 +287,20 @@ def top_text(design, ideal=False, probe=False):
     from schematic import cmim_side_um, rppd_length_um
 
     def capacitor(name, plus, farad, note):
+        series = design.get(f"rs{name}", 0.0)
+        foot = f"c{name}r" if series > 0 else "VSS"
         if ideal:
-            return [f"c{name} {plus} VSS {farad:.6g}"]
+            lines = [f"c{name} {plus} {foot} {farad:.6g}"]
+            return lines + ([f"rs{name} {foot} VSS {series:.6g}"] if series > 0 else [])
         plates = max(1, math.ceil(farad / 2.2e-12))
         side = cmim_side_um(farad / plates)
-        return [f"* {note}"] + [f"xc{name}{chr(97 + plate)} {plus} VSS cap_cmim w={side:.4g}e-6 l={side:.4g}e-6"
-                                for plate in range(plates)]
+        lines = [f"* {note}"] + [f"xc{name}{chr(97 + plate)} {plus} {foot} cap_cmim w={side:.4g}e-6 l={side:.4g}e-6"
+                                 for plate in range(plates)]
+        if series > 0:
+            width, length = banks.rppd_fit(series)
+            lines += [f"* lead in series with C{name}, {series:.0f} ohm: tracks the cores' lag over the code",
+                      f"xrs{name} {foot} VSS VSS rppd w={width}e-6 l={length:.4g}e-6 b=0"]
+        return lines
 
     lead_side = cmim_side_um(design["cc"]) if design["cc"] > 5e-15 else None
     lines = [
@@ -364,14 +375,15 @@ def mid_only(args):
     """
     supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[args.corner]
     temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[args.corner]
-    run = local_run(ROOT / "build" / "bank_solver", args.corner, supply, temp)
+    run = local_run(ROOT / "build" / "bank_solver" / f"mid_{args.lead}_{args.corner}", args.corner, supply, temp)
     solution = json.loads(SOLUTION.read_text())
     design = solution["design"]
     if args.lead_ff is not None:
         design["cc"] = args.lead_ff * 1e-15
+    design.update(args.set)
     subprocess.run(["make", "-s", "netlists"], cwd=ROOT, check=True, capture_output=True)
-    say("solving the mid code on the netlisted banks")
-    design = solve_mid(run, None, design, real=True, names=("c1", "c2", "cc"))
+    say(f"solving C1, C2 and {args.lead} at the mid code on the netlisted banks")
+    design = solve_mid(run, None, design, real=True, names=("c1", "c2", args.lead))
     figures = evaluate(run, None, design, range(CODES), real=True)
     f0 = [figures[code][0] for code in range(CODES)]
     for code in range(CODES):
@@ -384,6 +396,120 @@ def mid_only(args):
         SOLUTION.write_text(json.dumps(solution, indent=1) + "\n")
         write_tops(design)
         say(f"wrote {SOLUTION.relative_to(ROOT)}, spice/wimtrimfilter.spice and benches/comp_loop_top.spice")
+
+
+def recalibrate(args):
+    """Bit weights of the series bank on the netlisted banks with the law and lead kept, then the mid code.
+
+    The weights are calibrated against equal steps, with the AC sweep alone, and
+    C1, C2 and the lead are solved once at the end.
+    """
+    run = local_run(ROOT / "build" / "bank_solver" / f"law_{args.lead}_tt", "tt", 3.3, 27.0)
+    solution = json.loads(SOLUTION.read_text())
+    design = solution["design"]
+    design.update(args.set)
+    weights = list(solution["series_bank"]["bit_weights"])
+    for calibration in range(args.calibrate + 1):
+        series = banks.write_series(ROOT / "xschem" / "trim_series.sch", design["series_mid"],
+                                    design["series_step"], weights)
+        shunt = banks.write_shunt(ROOT / "xschem" / "trim_shunt.sch", design["shunt_mid"], design["shunt_step"])
+        subprocess.run(["make", "-s", "netlists"], cwd=ROOT, check=True, capture_output=True)
+        if calibration == args.calibrate:
+            break
+
+        # each bit's weight from the steps at which it turns on, against the mean step
+        say(f"calibration {calibration}: bit weights " + " ".join(f"{w:.4f}" for w in weights))
+        figures = evaluate(run, None, design, range(CODES), real=True)
+        steps = steps_pct([figures[code][0] for code in range(CODES)])
+        say("steps " + " ".join(f"{value:.2f}" for value in steps))
+        mean = float(np.mean(steps))
+        ratios = [[] for _ in range(banks.BITS)]
+        for code in range(1, CODES):
+            trailing = (code ^ (code - 1)).bit_length() - 1
+            ratios[trailing].append(steps[code - 1] / mean)
+        acting = []
+        for bit in range(banks.BITS):
+            acting.append(float(np.mean(ratios[bit])) + sum(acting))
+        acting = [value / 2 ** bit for bit, value in enumerate(acting)]
+        weights = [w / value for w, value in zip(weights, acting)]
+
+    # mid code once more on the final banks
+    design = solve_mid(run, None, design, real=True, names=("c1", "c2", args.lead))
+    figures = evaluate(run, None, design, range(CODES), real=True)
+    f0 = [figures[code][0] for code in range(CODES)]
+    for code in range(CODES):
+        say(f"bank schematics, code {code:2d}: f0 {f0[code] / 1e6:7.3f} MHz, "
+            f"pin peak {figures[code][1]:+.2f} dB, Q {figures[code][2]:.2f}")
+    say(f"bank schematics: low {100 * (f0[0] / f0[MID] - 1):+.2f} %, high {100 * (f0[-1] / f0[MID] - 1):+.2f} %, "
+        f"largest step {max(steps_pct(f0)):.3f} %")
+    SOLUTION.write_text(json.dumps({"core": "transistor", "design": design, "series_bank": series,
+                                    "shunt_bank": shunt}, indent=1) + "\n")
+    write_tops(design)
+    say(f"wrote {SOLUTION.relative_to(ROOT)}, both tops and both bank schematics")
+
+
+def check(args):
+    """Every code with the product's parts at one corner, and a kick at the codes asked for."""
+    supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[args.corner]
+    temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[args.corner]
+    run = local_run(ROOT / "build" / "bank_solver" / f"check_{args.corner}", args.corner, supply, temp)
+    design = json.loads(SOLUTION.read_text())["design"]
+    design.update(args.set)
+    subprocess.run(["make", "-s", "netlists"], cwd=ROOT, check=True, capture_output=True)
+    say(f"{args.corner}: " + ", ".join(f"{k} {v:.4g}" for k, v in design.items()))
+    figures = evaluate(run, None, design, range(CODES), kit=True)
+    f0 = [figures[code][0] for code in range(CODES)]
+    for code in range(CODES):
+        say(f"{args.corner} code {code:2d}: f0 {f0[code] / 1e6:7.3f} MHz, "
+            f"pin peak {figures[code][1]:+.2f} dB, Q {figures[code][2]:.2f}")
+    say(f"{args.corner}: low {100 * (f0[0] / f0[MID] - 1):+.2f} %, high {100 * (f0[-1] / f0[MID] - 1):+.2f} %, "
+        f"largest step {max(steps_pct(f0)):.3f} %")
+    for code in args.kick:
+        say(f"{args.corner} code {code:2d}: ringing growth {kick(run, design, code):.3g} per 100 ns")
+
+
+def kick(run, design, code):
+    """Ringing at O1 after a 2 ns pulse on the source, later window against earlier.
+
+    A loop on the stable side decays by about e^-4 in 100 ns at a Q of 5, and an
+    AC sweep cannot tell that side from the other, so this is the stability check.
+    """
+    bits = [(code >> bit) & 1 for bit in range(4)]
+    lines = ["* bank solver kick", f".include {run.header}"]
+    cells = ("bias", "vcm_gen", "out_buf", "trim_series", "trim_shunt")
+    lines += [f".include {ROOT / 'build' / 'xschem' / (cell + '.spice')}" for cell in cells]
+    lines.append(f".include {EXTRACTED}" if EXTRACTED else f".include {ROOT / 'build' / 'cfoa_core.spice'}")
+    lines += [
+        top_text(design),
+        "vsupply vdd 0 {vdd}",
+        "iref vdd iref 20u",
+        "vemf emf 0 dc {0.45*vdd} pulse({0.45*vdd} {0.45*vdd+0.05} 20n 0.5n 0.5n 2n 1)",
+        "rsource emf in 200",
+        "cload out 0 2p",
+        "xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter",
+        *[f"vt{bit} t{bit} 0 {run.vdd * level:g}" for bit, level in enumerate(bits)],
+        ".control",
+        "tran 0.1n 420n",
+        "meas tran early pp v(xdut.o1) from=120n to=220n",
+        "meas tran late pp v(xdut.o1) from=320n to=420n",
+        "print late/early",
+        ".endc", ".end", ""]
+    path = run.directory / f"kick{code}.sp"
+    path.write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=run.directory, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True)
+    match = re.search(r"late/early\s*=\s*([-+0-9.eE]+)", result.stdout)
+    if result.returncode != 0 or not match:
+        raise RuntimeError(f"ngspice failed on {path.name}:\n{result.stdout[-2000:]}")
+    return float(match.group(1)) ** 0.5
+
+
+def assignment(text):
+    key, _, value = text.partition("=")
+    try:
+        return key.strip(), float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected NAME=VALUE, got {text!r}") from None
 
 
 def main():
@@ -404,6 +530,18 @@ def main():
                              "re-solve only C1, C2 and the lead on the netlisted banks")
     parser.add_argument("--lead-ff", type=float, default=None,
                         help="with --mid-only, the starting lead capacitor across Rb in fF")
+    parser.add_argument("--lead", default="cc", choices=("cc", "rs1", "rs2"),
+                        help="with --mid-only, the lead that is solved with C1 and C2: the capacitor across Rb "
+                             "or the rppd in series with C1 or C2")
+    parser.add_argument("--set", type=assignment, action="append", default=[],
+                        help="NAME=VALUE in SI units, a design value to start from (cc, rs1, rs2, c1, c2)")
+    parser.add_argument("--check", action="store_true",
+                        help="every code of design/bank_solution.json (with --set) on the product's parts at --corner")
+    parser.add_argument("--kick", type=int, nargs="*", default=[],
+                        help="with --check, the codes whose ringing after a pulse is measured")
+    parser.add_argument("--calibrate", type=int, default=None,
+                        help="keep the law and lead, calibrate the series bit weights this many times, "
+                             "solve C1, C2 and --lead, and write everything")
     parser.add_argument("--tops", action="store_true",
                         help="only rewrite the filter tops from design/bank_solution.json")
     args = parser.parse_args()
@@ -418,6 +556,12 @@ def main():
             parser.error("--extracted needs --transistor and an existing netlist (signoff extract signoff/cfoa_core.toml cfoa_core)")
         EXTRACTED = args.extracted.resolve()
     core = core_from_logs(args.core)
+    if args.check:
+        check(args)
+        return
+    if args.calibrate is not None:
+        recalibrate(args)
+        return
     if args.mid_only:
         mid_only(args)
         return

@@ -22,15 +22,15 @@ xrf rqf x1 VSS rppd w=10e-6 l=1.655e-6 b=0
 
 * feedback resistor, switches at x2
 xrb VDD VSS o1 x2 TRIM0 TRIM1 TRIM2 TRIM3 trim_shunt
-* phase lead across Rb, 4194 fF: Rb Cc is fixed after trim
-xcc o1 x2 cap_cmim w=52.82e-6 l=52.82e-6
 
-* C1, 5.26 pF: Q of 5 with Rq at code 8
-xc1a z1 VSS cap_cmim w=34.13e-6 l=34.13e-6
-xc1b z1 VSS cap_cmim w=34.13e-6 l=34.13e-6
-xc1c z1 VSS cap_cmim w=34.13e-6 l=34.13e-6
-* C2, 0.58 pF: f0 of 70 MHz at code 8
-xc2a z2 VSS cap_cmim w=19.68e-6 l=19.68e-6
+* C1, 4.47 pF: Q of 5 with Rq at code 8
+xc1a z1 c1r cap_cmim w=31.46e-6 l=31.46e-6
+xc1b z1 c1r cap_cmim w=31.46e-6 l=31.46e-6
+xc1c z1 c1r cap_cmim w=31.46e-6 l=31.46e-6
+* lead in series with C1, 168 ohm: tracks the cores' lag over the code
+xrs1 c1r VSS VSS rppd w=4e-6 l=2.319e-6 b=0
+* C2, 0.60 pF: f0 of 70 MHz at code 8
+xc2a z2 VSS cap_cmim w=19.99e-6 l=19.99e-6
 
 * pin driver outside the loop
 xob VDD VSS ib3 o1 OUT out_buf

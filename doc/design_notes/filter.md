@@ -1,17 +1,50 @@
 # Filter top level
 
-The top level, `spice/wimtrimfilter.spice`, is written by `design/bank_solver.py`. It joins two `cfoa_core` instances, the R1, Rq and Rb banks, C1, C2, the lead capacitor Cc across Rb, `out_buf`, `bias` (with IB3 for out_buf) and `vcm_gen`. The resonator runs at an internal gain of about 2. `out_buf` drives OUT from O1 outside the loop, so the 2 pF pin load never sits on a loop node.
+The top level, `spice/wimtrimfilter.spice`, is written by `design/bank_solver.py`. It joins two `cfoa_core` instances, the R1, Rq and Rb banks, C1 with its series lead resistor Rs1, C2, `out_buf`, `bias` (with IB3 for out_buf) and `vcm_gen`. The resonator runs at an internal gain of about 2. `out_buf` drives OUT from O1 outside the loop, so the 2 pF pin load never sits on a loop node.
 
 | Element | Value at code 8 | Reason |
 |---|---|---|
 | R1 | two trim_series banks in parallel, 700 ohm | switches at IN, away from X1 |
 | Rq | one trim_series bank, 1400 ohm, and a fixed rppd of 50 ohm at X1 | matched to R1, so G holds over the code |
 | Rb | trim_shunt, 450 ohm | switches at X2 |
-| Cc | cap_cmim across Rb, about 1 pF | lead whose time constant Rb Cc is fixed after trim |
-| C1, C2 | about 3.5 pF and 0.8 pF | Q of 5 and f0 of 70 MHz at code 8 on the transistor core |
+| C1 | cap_cmim, about 4.5 pF | Q of 5 at code 8 on the extracted core |
+| Rs1 | rppd of about 170 ohm between C1 and VSS | phase lead that grows with frequency, as the cores' lag does |
+| C2 | cap_cmim, about 0.6 pF | f0 of 70 MHz at code 8 |
 
-The exact values are in `design/bank_solution.json`. The rppd leads in series with C1 and C2 and the 400 ohm R1 extra are gone.
+The exact values are in `design/bank_solution.json`. There is no capacitor across Rb.
 
+## Phase lead and stability
+
+The drawn core lags about 24 deg more around the loop at 70 MHz than an ideal integrator pair, and the lag grows with frequency like a delay. A capacitor across Rb gives a lead whose time constant is fixed after trim, so it is the same at every code, while the lag moves by about 8 deg over the trim range. With Cc = 4.2 pF the Q at tt ran from 2.3 at code 0 to 18 at code 15. An rppd in series with C1 gives a lead of about ωRs1C1, which follows the lag over the code. Its RC corner also moves the lead in the direction of the MOS corner (RC high with slow devices), so after trim it helps rather than spreads. Rs1 sits at the VSS end of C1 to keep its body capacitance off Z1.
+
+Note that the pin peak gain can mislead. At high Q the pin voltage V(IN) collapses near f0 (|V(IN)/V(EMF)| fell to 0.014 at code 12 with Cc = 4.2 pF), so |V(OUT)/V(IN)| reads +35 dB for a loop that is stable with a Q near 9. The ringing after a 2 ns pulse on the source decayed by 0.6 every 20 ns in that case. `python3 design/bank_solver.py --transistor --extracted build/extracted/cfoa_core.spice --check --corner C --kick CODES` sweeps every code on the product's parts at a corner and measures that ringing, and the startup bench checks the mid code from the supply ramp.
+
+### Attempts at the peak gain row
+
+| Lead | Run | Figure |
+|---|---|---|
+| Cc about 1 pF across Rb, solved on the schematic core | `make crossings`, 2026-12-23, extracted core | startup does not settle at 10 of 11 crossings, the loop oscillates near f0 |
+| Cc 4.2 pF across Rb | `signoff run signoff/wimtrimfilter.toml`, 2026-12-23 | peak_gain -6.2 to +21.6 dB after trim, Q 2.3 to 18 over the codes at tt |
+| Rs1 167 ohm in series with C1, no Cc | `bank_solver.py --check` at tt, ss_cold, ff_hot, 2026-12-23 | Q 3.9 to 7.6 (tt), 3.4 to 4.6 (ss_cold), 4.9 to 24 (ff_hot) over the codes, ringing decays at code 15 at ss_cold and ff_hot |
+| Rs2 1447 ohm in series with C2, no Cc | `bank_solver.py --mid-only --lead rs2` at tt, 2026-12-23 | Q 4.0 to 7.2 over the codes at tt, the same as Rs1, with more noise at U1's input |
+| Rs1 168 ohm with C1, bit weights recalibrated, ratio table on the extracted core | `signoff sim signoff/wimtrimfilter.toml trim --corner C`, 2026-12-23 | peak_gain -0.80 to +0.96 dB (tt, code 8), -0.63 to +1.01 dB (ff_hot, code 2), +1.78 to +5.53 dB (ss_cold, code 14) |
+
+The committed top is the last line. The Rs1 arrangement was kept over Rs2 because its noise enters at O1 (about 1.7 nV/rtHz) rather than 4.9 nV/rtHz at U1's input, for the same tracking. Q still rises with the code at every corner, because the lag grows faster than the lead towards the high codes, where the untrimmed Rn and Ro take a larger share of the banks. ss_cold picks code 14, so its gain misses the row by up to 4 dB at 85 C and 3.6 V.
+
+### Runs of the committed top
+
+All runs on 2026-12-23 with `signoff sim signoff/wimtrimfilter.toml BENCH --corner C`, on the extracted core.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| startup, settle_us of U1 and U2 | 1.08, 1.15 | 1.26, 1.31 | 0.94, 1.03 |
+| trim, code | 8 | 14 | 2 |
+| trim, f0_err_pct over -20/85 C and 3.0/3.6 V | 0.05 to 7.87 | 0.25 to 7.93 | 0.39 to 6.98 |
+| trim, gain_db | -0.80 to +0.96 | +1.78 to +5.53 | -0.63 to +1.01 |
+| trim_range, low, high, step | -21.27 %, +22.53 %, 3.28 % | not run | not run |
+| noise_nv at 27 and 85 C | 31.5, 36.6 | not run | not run |
+
+f0 after trim misses at 85 C and 3.0 V at every corner. f0 moves about 4 to 6 % between 3.0 and 3.6 V, against the 0.7 % of the budget, so the cores' supply sensitivity now dominates the row. The noise row was not attempted at G = 3 in this round.
 ## out_buf
 
 `out_buf` is a class-AB source follower (PMOS and NMOS level shifters, NMOS and PMOS output devices) followed by a 150 ohm and 560 ohm rppd divider whose foot is the follower output low-passed by 10 pF. It draws 0.34 mA. The figures below are from `design/out_buf.sp` (scratch runs on 2026-12-23, schematic, 20 uA ideal bias sink, 2 pF load).
