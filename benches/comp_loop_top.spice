@@ -12,7 +12,7 @@ xu1 VDD VSS ib1 o2 x1 z1 o1 vint1 vctl1 cfoa_core
 * inverting integrator
 xu2 VDD VSS ib2 vcm x2 z2 o2 vint2 vctl2 cfoa_core
 
-* input resistor, two banks in parallel with their switches at IN
+* input resistor, 2 banks in parallel with their switches at IN
 xr1a VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series
 xr1b VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series
 * damping resistor, one bank matched to them with its switches at o1, and a fixed part at x1

@@ -170,7 +170,7 @@ def excess_phase_deg(path, f0, design, code):
     index = int(np.argmin(np.abs(vectors["frequency"] - f0)))
     o1, o2, x1, pin = (vectors[name][index] for name in ("v(xdut.o1)", "v(xdut.o2)", "v(xdut.x1)", "v(in)"))
     series, _ = law(design, code)
-    current = (pin - x1) / (series / 2) + (o1 - x1) / (series + design["rf"])
+    current = (pin - x1) / (series / int(design.get("r1_banks", 2))) + (o1 - x1) / (series + design["rf"])
     error2 = math.degrees(np.angle(o2 / o1)) - 90
     error1 = math.degrees(np.angle(o1 / current)) - 90
     return error1 + error2
@@ -317,9 +317,9 @@ def top_text(design, ideal=False, probe=False):
         "* inverting integrator",
         f"xu2 VDD VSS ib2 vcm x2 z2 o2 vint2 {'vctl2' if probe else 'vint2'} cfoa_core",
         "",
-        "* input resistor, two banks in parallel with their switches at IN",
-        "xr1a VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series",
-        "xr1b VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series",
+        f"* input resistor, {int(design.get('r1_banks', 2))} banks in parallel with their switches at IN",
+        *[f"xr1{chr(97 + bank)} VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series"
+          for bank in range(int(design.get("r1_banks", 2)))],
         "* damping resistor, one bank matched to them with its switches at o1, and a fixed part at x1",
         "xrq VDD VSS o1 rqf TRIM0 TRIM1 TRIM2 TRIM3 trim_series",
     ]
@@ -534,7 +534,7 @@ def main():
                         help="with --mid-only, the lead that is solved with C1 and C2: the capacitor across Rb "
                              "or the rppd in series with C1 or C2")
     parser.add_argument("--set", type=assignment, action="append", default=[],
-                        help="NAME=VALUE in SI units, a design value to start from (cc, rs1, rs2, c1, c2)")
+                        help="NAME=VALUE in SI units, a design value to start from (cc, rs1, rs2, c1, c2, r1_banks)")
     parser.add_argument("--check", action="store_true",
                         help="every code of design/bank_solution.json (with --set) on the product's parts at --corner")
     parser.add_argument("--kick", type=int, nargs="*", default=[],
