@@ -28,13 +28,13 @@ set split_units {comp.MQ1 2 comp.MQ2 2 comp.MML1 2 comp.MML2 2 comp.RAP 2 comp.R
 # about 1.5 fF, which the signal nodes can't afford
 set merge_units {
   amp.MON 2 amp.MOP 2 amp.MXN 2 amp.MRN 2 amp.MXP 2 amp.MRP 2
-  amp.MCSPO 2 amp.MPI 2 amp.MPO 2 amp.MPC 2
+  amp.MCSPO 2 amp.MLSPO 2 amp.MCSNO 2 amp.MLSNO 2 amp.MPI 2 amp.MPO 2 amp.MPC 2
 }
 
 set rows {
   {
     {dummy sg13_hv_nmos 3 0.45 VSS} {mix amp.MNI amp.MNO} {dummy sg13_hv_nmos 3 0.45 VSS}
-    amp.MNC amp.MSNC {mix amp.MSNZ amp.MSN} amp.MIST amp.MND amp.MBP3 amp.MBN2
+    amp.MIST amp.MNC amp.MSNC {mix amp.MSNZ amp.MSN} amp.MND amp.MBP3 amp.MBN2
   }
   {
     {dummy sg13_hv_nmos 3 0.45 VSS} {mix amp.MXN amp.MRN} {dummy sg13_hv_nmos 3 0.45 VSS}
@@ -42,11 +42,14 @@ set rows {
   }
   {
     {dummy sg13_hv_pmos 3 0.45 VDD} {mix amp.MXP amp.MRP} {dummy sg13_hv_pmos 3 0.45 VDD}
-    amp.MLSP amp.MCSP amp.MLSPO amp.MCSPO amp.MOP
+    amp.MLSP amp.MCSP amp.MOP amp.MLSPO amp.MCSPO
   }
   {
     {dummy sg13_hv_pmos 3 0.45 VDD} {mix amp.MPI amp.MPO} {dummy sg13_hv_pmos 3 0.45 VDD}
-    amp.MPC amp.MSPC {mix amp.MSPZ amp.MSP} amp.MPZB amp.MPD amp.MPN amp.MBP2 amp.MBN1 amp.MISB
+    amp.MISB amp.MPC amp.MSPC {mix amp.MSPZ amp.MSP} amp.MPZB amp.MPD amp.MPN amp.MBP2 amp.MBN1
+  }
+  {
+    amp.CSP amp.RSP amp.RSN amp.CSN
   }
   {
     {dummy sg13_hv_pmos 8 3 VDD} comp.MEA1A comp.MEA2A comp.MEA2B comp.MEA1B {dummy sg13_hv_pmos 8 3 VDD}
@@ -56,13 +59,13 @@ set rows {
     {mix comp.MML1 comp.MML2} comp.MDN comp.MK1 comp.MK2
   }
   {
-    {mix comp.RAP comp.RAN} comp.RML1 comp.RML2 amp.RSP amp.RSN amp.RCP amp.RCN amp.RBP amp.RBN
+    {mix comp.RAP comp.RAN} comp.RML1 comp.RML2 amp.RCP amp.RCN amp.RBP amp.RBN
   }
   {
     amp.RFP amp.RFN
   }
   {
-    comp.CAP comp.CAN amp.CSP amp.CSN amp.CCP amp.CCN amp.CBP amp.CBN
+    comp.CAP comp.CAN amp.CCP amp.CCN amp.CBP amp.CBN
   }
   {
     amp.CFP amp.CFN comp.CL1 comp.CL2

@@ -589,8 +589,8 @@ T {cascode, keeps the copy's capacitance off Z} 4830 820 0 0 0.18 0.18 {}
 T {Output stage} -300 1020 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MCSPO
 l=1u
-w=64u
-ng=8
+w=128u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -599,11 +599,11 @@ C {lab_pin.sym} 20 1070 0 0 {name=l153 sig_type=std_logic lab=APO}
 C {lab_pin.sym} -20 1040 0 1 {name=l154 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 1010 0 0 {name=l155 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1040 0 0 {name=l156 sig_type=std_logic lab=VDD}
-T {160 uA, the PMOS shifter runs faster} 30 1080 0 0 0.18 0.18 {}
+T {320 uA, 1/gm of MLSPO against the wiring on APO} 30 1080 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1040 0 0 {name=MLSPO
 l=0.45u
-w=48u
-ng=8
+w=96u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -612,11 +612,11 @@ C {lab_pin.sym} 320 1070 0 0 {name=l157 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 1040 0 1 {name=l158 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 320 1010 0 0 {name=l159 sig_type=std_logic lab=APO}
 C {lab_pin.sym} 320 1040 0 0 {name=l160 sig_type=std_logic lab=APO}
-T {own well, wide for gm (eo)} 330 1080 0 0 0.18 0.18 {}
+T {own well, wide for gm (eo), density of the first cut} 330 1080 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1040 0 0 {name=MCSNO
 l=1u
-w=20u
-ng=5
+w=40u
+ng=10
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -625,11 +625,11 @@ C {lab_pin.sym} 620 1010 0 0 {name=l161 sig_type=std_logic lab=ANO}
 C {lab_pin.sym} 580 1040 0 1 {name=l162 sig_type=std_logic lab=VBNF}
 C {lab_pin.sym} 620 1070 0 0 {name=l163 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 1040 0 0 {name=l164 sig_type=std_logic lab=VSS}
-T {100 uA} 630 1080 0 0 0.18 0.18 {}
+T {200 uA, 1/gm of MLSNO against the wiring on ANO} 630 1080 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1040 0 0 {name=MLSNO
 l=0.45u
-w=8u
-ng=2
+w=16u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -638,7 +638,7 @@ C {lab_pin.sym} 920 1010 0 0 {name=l165 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 1040 0 1 {name=l166 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 920 1070 0 0 {name=l167 sig_type=std_logic lab=ANO}
 C {lab_pin.sym} 920 1040 0 0 {name=l168 sig_type=std_logic lab=VSS}
-T {Vgs near Vsg of MOP} 930 1080 0 0 0.18 0.18 {}
+T {Vgs near Vsg of MOP at 200 uA} 930 1080 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1040 0 0 {name=MON
 l=0.45u
 w=80u

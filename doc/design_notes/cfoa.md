@@ -18,7 +18,7 @@ The drain of MXN feeds the PMOS mirror MPI, MPO and the drain of MXP the NMOS mi
 
 ### Output stage
 
-Z drives the same translinear pair. MLSPO (160 uA) and MLSNO (100 uA) set the gates of MON and MOP, whose sources form O. MLSPO is 48/0.45 um, twice the width of the first translinear cut, because its noise and that of its source MCSPO made 78% of eo, and MOP is 96/0.45 um so that the pair still idles near the current that its Ro needs. The pair idles at about 0.19 mA and Ro is 183 to 199 ohm. The followers' drains go to the rails. The PMOS level shifters of both stages run at more current than the NMOS ones because they are the slow nodes of their stages.
+Z drives the same translinear pair. MLSPO (320 uA) and MLSNO (200 uA) set the gates of MON and MOP, whose sources form O. On the drawn core the wiring on APO and ANO (110 to 180 fF) against 1/gm of the level shifters was the pole of O/Z, so both shifters and their sources (MCSPO, MCSNO) run at twice the current in twice the width. MLSPO is 96/0.45 um and MLSNO 16/0.45 um, which keeps each at the current density of the cut before and so leaves the pair's idle current where it was. MOP is 96/0.45 um so that the pair idles near the current that its Ro needs. None of this current passes through the Z mirrors, so iz does not change. The pair idles at about 0.19 mA and Ro is 183 to 199 ohm. The followers' drains go to the rails. The PMOS level shifters of both stages run at more current than the NMOS ones because they are the slow nodes of their stages.
 
 ### Replica
 
@@ -196,29 +196,29 @@ Every figure in this section is from `design/run_cfoa.sh` at the four corners in
 
 | Figure at 70 MHz | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted | tt_hot, schematic | tt_hot, extracted |
 |---|---|---|---|---|---|---|---|---|
-| X follower current (uA) | 183 | 183 | 149 | 149 | 211 | 211 | 196 | 197 |
-| Output follower current (uA) | 185 | 185 | 171 | 171 | 196 | 196 | 186 | 186 |
-| Supply current of one cfoa_core (mA) | 1.70 | 1.71 | 1.53 | 1.53 | 1.86 | 1.86 | 1.78 | 1.78 |
-| U1 Vx/Vy (gain, deg) | 0.591, -1.65 | 0.581, -5.63 | 0.572, -2.10 | 0.560, -6.18 | 0.594, -1.52 | 0.585, -5.51 | 0.575, -1.93 | 0.564, -6.09 |
-| U1 Iz/Ix (gain, deg) | 0.959, 0.80 | 0.975, 0.02 | 1.018, 0.97 | 1.030, -0.16 | 0.902, 0.34 | 0.920, -0.31 | 0.936, 0.50 | 0.951, -0.69 |
-| U1 O/Z (gain, deg) | 0.577, -3.59 | 0.571, -6.91 | 0.567, -3.52 | 0.562, -6.79 | 0.579, -3.80 | 0.572, -7.25 | 0.561, -3.89 | 0.555, -7.49 |
-| U2 Rn2 against Rb (gain, deg) | 0.656, -0.50 | 0.656, -0.57 | 0.644, -0.48 | 0.643, -0.56 | 0.656, -0.57 | 0.655, -0.65 | 0.641, -0.59 | 0.640, -0.69 |
-| U2 Iz/Ix (gain, deg) | 0.915, -3.82 | 0.879, -8.56 | 0.939, -3.84 | 0.900, -8.70 | 0.870, -3.91 | 0.836, -8.72 | 0.893, -4.04 | 0.856, -9.18 |
-| U2 O/Z (gain, deg) | 0.838, -2.00 | 0.834, -5.15 | 0.830, -2.02 | 0.826, -5.11 | 0.842, -2.05 | 0.838, -5.32 | 0.833, -2.17 | 0.829, -5.60 |
-| Sum of the six phases (deg) | -10.76 | -26.80 | -10.99 | -27.50 | -11.51 | -27.75 | -12.12 | -29.74 |
-| Rn (ohm) | 315 | 317 | 332 | 335 | 315 | 318 | 337 | 340 |
-| Ro (ohm) | 187 | 188 | 199 | 199 | 183 | 184 | 195 | 196 |
-| Rn/rppd | 0.145 | 0.146 | 0.141 | 0.142 | 0.159 | 0.161 | 0.154 | 0.155 |
-| Rz (kohm) | 363 | 323 | 502 | 488 | 177 | 142 | 194 | 169 |
-| Cz (fF) | 34 | 104 | 36 | 108 | 34 | 103 | 35 | 106 |
-| Cn, X node seen from Z (fF) | -161 | -292 | -169 | -291 | -144 | -276 | -154 | -277 |
-| en (nV/rtHz) | 5.04 | 4.80 | 4.68 | 4.47 | 5.53 | 5.28 | 5.64 | 5.39 |
-| iz, Z short-circuit, X open (pA/rtHz) | 11.1 | 10.6 | 10.3 | 9.9 | 11.5 | 11.0 | 11.4 | 11.0 |
-| eo, referred through O/Z (nV/rtHz) | 3.07 | 2.94 | 2.77 | 2.65 | 3.44 | 3.31 | 3.45 | 3.31 |
-| Start-up X follower current (uA) | 182 | 182 | 155 | 155 | 202 | 202 | 193 | 193 |
-| Start-up settling of X1 (us) | 0.96 | 0.98 | 1.08 | 1.11 | 0.91 | 0.92 | 1.03 | 1.06 |
+| X follower current (uA) | 183 | 174 | 149 | 142 | 211 | 202 | 196 | 189 |
+| Output follower current (uA) | 185 | 188 | 171 | 175 | 196 | 199 | 186 | 188 |
+| Supply current of one cfoa_core (mA) | 1.96 | 1.94 | 1.78 | 1.77 | 2.12 | 2.09 | 2.03 | 2.01 |
+| U1 Vx/Vy (gain, deg) | 0.591, -1.61 | 0.576, -4.85 | 0.572, -2.05 | 0.554, -5.30 | 0.595, -1.48 | 0.581, -4.77 | 0.575, -1.89 | 0.561, -5.31 |
+| U1 Iz/Ix (gain, deg) | 0.956, 0.73 | 0.973, 1.29 | 1.015, 0.90 | 1.028, 1.26 | 0.900, 0.28 | 0.918, 0.91 | 0.934, 0.44 | 0.950, 0.74 |
+| U1 O/Z (gain, deg) | 0.575, -2.68 | 0.571, -4.72 | 0.565, -2.67 | 0.560, -4.69 | 0.577, -2.79 | 0.573, -4.89 | 0.560, -2.87 | 0.556, -5.03 |
+| U2 Rn2 against Rb (gain, deg) | 0.657, -0.36 | 0.644, -0.30 | 0.644, -0.34 | 0.629, -0.26 | 0.656, -0.44 | 0.646, -0.40 | 0.641, -0.47 | 0.631, -0.43 |
+| U2 Iz/Ix (gain, deg) | 0.909, -3.99 | 0.879, -6.93 | 0.932, -4.02 | 0.899, -7.04 | 0.864, -4.06 | 0.839, -7.04 | 0.886, -4.19 | 0.857, -7.36 |
+| U2 O/Z (gain, deg) | 0.835, -1.57 | 0.831, -3.41 | 0.827, -1.61 | 0.822, -3.46 | 0.839, -1.58 | 0.836, -3.45 | 0.830, -1.69 | 0.826, -3.68 |
+| Sum of the six phases (deg) | -9.47 | -18.91 | -9.79 | -19.48 | -10.07 | -19.63 | -10.66 | -21.07 |
+| Rn (ohm) | 315 | 333 | 332 | 356 | 315 | 331 | 337 | 352 |
+| Ro (ohm) | 187 | 187 | 198 | 197 | 183 | 182 | 195 | 194 |
+| Rn/rppd | 0.145 | 0.154 | 0.141 | 0.150 | 0.159 | 0.167 | 0.154 | 0.161 |
+| Rz (kohm) | 500 | 688 | 864 | 1550 | 198 | 216 | 219 | 248 |
+| Cz (fF) | 49 | 126 | 50 | 129 | 50 | 125 | 50 | 128 |
+| Cn, X node seen from Z (fF) | -161 | -277 | -169 | -281 | -144 | -259 | -154 | -264 |
+| en (nV/rtHz) | 5.04 | 4.83 | 4.68 | 4.48 | 5.53 | 5.31 | 5.64 | 5.42 |
+| iz, Z short-circuit, X open (pA/rtHz) | 11.1 | 10.7 | 10.3 | 9.9 | 11.5 | 11.1 | 11.4 | 11.0 |
+| eo, referred through O/Z (nV/rtHz) | 2.44 | 2.31 | 2.21 | 2.09 | 2.73 | 2.58 | 2.73 | 2.58 |
+| Start-up X follower current (uA) | 182 | 174 | 155 | 147 | 201 | 193 | 193 | 185 |
+| Start-up settling of X1 (us) | 1.03 | 1.01 | 1.16 | 1.15 | 0.98 | 0.95 | 1.11 | 1.09 |
 
-The layout adds about 16 deg to the summed lag at 70 MHz (-26.8 to -29.7 deg against -10.8 to -12.1 deg), and it widens the spread over the four corners from -0.78/+0.58 deg to -1.79/+1.15 deg around the mean. Each element loses 3 to 5 deg except U1's Iz/Ix and U2's Rn2 path. The wiring on the level-shifter outputs AP, AN (144 and 109 fF), APO and ANO (139 and 102 fF) slows the followers' gate drive, and the 150 fF on each mirror input DN and DP moves the mirror poles down. Rn and Ro rise by 1 to 3 ohm, Cz rises from 34 to 36 fF to 103 to 108 fF and Rz falls by 4 to 20% with the layout. The same comparison before the sizing changes of this revision (the committed cell before this note) gave -26.3 to -29.0 deg extracted against -10.4 to -11.7 deg on the schematic, and Cz 94 to 99 fF.
+The layout adds about 9.5 deg to the summed lag at 70 MHz (-18.9 to -21.1 deg against -9.5 to -10.7 deg), and it widens the spread over the four corners from -0.67/+0.53 deg to -1.29/+0.87 deg around the mean. The largest losses are U2's Iz/Ix (about 3 deg, the 110 to 150 fF on the mirror inputs DN and DP), U1's Vx/Vy (about 3.3 deg, 124 fF on AP and 86 fF on AN) and the two output stages (about 2 deg each, 179 fF on APO and 113 fF on ANO). U1's Iz/Ix leads by 0.7 to 1.3 deg on the extracted view, because the wiring on AP and AN adds to the gate currents that the level-shifter drains return to Z. Rn rises by 15 to 24 ohm with the layout, Cz rises from about 50 fF to about 127 fF, and Rz rises at every corner. The cell before this revision gave -24.4 to -27.1 deg extracted (spread -1.67/+1.04 deg) with the same benches on 2026-12-23.
 
 `design/cfoa_noise.sp` gives en at an open X with Z held, iz as the short-circuit Z current with X open (the mirror noise, which k_z = 1 refers to X unchanged), and eo as the output noise with Z tied to Y and O loaded as in U1, divided by the loaded O/Z gain. Cn is negative because the level-shifter drains return the X node's gate currents to Z. Rz falls with frequency (1.6 Mohm at 1 MHz, 0.5 Mohm at 30 MHz at tt), and most of its loss at 70 MHz is in the PMOS cascode branch and the steering copies.
 
@@ -255,9 +255,31 @@ Each line changed the cell in a scratch copy of its netlist, or in the schematic
 | D: C with the replica at a quarter of the followers (MRN 24/0.45, MRP 20/0.45) | design benches, tt and ss_cold, schematic | iz 10.5 and 10.0, lag -13.7 and -12.4 deg |
 | E: C with MPI, MPO and MPC at 16/0.45 (higher overdrive) | the same | iz 10.2 and 9.8, lag -13.0 and -11.6 deg; window -0.15 to +0.15 V (+0.30 V by margins) |
 | G: C with MXP 60/0.45 and MRP 30/0.45 | design benches, four corners, schematic | X pair 104 to 129 uA, Rn 331 to 357 ohm, lag -12.4 to -15.5 deg |
-| F, committed: MNI and MNO at 24/0.9, MLSPO 48/0.45 and MOP 96/0.45, input stage unchanged | design benches, four corners, both views; offset | extracted: en 4.47 to 5.39, iz 9.9 to 11.0, eo 2.65 to 3.31, noise row estimate 31.5 nV/rtHz, lag -26.8 to -29.7 deg (spread -1.79/+1.15); schematic lag spread -0.78/+0.58 deg; window -0.05 to +0.20 V; offset 3.41 mV; area 80 760 um2 |
+| F, committed before the lag revision: MNI and MNO at 24/0.9, MLSPO 48/0.45 and MOP 96/0.45, input stage unchanged | design benches, four corners, both views; offset | extracted: en 4.47 to 5.39, iz 9.9 to 11.0, eo 2.65 to 3.31, noise row estimate 31.5 nV/rtHz, lag -26.8 to -29.7 deg (spread -1.79/+1.15); schematic lag spread -0.78/+0.58 deg; window -0.05 to +0.20 V; offset 3.41 mV; area 80 760 um2 |
 
 The wider input stage of C meets the offset row with 0.5 mV to spare and lowers en by about 20%, but it spreads the summed lag over the corners to about plus or minus 1.5 deg on the schematic, against the plus or minus 0.9 deg of the budget, so the committed cell keeps the input stage of the first translinear cut. iz stays above 9.7 pA/rtHz in every attempt, against 6.3 pA/rtHz. The Z mirrors carry the X pair, the replica and both level-shifter currents (0.38 and 0.43 mA at tt) and make 74% of iz, and the steering copies at Z and the level-shifter sources most of the rest. Neither a smaller replica (D) nor a higher mirror overdrive (E) takes more than 0.4 pA/rtHz off, and the mirrors and cascodes have no headroom left at ss_cold for degeneration. After these attempts iz and the Y window at ss_cold are out of reach of sizing alone in this topology. iz needs the level-shifter and replica currents out of the mirrors, which undoes the return of the followers' gate currents to Z.
+
+### Attempts at the extracted lag
+
+Each line changed the cell from the cell before this revision and was run with `design/run_cfoa.sh tt` on both views on 2026-12-23 (scratch copies, laid out with `make all` and extracted with `signoff extract signoff/cfoa_core.toml cfoa_core`). A first run that removed the extracted wiring of one net at a time gave the share of each net in the tt sum of -24.4 deg: DN 3.6, GP 3.4, APO 2.9, DP 2.2, ANO 1.7, PZ 1.5, AP 1.4, GN 1.0 and O 0.9 deg. With all wiring removed the sum is -8.9 deg.
+
+| Change | Extracted sum at tt (deg) | Other figures at tt, extracted |
+|---|---|---|
+| none | -24.42 | en 4.83, iz 10.65, eo 2.91; core_offset 3.34 mV; offset_u1, offset_u2 2.97, 3.28 mV |
+| MCSPO at 320 uA, MLSPO unchanged | -23.32 | output pair 384 uA, 1.98 mA a core |
+| MCSPO at 320 uA and MCSNO at 200 uA, shifters unchanged | -22.83 | output pair 505 uA, 2.23 mA a core |
+| output level shifters and their sources at twice the width and current (MCSPO 128/1, MLSPO 96/0.45, MCSNO 40/1, MLSNO 16/0.45) | -22.52 | output pair 172 uA, eo 2.25 |
+| MPI, MPO and MPC at 48/0.45 | -25.33 | iz 11.43 |
+| MIST and MISB beside their mirrors, MOP beside MCSP, CSP first in its row | -24.09 | GP 120 fF, its trunk still beside VCNF's |
+| the same with RSP, RSN, CSP and CSN in a row of their own above the PMOS mirror | -21.22 | GP 60 fF (from 106 fF) |
+| both of the last two changes, the new output units merged by 4 | -20.40 | X 104 fF, DP 199 fF from the taller rows |
+| the same merged by 2, MLSP in 6 fingers merged by 3 | -18.32 | en 4.89, iz 10.69 |
+| the same with MLSP unchanged (committed) | -18.91 | en 4.83, iz 10.67, eo 2.31; core_offset 2.70 mV; offset_u1, offset_u2 3.61, 3.87 mV |
+| committed, with MNI and MNO at 48/0.9 | -19.28 | iz 11.44; core_offset 3.08 mV; offset_u1, offset_u2 2.31, 3.47 mV |
+
+The trunks of GP, GN, DN and DP crossed the resistor and capacitor rows, whose own trunks and metal5 pushed GP 70 um away from its stubs and beside the trunk of VCNF for about 300 um (39 fF). VCNF drives MSNZ, so that coupling also put part of GP onto Z. With the gate-shift parts beside the PMOS mirror the four trunks end at that row. The six-finger MLSP gained its 0.6 deg only as a larger lead of U1's Iz/Ix and raised en, so it was not kept. A wider PMOS mirror loaded GP more than its gm gained, and a wider NMOS mirror raised iz.
+
+The offset figures of the table move by about 0.6 mV between cells that do not change the offset groups, because a fixed seed gives each device another draw when the devices or their fingers change, and 30 samples leave the sigma uncertain by about 13%. They show no change in the offset that can be told from that scatter.
 
 ### Attempts on the loop phase
 
@@ -310,6 +332,7 @@ The first rows come from the class-A core of the first cut, which this cell repl
 | With the steering copies on PZ and NZ, Rz fell to 140 kohm and the summed lag grew by 1 deg. | The copies' drain capacitance sat on the cascode sources. | Each copy reaches Z through its own small cascode. |
 | With four copies of each subtractor diode, comp_loop gave U1 28 deg of margin at 1.5 MHz (tt) and 24 deg (ss_cold). | Once the copies took the steering out of Z, the full steering gain reached X, and the 5 MHz filter on the steering gates added lag at the crossing. | Three copies and a 16 MHz filter, 52 to 62 deg at 1.2 to 1.3 MHz. |
 | The input stage of attempt C (level shifters and followers about twice as wide) spread the summed lag to -1.43/+1.70 deg on the schematic and -2.95/+2.63 deg extracted. | Not isolated. The X pair then runs at a lower current density (142 uA in 84 um against 183 uA in 48 um) and every element of U1 moved more with temperature. A narrower MXP (attempt G) did not narrow the spread. | The committed cell keeps the input stage of the first translinear cut, and the offset row stays unmet (3.41 mV). |
+| On the extracted core GP carried 106 fF and cost 3.4 deg of the summed lag, 39 fF of it to VCNF. | The gate-shift parts RSP and CSP sat in the resistor and capacitor rows, so the GP trunk crossed them and was pushed 70 um from its stubs into the one free gap, beside the VCNF trunk. | RSP, RSN, CSP and CSN sit in their own row above the PMOS mirror (GP 60 fF). |
 | On the extracted core the summed lag is about 16 deg larger than on the schematic and spreads -1.79/+1.15 deg, against -0.78/+0.58 deg. | Wiring of 100 to 150 fF on the level-shifter outputs AP, AN, APO, ANO and on the mirror inputs DN, DP, each a node of 1 to 2 kohm. | None in this revision. The floorplan must shorten these nets, or the level shifters must run at more current. |
 | The design-bench script stopped at the ss_cold headroom run. | ngspice's operating point gave way to its transient fallback at Y = VCM + 0.4 V, and the script read the stepping warnings as failures. | The script ignores the stepping warnings, and the headroom table leaves that point out (see Headroom). |
 
@@ -317,13 +340,13 @@ The first rows come from the class-A core of the first cut, which this cell repl
 
 The following targets are not met in this revision. Each figure is from the runs above, extracted view unless stated.
 
-- The six loop elements lag 26.8 to 29.7 deg in sum at 70 MHz (10.8 to 12.1 deg on the schematic), against at most about 6 deg. The spread over the four corners is -1.79 to +1.15 deg around its mean, outside the plus or minus 0.9 deg asked. On the schematic it is -0.78 to +0.58 deg.
-- core_offset is 3.41 mV, against 3 mV (budget 2 mV). The sizes of attempt C give 2.52 mV but break the phase spread.
-- Rn is 317 to 340 ohm, above the 100 to 250 ohm range, because the X pair idles at 0.15 to 0.21 mA.
-- Rz is 142 to 488 kohm at 70 MHz, below 300 kohm at ff_hot and at tt, 85 C.
-- en is 4.5 to 5.4 nV/rtHz (budget 3), eo 2.7 to 3.3 nV/rtHz (budget 3, missed at ff_hot and at tt, 85 C), iz 9.9 to 11.0 pA/rtHz (budget 6.3 at 85 C). By the budget's formula the noise that enters at U2's input alone is about 31.5 nV/rtHz at 85 C, against 30 nV/rtHz for the whole filter.
+- The six loop elements lag 18.9 to 21.1 deg in sum at 70 MHz (9.5 to 10.7 deg on the schematic), against at most about 6 deg. The spread over the four corners is -1.29 to +0.87 deg around its mean, outside the plus or minus 0.9 deg asked, with tt, 85 C the outlier. On the schematic it is -0.67 to +0.53 deg.
+- core_offset is 2.70 mV and offset_u1 and offset_u2 are 3.61 and 3.87 mV, against 3 mV (budget 2 mV for the core). The cell before this revision gave 3.34, 2.97 and 3.28 mV, and the difference is within the scatter of the fixed draws (see Attempts at the extracted lag). The sizes of attempt C give 2.52 mV but break the phase spread.
+- Rn is 331 to 356 ohm on the extracted view, above the 100 to 250 ohm range, because the X pair idles at 0.14 to 0.20 mA.
+- Rz is 216 to 1550 kohm at 70 MHz on the extracted view, below 300 kohm at ff_hot and at tt, 85 C.
+- en is 4.5 to 5.4 nV/rtHz (budget 3), eo 2.1 to 2.6 nV/rtHz (budget 3, met), iz 9.9 to 11.1 pA/rtHz (budget 6.3 at 85 C). By the budget's formula the noise that enters at U2's input alone is about 31.5 nV/rtHz at 85 C, against 30 nV/rtHz for the whole filter.
 - The Y window at ss_cold is VCM - 0.05 V to VCM + 0.20 V, against plus or minus 0.4 V (see Headroom).
-- One cfoa_core draws 1.53 to 1.86 mA (1.70 mA at tt), against 1.45 mA for cfoa and offset_comp in the power budget.
+- One cfoa_core draws 1.77 to 2.09 mA (1.94 mA at tt), against 1.45 mA for cfoa and offset_comp in the power budget. The filter draws 14.6 mW at tt (`signoff sim signoff/wimtrimfilter.toml power --corner tt`).
 - Rn/rppd moves from 0.142 to 0.161 over the corners at a fixed IB (plus or minus 6%), which is what the gm servo of the bias block must take out.
 - With X held at Y and no X current, Z still needs -14 to +8 uA over the corners (headroom bench at Y = VCM, -14 uA at ff_hot), against -8 to +10 uA before MNI and MNO were lengthened. In the filter this appears as up to 4.5 mV of X - Y through Rn.
 - Vx/Vy and O/Z carry the followers' body effect (gain about 0.85).
