@@ -23,14 +23,13 @@ xrf rqf x1 VSS rppd w=10e-6 l=1.655e-6 b=0
 * feedback resistor, switches at x2
 xrb VDD VSS o1 x2 TRIM0 TRIM1 TRIM2 TRIM3 trim_shunt
 
-* C1, 4.47 pF: Q of 5 with Rq at code 8
-xc1a z1 c1r cap_cmim w=31.46e-6 l=31.46e-6
-xc1b z1 c1r cap_cmim w=31.46e-6 l=31.46e-6
-xc1c z1 c1r cap_cmim w=31.46e-6 l=31.46e-6
-* lead in series with C1, 168 ohm: tracks the cores' lag over the code
-xrs1 c1r VSS VSS rppd w=4e-6 l=2.319e-6 b=0
+* C1, 4.23 pF: Q of 5 with Rq at code 8
+xc1a z1 c1r cap_cmim w=37.49e-6 l=37.49e-6
+xc1b z1 c1r cap_cmim w=37.49e-6 l=37.49e-6
+* lead in series with C1, 124 ohm: tracks the cores' lag over the code
+xrs1 c1r VSS VSS rppd w=4e-6 l=1.643e-6 b=0
 * C2, 0.60 pF: f0 of 70 MHz at code 8
-xc2a z2 VSS cap_cmim w=19.99e-6 l=19.99e-6
+xc2a z2 VSS cap_cmim w=20e-6 l=20e-6
 
 * loop breaks: voltage and current injection
 vprobe1 vint1 vctl1 dc 0 ac 0
