@@ -542,6 +542,10 @@ def main():
     parser.add_argument("--calibrate", type=int, default=None,
                         help="keep the law and lead, calibrate the series bit weights this many times, "
                              "solve C1, C2 and --lead, and write everything")
+    parser.add_argument("--shunt-steps", type=float, nargs="*",
+                        help="shunt bank steps that the law solve tries")
+    parser.add_argument("--low-target", type=float, default=None,
+                        help="designed low end of the range at tt in percent")
     parser.add_argument("--tops", action="store_true",
                         help="only rewrite the filter tops from design/bank_solution.json")
     args = parser.parse_args()
@@ -586,13 +590,21 @@ def main():
     say("solving the mid code")
     if core is None:
         # the transistor loop lags more than its phase errors show, so the lead takes the pin gain
+        lead = args.lead or "cc"
         design["rf"] = TRANSISTOR_RF_OHM
-        design["cc"] = max(design["cc"], 0.3e-12)
-        design = solve_mid(run, core, design, names=("c1", "c2", "cc"))
+        if lead == "cc":
+            design["cc"] = max(design["cc"], 0.3e-12)
+        design = solve_mid(run, core, design, names=("c1", "c2", lead))
     else:
         design = solve_lead(run, core, design, rn)
     say("mid code: " + ", ".join(f"{k} {v:.4g}" for k, v in design.items()))
     say("solving the law")
+    if args.shunt_steps:
+        global SHUNT_STEPS
+        SHUNT_STEPS = np.array(args.shunt_steps)
+    if args.low_target is not None:
+        global LOW_TARGET_PCT
+        LOW_TARGET_PCT = args.low_target
     design, figures = solve_law(run, core, design)
 
     for code in range(CODES):
@@ -616,7 +628,7 @@ def main():
             # mid code again on the netlisted banks, with their switches and wire loads
             say(f"calibration {calibration}: bit weights " + " ".join(f"{w:.4f}" for w in weights))
             design = solve_mid(run, core, design, real=True,
-                               names=("c1", "c2", "cc") if core is None else ("c1", "c2", "rf"))
+                               names=("c1", "c2", args.lead or "cc") if core is None else ("c1", "c2", "rf"))
             figures = evaluate(run, core, design, range(CODES), real=True)
             f0 = [figures[code][0] for code in range(CODES)]
             steps = steps_pct(f0)

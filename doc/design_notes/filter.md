@@ -44,7 +44,19 @@ All runs on 2026-12-23 with `signoff sim signoff/wimtrimfilter.toml BENCH --corn
 | trim_range, low, high, step | -21.27 %, +22.53 %, 3.28 % | not run | not run |
 | noise_nv at 27 and 85 C | 31.5, 36.6 | not run | not run |
 
-f0 after trim misses at 85 C and 3.0 V at every corner. f0 moves about 4 to 6 % between 3.0 and 3.6 V, against the 0.7 % of the budget, so the cores' supply sensitivity now dominates the row. The noise row was not attempted at G = 3 in this round.
+f0 after trim misses at 85 C and 3.0 V at every corner. f0 moves about 4 to 6 % between 3.0 and 3.6 V, against the 0.7 % of the budget, so the cores' supply sensitivity now dominates the row.
+
+The output stage was then given twice the level-shifter current (doc/design_notes/cfoa.md), which cut the extracted lag from -24.4 to -18.9 deg at tt. C1, C2 and Rs1 were solved again (`python3 design/bank_solver.py --transistor --extracted build/extracted/cfoa_core.spice --mid-only --lead rs1 --write`, 2026-12-23): Rs1 124 ohm, C1 4.23 pF, C2 0.60 pF, with Q 4.0 to 7.2 over the codes at tt and a designed range of -21.1 to +22.3 % with a largest step of 3.28 %.
+
+### Attempts at the noise row
+
+| Change | Run | noise_nv at tt, -20 and 85 C |
+|---|---|---|
+| G = 2, Rs1 lead, first output stage | `signoff sim signoff/wimtrimfilter.toml noise --corner tt`, 2026-12-23 | 31.5 (27 C) and 36.6 |
+| G = 2, output stage at twice the level-shifter current | the same, in a scratch worktree | 30.8 and 36.3 |
+| G = 3: R1 as three trim_series in parallel, out_buf divider 266 and 300 ohm (-9.1 dB for the buffer), C1, C2 and Rs1 solved again | the same, in a scratch worktree | 26.8 and 31.5 |
+
+G = 3 takes about 13 % off, because the Q-group is divided by G, but the row still misses at 85 C, and the smaller R1 compresses the trim law to -20.0/+19.5 % (trim_high would then miss). The committed top stays at G = 2. What is left is the Z current noise of the cores (10 to 11 pA/rtHz against 6.3 in the budget), which needs the level-shifter and replica currents out of the Z mirrors.
 ## out_buf
 
 `out_buf` is a class-AB source follower (PMOS and NMOS level shifters, NMOS and PMOS output devices) followed by a 150 ohm and 560 ohm rppd divider whose foot is the follower output low-passed by 10 pF. It draws 0.34 mA. The figures below are from `design/out_buf.sp` (scratch runs on 2026-12-23, schematic, 20 uA ideal bias sink, 2 pF load).
