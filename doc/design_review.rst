@@ -248,11 +248,14 @@ changed the design or its benches.
        the filter oscillates at tt and at 9 of 10 crossings.
      - serious
      - Floorplan compacted (trunks beside their stubs, fewer units on the
-       large devices); C1, C2 and the lead re-solved on the extracted core.
+       large devices, the mirror leads in a row of their own); output
+       level shifters at twice the current; C1, C2 and the lead re-solved
+       on the extracted core.
      - startup and trim_range at every corner; make crossings;
        design/run_cfoa.sh CORNER extracted
-     - open: stable at code 8 at the three corners with a 4.2 pF lead, but
-       the peak gain after trim runs -6 to +22 dB (peak_gain)
+     - open: the extracted lag is -18.9 deg at tt (-24.4 before the
+       output-stage change, -9.5 on the schematic); the filter is stable,
+       but peak_gain is still listed
    * - D2
      - An AC sweep of an unstable loop still shows a finite peak, whose Q
        first rises as the lead grows, so the bank solver's Newton steps took
@@ -277,3 +280,16 @@ changed the design or its benches.
      - The deck clears its figures before U2's.
      - comp_loop at the crossings
      - fixed
+   * - D5
+     - A lead of about 40 deg across the trimmed Rb (Cc 4.2 pF) is the same
+       at every code, while the drawn core's lag grows with frequency, so Q
+       ran from 2.3 at code 0 to 18 at code 15 at tt, and the peak gain
+       after trim from -6 to +22 dB. F11's case assumed a lead near 6 deg.
+     - serious
+     - The lead is an rppd in series with C1 at its VSS end, which grows
+       with frequency like the lag and moves with the RC corner in the
+       direction of the MOS corner. This reverses F11's fix for a lead of
+       this size.
+     - trim and trim_range at every corner; bank_solver.py --check
+     - open: peak gain after trim -1.3 to +5.4 dB, high at ss_cold
+       (peak_gain)

@@ -57,6 +57,10 @@ The output stage was then given twice the level-shifter current (doc/design_note
 | G = 3: R1 as three trim_series in parallel, out_buf divider 266 and 300 ohm (-9.1 dB for the buffer), C1, C2 and Rs1 solved again | the same, in a scratch worktree | 26.8 and 31.5 |
 
 G = 3 takes about 13 % off, because the Q-group is divided by G, but the row still misses at 85 C, and the smaller R1 compresses the trim law to -20.0/+19.5 % (trim_high would then miss). The committed top stays at G = 2. What is left is the Z current noise of the cores (10 to 11 pA/rtHz against 6.3 in the budget), which needs the level-shifter and replica currents out of the Z mirrors.
+### Two-tone distortion
+
+The im3 bench gives no value on the committed top: at tt it reaches only -15 to -18 dBc and never brings the output tones to 100 mVpp. A copy of its deck at tt, 85 C and code 8 (source tones of 174 mVpp at 66 and 68 MHz, internal nodes saved, 2026-12-23) shows why. With 164 mVpp at OUT, O2 swings 0.92 Vpp and X1 only 0.34 Vpp, so 0.60 Vpp stands between Y and X of U1. X1 is the summing node of R1 and Rq, and with Rn near 320 ohm against R1 of 700 ohm it follows Y1 with a gain of about 0.58. U1's X current then peaks near 0.9 mA against about 0.19 mA of quiescent current in each follower, so the translinear pair runs deep in class AB, where its Rn is far from constant. The row needs Rn well below R1 at this current (or a smaller internal swing), which the noise budget's low quiescent current does not allow. It is listed in signoff/pending.
+
 ## out_buf
 
 `out_buf` is a class-AB source follower (PMOS and NMOS level shifters, NMOS and PMOS output devices) followed by a 150 ohm and 560 ohm rppd divider whose foot is the follower output low-passed by 10 pF. It draws 0.34 mA. The figures below are from `design/out_buf.sp` (scratch runs on 2026-12-23, schematic, 20 uA ideal bias sink, 2 pF load).
