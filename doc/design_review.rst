@@ -222,7 +222,8 @@ figures are from the runs named in doc/design_notes (2026-12-23).
      - serious
      - The lead is a cap_cmim across the trimmed Rb.
      - trim (peak_gain) at every corner and temperature end
-     - built in the top; peak_gain still listed
+     - superseded by D5: with the drawn core's lag the lead had to be about
+       40 deg, and a fixed lead across Rb could not follow it over the codes
 
 Cases found in the runs of the drawn core
 -----------------------------------------
