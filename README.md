@@ -33,24 +33,25 @@ Every figure below is from `signoff run signoff/wimtrimfilter.toml` and `signoff
 
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|
-| f0_typical, f0_corners | at most 5 % | no value: f0 at the mid code is 51.3 MHz, outside the trim reach | tt | extracted | not met |
-| f0_after_trim | at most 5 % | no value in 8 of 12 runs | | extracted | not met |
-| peak_gain | −1.5 to +1.5 dB | no value in 8 of 12 runs | | extracted | not met |
-| noise | at most 30 nV/√Hz | no value in 4 of 6 runs | | extracted | not met |
-| im3 | at most −40 dBc | no value | | extracted | not met |
-| offset_u1, offset_u2 | sigma at most 3 mV | 3.44 mV, 3.18 mV | tt, 30 samples | extracted | not met |
-| offset_settle | at most 2 µs | not settled in 4 µs | tt | extracted | not met |
-| power | at most 20 mW | 13.11 mW | tt | extracted | met |
-| offset_loop_margin | at least 45° | no value (the loop break is inside the drawn core) | | extracted | not met |
-| trim_low | at most −20 % | −16.50 % | ff_hot | extracted | not met |
-| trim_high | at least 20 % | +16.85 % | ff_hot | extracted | not met |
-| trim_step | at most 3 % | 2.56 % | worst corner | extracted | met |
-| gm_servo_margin (project row) | at least 45° | 80.4° | worst corner | schematic | met |
-| gm_servo_start (project row) | at most 1 µs | 0.40 µs | worst corner | schematic | met |
+| f0_typical | at most 5 % | 0.01 % | tt | extracted | met |
+| f0_corners | at most 5 % | 1.70 % | ff_hot | extracted | met |
+| f0_after_trim | at most 5 % | 8.37 % | ss_cold, 85 °C, 3.0 V | extracted | not met |
+| peak_gain | −1.5 to +1.5 dB | −1.33 to +5.37 dB | ss_cold, 85 °C, 3.6 V | extracted | not met |
+| noise | at most 30 nV/√Hz | 41.9 nV/√Hz | ff_hot, 85 °C | extracted | not met |
+| im3 | at most −40 dBc | no value (−15 to −18 dBc, the tones never settle at 100 mVpp) | | extracted | not met |
+| offset_u1, offset_u2 | sigma at most 3 mV | 3.61 mV, 3.87 mV | tt, 30 samples | extracted | not met |
+| offset_settle | at most 2 µs | 1.42 µs | ss_cold | extracted | met |
+| power | at most 20 mW | 14.62 mW | tt | extracted | met |
+| offset_loop_margin | at least 45° | 59.5° | ss_cold | extracted | met |
+| trim_low | at most −20 % | −20.78 % | ss_cold | extracted | met |
+| trim_high | at least 20 % | +21.40 % | ff_hot | extracted | met |
+| trim_step | at most 3 % | 3.28 % | tt | extracted | not met |
+| gm_servo_margin (project row) | at least 45° | 80.4° | ss_cold | schematic | met |
+| gm_servo_start (project row) | at most 1 µs | 0.40 µs | ss_cold | schematic | met |
 | model_f0 | at most 3 % | no model yet | | model | not built |
-| core_offset (cfoa_core) | sigma at most 3 mV | 4.02 mV | tt, 30 samples | extracted | not met |
+| core_offset (cfoa_core) | sigma at most 3 mV | 2.70 mV | tt, 30 samples | extracted | met |
 
-The drawn core is DRC- and LVS-clean, and its area is 109 390 µm² (signoff's figure cfoa_core.area_um2). Its rows are long, so its wiring puts 280 fF on Z, 440 fF on X and 540 fF on each mirror input, where the schematic estimated 20 to 30 fF. The top was solved on the schematic before the layout existed, so on the extracted core f0 at the mid code falls from 70.0 MHz to 51.3 MHz and the trim bench cannot reach 70 MHz. On the schematic, the trim at tt gave 70.01 MHz and −0.03 dB at code 8 (`signoff sim ... trim --corner tt` before the layout was switched in).
+The drawn core is DRC- and LVS-clean, and its area is 87 272 µm² (signoff's figure cfoa_core.area_um2). Its wiring still loads the signal nodes with 60 to 150 fF, and the summed lag of the two cores around the loop at 70 MHz is −18.9° on the extracted view against −9.5° on the schematic (`design/run_cfoa.sh tt extracted`), three times the plan's budget. The top is solved on the extracted core, with the phase lead in an rppd in series with C1. doc/design_notes holds the attempts at every unmet row.
 
 ![Drawn cfoa_core](doc/cfoa_core_layout.png)
 
@@ -58,8 +59,8 @@ The drawn core is DRC- and LVS-clean, and its area is 109 390 µm² (signoff's f
 
 | Cell | View | Contents |
 |---|---|---|
-| wimtrimfilter | SPICE top (`spice/wimtrimfilter.spice`) | U1, U2, R1 (two trim_series in parallel), Rq (trim_series and a fixed rppd), Rb (trim_shunt) with its lead cap_cmim, C1, C2, out_buf, bias, vcm_gen |
-| cfoa_core | SPICE (`spice/cfoa_core.spice`), drawn by `layout/cfoa_core.tcl` | cfoa and offset_comp |
+| wimtrimfilter | SPICE top (`spice/wimtrimfilter.spice`, written by `design/bank_solver.py`) | U1, U2, R1 (two trim_series in parallel), Rq (trim_series and a fixed rppd), Rb (trim_shunt), C1 with its lead rppd, C2, out_buf, bias, vcm_gen |
+| cfoa_core | SPICE (`spice/cfoa_core.spice`), drawn by `layout/cfoa_core.tcl` | cfoa and offset_comp; the offset loop closes outside it (VINT to VCTL) so that comp_loop can break it on the extracted netlist |
 | cfoa | xschem leaf | class-AB translinear CCII: complementary level shifters and X followers, push-pull Z mirrors cascoded on the Z side, class-AB follower output, Vnr replica, steering of Icp and Icn |
 | offset_comp | xschem leaf | averaging RC, common-centroid error quad, split loop capacitor, subtractors setting VCP and VCN |
 | trim_series | xschem leaf | binary rppd segments in series, each bypassed by an rppd and a transmission gate |
@@ -101,7 +102,9 @@ It returns the code whose designed ratio brings f0 nearest to 70 MHz, with the p
 | `make run` | trims the filter at tt, 27 °C and 3.3 V, prints the code, f0, f0_err_pct, gain, Q, noise and power, and writes `doc/response_codes.png` (the response at all 16 codes) |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `python3 design/ratio_table.py` | regenerates `wimtrimfilter/ratio_table.py` from a tt run of the transistor filter |
-| `design/run_cfoa.sh CORNER` | runs the CFOA design benches (Rn, Ro, Rz, Cz, en, eo, iz, in-loop phases, headroom) at one corner |
+| `design/run_cfoa.sh CORNER [schematic\|extracted]` | runs the CFOA design benches (Rn, Ro, Rz, Cz, en, eo, iz, in-loop phases, headroom) at one corner on either view |
+| `python3 design/bank_solver.py ...` | solves C1, C2, the lead and the trim law on the transistor filter and writes the top, the comp_loop bench's probed top and the bank schematics (`--help`) |
+| `make crossings` | runs each block's shortest bench at the corner crossings outside CI and writes `build/crossings/table.md` (about 30 minutes) |
 
 CI runs `.ci/run`, which installs what it uses and then calls `make` and `make test`.
 
@@ -122,5 +125,5 @@ No package was replaced by another.
 ## Documents
 
 - `doc/design_review.rst` holds the findings of the two design reviews, with the run that covers each and its status.
-- `doc/design_notes/` holds one note for each block (cfoa, trim, bias, filter, benches), with the figures of the design runs and every design failure met, its cause and its fix.
+- `doc/design_notes/` holds one note for each block (cfoa, trim, bias, filter, benches, layout) and the crossing runs, with the figures of the design runs, the attempts at every unmet row, and every design failure met, its cause and its fix.
 - The offset loop and the two-CFOA bandpass with digital tuning descend from the thesis "Offset-voltage compensation of the CFOA and applications to programmable-frequency bandpass filters" (M. Djebbi, École Polytechnique de Montréal, 2004), sections 4.2.2 and 4.2.3, translated from French. None of its figures is used as a limit here.
