@@ -42,6 +42,6 @@ With the lead in series with C1 the law is no longer compressed by the lead, and
 |---|---|---|
 | Law solved on the schematic core, lead across Rb | `signoff run signoff/wimtrimfilter.toml`, 2026-12-23, extracted core | 2.60 to 2.90 %, but the range only -16.1/+16.3 % |
 | Same law, lead rppd with C1, series bit weights recalibrated | `signoff run signoff/wimtrimfilter.toml`, 2026-12-23, extracted core | 3.19 to 3.28 %, range -20.8/+21.4 % at the worst corners |
-| Full law solve on the extracted core, shunt steps 0.030 to 0.046, low end at -20.8 % | `python3 design/bank_solver.py --transistor --extracted build/extracted/cfoa_core.spice --start --lead rs1 --shunt-steps 0.030 0.034 0.038 0.042 0.046 --low-target -20.8`, 2026-12-23 | 3.40, 3.20, 3.13, 3.27 and 3.42 % on the ideal law, best at a shunt step of 0.038, the law already built |
+| Full law solve on the extracted core, shunt steps 0.030 to 0.046, low end at -20.8 % | `python3 design/bank_solver.py --transistor --extracted build/extracted/cfoa_core.spice --start --lead rs1 --shunt-steps 0.030 0.034 0.038 0.042 0.046 --low-target -20.8`, 2026-12-23 | 3.40, 3.20, 3.13, 3.27 and 3.42 % on the ideal law, best at a shunt step of 0.038, the law already built; the bank calibration that follows started again from unit bit weights and stopped at a fixed segment of 21 ohm, too short for an rppd, so the built banks were kept |
 
 A binary bank is linear in its code, so the series bank gives steps that grow towards the high codes and the shunt bank steps that grow towards the low ones. Their sum keeps a U whose largest step is about 1.14 times the mean, and a range of -20 to +20 % over 15 steps already needs a mean of 2.74 %. The row stays listed with 3.28 %. Meeting it needs a range cut to the corners' bare minimum together with a bank whose segments are not binary, which the specification's binary-weighted bank does not allow.
