@@ -1,6 +1,8 @@
 """Typical-corner run of the trimmed filter"""
 
+import argparse
 import sys
+from pathlib import Path
 
 from wimtrimfilter.bench import (
     ROOT, figure, fixture, local_run, read_wrdata, say, simulate,
@@ -32,8 +34,19 @@ def supply_power_mw(run, code):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--extracted", type=Path,
+                        help="extracted netlist of the drawn cfoa_core, simulated in place of its schematic")
+    args = parser.parse_args()
+    view = "extracted core" if args.extracted else "schematic core"
     try:
         run = local_run(ROOT / "build" / "run", "tt", 3.3, 27.0)
+
+        # put the drawn core ahead of the leaf cells, as signoff's netlist of a drawn cell does
+        if args.extracted:
+            leaves = [ROOT / "build" / "xschem" / f"{cell}.spice"
+                      for cell in ("bias", "vcm_gen", "trim_series", "trim_shunt", "out_buf")]
+            run.netlist.write_text("\n".join(path.read_text() for path in [args.extracted.resolve(), *leaves]))
         result = trim(run, NAME)
 
         # sweep every code, for the plot and the trimmed figures
@@ -49,7 +62,7 @@ def main():
         power = supply_power_mw(run, result.code)
 
         # write the plot
-        caption = f"make run at tt, 27 C, 3.3 V: every code, trimmed code {result.code} bold"
+        caption = f"make run at tt, 27 C, 3.3 V, {view}: every code, trimmed code {result.code} bold"
         plot_codes(responses, result.code, PLOT, caption)
         say(NAME, f"wrote {PLOT.relative_to(ROOT)}")
     except Exception as error:
