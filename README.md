@@ -99,7 +99,7 @@ It returns the code whose designed ratio brings f0 nearest to 70 MHz, with the p
 |---|---|
 | `make` | netlists every xschem leaf cell into `build/xschem` and draws the core into `build/layout/cfoa_core.gds` |
 | `make layout-plot` | draws `doc/cfoa_core_layout.png` from the GDS |
-| `make run` | trims the filter at tt, 27 °C and 3.3 V, prints the code, f0, f0_err_pct, gain, Q, noise and power, and writes `doc/response_codes.png` (the response at all 16 codes) |
+| `make run` | trims the filter on the extracted core at tt, 27 °C and 3.3 V, prints the code, f0, f0_err_pct, gain, Q, noise and power, and writes `doc/response_codes.png` (the response at all 16 codes) |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `python3 design/ratio_table.py` | regenerates `wimtrimfilter/ratio_table.py` from a tt run of the transistor filter |
 | `design/run_cfoa.sh CORNER [schematic\|extracted]` | runs the CFOA design benches (Rn, Ro, Rz, Cz, en, eo, iz, in-loop phases, headroom) at one corner on either view |
