@@ -29,7 +29,7 @@ so the peak gain from the IN pin is Rq/R1 and the trim code moves w0 through Rb,
 
 ## Results
 
-Every figure below is from `signoff run signoff/wimtrimfilter.toml` and `signoff run signoff/cfoa_core.toml` on 2026-12-23. The filter rows simulate the drawn and extracted cfoa_core (view "extracted") with every other cell on its schematic. The macro is not signed off: the last line of both runs is SIGNOFF OPEN, and every unmet row stands in `signoff/pending` with its figure and reason.
+Every figure below is from `signoff run signoff/wimtrimfilter.toml` and `signoff run signoff/cfoa_core.toml` on 2026-12-23. The filter rows simulate the drawn and extracted cfoa_core (view "extracted") with every other cell on its schematic. The drawn core on its own is signed off (the last line of its run is SIGNOFF PASS). The macro is not: the last line of the filter run is SIGNOFF OPEN, and every unmet row stands in `signoff/pending` with its figure and reason.
 
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|
