@@ -194,7 +194,7 @@ def evaluate(run, core, design, codes, real=False, kit=False):
 
 
 def solve_mid(run, core, design, real=False, names=("c1", "c2", "rf")):
-    """C1, C2 and the Rq fixed part (or the lead) for f0, Q and 0 dB at the pin at the mid code."""
+    """C1, C2 and the Rq fixed part (or the phase lead) for f0, Q and 0 dB at the pin at the mid code."""
 
     def error(values):
         trial = dict(design, **dict(zip(names, np.exp(values))))
@@ -357,6 +357,36 @@ def top_text(design, ideal=False, probe=False):
     return "\n".join(lines)
 
 
+def corner_run(name, corner):
+    """Run folder and conditions of one CI corner."""
+    supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[corner]
+    temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[corner]
+    return local_run(ROOT / "build" / "bank_solver" / name, corner, supply, temp)
+
+
+def report_codes(figures, label="bank schematics"):
+    """Print f0, pin peak and Q at every code, then the range and the largest step."""
+    f0 = [figures[code][0] for code in range(CODES)]
+    for code in range(CODES):
+        say(f"{label}, code {code:2d}: f0 {f0[code] / 1e6:7.3f} MHz, "
+            f"pin peak {figures[code][1]:+.2f} dB, Q {figures[code][2]:.2f}")
+    say(f"{label}: low {100 * (f0[0] / f0[MID] - 1):+.2f} %, high {100 * (f0[-1] / f0[MID] - 1):+.2f} %, "
+        f"largest step {max(steps_pct(f0)):.3f} %")
+    return f0
+
+
+def acting_weights(steps, reference):
+    """Each bit's acting weight from the steps at which it turns on, against reference steps."""
+    ratios = [[] for _ in range(banks.BITS)]
+    for code in range(1, CODES):
+        trailing = (code ^ (code - 1)).bit_length() - 1
+        ratios[trailing].append(steps[code - 1] / reference[code - 1])
+    acting = []
+    for bit in range(banks.BITS):
+        acting.append(float(np.mean(ratios[bit])) + sum(acting))
+    return [value / 2 ** bit for bit, value in enumerate(acting)]
+
+
 def write_tops(design):
     """The product top and the comp_loop bench's probed copy, both from one design."""
     note = "* written by design/bank_solver.py from design/bank_solution.json"
@@ -367,15 +397,13 @@ def write_tops(design):
 
 
 def mid_only(args):
-    """C1, C2 and the lead on the netlisted banks, the law kept.
+    """C1, C2 and the phase lead on the netlisted banks, the law kept.
 
     The drawn core lags enough that the loop is unstable without a large lead,
     and an AC sweep of an unstable loop still shows a finite peak, so start
     from a lead on the stable side (--lead-ff).
     """
-    supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[args.corner]
-    temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[args.corner]
-    run = local_run(ROOT / "build" / "bank_solver" / f"mid_{args.lead}_{args.corner}", args.corner, supply, temp)
+    run = corner_run(f"mid_{args.lead}_{args.corner}", args.corner)
     solution = json.loads(SOLUTION.read_text())
     design = solution["design"]
     if args.lead_ff is not None:
@@ -384,13 +412,7 @@ def mid_only(args):
     subprocess.run(["make", "-s", "netlists"], cwd=ROOT, check=True, capture_output=True)
     say(f"solving C1, C2 and {args.lead} at the mid code on the netlisted banks")
     design = solve_mid(run, None, design, real=True, names=("c1", "c2", args.lead))
-    figures = evaluate(run, None, design, range(CODES), real=True)
-    f0 = [figures[code][0] for code in range(CODES)]
-    for code in range(CODES):
-        say(f"bank schematics, code {code:2d}: f0 {f0[code] / 1e6:7.3f} MHz, "
-            f"pin peak {figures[code][1]:+.2f} dB, Q {figures[code][2]:.2f}")
-    say(f"bank schematics: low {100 * (f0[0] / f0[MID] - 1):+.2f} %, high {100 * (f0[-1] / f0[MID] - 1):+.2f} %, "
-        f"largest step {max(steps_pct(f0)):.3f} %")
+    report_codes(evaluate(run, None, design, range(CODES), real=True))
     if args.write:
         solution["design"] = design
         SOLUTION.write_text(json.dumps(solution, indent=1) + "\n")
@@ -402,9 +424,9 @@ def recalibrate(args):
     """Bit weights of the series bank on the netlisted banks with the law and lead kept, then the mid code.
 
     The weights are calibrated against equal steps, with the AC sweep alone, and
-    C1, C2 and the lead are solved once at the end.
+    C1, C2 and the phase lead are solved once at the end.
     """
-    run = local_run(ROOT / "build" / "bank_solver" / f"law_{args.lead}_tt", "tt", 3.3, 27.0)
+    run = corner_run(f"law_{args.lead}_tt", "tt")
     solution = json.loads(SOLUTION.read_text())
     design = solution["design"]
     design.update(args.set)
@@ -422,26 +444,12 @@ def recalibrate(args):
         figures = evaluate(run, None, design, range(CODES), real=True)
         steps = steps_pct([figures[code][0] for code in range(CODES)])
         say("steps " + " ".join(f"{value:.2f}" for value in steps))
-        mean = float(np.mean(steps))
-        ratios = [[] for _ in range(banks.BITS)]
-        for code in range(1, CODES):
-            trailing = (code ^ (code - 1)).bit_length() - 1
-            ratios[trailing].append(steps[code - 1] / mean)
-        acting = []
-        for bit in range(banks.BITS):
-            acting.append(float(np.mean(ratios[bit])) + sum(acting))
-        acting = [value / 2 ** bit for bit, value in enumerate(acting)]
+        acting = acting_weights(steps, [float(np.mean(steps))] * len(steps))
         weights = [w / value for w, value in zip(weights, acting)]
 
     # mid code once more on the final banks
     design = solve_mid(run, None, design, real=True, names=("c1", "c2", args.lead))
-    figures = evaluate(run, None, design, range(CODES), real=True)
-    f0 = [figures[code][0] for code in range(CODES)]
-    for code in range(CODES):
-        say(f"bank schematics, code {code:2d}: f0 {f0[code] / 1e6:7.3f} MHz, "
-            f"pin peak {figures[code][1]:+.2f} dB, Q {figures[code][2]:.2f}")
-    say(f"bank schematics: low {100 * (f0[0] / f0[MID] - 1):+.2f} %, high {100 * (f0[-1] / f0[MID] - 1):+.2f} %, "
-        f"largest step {max(steps_pct(f0)):.3f} %")
+    report_codes(evaluate(run, None, design, range(CODES), real=True))
     SOLUTION.write_text(json.dumps({"core": "transistor", "design": design, "series_bank": series,
                                     "shunt_bank": shunt}, indent=1) + "\n")
     write_tops(design)
@@ -450,20 +458,12 @@ def recalibrate(args):
 
 def check(args):
     """Every code with the product's parts at one corner, and a kick at the codes asked for."""
-    supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[args.corner]
-    temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[args.corner]
-    run = local_run(ROOT / "build" / "bank_solver" / f"check_{args.corner}", args.corner, supply, temp)
+    run = corner_run(f"check_{args.corner}", args.corner)
     design = json.loads(SOLUTION.read_text())["design"]
     design.update(args.set)
     subprocess.run(["make", "-s", "netlists"], cwd=ROOT, check=True, capture_output=True)
     say(f"{args.corner}: " + ", ".join(f"{k} {v:.4g}" for k, v in design.items()))
-    figures = evaluate(run, None, design, range(CODES), kit=True)
-    f0 = [figures[code][0] for code in range(CODES)]
-    for code in range(CODES):
-        say(f"{args.corner} code {code:2d}: f0 {f0[code] / 1e6:7.3f} MHz, "
-            f"pin peak {figures[code][1]:+.2f} dB, Q {figures[code][2]:.2f}")
-    say(f"{args.corner}: low {100 * (f0[0] / f0[MID] - 1):+.2f} %, high {100 * (f0[-1] / f0[MID] - 1):+.2f} %, "
-        f"largest step {max(steps_pct(f0)):.3f} %")
+    report_codes(evaluate(run, None, design, range(CODES), kit=True), args.corner)
     for code in args.kick:
         say(f"{args.corner} code {code:2d}: ringing growth {kick(run, design, code):.3g} per 100 ns")
 
@@ -527,7 +527,7 @@ def main():
                         help="write spice/wimtrimfilter.spice and design/bank_solution.json")
     parser.add_argument("--mid-only", action="store_true",
                         help="keep the law and the bank schematics of design/bank_solution.json and "
-                             "re-solve only C1, C2 and the lead on the netlisted banks")
+                             "re-solve only C1, C2 and the phase lead on the netlisted banks")
     parser.add_argument("--lead-ff", type=float, default=None,
                         help="with --mid-only, the starting lead capacitor across Rb in fF")
     parser.add_argument("--lead", default="cc", choices=("cc", "rs1", "rs2"),
@@ -570,9 +570,7 @@ def main():
         mid_only(args)
         return
     say("core " + ", ".join(f"{k} {v:.4g}" for k, v in core.items()))
-    supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[args.corner]
-    temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[args.corner]
-    run = local_run(ROOT / "build" / "bank_solver", args.corner, supply, temp)
+    run = corner_run(".", args.corner)
 
     # first cut of the mid code from the closed-form loop, or the last solution
     rq = SERIES_MID_OHM + 3 * core["core_rn"] + core["core_ro"]
@@ -635,23 +633,12 @@ def main():
             say("steps " + " ".join(f"{value:.2f}" for value in steps))
 
             # each bit's weight from the steps at which it turns on, against the law
-            ratios = [[] for _ in range(banks.BITS)]
-            for code in range(1, CODES):
-                trailing = (code ^ (code - 1)).bit_length() - 1
-                ratios[trailing].append(steps[code - 1] / ideal_steps[code - 1])
-            acting = []
-            for bit in range(banks.BITS):
-                acting.append(float(np.mean(ratios[bit])) + sum(acting))
-            acting = [value / 2 ** bit for bit, value in enumerate(acting)]
+            acting = acting_weights(steps, ideal_steps)
             if max(abs(value - 1) for value in acting) < 0.01:
                 break
             weights = [w / value for w, value in zip(weights, acting)]
 
-        for code in range(CODES):
-            say(f"bank schematics, code {code:2d}: f0 {f0[code] / 1e6:7.3f} MHz, "
-                f"pin peak {figures[code][1]:+.2f} dB, Q {figures[code][2]:.2f}")
-        say(f"bank schematics: low {100 * (f0[0] / f0[MID] - 1):+.2f} %, high {100 * (f0[-1] / f0[MID] - 1):+.2f} %, "
-            f"largest step {max(steps):.3f} %")
+        report_codes(figures)
         SOLUTION.write_text(json.dumps({"core": core or "transistor", "design": design, "series_bank": series,
                                         "shunt_bank": shunt}, indent=1) + "\n")
         write_tops(design)

@@ -23,13 +23,7 @@ def main():
     view = "extracted core" if args.extracted else "schematic core"
     try:
         # sweep every code of the transistor filter at tt, 27 C, 3.3 V
-        run = local_run(ROOT / "build" / NAME, "tt", 3.3, 27.0)
-
-        # put the drawn core ahead of the leaf cells, as signoff's netlist of a drawn cell does
-        if args.extracted:
-            leaves = [ROOT / "build" / "xschem" / f"{cell}.spice"
-                      for cell in ("bias", "vcm_gen", "trim_series", "trim_shunt", "out_buf")]
-            run.netlist.write_text("\n".join(path.read_text() for path in [args.extracted.resolve(), *leaves]))
+        run = local_run(ROOT / "build" / NAME, "tt", 3.3, 27.0, extracted=args.extracted)
         say(NAME, "sweeping all 16 codes at tt, 27 C, 3.3 V")
         responses = sweep_codes(run, "codes", list(range(CODES)))
         f0 = [peak(*responses[code][:2], f"Vout/Vemf at code {code}").freq_hz

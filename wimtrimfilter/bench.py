@@ -84,8 +84,12 @@ def from_environment():
                vdd, temp, os.environ.get("SIGNOFF_CORNER", "unknown"))
 
 
-def local_run(directory, corner="tt", vdd=3.3, temp=27.0):
-    """Conditions for a run outside signoff, on the netlists under build/xschem."""
+def local_run(directory, corner="tt", vdd=3.3, temp=27.0, extracted=None):
+    """Conditions for a run outside signoff, on the netlists under build/xschem.
+
+    With extracted, the drawn cfoa_core's extracted netlist stands ahead of the
+    leaf cells in place of cfoa and offset_comp, as in signoff's netlist.
+    """
     if corner not in CORNER_LIBS:
         raise BenchError(f"unknown corner {corner!r}")
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -107,7 +111,14 @@ def local_run(directory, corner="tt", vdd=3.3, temp=27.0):
 
     # leaf netlists
     parts = []
-    for cell in LEAF_CELLS:
+    cells = LEAF_CELLS
+    if extracted is not None:
+        extracted = Path(extracted).resolve()
+        if not extracted.is_file():
+            raise BenchError(f"{extracted} is missing; run signoff extract signoff/cfoa_core.toml cfoa_core")
+        parts.append(extracted.read_text())
+        cells = tuple(cell for cell in LEAF_CELLS if cell not in ("cfoa", "offset_comp"))
+    for cell in cells:
         path = ROOT / "build" / "xschem" / f"{cell}.spice"
         if not path.is_file():
             raise BenchError(f"{path} is missing; run make netlists")

@@ -40,13 +40,7 @@ def main():
     args = parser.parse_args()
     view = "extracted core" if args.extracted else "schematic core"
     try:
-        run = local_run(ROOT / "build" / "run", "tt", 3.3, 27.0)
-
-        # put the drawn core ahead of the leaf cells, as signoff's netlist of a drawn cell does
-        if args.extracted:
-            leaves = [ROOT / "build" / "xschem" / f"{cell}.spice"
-                      for cell in ("bias", "vcm_gen", "trim_series", "trim_shunt", "out_buf")]
-            run.netlist.write_text("\n".join(path.read_text() for path in [args.extracted.resolve(), *leaves]))
+        run = local_run(ROOT / "build" / "run", "tt", 3.3, 27.0, extracted=args.extracted)
         result = trim(run, NAME)
 
         # sweep every code, for the plot and the trimmed figures

@@ -103,7 +103,7 @@ It returns the code whose designed ratio brings f0 nearest to 70 MHz, with the p
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `python3 design/ratio_table.py` | regenerates `wimtrimfilter/ratio_table.py` from a tt run of the transistor filter |
 | `design/run_cfoa.sh CORNER [schematic\|extracted]` | runs the CFOA design benches (Rn, Ro, Rz, Cz, en, eo, iz, in-loop phases, headroom) at one corner on either view |
-| `python3 design/bank_solver.py ...` | solves C1, C2, the lead and the trim law on the transistor filter and writes the top, the comp_loop bench's probed top and the bank schematics (`--help`) |
+| `python3 design/bank_solver.py ...` | solves C1, C2, the phase lead and the trim law on the transistor filter and writes the top, the comp_loop bench's probed top and the bank schematics (`--help`) |
 | `make crossings` | runs each block's shortest bench at the corner crossings outside CI and writes `build/crossings/table.md` (about 30 minutes) |
 
 CI runs `.ci/run`, which installs what it uses and then calls `make` and `make test`.
