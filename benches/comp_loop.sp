@@ -5,7 +5,7 @@ wimtrimfilter offset loop gain of each CFOA at code 8
 * supply, reference and source
 vsupply vdd 0 {vdd}
 iref vdd iref 20u
-vemf emf 0 {0.45*vdd}
+vemf emf 0 1.28
 rsource emf in 200
 cload out 0 2p
 xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter_loop

@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 ibias ib 0 20u
 
 * hold Y at VCM through the output resistance of the driving follower
-vcm vcm 0 {0.45*vdd}
+vcm vcm 0 1.28
 rsource vcm y 200
 
 * load X as in the filter, with R1 to the input at VCM and Rq to O

@@ -11,7 +11,9 @@ xload3 load3 load3 vdd vdd sg13_hv_pmos w=8u l=1u ng=1
 vsense1 load1 ib1 0
 vsense2 load2 ib2 0
 vsense3 load3 ib3 0
-xdut vdd 0 iref ib1 ib2 ib3 bias
+* IB4 feeds the common-mode reference, a PMOS diode as in vcm_gen
+xload4 ib4 ib4 vdd vdd sg13_hv_pmos w=32u l=4u ng=4
+xdut vdd 0 iref ib1 ib2 ib3 ib4 bias
 
 * Break the loop across the servo's RZ. A series voltage equals a current across
 * the resistor, so the copy xrcopy gives RZ at this corner to scale the injection.

@@ -5,7 +5,7 @@ wimtrimfilter offset settling after a supply ramp
 * supply, source and trim pins ramp together in 0.2 us
 vsupply vdd 0 pwl(0 0 0.2u {vdd})
 iref vdd iref 20u
-vemf emf 0 pwl(0 0 0.2u {0.45*vdd})
+vemf emf 0 pwl(0 0 0.2u 1.28)
 rsource emf in 200
 cload out 0 2p
 xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter

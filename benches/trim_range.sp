@@ -5,7 +5,7 @@ trim_range: f0 at every trim code
 * supply, reference and 200 ohm source
 vdd vdd 0 {vdd}
 iref vdd iref 20u
-vemf emf 0 dc {0.45*vdd} ac 1
+vemf emf 0 dc 1.28 ac 1
 rsrc emf in 200
 
 * load

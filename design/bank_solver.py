@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from wimtrimfilter.bench import local_run, read_wrdata, response  # noqa: E402
 from wimtrimfilter.measure import half_power_q, peak  # noqa: E402
+from wimtrimfilter.trim import AIM_HZ  # noqa: E402
 
 import banks  # noqa: E402
 
@@ -23,7 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design"
 SOLUTION = DESIGN / "bank_solution.json"
 
-F0_HZ = 70e6
+# the mid code is solved onto the trim aim, so that the range centres on it
+F0_HZ = AIM_HZ
 Q_TARGET = 5.0
 CODES = 16
 MID = 8
@@ -134,7 +136,7 @@ def deck(run, core, design, codes, real=False, kit=False):
         top_text(design, ideal=not kit),
         "vsupply vdd 0 {vdd}",
         "iref vdd iref 20u",
-        "vemf emf 0 dc {0.45*vdd} ac 1",
+        "vemf emf 0 dc 1.28 ac 1",
         "rsource emf in 200",
         "cload out 0 2p",
         "xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter",
@@ -309,8 +311,8 @@ def top_text(design, ideal=False, probe=False):
         f".subckt wimtrimfilter{'_loop' if probe else ''} VDD VSS IREF IN OUT TRIM0 TRIM1 TRIM2 TRIM3",
         "",
         "* bias and common-mode reference",
-        "xbias VDD VSS IREF ib1 ib2 ib3 bias",
-        "xvcm VDD VSS vcm vcm_gen",
+        "xbias VDD VSS IREF ib1 ib2 ib3 ib4 bias",
+        "xvcm VDD VSS ib4 vcm vcm_gen",
         "",
         "* lossy summing integrator",
         f"xu1 VDD VSS ib1 o2 x1 z1 o1 vint1 {'vctl1' if probe else 'vint1'} cfoa_core",
@@ -341,7 +343,7 @@ def top_text(design, ideal=False, probe=False):
         lines.append(f"xcc o1 x2 cap_cmim w={lead_side:.4g}e-6 l={lead_side:.4g}e-6")
     lines.append("")
     lines += capacitor("1", "z1", design["c1"], f"C1, {design['c1'] * 1e12:.2f} pF: Q of 5 with Rq at code 8")
-    lines += capacitor("2", "z2", design["c2"], f"C2, {design['c2'] * 1e12:.2f} pF: f0 of 70 MHz at code 8")
+    lines += capacitor("2", "z2", design["c2"], f"C2, {design['c2'] * 1e12:.2f} pF: f0 at the trim aim ({F0_HZ / 1e6:g} MHz) at code 8")
     if probe:
         lines += ["", "* loop breaks: voltage and current injection"]
         for unit in (1, 2):
@@ -483,7 +485,7 @@ def kick(run, design, code):
         top_text(design),
         "vsupply vdd 0 {vdd}",
         "iref vdd iref 20u",
-        "vemf emf 0 dc {0.45*vdd} pulse({0.45*vdd} {0.45*vdd+0.05} 20n 0.5n 0.5n 2n 1)",
+        "vemf emf 0 dc 1.28 pulse(1.28 1.33 20n 0.5n 0.5n 2n 1)",
         "rsource emf in 200",
         "cload out 0 2p",
         "xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter",

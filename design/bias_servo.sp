@@ -21,7 +21,8 @@ vsense3 load3 ib3 0
 * hold IB2 at a fixed level, for the current source alone
 vhold2 hold2 0 dc {vdd-1.1}
 vsense2 hold2 ib2 0
-xdut vdd 0 iref ib1 ib2 ib3 bias
+xload4 ib4 ib4 vdd vdd sg13_hv_pmos w=32u l=4u ng=4
+xdut vdd 0 iref ib1 ib2 ib3 ib4 bias
 
 * copy the servo's gm reference
 vrcopy rcopy 0 1

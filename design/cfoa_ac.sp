@@ -1,7 +1,7 @@
 CFOA small-signal figures at 70 MHz in the loads of the filter
 .include corner.inc
 .include cells.inc
-.param vcm={0.45*vdd}
+.param vcm=1.28
 
 * supply and references
 vsupply vdd 0 {vdd}

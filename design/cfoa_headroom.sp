@@ -1,7 +1,7 @@
 CFOA headroom with Y at VCM +/- 0.4 V and 0.4 mA at X
 .include corner.inc
 .include cells.inc
-.param vcm={0.45*vdd} dy=0 ix=0
+.param vcm=1.28 dy=0 ix=0
 
 vsupply vdd 0 {vdd}
 ib ib 0 20u

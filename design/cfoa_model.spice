@@ -8,7 +8,7 @@
 
 .subckt cfoa_core VDD VSS IB Y X Z O VINT VCTL
 * reference at the common-mode level
-vref ref VSS {0.45*vdd}
+vref ref VSS 1.28
 
 * X follows Y through Rn
 ex xi ref Y ref {core_ax}

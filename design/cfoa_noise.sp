@@ -1,7 +1,7 @@
 CFOA noise at 70 MHz
 .include corner.inc
 .include cells.inc
-.param vcm={0.45*vdd}
+.param vcm=1.28
 
 vsupply vdd 0 {vdd}
 vcm cm 0 dc {vcm} ac 1

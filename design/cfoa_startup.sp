@@ -1,7 +1,7 @@
 CFOA start-up from a supply ramp, loaded as U1 and U2
 .include corner.inc
 .include cells.inc
-.param vcm={0.45*vdd}
+.param vcm=1.28
 
 * supply and VCM ramp together in 0.2 us, the loop capacitors start discharged
 vsupply vdd 0 pwl(0 0 0.2u {vdd})

@@ -90,7 +90,7 @@ BENCHES = (
     Bench("out_buf", "out_buf", "design/out_buf.sp", "schematic",
           {"idd_ua": 1, "shift_mv": 1, "gain_db": 1, "phase_deg": 1, "vdd_to_out_db": 1}),
     Bench("vcm_gen", "vcm_gen", "design/vcm_gen.sp", "schematic",
-          {"vcm_ratio": 1, "divider_ua": 1, "settle_us": 1}),
+          {"vcm_v": 1, "supply_ua": 1, "vcm_shift_mv": 1, "settle_us": 1}),
     Bench("offset loop", "core_offset", "benches/core_offset.sp", "extracted", {"vos_mv": 1}),
 )
 

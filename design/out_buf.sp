@@ -5,7 +5,7 @@ out_buf gain, phase and supply rejection at 70 MHz
 * supply with a ripple input, 20 uA bias sink standing in for the bias block
 vdd vdd 0 dc {vdd} ac 0
 iib ib 0 20u
-vin in 0 dc {0.45*vdd} ac 1
+vin in 0 dc 1.28 ac 1
 cload out 0 2p
 xbuf vdd 0 ib in out out_buf
 

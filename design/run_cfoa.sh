@@ -1,5 +1,6 @@
 #!/bin/sh
 # CFOA design benches at one corner: tt, ss_cold, ff_hot, tt_hot or ff_hot_3v0
+# TEMP_OVERRIDE and VDD_OVERRIDE move the conditions, DECKS picks the decks
 set -e
 corner=${1:-tt}
 view=${2:-schematic}
@@ -7,8 +8,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 models=$kit/libs.tech/ngspice/models
 case $view in
-schematic) work=$root/build/design/$corner ;;
-extracted) work=$root/build/design/$corner-extracted ;;
+schematic) work=$root/build/design/$corner${TEMP_OVERRIDE:+_t$TEMP_OVERRIDE}${VDD_OVERRIDE:+_v$VDD_OVERRIDE} ;;
+extracted) work=$root/build/design/$corner${TEMP_OVERRIDE:+_t$TEMP_OVERRIDE}${VDD_OVERRIDE:+_v$VDD_OVERRIDE}-extracted ;;
 *) echo "run_cfoa: unknown view $view, expected schematic or extracted" >&2; exit 2 ;;
 esac
 mkdir -p "$work"
@@ -23,6 +24,7 @@ tt_hot) mos=mos_tt; res=res_typ; cap=cap_typ; vdd=3.3; temp=85 ;;
 *) echo "run_cfoa: unknown corner $corner" >&2; exit 2 ;;
 esac
 temp=${TEMP_OVERRIDE:-$temp}
+vdd=${VDD_OVERRIDE:-$vdd}
 
 # write the kit start-up file and the corner header
 cat > "$work/.spiceinit" <<INIT
@@ -59,7 +61,7 @@ fi
 python3 "$root/design/core_view.py" margins "$view" > "$work/margins.inc"
 
 # run every deck
-for deck in cfoa_ac cfoa_noise cfoa_headroom cfoa_startup; do
+for deck in ${DECKS:-cfoa_ac cfoa_noise cfoa_headroom cfoa_startup}; do
     python3 "$root/design/core_view.py" rewrite "$view" "$root/design/$deck.sp" |
         sed -e "/^\* device margins/r $work/margins.inc" > "$work/$deck.sp"
     echo "run_cfoa: $deck at $corner ($vdd V, $temp C), $view view"

@@ -4,8 +4,8 @@
 .subckt wimtrimfilter VDD VSS IREF IN OUT TRIM0 TRIM1 TRIM2 TRIM3
 
 * bias and common-mode reference
-xbias VDD VSS IREF ib1 ib2 ib3 bias
-xvcm VDD VSS vcm vcm_gen
+xbias VDD VSS IREF ib1 ib2 ib3 ib4 bias
+xvcm VDD VSS ib4 vcm vcm_gen
 
 * lossy summing integrator
 xu1 VDD VSS ib1 o2 x1 z1 o1 vint1 vint1 cfoa_core
@@ -23,13 +23,13 @@ xrf rqf x1 VSS rppd w=10e-6 l=1.655e-6 b=0
 * feedback resistor, switches at x2
 xrb VDD VSS o1 x2 TRIM0 TRIM1 TRIM2 TRIM3 trim_shunt
 
-* C1, 4.23 pF: Q of 5 with Rq at code 8
-xc1a z1 c1r cap_cmim w=37.49e-6 l=37.49e-6
-xc1b z1 c1r cap_cmim w=37.49e-6 l=37.49e-6
-* lead in series with C1, 124 ohm: tracks the cores' lag over the code
-xrs1 c1r VSS VSS rppd w=4e-6 l=1.643e-6 b=0
-* C2, 0.60 pF: f0 of 70 MHz at code 8
-xc2a z2 VSS cap_cmim w=20e-6 l=20e-6
+* C1, 4.05 pF: Q of 5 with Rq at code 8
+xc1a z1 c1r cap_cmim w=36.67e-6 l=36.67e-6
+xc1b z1 c1r cap_cmim w=36.67e-6 l=36.67e-6
+* lead in series with C1, 143 ohm: tracks the cores' lag over the code
+xrs1 c1r VSS VSS rppd w=4e-6 l=1.933e-6 b=0
+* C2, 0.60 pF: f0 at the trim aim (71 MHz) at code 8
+xc2a z2 VSS cap_cmim w=19.89e-6 l=19.89e-6
 
 * pin driver outside the loop
 xob VDD VSS ib3 o1 OUT out_buf

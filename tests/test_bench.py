@@ -107,7 +107,7 @@ def test_fixture_drives_each_trim_pin(code, levels):
 
 def test_fixture_puts_tones_in_series():
     lines = fixture(8, [(69.5e6, 0.07), (71.5e6, 0.08)]).splitlines()
-    assert "vemf emf tone1 dc {0.45*vdd} sin({0.45*vdd} 0.07 69500000)" in lines
+    assert "vemf emf tone1 dc 1.28 sin(1.28 0.07 69500000)" in lines
     assert "vtone1 tone1 0 sin(0 0.08 71500000)" in lines
 
 

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from wimtrimfilter.trim import (
-    CODES, TrimError, check_table, choose_code, code_bits, reach_hz)
+    AIM_HZ, CODES, TrimError, check_table, choose_code, code_bits, reach_hz)
 
 # Designed law with a = b = 28, normalised to code 8
 LAW = tuple(math.sqrt((28 + code) / (43 - code) / (36 / 35)) for code in range(CODES))
@@ -17,7 +17,7 @@ def test_law_is_a_valid_table():
 
 def test_low_f0_rises_to_code_12():
     # code 11 gives 68.58 MHz and code 12 gives 70.56 MHz
-    result = choose_code(63e6, LAW)
+    result = choose_code(63e6, LAW, 70e6)
     assert result.code == 12
     assert result.predicted_hz == pytest.approx(70.5627e6, rel=1e-5)
     assert result.residual_pct == pytest.approx(0.8039, abs=1e-3)
@@ -25,20 +25,20 @@ def test_low_f0_rises_to_code_12():
 
 def test_high_f0_falls_to_code_3():
     # code 3 gives 69.44 MHz and code 4 gives 71.45 MHz
-    result = choose_code(80e6, LAW)
+    result = choose_code(80e6, LAW, 70e6)
     assert result.code == 3
     assert result.residual_pct == pytest.approx(-0.7967, abs=1e-3)
 
 
 def test_on_target_keeps_mid_code():
-    result = choose_code(70e6, LAW)
+    result = choose_code(70e6, LAW, 70e6)
     assert result.code == 8
     assert result.residual_pct == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("code", range(CODES))
 def test_every_code_is_reached(code):
-    result = choose_code(70e6 / LAW[code], LAW)
+    result = choose_code(AIM_HZ / LAW[code], LAW)
     assert result.code == code
 
 
@@ -47,15 +47,15 @@ def test_tie_gives_lower_code_in_both_orders(lower):
     f0_hz = 2 * 70e6 / (LAW[lower] + LAW[lower + 1])
     rising = {code: LAW[code] for code in range(CODES)}
     falling = {code: LAW[code] for code in reversed(range(CODES))}
-    assert choose_code(f0_hz, rising).code == lower
-    assert choose_code(f0_hz, falling).code == lower
-    assert choose_code(f0_hz, list(LAW)).code == lower
+    assert choose_code(f0_hz, rising, 70e6).code == lower
+    assert choose_code(f0_hz, falling, 70e6).code == lower
+    assert choose_code(f0_hz, list(LAW), 70e6).code == lower
 
 
 def test_near_tie_picks_the_nearer_code_either_side():
     f0_hz = 2 * 70e6 / (LAW[7] + LAW[8])
-    assert choose_code(f0_hz * (1 + 1e-6), LAW).code == 7
-    assert choose_code(f0_hz * (1 - 1e-6), LAW).code == 8
+    assert choose_code(f0_hz * (1 + 1e-6), LAW, 70e6).code == 7
+    assert choose_code(f0_hz * (1 - 1e-6), LAW, 70e6).code == 8
 
 
 @pytest.mark.parametrize("measurement", [
@@ -67,8 +67,29 @@ def test_garbled_measurement_raises(measurement):
 
 def test_reach_matches_half_end_steps():
     low, high = reach_hz(LAW)
-    assert low == pytest.approx(70e6 / (LAW[15] * math.sqrt(LAW[15] / LAW[14])))
-    assert high == pytest.approx(70e6 / LAW[0] * math.sqrt(LAW[1] / LAW[0]))
+    assert low == pytest.approx(AIM_HZ / (LAW[15] * math.sqrt(LAW[15] / LAW[14])))
+    assert high == pytest.approx(AIM_HZ / LAW[0] * math.sqrt(LAW[1] / LAW[0]))
+
+
+def test_aim_sits_above_70_mhz_and_residual_is_from_70_mhz():
+    # the mid code lands exactly on the aim, 1.43 % above 70 MHz
+    result = choose_code(AIM_HZ, LAW)
+    assert AIM_HZ == pytest.approx(71.0e6)
+    assert result.code == 8
+    assert result.residual_pct == pytest.approx(1.4286, abs=1e-3)
+
+
+def test_aim_moves_the_code_up_by_its_ratio():
+    # 69.5 MHz at the mid code: code 9 gives 71.49 MHz, nearest the aim, and
+    # code 8 is nearest 70 MHz
+    assert choose_code(69.5e6, LAW).code == 9
+    assert choose_code(69.5e6, LAW, 70e6).code == 8
+
+
+@pytest.mark.parametrize("aim", [None, 0.0, -71.5e6, float("nan"), "71.5e6", True])
+def test_garbled_aim_raises(aim):
+    with pytest.raises(TrimError, match="trim aim"):
+        choose_code(70e6, LAW, aim)
 
 
 @pytest.mark.parametrize("measurement", [35e6, 50e6, 100e6, 140e6])

@@ -28,6 +28,9 @@ FAILURE = re.compile(
     r"no such vector|can't find|cannot open|not found|transient op failed",
     re.IGNORECASE | re.MULTILINE)
 
+# source DC at the macro's common-mode level (vcm_gen, 1.28 V at tt)
+INPUT_DC = 1.28
+
 LEAF_CELLS = ("cfoa", "offset_comp", "trim_shunt", "trim_series", "bias", "vcm_gen", "out_buf")
 
 CORNER_LIBS = {
@@ -148,11 +151,11 @@ def fixture(code, tones=()):
     # the first sine carries the DC level, since a sine's offset replaces the
     # source's DC value in a transient
     if not tones:
-        lines.append("vemf emf 0 dc {0.45*vdd} ac 1")
+        lines.append(f"vemf emf 0 dc {INPUT_DC:g} ac 1")
     else:
         nodes = ["emf"] + [f"tone{index}" for index in range(1, len(tones))] + ["0"]
-        lines.append(f"vemf emf {nodes[1]} dc {{0.45*vdd}} "
-                     f"sin({{0.45*vdd}} {tones[0][1]:.6g} {tones[0][0]:.9g})")
+        lines.append(f"vemf emf {nodes[1]} dc {INPUT_DC:g} "
+                     f"sin({INPUT_DC:g} {tones[0][1]:.6g} {tones[0][0]:.9g})")
         for index, (freq, amplitude) in enumerate(tones[1:], start=1):
             lines.append(f"vtone{index} {nodes[index]} {nodes[index + 1]} "
                          f"sin(0 {amplitude:.6g} {freq:.9g})")

@@ -6,6 +6,12 @@ from collections.abc import Mapping
 from dataclasses import dataclass
 
 TARGET_HZ = 70e6
+
+# The trim at 27 C and 3.3 V aims 1.4 % above 70 MHz, because f0 then falls by
+# up to about 5 % towards 3.0 V and 85 C and rises by about 1 % at most. A higher
+# aim would centre the drift better but sends ss_cold to code 15, where its Q
+# runs away.
+AIM_HZ = 71.0e6
 MID_CODE = 8
 CODES = 16
 
@@ -75,8 +81,8 @@ def check_measurement(f0_hz):
     return float(f0_hz)
 
 
-def reach_hz(table):
-    """Lowest and highest mid-code f0 that the table can bring to 70 MHz.
+def reach_hz(table, aim_hz=AIM_HZ):
+    """Lowest and highest mid-code f0 that the table can bring to the aim.
 
     The reach extends half of the end step beyond each end code. A mid-code
     f0 outside it would leave more than half a step of residual, which points
@@ -85,20 +91,23 @@ def reach_hz(table):
     ratios = check_table(table)
     low_step = ratios[1] / ratios[0]
     high_step = ratios[-1] / ratios[-2]
-    return (TARGET_HZ / (ratios[-1] * math.sqrt(high_step)),
-            TARGET_HZ / (ratios[0] / math.sqrt(low_step)))
+    return (aim_hz / (ratios[-1] * math.sqrt(high_step)),
+            aim_hz / (ratios[0] / math.sqrt(low_step)))
 
 
-def choose_code(f0_hz, table):
-    """Code that brings f0 * r(code) nearest to 70 MHz.
+def choose_code(f0_hz, table, aim_hz=AIM_HZ):
+    """Code that brings f0 * r(code) nearest to the aim.
 
     Nearest is the smallest absolute error in hertz. When two codes give the
     same error (within TIE_FRACTION of 70 MHz) the lower code is taken, so the
-    answer never depends on the order in which the table was written.
+    answer never depends on the order in which the table was written. The
+    residual of the result is still taken from 70 MHz.
     """
     f0_hz = check_measurement(f0_hz)
+    if isinstance(aim_hz, bool) or not isinstance(aim_hz, numbers.Real) or not 0 < aim_hz < math.inf:
+        raise TrimError(f"trim aim is not a finite positive frequency: {aim_hz!r}")
     ratios = check_table(table)
-    low, high = reach_hz(ratios)
+    low, high = reach_hz(ratios, aim_hz)
     if not low <= f0_hz <= high:
         raise TrimError(
             f"f0 at the mid code ({f0_hz / 1e6:.3f} MHz) is outside the trim "
@@ -107,7 +116,7 @@ def choose_code(f0_hz, table):
     # scan codes upwards, replacing only on a clear improvement
     best_code, best_error = None, math.inf
     for code in range(CODES):
-        error = abs(f0_hz * ratios[code] - TARGET_HZ)
+        error = abs(f0_hz * ratios[code] - aim_hz)
         if error < best_error - TIE_FRACTION * TARGET_HZ:
             best_code, best_error = code, error
     return TrimResult(best_code, f0_hz, f0_hz * ratios[best_code])

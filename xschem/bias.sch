@@ -11,6 +11,7 @@ C {iopin.sym} -400 -440 0 0 {name=p3 lab=IREF}
 C {iopin.sym} -400 -410 0 0 {name=p4 lab=IB1}
 C {iopin.sym} -400 -380 0 0 {name=p5 lab=IB2}
 C {iopin.sym} -400 -350 0 0 {name=p6 lab=IB3}
+C {iopin.sym} -400 -320 0 0 {name=p7 lab=IB4}
 T {Replica scale} -300 240 0 0 0.4 0.4 {}
 C {code_shown.sym} 0 300 0 0 {name=PARAMS only_toplevel=false value=".param replica_ratio=8 branch_ratio=8"}
 T {replica_ratio is the CFOA X follower width (MXN 48 um, MXP 40 um, 8 fingers) over the replica width. branch_ratio is the beta-multiplier ratio.} 300 260 0 0 0.18 0.18 {}
@@ -342,7 +343,7 @@ C {lab_pin.sym} 1820 1770 0 0 {name=l89 sig_type=std_logic lab=IB1}
 C {lab_pin.sym} 1780 1800 0 1 {name=l90 sig_type=std_logic lab=no}
 C {lab_pin.sym} 1820 1830 0 0 {name=l91 sig_type=std_logic lab=nc1}
 C {lab_pin.sym} 1820 1800 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {cascode, servo half} 1830 1840 0 0 0.18 0.18 {}
+T {cascode, servo copy} 1830 1840 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1800 0 0 {name=MO1
 l=2u
 w=2u
@@ -365,10 +366,10 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2420 1770 0 0 {name=l97 sig_type=std_logic lab=IB1}
-C {lab_pin.sym} 2380 1800 0 1 {name=l98 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 2380 1800 0 1 {name=l98 sig_type=std_logic lab=no}
 C {lab_pin.sym} 2420 1830 0 0 {name=l99 sig_type=std_logic lab=nr1}
 C {lab_pin.sym} 2420 1800 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {cascode, fixed half} 2430 1840 0 0 0.18 0.18 {}
+T {cascode, second servo copy} 2430 1840 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MOR1
 l=2u
 w=2u
@@ -378,10 +379,10 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 1970 0 0 {name=l101 sig_type=std_logic lab=nr1}
-C {lab_pin.sym} -20 2000 0 1 {name=l102 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -20 2000 0 1 {name=l102 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 20 2030 0 0 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2000 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {10 uA from IREF} 30 2040 0 0 0.18 0.18 {}
+T {10 uA from the servo, so the whole output follows it} 30 2040 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2000 0 0 {name=MC2
 l=1u
 w=2u
@@ -415,7 +416,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 920 1970 0 0 {name=l113 sig_type=std_logic lab=IB2}
-C {lab_pin.sym} 880 2000 0 1 {name=l114 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 880 2000 0 1 {name=l114 sig_type=std_logic lab=no}
 C {lab_pin.sym} 920 2030 0 0 {name=l115 sig_type=std_logic lab=nr2}
 C {lab_pin.sym} 920 2000 0 0 {name=l116 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2000 0 0 {name=MOR2
@@ -427,7 +428,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 1970 0 0 {name=l117 sig_type=std_logic lab=nr2}
-C {lab_pin.sym} 1180 2000 0 1 {name=l118 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1180 2000 0 1 {name=l118 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1220 2030 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 2000 0 0 {name=l120 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2000 0 0 {name=MC3
@@ -463,7 +464,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2120 1970 0 0 {name=l129 sig_type=std_logic lab=IB3}
-C {lab_pin.sym} 2080 2000 0 1 {name=l130 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 2080 2000 0 1 {name=l130 sig_type=std_logic lab=no}
 C {lab_pin.sym} 2120 2030 0 0 {name=l131 sig_type=std_logic lab=nr3}
 C {lab_pin.sym} 2120 2000 0 0 {name=l132 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2000 0 0 {name=MOR3
@@ -475,9 +476,36 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2420 1970 0 0 {name=l133 sig_type=std_logic lab=nr3}
-C {lab_pin.sym} 2380 2000 0 1 {name=l134 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2380 2000 0 1 {name=l134 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 2420 2030 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 2000 0 0 {name=l136 sig_type=std_logic lab=VSS}
+T {Common-mode current} -300 2140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2200 0 0 {name=MCR4
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2170 0 0 {name=l151 sig_type=std_logic lab=IB4}
+C {lab_pin.sym} -20 2200 0 1 {name=l152 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 20 2230 0 0 {name=l153 sig_type=std_logic lab=nr4}
+C {lab_pin.sym} 20 2200 0 0 {name=l154 sig_type=std_logic lab=VSS}
+T {cascode, fixed copy} 30 2240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2200 0 0 {name=MOR4
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 2170 0 0 {name=l155 sig_type=std_logic lab=nr4}
+C {lab_pin.sym} 280 2200 0 1 {name=l156 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 320 2230 0 0 {name=l157 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 2200 0 0 {name=l158 sig_type=std_logic lab=VSS}
+T {20 uA from IREF alone, so VCM does not follow the servo over temperature} 330 2240 0 0 0.18 0.18 {}
 T {Wire load estimates} -300 2440 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2500 0 0 {name=CWI model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 2470 0 0 {name=l137 sig_type=std_logic lab=IREF}
@@ -500,3 +528,6 @@ C {lab_pin.sym} 1500 2530 0 0 {name=l148 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 2500 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1800 2470 0 0 {name=l149 sig_type=std_logic lab=IB3}
 C {lab_pin.sym} 1800 2530 0 0 {name=l150 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2100 2500 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2100 2470 0 0 {name=l159 sig_type=std_logic lab=IB4}
+C {lab_pin.sym} 2100 2530 0 0 {name=l160 sig_type=std_logic lab=VSS}

@@ -75,7 +75,7 @@ The drawn core is DRC- and LVS-clean, and its area is 87 272 µm² (signoff's fi
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | IREF | input | 20 µA reference current, sunk by the macro |
-| IN | input | signal at 0.45 VDD, driven from 200 Ω |
+| IN | input | signal at about 1.3 V DC (VCM), driven from 200 Ω, or coupled through a capacitor |
 | OUT | output | bandpass output, up to 2 pF |
 | TRIM0 to TRIM3 | input | static trim code at VDD levels, TRIM3 the MSB, code 8 the mid code, f0 rising with the code |
 

@@ -6,7 +6,7 @@ f0 is always the peak of |V(OUT)/V(EMF)|, where EMF is the source voltage behind
 
 ## Benches
 
-Every bench drives the macro as the receiver does: a 200 ohm source at DC 0.45 VDD, 2 pF on OUT, 20 uA into IREF from VDD, and each trim pin through 1 kohm from VDD or ground.
+Every bench drives the macro as the receiver does: a 200 ohm source at DC 1.28 V (near VCM), 2 pF on OUT, 20 uA into IREF from VDD, and each trim pin through 1 kohm from VDD or ground.
 
 | Bench | Form | Conditions | Prints |
 |---|---|---|---|

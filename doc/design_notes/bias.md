@@ -2,9 +2,9 @@
 
 ## Bias mirrors and gm servo
 
-The bias cell sinks one current for each CFOA core (IB1, IB2) and one for out_buf (IB3). Each output is the sum of two cascoded 10 uA sinks at tt. One half is a copy of the gm servo's current and moves with it, and the other half is a fixed copy of IREF. IB3 is built the same way, because the output resistance of out_buf sits in series with its rppd divider.
+The bias cell sinks one current for each CFOA core (IB1, IB2), one for out_buf (IB3) and one for vcm_gen (IB4). IB1 to IB3 are each the sum of two cascoded 10 uA copies of the gm servo's current at tt, so they move with it. IB3 is built the same way, because the output resistance of out_buf sits in series with its rppd divider. IB4 is 10 uA from IREF and 10 uA from the servo. The servo's current falls as rppd rises, so the half split holds VCM (IB4 times an rppd) over the rppd corners to first order.
 
-The servo is a constant-gm loop in the manner of a beta multiplier, built from a replica of the CFOA's X follower pair. Each of its two branches holds an NMOS diode (MRN1, MRN2) under a PMOS diode in its own well (MRP1, MRP2), so the stack voltage is Vgs + Vsg of the pair and neither device has body effect. The second branch is `branch_ratio` times wider and carries the rppd RG in series. The amplifier MA, MB, MLA and MLB drives the common gate of the PMOS sources MP1 and MP2 until both stacks reach the same voltage at equal currents. The small-signal resistance of the replica pair, 1/(gm_n + gm_p), is then a fixed fraction of RG at every corner and temperature. MP3 copies 7/8 of the branch current into the output mirror (MCS, MOS), whose half-size copies MC1 to MC3 and MO1 to MO3 give the servo halves. MCR1 to MCR3 and MOR1 to MOR3 give the fixed halves from the IREF diodes MCI and MI.
+The servo is a constant-gm loop in the manner of a beta multiplier, built from a replica of the CFOA's X follower pair. Each of its two branches holds an NMOS diode (MRN1, MRN2) under a PMOS diode in its own well (MRP1, MRP2), so the stack voltage is Vgs + Vsg of the pair and neither device has body effect. The second branch is `branch_ratio` times wider and carries the rppd RG in series. The amplifier MA, MB, MLA and MLB drives the common gate of the PMOS sources MP1 and MP2 until both stacks reach the same voltage at equal currents. The small-signal resistance of the replica pair, 1/(gm_n + gm_p), is then a fixed fraction of RG at every corner and temperature. MP3 copies 7/8 of the branch current into the output mirror (MCS, MOS), whose half-size copies MC1 to MC3, MO1 to MO3, MCR1 to MCR3 and MOR1 to MOR3 give the outputs. MC4 and MO4 give IB4's servo half, and MCR4 and MOR4 its fixed half from the IREF diodes MCI and MI.
 
 The replica is one finger of each X follower of `cfoa` (MXN, 48/0.45 um in 8 fingers, and MXP, 40/0.45 um in 8 fingers), so it has their length and finger width. At tt it carries 22.9 uA, which is the density of the 183 uA that the followers carry with 20 uA at IB. One parameter line in the schematic sets both ratios:
 
@@ -13,7 +13,7 @@ The replica is one finger of each X follower of `cfoa` (MXN, 48/0.45 um in 8 fin
 | `replica_ratio` | 8 | CFOA X follower width over replica width, with the finger count scaled alike |
 | `branch_ratio` | 8 | width and finger count of the second branch over the first |
 
-The output takes only half of the servo's correction because the CFOA's translinear loop already moves its follower current with the corner. At a fixed IB the followers carry 149 uA at ss_cold and 211 uA at ff_hot against 183 uA at tt, which holds the CFOA's Rn within -3% and +10% of rppd. A full servo doubled that correction and left Rn at +14% (ss_cold) and -8% (ff_hot) against rppd (table below).
+Until the f0 drift after trim was measured on the drawn core, each output took only half of the servo's correction, because the CFOA's translinear loop already moves its follower current with the process corner. At a fixed IB the followers carry 149 uA at ss_cold and 211 uA at ff_hot against 183 uA at tt, which holds the CFOA's Rn within -3% and +10% of rppd, and a full servo left Rn at +14% (ss_cold) and -8% (ff_hot) against rppd (tables below, taken with the half split). The trim takes out that process spread. What it cannot take out is the drift from 27 C, and there the half split left f0 4.9 % low at 85 C on the extracted core, mostly through the Z mirror gains at 70 MHz. The full servo raises the current at 85 C by about 17 % and holds f0 within 1.5 % over temperature at 3.6 V (doc/design_notes/filter.md, Attempts at the f0 drift after trim), so every output now follows the servo in full. The cost is more lag at ss_cold, where the servo current is lowest.
 
 The 20 uA that the bench sources into IREF also sets the servo amplifier's tail (MT, 10 uA).
 
@@ -21,8 +21,9 @@ The 20 uA that the bench sources into IREF also sets the servo amplifier's tail 
 |---|---|---|
 | VDD, VSS | supply | |
 | IREF | input | 20 uA sourced by the bench, pin at two gate-source voltages above VSS |
-| IB1, IB2 | output | one core each, 20 uA at tt, half servo-scaled |
-| IB3 | output | out_buf, 20 uA at tt, half servo-scaled |
+| IB1, IB2 | output | one core each, 20 uA at tt, servo-scaled |
+| IB3 | output | out_buf, 20 uA at tt, servo-scaled |
+| IB4 | output | vcm_gen, 20 uA at tt, half servo-scaled |
 
 ### Loop and start-up
 
@@ -34,7 +35,7 @@ A loop of this kind also has a zero-current state. MSP (a weak, long PMOS) pulls
 
 ### Design runs
 
-You run both decks of one corner with `design/run_bias.sh CORNER` after `make netlists`, where CORNER is `tt`, `ss_cold`, `ff_hot`, `tt_cold` and `tt_hot` (tt models at 3.3 V and -20 or 85 C), `ff_hot_3v0`, `sf_rcbcs` (sf models, RC bcs, 3.3 V, 27 C) or `fs_rcwcs`. The script writes to `build/design/bias_CORNER`. `design/bias_servo.sp` prints the replica's 1/(gm_n + gm_p), RG, their ratio, the output current and its sensitivity to VDD. The figures below were printed by that script on 2026-12-23, on the schematic. The column Rn is the replica figure divided by `replica_ratio`, which is the follower pair's 1/(gm_n + gm_p) at its density, without body effect.
+You run both decks of one corner with `design/run_bias.sh CORNER` after `make netlists`, where CORNER is `tt`, `ss_cold`, `ff_hot`, `tt_cold` and `tt_hot` (tt models at 3.3 V and -20 or 85 C), `ff_hot_3v0`, `sf_rcbcs` (sf models, RC bcs, 3.3 V, 27 C) or `fs_rcwcs`. The script writes to `build/design/bias_CORNER`. `design/bias_servo.sp` prints the replica's 1/(gm_n + gm_p), RG, their ratio, the output current and its sensitivity to VDD. The figures below were printed by that script on 2026-12-23, on the schematic, with the half split of the earlier revision. The column Rn is the replica figure divided by `replica_ratio`, which is the follower pair's 1/(gm_n + gm_p) at its density, without body effect.
 
 | Corner | Rn (ohm) | RG (kohm) | Rn x 8 / RG | IB (uA) | pm_deg | UGF (MHz) | start_us | DC (%/V) | 70 MHz, source (%/V) | 70 MHz, core copy (%/V) | 70 MHz, copy with 1 pF (%/V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -84,19 +85,22 @@ At 70 MHz the output as a current source (IB2 held at a fixed voltage against VS
 |---|---|---|
 | In the first servo at tt and -20 C, the two stacks settled 25 mV apart and the current read 28 uA against 30 uA at 27 C. | The start-up pull-down was still half on (its gate at 0.75 V), because MSN was too weak against the pull-up MSP. | MSP became 0.5/40 um and MSN 4/1 um, and the start-up gate now sits below 30 mV at every corner. |
 | With the placeholder replica (NMOS 2.7/0.45 um at 20 uA) and a `branch_ratio` of 4, the replica's resistance moved -4.7% against RG from -20 to 85 C at tt. | The follower pair runs away from square law at that density, and the beta-multiplier condition holds 1/gm only in square law. | A `branch_ratio` of 8, which left 1.5%. At the density of the class-AB cfoa's followers, ratios of 4 to 8 all gave +2.4 to +2.6% over temperature, and 8 was kept. |
-| With the full servo on each output, the class-AB cfoa's Rn moved +14% (ss_cold) and -8% (ff_hot) against rppd, worse than at a fixed IB. | The cfoa's translinear loop already moves the follower current with the corner, so the servo's correction came twice. | Half of each output comes from the servo and half from IREF. |
+| With the full servo on each output, the class-AB cfoa's Rn moved +14% (ss_cold) and -8% (ff_hot) against rppd, worse than at a fixed IB. | The cfoa's translinear loop already moves the follower current with the corner, so the servo's correction came twice. | Half of each output came from the servo and half from IREF. |
+| With the half split, f0 on the extracted core fell 4.9 % from 27 to 85 C after trim. | The Z mirror gains and U1's Vx/Vy fall with temperature at a current that rises only half as much as the servo's. | Every output follows the servo in full, and the trim takes out the larger process spread of Rn. |
 | The output, held at a fixed voltage, moved by 10%/V of supply at 70 MHz. | The output mirror gate had 0.15 pF to VSS, and the cascode gate none, against the drain capacitance of MP3 to VDD. | CB is 1 pF and CBC 0.5 pF, which gives 1.1 to 1.6%/V. |
 
 ## Common-mode reference
 
-vcm_gen divides the supply with 20 equal rppd units (w = 1 um, about 1.8 kohm each), 11 above VCM and 9 below, so VCM is 0.45 VDD by ratio alone and tracks the supply. A cap_cmim of about 3 pF decouples VCM to VSS. The Thevenin resistance is 8.9 kohm, which sets a time constant near 27 ns.
+vcm_gen mirrors the 20 uA of IB4 through a PMOS pair (MPV1, MPV2, 32/4 um) into a 64 kohm rppd (RV) to VSS, so VCM is about 1.25 V at tt and hardly moves with the supply. A 2 pF cap_cmim (CD) decouples VCM to VSS and filters the resistor's noise above 1.2 MHz, and CPV holds the mirror's Vsg against supply ripple. Half of IB4 follows the servo, whose current falls as rppd rises, so the rppd corner cancels in VCM to first order. The servo's rise with temperature remains, and VCM is about 60 mV higher at 85 C than at 27 C.
 
-| Figure | tt, 27 C, 3.3 V | ss_cold, -20 C, 3.0 V | ff_hot, 85 C, 3.6 V |
-|---|---|---|---|
-| VCM / VDD | 0.45000 | 0.45000 | 0.45000 |
-| Divider current | 92 uA | 76 uA | 110 uA |
-| Within 1 mV of final, from the start of a 0.2 us supply ramp | 0.34 us | 0.37 us | 0.32 us |
+The divider of the earlier revision (0.45 VDD from 20 rppd units) moved VCM by 0.27 V from 3.0 to 3.6 V. That moved every level-shifter source and sink of the cores, and with them the follower current and Rn, so f0 moved by 5 to 6 % over the supply after trim (doc/design_notes/filter.md, Attempts at the f0 drift after trim). A VCM tied to VSS puts the whole supply step on the PMOS side, which has the room for it above 3.0 V. A first cut fed vcm_gen from IREF alone, and VCM then followed rppd by plus or minus 10 %. At ff_hot it sat at 1.14 V, where the cores' level-shifter sinks leave saturation, and the trim range's high end fell to 19.2 %.
 
-These come from a scratch ngspice deck (2026-12-23) that holds vcm_gen alone, with an operating point at each corner and a transient of a supply ramped from 0 to VDD in 0.2 us (1 ns steps, 1 us long).
+| Figure | tt, 27 C, 3.3 V | ss_cold, -20 C, 3.0 V | ff_hot, 85 C, 3.6 V | ss, 85 C, 3.0 V |
+|---|---|---|---|---|
+| VCM | 1.250 V | 1.232 V | 1.313 V | 1.394 V |
+| VCM change from 3.0 to 3.6 V | 3.3 mV | 2.8 mV | 5.2 mV | 6.5 mV |
+| Within 1 mV of final, from the start of a 0.2 us ramp of supply and IREF | 1.28 us | 1.50 us | 1.10 us | 1.55 us |
 
-VCM feeds only the Y2 gate of the second CFOA, so it carries no signal current.
+These come from `design/vcm_gen.sp` run by hand at each corner on 2026-12-23 (schematic, with the bias cell, 1 ns steps, 4 us long).
+
+VCM feeds only the Y2 gate of the second CFOA, so it carries no signal current. Every bench drives the source's DC level at 1.28 V, near VCM, and a user of the macro should bias IN there or couple it through a capacitor.

@@ -30,7 +30,7 @@ IB is the PMOS diode MPD, which takes the 20 uA that the bias block sinks, and M
 
 ## Interface
 
-The figures of this section are from `design/run_cfoa.sh` and a DC operating point of one `cfoa_core` with Y at VCM, both on 2026-12-23 on the schematic view, with IB from an ideal 20 uA source and the offset loop settled.
+The figures of this section are from `design/run_cfoa.sh` and a DC operating point of one `cfoa_core` with Y at VCM, both on 2026-12-23 on the schematic view, with IB from an ideal 20 uA source and the offset loop settled. VCM was then 0.45 VDD.
 
 | Item | Device | Size (W/L, ng) | Current (tt, ss_cold, ff_hot, tt at 85 C) |
 |---|---|---|---|
@@ -228,7 +228,7 @@ The gains below 1 are real gain errors. Vx/Vy and O/Z are mostly Rn and Ro again
 
 ### Headroom
 
-`design/cfoa_headroom.sp` sets Y and Z to VCM - 0.4 V, VCM and VCM + 0.4 V with -0.4, 0 and +0.4 mA out of X and out of O, and prints Vds - Vdsat of every device of the core with the offset loop settled at each point. VCM is 0.45 VDD. The table lists every device below zero.
+`design/cfoa_headroom.sp` sets Y and Z to VCM - 0.4 V, VCM and VCM + 0.4 V with -0.4, 0 and +0.4 mA out of X and out of O, and prints Vds - Vdsat of every device of the core with the offset loop settled at each point. The figures below were taken with VCM at 0.45 VDD, as vcm_gen then gave it. The design benches now hold VCM at 1.28 V, near the level of the present vcm_gen (doc/design_notes/bias.md). The table lists every device below zero.
 
 | Corner | Y = VCM - 0.4 V | Y = VCM + 0.4 V |
 |---|---|---|

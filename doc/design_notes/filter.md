@@ -1,15 +1,15 @@
 # Filter top level
 
-The top level, `spice/wimtrimfilter.spice`, is written by `design/bank_solver.py`. It joins two `cfoa_core` instances, the R1, Rq and Rb banks, C1 with its series lead resistor Rs1, C2, `out_buf`, `bias` (with IB3 for out_buf) and `vcm_gen`. The resonator runs at an internal gain of about 2. `out_buf` drives OUT from O1 outside the loop, so the 2 pF pin load never sits on a loop node.
+The top level, `spice/wimtrimfilter.spice`, is written by `design/bank_solver.py`. It joins two `cfoa_core` instances, the R1, Rq and Rb banks, C1 with its series lead resistor Rs1, C2, `out_buf`, `bias` (with IB3 for out_buf and IB4 for vcm_gen) and `vcm_gen`. The resonator runs at an internal gain of about 2. `out_buf` drives OUT from O1 outside the loop, so the 2 pF pin load never sits on a loop node.
 
 | Element | Value at code 8 | Reason |
 |---|---|---|
 | R1 | two trim_series banks in parallel, 700 ohm | switches at IN, away from X1 |
 | Rq | one trim_series bank, 1400 ohm, and a fixed rppd of 50 ohm at X1 | matched to R1, so G holds over the code |
 | Rb | trim_shunt, 450 ohm | switches at X2 |
-| C1 | cap_cmim, about 4.5 pF | Q of 5 at code 8 on the extracted core |
-| Rs1 | rppd of about 170 ohm between C1 and VSS | phase lead that grows with frequency, as the cores' lag does |
-| C2 | cap_cmim, about 0.6 pF | f0 of 70 MHz at code 8 |
+| C1 | cap_cmim, 4.05 pF | Q of 5 at code 8 on the extracted core |
+| Rs1 | rppd of 143 ohm between C1 and VSS | phase lead that grows with frequency, as the cores' lag does |
+| C2 | cap_cmim, 0.60 pF | f0 at the trim aim (71.0 MHz) at code 8 |
 
 The exact values are in `design/bank_solution.json`. There is no capacitor across Rb.
 
@@ -33,7 +33,21 @@ The committed top is the last line. The Rs1 arrangement was kept over Rs2 becaus
 
 ### Runs of the committed top
 
-All runs on 2026-12-23 with `signoff sim signoff/wimtrimfilter.toml BENCH --corner C`, on the extracted core.
+All figures are from `signoff run signoff/wimtrimfilter.toml` on 2026-12-23, on the extracted core, with every bias output servo-scaled, vcm_gen at 20 uA into 67 kohm and the trim aim at 71.0 MHz.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| startup, settle_us of U1 and U2 | 1.33, 1.43 | 1.53, 1.60 | 1.16, 1.27 |
+| comp_loop, pm_deg of U1 and U2 | 60.2, 71.7 | 61.3, 73.5 | 60.6, 77.4 |
+| trim, mid-code f0 and code | 71.00 MHz, 8 | 59.47 MHz, 14 | 85.09 MHz, 2 |
+| trim, f0_err_pct over -20/85 C and 3.0/3.6 V | 1.11 to 3.37 | 1.41 to 4.92 | 1.19 to 2.97 |
+| trim, gain_db over the same | -2.10 to +0.55 | +2.79 to +6.25 | -3.29 to +0.89 |
+| trim_range, low, high, step | -20.91 %, +22.06 %, 3.24 % | -20.31 %, +21.72 %, 3.14 % | -20.45 %, +20.56 %, 3.17 % |
+| noise_nv at -20 and 85 C | 29.8, 36.0 | 19.6, 26.0 | 35.2, 43.4 |
+
+C1 is 4.05 pF, C2 0.60 pF and Rs1 143 ohm (`python3 design/bank_solver.py --transistor --extracted build/extracted/cfoa_core.spice --mid-only --lead rs1 --write`, 2026-12-23). Power is 14.00 mW and the offset sigmas are 3.50 mV (U1) and 2.52 mV (U2).
+
+The runs below describe the top before the bias and VCM change.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -44,9 +58,34 @@ All runs on 2026-12-23 with `signoff sim signoff/wimtrimfilter.toml BENCH --corn
 | trim_range, low, high, step | -21.27 %, +22.53 %, 3.28 % | not run | not run |
 | noise_nv at 27 and 85 C | 31.5, 36.6 | not run | not run |
 
-f0 after trim misses at 85 C and 3.0 V at every corner. f0 moves about 4 to 6 % between 3.0 and 3.6 V, against the 0.7 % of the budget, so the cores' supply sensitivity now dominates the row.
+In those runs f0 after trim missed at 85 C and 3.0 V at every corner, because f0 moved about 4 to 6 % between 3.0 and 3.6 V (see Attempts at the f0 drift after trim).
 
 The output stage was then given twice the level-shifter current (doc/design_notes/cfoa.md), which cut the extracted lag from -24.4 to -18.9 deg at tt. C1, C2 and Rs1 were solved again (`python3 design/bank_solver.py --transistor --extracted build/extracted/cfoa_core.spice --mid-only --lead rs1 --write`, 2026-12-23): Rs1 124 ohm, C1 4.23 pF, C2 0.60 pF, with Q 4.0 to 7.2 over the codes at tt and a designed range of -21.1 to +22.3 % with a largest step of 3.28 %.
+
+### Attempts at the f0 drift after trim
+
+The filter is trimmed at 27 C and 3.3 V and must then hold f0 within 5 % over -20 to 85 C and 3.0 to 3.6 V. On the extracted core, with the bias outputs half servo-scaled and VCM at 0.45 VDD, f0 at tt fell 8.0 % at 85 C and 3.0 V and rose 4.5 % at -20 C and 3.6 V. The design bench `design/cfoa_ac.sp` with two bias cells in place of its ideal sources (scratch copies, 2026-12-23, extracted core) split that drift as follows. From 3.0 to 3.6 V the X follower current rose 8 % (Rn fell 4.4 %) because the steering and the level-shifter sinks moved with VCM, and the product of the six loop gains rose 8 %. From 27 to 85 C the Z mirror gains fell about 2 % each and U1's Vx/Vy 1.3 %, so the product fell 7 %, while rppd added 1 % and Cz 0.3 %.
+
+`python3 design/drift_scan.py --corner C --code N --extracted build/extracted/cfoa_core.spice` gives f0 at one code at the five conditions of the trim bench, which is the same as the trim bench when the code is the one the trim picks. The first seven lines were run with the same sweep in scratch copies of the tree on 2026-12-23, extracted core. The drift is given from f0 at 27 C and 3.3 V, at -20 C and 3.0 V, -20 C and 3.6 V, 85 C and 3.0 V, 85 C and 3.6 V.
+
+| Change | Corner, code | Drift (%) | Worst f0 error after trim |
+|---|---|---|---|
+| none (half servo, VCM 0.45 VDD) | tt, 8 | -0.71, +4.46, -8.03, -1.75 | 8.37 % (ss_cold, `signoff run`) |
+| VCM held at 1.35 V by an ideal source | tt, 8 | +0.17, +2.98, -7.21, -2.67 | not run |
+| every bias output follows the servo in full | tt, 8 | -3.35, +1.62, -6.08, +0.98 | not run |
+| both, VCM 1.35 V | tt, 8 | -2.48, +0.22, -5.25, +0.07 | not run |
+| both, VCM 1.42 V | tt, 8 | -2.71, +0.49, -6.25, +0.24 | not run |
+| both, VCM 1.28 V | tt, 8; ss_cold, 14; ff_hot, 2 | -2.36, -0.03, -4.61, -0.10; -3.82, -0.79, -4.26, +0.93; -1.34, +0.58, -5.23, -0.87 | not run |
+| both, with a first cut of the new vcm_gen (10 uA into 128 kohm) | tt, 8; ss_cold, 14; ff_hot, 2 | -2.26, +0.06, -4.54, -0.12; -3.83, -0.05, -5.22, +1.13; -1.00, +0.67, -5.24, -1.49 | not run |
+| the same, C1 and C2 scaled for 71.5 MHz at code 8, trim aim 71.5 MHz | `signoff sim ... trim --corner C` | tt 2.88 %, ff_hot 2.91 % | 5.89 % (ss_cold, code 15, gain +11 to +22 dB) |
+| vcm_gen at 20 uA from IREF into 64 kohm, trim aim 71.0 MHz, C1, C2 and Rs1 solved again, ratio table regenerated | `signoff run`, 2026-12-23 | tt 3.03 %, ss_cold 3.80 %, ff_hot 2.80 % | 3.80 % (ss_cold, 85 C, 3.0 V), but trim_high 19.17 % at ff_hot, where VCM is 1.14 V |
+| the same with an ideal 1.255 V in place of vcm_gen | `signoff sim ... trim_range --corner ff_hot`, scratch copy | trim_high 21.47 % at ff_hot | not run |
+| IB4 half from IREF and half from the servo, so VCM holds over the rppd corners but rises 60 to 150 mV at 85 C, C1, C2 and Rs1 solved again, ratio table regenerated | `signoff run`, 2026-12-23 | tt 3.4 %, ff_hot 2.9 % | 6.28 % (ss_cold, 85 C, 3.6 V, VCM 1.39 V), and trim_low and trim_high missed at ss_cold |
+| IB4 from IREF alone into 67 kohm, so VCM is 1.31 V at tt, 1.20 V at ff_hot and 1.43 V at ss_cold, C1, C2 and Rs1 solved again, ratio table regenerated | `signoff run`, 2026-12-23 | tt 3.37 %, ss_cold 4.92 %, ff_hot 2.97 % | 4.92 % (ss_cold, 85 C, 3.0 V) |
+
+The committed top is the last line, which meets the row with 0.08 % to spare at ss_cold. The VCM tied to VSS takes the supply out of the cores' NMOS half and halves the drift over supply. The full servo raises the cores' current at 85 C and makes f0 nearly flat over temperature at 3.6 V. What is left is one-sided, f0 falling 4 to 5 % at 85 C and 3.0 V, where the level-shifter and steering sinks are within 20 mV of triode. A lower VCM helped that case and a higher one hurt it. The trim therefore aims at 71.0 MHz, 1.4 % above 70 MHz (doc/design_notes/trim.md). An aim of 71.5 MHz centres the drift better but sends ss_cold to code 15, where its Q runs away.
+
+The full servo costs peak gain. The Q now moves more over temperature and supply. At 85 C and 3.0 V the pin gain falls to -2.1 dB at tt and -3.3 dB at ff_hot, against -1.0 and -1.3 dB before, and ss_cold reads up to +6.2 dB against +5.4 dB (see Runs of the committed top).
 
 ### Attempts at the noise row
 
@@ -60,6 +99,21 @@ G = 3 takes about 13 % off, because the Q-group is divided by G, but the row sti
 ### Two-tone distortion
 
 The im3 bench gives no value on the committed top: at tt it reaches only -15 to -18 dBc and never brings the output tones to 100 mVpp. A copy of its deck at tt, 85 C and code 8 (source tones of 174 mVpp at 66 and 68 MHz, internal nodes saved, 2026-12-23) shows why. With 164 mVpp at OUT, O2 swings 0.92 Vpp and X1 only 0.34 Vpp, so 0.60 Vpp stands between Y and X of U1. X1 is the summing node of R1 and Rq, and with Rn near 320 ohm against R1 of 700 ohm it follows Y1 with a gain of about 0.58. U1's X current then peaks near 0.9 mA against about 0.19 mA of quiescent current in each follower, so the translinear pair runs deep in class AB, where its Rn is far from constant. The row needs Rn well below R1 at this current (or a smaller internal swing), which the noise budget's low quiescent current does not allow. It is listed in signoff/pending.
+
+### Attempts at the two-tone row
+
+Each attempt is the im3 bench (`wimtrimfilter/im3_bench.py` through `local_run` and `run_bench`) at tt, 3.3 V and 85 C, trimmed at 27 C, in a scratch copy of the tree on 2026-12-23, before the bias and VCM change above. The bench stops when the tones stay outside 100 mVpp plus or minus 5 % after its one resize, so the table gives the tones reached and the lower and upper products of its last transient. The schematic attempts are compared with the committed cells on a top solved on the schematic core.
+
+| Attempt | View | Tones (mVpp) | Products (dBc) | Cost |
+|---|---|---|---|---|
+| committed top | extracted | 86.9, 88.2 | -14.7, -16.6 | noise 32.7 nV/rtHz at 27 C |
+| 1: G = 1 (one R1 bank, out_buf without its divider), C1, C2 and Rs1 solved again | extracted | 98.9, 98.7 | -23.3, -24.0 (im3_dbc -23.3) | noise 47.9 nV/rtHz, Q 3.6 to 10.4 over the codes, largest step 3.63 % |
+| committed cells, top solved on the schematic core | schematic | 88.1, 89.3 | -14.7, -16.7 | noise 33.1 nV/rtHz, 14.75 mW |
+| 2: output stage at 2.3 times the current (Ro 187 to 94 ohm, U1's O/Z 0.575 to 0.684), top solved again | schematic | 90.9, 91.7 | -15.0, -16.6 | +3.4 mW |
+| 3: X buffer, replica and Z mirrors at 1.43 times the current (Rn 315 to 192 ohm), top solved again | schematic | 94.3, 94.6 | -16.8, -18.5 | +3.0 mW, iz 11.1 to 14.7 pA/rtHz, noise 36.6 nV/rtHz, largest step 4.18 % |
+| 1 and 3 together, no Rs1 (the solve did not converge) | schematic | 98.0, 95.7 | -30.5, -30.9 (im3_dbc -30.5) | noise 53.8 nV/rtHz, largest step 5.37 % |
+
+The output stage is not what limits the row. The products follow the internal swing at U1's X input, as the analysis above predicts: halving G gains 9 dB, a faster X buffer 2 dB, both together 15 dB, and each step costs noise and trim step. The best figure on the extracted core, -23.3 dBc, is 17 dB short of the specification's -40 dBc. After these three attempts the row is out of reach of this topology at the noise row's impedance level, and it stays in signoff/pending.
 
 ## out_buf
 
