@@ -18,10 +18,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--code", type=int, default=8)
+    parser.add_argument("--extracted", help="extracted netlist of the drawn cfoa_core")
     args = parser.parse_args()
     supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[args.corner]
     temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[args.corner]
-    run = local_run(ROOT / "build" / NAME / args.corner, args.corner, supply, temp)
+    run = local_run(ROOT / "build" / NAME / args.corner, args.corner, supply, temp, extracted=args.extracted)
 
     # signal sweep, then the same sweep with the ripple on VDD alone
     body = fixture(args.code).replace("vsupply vdd 0 {vdd}", "vsupply vdd 0 dc {vdd} ac 0")

@@ -292,5 +292,27 @@ changed the design or its benches.
        direction of the MOS corner. This reverses F11's fix for a lead of
        this size.
      - trim and trim_range at every corner; bank_solver.py --check
-     - open: peak gain after trim -1.3 to +5.4 dB, high at ss_cold
+     - open: peak gain after trim -3.3 to +6.2 dB, high at ss_cold
        (peak_gain)
+   * - D6
+     - After trim at 27 C and 3.3 V, f0 fell 8 % at 85 C and 3.0 V and rose
+       4.5 % at -20 C and 3.6 V on the extracted core. VCM at 0.45 VDD moved
+       the cores' level-shifter sinks and steering with the supply, and a
+       bias that followed the gm servo only by half let the Z mirror gains
+       fall with temperature.
+     - serious
+     - vcm_gen tied to VSS (20 uA from IREF into 67 kohm), every core bias
+       servo-scaled in full, and the trim aimed at 71.0 MHz because the
+       drift that is left is one-sided.
+     - trim at every corner (f0_after_trim); design/drift_scan.py
+     - fixed: at most 4.92 % (ss_cold, 85 C, 3.0 V); the peak gain moved
+       to -3.3 dB at 85 C and 3.0 V
+   * - D7
+     - With vcm_gen fed from IREF alone into 64 kohm, VCM followed the rppd
+       corner down to 1.14 V at ff_hot, where the level-shifter sinks leave
+       saturation, and the trim range's high end fell to 19.2 %.
+     - moderate
+     - VCM set 4 % higher (67 kohm). A servo-fed half of IB4 held VCM over
+       the rppd corners but raised it at 85 C and broke ss_cold.
+     - trim_range at every corner
+     - fixed: trim_high 20.56 % at ff_hot

@@ -2,9 +2,9 @@
 
 ## Bias mirrors and gm servo
 
-The bias cell sinks one current for each CFOA core (IB1, IB2), one for out_buf (IB3) and one for vcm_gen (IB4). IB1 to IB3 are each the sum of two cascoded 10 uA copies of the gm servo's current at tt, so they move with it. IB3 is built the same way, because the output resistance of out_buf sits in series with its rppd divider. IB4 is 10 uA from IREF and 10 uA from the servo. The servo's current falls as rppd rises, so the half split holds VCM (IB4 times an rppd) over the rppd corners to first order.
+The bias cell sinks one current for each CFOA core (IB1, IB2), one for out_buf (IB3) and one for vcm_gen (IB4). IB1 to IB3 are each the sum of two cascoded 10 uA copies of the gm servo's current at tt, so they move with it. IB3 is built the same way, because the output resistance of out_buf sits in series with its rppd divider. IB4 is a fixed 20 uA copy of IREF, because VCM must not follow the servo over temperature.
 
-The servo is a constant-gm loop in the manner of a beta multiplier, built from a replica of the CFOA's X follower pair. Each of its two branches holds an NMOS diode (MRN1, MRN2) under a PMOS diode in its own well (MRP1, MRP2), so the stack voltage is Vgs + Vsg of the pair and neither device has body effect. The second branch is `branch_ratio` times wider and carries the rppd RG in series. The amplifier MA, MB, MLA and MLB drives the common gate of the PMOS sources MP1 and MP2 until both stacks reach the same voltage at equal currents. The small-signal resistance of the replica pair, 1/(gm_n + gm_p), is then a fixed fraction of RG at every corner and temperature. MP3 copies 7/8 of the branch current into the output mirror (MCS, MOS), whose half-size copies MC1 to MC3, MO1 to MO3, MCR1 to MCR3 and MOR1 to MOR3 give the outputs. MC4 and MO4 give IB4's servo half, and MCR4 and MOR4 its fixed half from the IREF diodes MCI and MI.
+The servo is a constant-gm loop in the manner of a beta multiplier, built from a replica of the CFOA's X follower pair. Each of its two branches holds an NMOS diode (MRN1, MRN2) under a PMOS diode in its own well (MRP1, MRP2), so the stack voltage is Vgs + Vsg of the pair and neither device has body effect. The second branch is `branch_ratio` times wider and carries the rppd RG in series. The amplifier MA, MB, MLA and MLB drives the common gate of the PMOS sources MP1 and MP2 until both stacks reach the same voltage at equal currents. The small-signal resistance of the replica pair, 1/(gm_n + gm_p), is then a fixed fraction of RG at every corner and temperature. MP3 copies 7/8 of the branch current into the output mirror (MCS, MOS), whose half-size copies MC1 to MC3, MO1 to MO3, MCR1 to MCR3 and MOR1 to MOR3 give the outputs. MCR4 and MOR4 copy the IREF diodes MCI and MI into IB4.
 
 The replica is one finger of each X follower of `cfoa` (MXN, 48/0.45 um in 8 fingers, and MXP, 40/0.45 um in 8 fingers), so it has their length and finger width. At tt it carries 22.9 uA, which is the density of the 183 uA that the followers carry with 20 uA at IB. One parameter line in the schematic sets both ratios:
 
@@ -23,7 +23,7 @@ The 20 uA that the bench sources into IREF also sets the servo amplifier's tail 
 | IREF | input | 20 uA sourced by the bench, pin at two gate-source voltages above VSS |
 | IB1, IB2 | output | one core each, 20 uA at tt, servo-scaled |
 | IB3 | output | out_buf, 20 uA at tt, servo-scaled |
-| IB4 | output | vcm_gen, 20 uA at tt, half servo-scaled |
+| IB4 | output | vcm_gen, 20 uA fixed copy of IREF |
 
 ### Loop and start-up
 
@@ -87,19 +87,23 @@ At 70 MHz the output as a current source (IB2 held at a fixed voltage against VS
 | With the placeholder replica (NMOS 2.7/0.45 um at 20 uA) and a `branch_ratio` of 4, the replica's resistance moved -4.7% against RG from -20 to 85 C at tt. | The follower pair runs away from square law at that density, and the beta-multiplier condition holds 1/gm only in square law. | A `branch_ratio` of 8, which left 1.5%. At the density of the class-AB cfoa's followers, ratios of 4 to 8 all gave +2.4 to +2.6% over temperature, and 8 was kept. |
 | With the full servo on each output, the class-AB cfoa's Rn moved +14% (ss_cold) and -8% (ff_hot) against rppd, worse than at a fixed IB. | The cfoa's translinear loop already moves the follower current with the corner, so the servo's correction came twice. | Half of each output came from the servo and half from IREF. |
 | With the half split, f0 on the extracted core fell 4.9 % from 27 to 85 C after trim. | The Z mirror gains and U1's Vx/Vy fall with temperature at a current that rises only half as much as the servo's. | Every output follows the servo in full, and the trim takes out the larger process spread of Rn. |
+| With vcm_gen fed from IREF into 64 kohm, trim_high fell to 19.2 % at ff_hot. | VCM followed the rppd bcs corner down to 1.14 V, where the cores' level-shifter sinks leave saturation at 85 C. | 67 kohm, so VCM is 1.20 V at ff_hot. |
+| With half of IB4 from the servo, ss_cold missed f0_after_trim (6.3 %) and both ends of the trim range. | The servo's current rises at 85 C, so VCM rose to 1.39 V at ss and 85 C. | IB4 is a fixed copy of IREF again. |
 | The output, held at a fixed voltage, moved by 10%/V of supply at 70 MHz. | The output mirror gate had 0.15 pF to VSS, and the cascode gate none, against the drain capacitance of MP3 to VDD. | CB is 1 pF and CBC 0.5 pF, which gives 1.1 to 1.6%/V. |
 
 ## Common-mode reference
 
-vcm_gen mirrors the 20 uA of IB4 through a PMOS pair (MPV1, MPV2, 32/4 um) into a 64 kohm rppd (RV) to VSS, so VCM is about 1.25 V at tt and hardly moves with the supply. A 2 pF cap_cmim (CD) decouples VCM to VSS and filters the resistor's noise above 1.2 MHz, and CPV holds the mirror's Vsg against supply ripple. Half of IB4 follows the servo, whose current falls as rppd rises, so the rppd corner cancels in VCM to first order. The servo's rise with temperature remains, and VCM is about 60 mV higher at 85 C than at 27 C.
+vcm_gen mirrors the fixed 20 uA of IB4 through a PMOS pair (MPV1, MPV2, 32/4 um) into a 67 kohm rppd (RV) to VSS, so VCM is about 1.31 V at tt and hardly moves with the supply. A 2 pF cap_cmim (CD) decouples VCM to VSS and filters the resistor's noise above 1.2 MHz, and CPV holds the mirror's Vsg against supply ripple. VCM follows the rppd corner by plus or minus 10 %, which the f0 trim takes out with the rest of the RC spread.
 
-The divider of the earlier revision (0.45 VDD from 20 rppd units) moved VCM by 0.27 V from 3.0 to 3.6 V. That moved every level-shifter source and sink of the cores, and with them the follower current and Rn, so f0 moved by 5 to 6 % over the supply after trim (doc/design_notes/filter.md, Attempts at the f0 drift after trim). A VCM tied to VSS puts the whole supply step on the PMOS side, which has the room for it above 3.0 V. A first cut fed vcm_gen from IREF alone, and VCM then followed rppd by plus or minus 10 %. At ff_hot it sat at 1.14 V, where the cores' level-shifter sinks leave saturation, and the trim range's high end fell to 19.2 %.
+The divider of the earlier revision (0.45 VDD from 20 rppd units) moved VCM by 0.27 V from 3.0 to 3.6 V. That moved every level-shifter source and sink of the cores, and with them the follower current and Rn, so f0 moved by 5 to 6 % over the supply after trim (doc/design_notes/filter.md, Attempts at the f0 drift after trim). A VCM tied to VSS puts the whole supply step on the PMOS side, which has the room for it above 3.0 V.
+
+The level was set between two limits. With 64 kohm (1.26 V at tt) VCM sat at 1.14 V at ff_hot, where the cores' level-shifter sinks leave saturation, and the trim range's high end fell to 19.2 % there. Feeding half of IB4 from the servo held VCM over the rppd corners but raised it 60 to 150 mV at 85 C, and ss_cold then missed the f0 drift and both ends of the trim range. 67 kohm gives 1.20 V at ff_hot and 1.43 V at ss_cold, and meets both rows.
 
 | Figure | tt, 27 C, 3.3 V | ss_cold, -20 C, 3.0 V | ff_hot, 85 C, 3.6 V | ss, 85 C, 3.0 V |
 |---|---|---|---|---|
-| VCM | 1.250 V | 1.232 V | 1.313 V | 1.394 V |
-| VCM change from 3.0 to 3.6 V | 3.3 mV | 2.8 mV | 5.2 mV | 6.5 mV |
-| Within 1 mV of final, from the start of a 0.2 us ramp of supply and IREF | 1.28 us | 1.50 us | 1.10 us | 1.55 us |
+| VCM | 1.314 V | 1.433 V | 1.197 V | 1.459 V |
+| VCM change from 3.0 to 3.6 V | 1.7 mV | 2.0 mV | 1.5 mV | 2.0 mV |
+| Within 1 mV of final, from the start of a 0.2 us ramp of supply and IREF | 1.27 us | 1.50 us | 1.06 us | 1.52 us |
 
 These come from `design/vcm_gen.sp` run by hand at each corner on 2026-12-23 (schematic, with the bias cell, 1 ns steps, 4 us long).
 

@@ -78,7 +78,7 @@ The filter is trimmed at 27 C and 3.3 V and must then hold f0 within 5 % over -2
 | both, VCM 1.28 V | tt, 8; ss_cold, 14; ff_hot, 2 | -2.36, -0.03, -4.61, -0.10; -3.82, -0.79, -4.26, +0.93; -1.34, +0.58, -5.23, -0.87 | not run |
 | both, with a first cut of the new vcm_gen (10 uA into 128 kohm) | tt, 8; ss_cold, 14; ff_hot, 2 | -2.26, +0.06, -4.54, -0.12; -3.83, -0.05, -5.22, +1.13; -1.00, +0.67, -5.24, -1.49 | not run |
 | the same, C1 and C2 scaled for 71.5 MHz at code 8, trim aim 71.5 MHz | `signoff sim ... trim --corner C` | tt 2.88 %, ff_hot 2.91 % | 5.89 % (ss_cold, code 15, gain +11 to +22 dB) |
-| vcm_gen at 20 uA from IREF into 64 kohm, trim aim 71.0 MHz, C1, C2 and Rs1 solved again, ratio table regenerated | `signoff run`, 2026-12-23 | tt 3.03 %, ss_cold 3.80 %, ff_hot 2.80 % | 3.80 % (ss_cold, 85 C, 3.0 V), but trim_high 19.17 % at ff_hot, where VCM is 1.14 V |
+| vcm_gen at 20 uA from IREF into 64 kohm (VCM 1.26 V at tt), trim aim 71.0 MHz, C1, C2 and Rs1 solved again, ratio table regenerated | `signoff run`, 2026-12-23 | tt 3.03 %, ss_cold 3.80 %, ff_hot 2.80 % | 3.80 % (ss_cold, 85 C, 3.0 V), but trim_high 19.17 % at ff_hot, where VCM is 1.14 V |
 | the same with an ideal 1.255 V in place of vcm_gen | `signoff sim ... trim_range --corner ff_hot`, scratch copy | trim_high 21.47 % at ff_hot | not run |
 | IB4 half from IREF and half from the servo, so VCM holds over the rppd corners but rises 60 to 150 mV at 85 C, C1, C2 and Rs1 solved again, ratio table regenerated | `signoff run`, 2026-12-23 | tt 3.4 %, ff_hot 2.9 % | 6.28 % (ss_cold, 85 C, 3.6 V, VCM 1.39 V), and trim_low and trim_high missed at ss_cold |
 | IB4 from IREF alone into 67 kohm, so VCM is 1.31 V at tt, 1.20 V at ff_hot and 1.43 V at ss_cold, C1, C2 and Rs1 solved again, ratio table regenerated | `signoff run`, 2026-12-23 | tt 3.37 %, ss_cold 4.92 %, ff_hot 2.97 % | 4.92 % (ss_cold, 85 C, 3.0 V) |
@@ -125,15 +125,16 @@ The output stage is not what limits the row. The products follow the internal sw
 
 ## Supply rejection
 
-`python3 design/supply_rejection.py --corner CORNER` (2026-12-23, schematic, code 8) gives the ripple from VDD to OUT at f0 against a pin gain at f0 of about -1.4 dB.
+`python3 design/supply_rejection.py --corner CORNER --extracted build/extracted/cfoa_core.spice` gives the ripple from VDD to OUT, VCM and O1 at f0 at code 8 on the extracted core (2026-12-23).
 
-| Corner | VDD to OUT | VDD to VCM | VDD to O1 |
-|---|---|---|---|
-| tt | -30.5 dB | -27.1 dB | -23.5 dB |
-| ss_cold | -30.2 dB | -26.6 dB | -20.8 dB |
-| ff_hot | -29.4 dB | -27.3 dB | -31.3 dB |
+| Corner | Pin gain at f0 | VDD to OUT | VDD to VCM | VDD to O1 |
+|---|---|---|---|---|
+| tt | -1.04 dB | -19.5 dB | -27.1 dB | -16.0 dB |
+| ss_cold | -2.88 dB | -20.5 dB | -27.1 dB | -16.5 dB |
+| ff_hot | +0.48 dB | -17.1 dB | -26.8 dB | -13.2 dB |
+| tt, top before the bias and VCM change | -1.29 dB | -24.0 dB | -24.9 dB | -22.9 dB |
 
-A second low-pass in vcm_gen (10 kohm into 4 pF) brought VCM to -45 dB but raised OUT to -21 to -24 dB at the three corners, because the VCM ripple had partly cancelled the ripple that the cores inject at O1. The change was dropped. The dominant path is the cores' own supply sensitivity.
+The supply now reaches OUT 4.5 dB more strongly at tt than before the change, although VCM is quieter. The cores inject the ripple at O1 themselves, and the VCM ripple of the divider had partly cancelled it. The same cancellation was seen on the schematic, where a second low-pass in the old vcm_gen (10 kohm into 4 pF) brought VCM to -45 dB but raised OUT from -30 to between -21 and -24 dB. The dominant path is the cores' own supply sensitivity, and no row limits it.
 
 ## Operating point
 
