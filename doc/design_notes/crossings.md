@@ -37,29 +37,33 @@ A figure is judged against every row of `signoff/wimtrimfilter.limits.toml` and 
 
 ## Findings
 
-The table at the end was written by `make crossings` on 2026-12-23 on the design with the re-solved top (lead rppd with C1) and the output stage at twice the level-shifter current. The whole target took 16.2 min on two job slots. 109 runs gave every figure, 11 missed a row and one failed. An earlier run on the top solved for the schematic core, where the filter oscillated at 10 of 11 crossings, is described in doc/design_review.rst (D1).
+The table at the end was written by `make crossings` on 2026-12-23 on the design with every bias output servo-scaled, vcm_gen tied to VSS (20 uA from IREF into 67 kohm) and the trim aimed at 71.0 MHz. The whole target took 19.5 min on two job slots. 108 runs gave every figure, 11 missed a row and two failed, so the target exits with an error. The design decks of cfoa and out_buf hold VCM at 1.28 V at every crossing, while vcm_gen gives 1.17 to 1.46 V over the crossings, so their headroom figures stand for the nominal level only.
+
+An earlier run on 2026-12-23, before the bias and VCM change, gave 109 figures, 11 misses and one failure (comp_loop at sf_hot). Its findings are summarised at the end of this section.
 
 ### Filter start-up on the extracted core
 
-The filter settles from the supply ramp at every crossing, in 0.72 to 1.93 us (sf is the slowest, at 1.49 us for U1 and 1.93 us for U2). The specification's 2 us holds everywhere, with little margin at sf.
+The filter settles from the supply ramp at every crossing, in 1.18 to 1.93 us (fs is the slowest, at 1.75 us for U1 and 1.93 us for U2). The specification's 2 us holds everywhere, with little margin at fs.
 
 ### Trim range
 
-The largest step misses the specification's 3 % at 10 of the 11 crossings (3.07 to 3.54 %), as it does at the three CI corners (signoff/pending, trim_step). The range itself holds at every crossing but two. ss_rcbcs_cold (slow devices with RC low, 3.0 V, -20 C) has its mid-code f0 at 77.2 MHz and reaches only -19.1 and +18.5 %, and ff_hot_3v0 reaches -19.97 %. Slow devices lag more and push f0 down, while RC low pushes it up, and the fixed Rn, Ro and layout capacitance compress the law where the banks sit low. The pin peak gain at code 15 reads 6 to 36 dB. At the high codes V(IN) collapses near f0, so this figure overstates the Q (doc/design_notes/filter.md).
+The largest step misses the specification's 3 % at 10 of the 11 crossings (3.10 to 3.57 %), as it does at the three CI corners (signoff/pending, trim_step). The range holds at every crossing but ss_rcbcs_cold (slow devices with RC low, 3.0 V, -20 C), which reaches only -18.0 and +14.3 %, against -19.1 and +18.5 % before the change. VCM there is 1.17 V, because IREF into an rppd follows the RC corner, while the headroom of the cores' level-shifter sinks follows the MOS corner, and slow devices at -20 C need a higher VCM. ff_hot_3v0, which missed the low end before, now reaches -20.1 and +20.1 %. The case stays in signoff/pending (crossings_trim_range).
 
 ### Offset loop
 
-comp_loop gives 58.1 to 86.2 deg of margin wherever it gives a figure. At sf_hot it stops with an error, because U1's loop gain never falls through 1 in the sweep. The loop has used up its steering range there. The idle headroom run shows the error amplifier's input MEA2A 41 mV into triode at sf_hot, and core_offset without mismatch gives +6.10 mV at sf_hot, against -0.11 mV at tt and -2.3 to +2.4 mV at the other skewed crossings. Slow NMOS followers with fast PMOS level shifters give an X - Y offset larger than the three steering copies cover at 85 C. The unity gain of U2 falls to 0.41 to 0.96 MHz at five crossings (sf, sf_cold, fs_cold, ff_rcwcs_hot and fs), below the 1 MHz that the plan sets, which is why the start-up at sf is the slowest. The case is listed in signoff/pending (crossings_offset_range).
+comp_loop gives 59.2 to 78.6 deg of margin wherever it gives a figure. At fs and fs_cold it stops with an error, because U1's loop gain never falls through 1 in the sweep, and core_offset without mismatch gives -22.0 mV at fs_cold against +2.1 mV at tt. The idle headroom run puts offset_comp's MML2 0.33 V into triode at fs_cold. Fast NMOS with slow PMOS at the lower VCM give an X - Y offset larger than the steering covers. sf_hot, where the loop ran out of range before the change, now gives 67.4 deg and -2.8 mV. The case stays in signoff/pending (crossings_offset_range).
 
 ### CFOA
 
-`cfoa_ac` runs on the schematic with ideal 20 uA sinks at IB. The in-loop lag sum moves from -9.47 deg at tt to -8.98 deg (sf_cold) and -11.95 deg (sf_hot), a spread of +0.5 and -2.5 deg against the plus or minus 0.9 deg that the phase budget allows. Rn/rppd runs from 0.131 (ff_rcwcs_hot) to 0.170 (ss_rcbcs_cold) against 0.145 at tt.
-
-In `cfoa_headroom` the weakest device at the idle case keeps 0.06 to 0.34 V except at sf_hot (see Offset loop). The steering devices MSN, MSP and MCSN and parts of offset_comp are below zero at every crossing, tt included, because the loop follows the DC shift of Y in this deck, so they do not show a signal-path limit.
+`cfoa_ac` runs on the schematic with ideal 20 uA sinks at IB and VCM at 1.28 V. The in-loop lag sum moves from -10.03 deg at tt to -8.73 deg (sf_cold) and -12.35 deg (fs_hot), a spread of +1.3 and -2.3 deg against the plus or minus 0.9 deg that the phase budget allows. Rn/rppd runs from 0.135 (ff_rcwcs_hot) to 0.175 (ss_rcbcs_cold) against 0.151 at tt.
 
 ### Bias, vcm_gen and out_buf
 
-These three work at every crossing. The gm servo keeps 80.0 to 81.5 deg of margin and starts within 0.33 to 0.37 us. vcm_gen holds VCM at 0.45 VDD and settles in 0.32 to 0.40 us. out_buf keeps a gain of -5.81 to -6.28 dB at 70 MHz and -33.6 to -34.3 dB from VDD to OUT. Its DC shift from IN to OUT moves from -136 mV (sf_hot) to +43 mV (fs_cold), which no row limits.
+These three work at every crossing. The gm servo keeps 80.0 to 81.5 deg of margin, starts within 0.35 to 0.40 us and gives 15.7 to 25.9 uA. vcm_gen gives 1.17 to 1.46 V, moves by at most 2.0 mV from 3.0 to 3.6 V and settles in 1.05 to 1.51 us. out_buf keeps a gain of -5.96 to -6.38 dB at 70 MHz and -34.0 to -34.8 dB from VDD to OUT. Its DC shift from IN to OUT moves from -101 mV (sf_hot) to +74 mV (fs_cold), which no row limits.
+
+### The run before the bias and VCM change
+
+With VCM at 0.45 VDD and half-servo bias outputs, comp_loop failed at sf_hot (U1's steering range used up, core_offset +6.1 mV), the trim range missed at ss_rcbcs_cold (-19.1/+18.5 %) and at ff_hot_3v0 (-19.97 %), and the start-up settled in 0.72 to 1.93 us.
 
 ## What was not run
 
@@ -69,7 +73,7 @@ The full-filter `offset` and `power` decks and the command benches (trim, noise,
 
 The rest of this note is `build/crossings/table.md` as `make crossings` wrote it on 2026-12-23, copied unchanged.
 
-Generated by `make crossings` in 16.2 min.
+Generated by `make crossings` in 19.5 min.
 
 | Crossing | Models, RC, supply, temperature |
 |---|---|
@@ -89,158 +93,158 @@ Generated by `make crossings` in 16.2 min.
 
 | Crossing | Figures | Result |
 |---|---|---|
-| tt | rn_over_rg 0.1579, ib_ua 19.92, dc_ppm_per_v 1055 | no row |
-| ff_hot_3v0 | rn_over_rg 0.161, ib_ua 22.91, dc_ppm_per_v 4993 | no row |
-| ss_cold_3v6 | rn_over_rg 0.1561, ib_ua 18.01, dc_ppm_per_v 552.3 | no row |
-| sf | rn_over_rg 0.159, ib_ua 19.84, dc_ppm_per_v 1139 | no row |
-| sf_cold | rn_over_rg 0.1575, ib_ua 18.9, dc_ppm_per_v 884.8 | no row |
-| sf_hot | rn_over_rg 0.1611, ib_ua 21.23, dc_ppm_per_v 1849 | no row |
-| fs | rn_over_rg 0.1569, ib_ua 20, dc_ppm_per_v 990.5 | no row |
-| fs_cold | rn_over_rg 0.1553, ib_ua 19.04, dc_ppm_per_v 791 | no row |
-| fs_hot | rn_over_rg 0.1592, ib_ua 21.42, dc_ppm_per_v 1468 | no row |
-| ss_rcbcs_cold | rn_over_rg 0.1576, ib_ua 20.87, dc_ppm_per_v 4694 | no row |
-| ff_rcwcs_hot | rn_over_rg 0.1589, ib_ua 19.51, dc_ppm_per_v 575.5 | no row |
+| tt | rn_over_rg 0.1579, ib_ua 19.73, dc_ppm_per_v 1963 | no row |
+| ff_hot_3v0 | rn_over_rg 0.161, ib_ua 25.94, dc_ppm_per_v 8687 | no row |
+| ss_cold_3v6 | rn_over_rg 0.1561, ib_ua 15.66, dc_ppm_per_v 1069 | no row |
+| sf | rn_over_rg 0.159, ib_ua 19.57, dc_ppm_per_v 2145 | no row |
+| sf_cold | rn_over_rg 0.1575, ib_ua 17.44, dc_ppm_per_v 1721 | no row |
+| sf_hot | rn_over_rg 0.1611, ib_ua 22.57, dc_ppm_per_v 3347 | no row |
+| fs | rn_over_rg 0.1569, ib_ua 19.9, dc_ppm_per_v 1821 | no row |
+| fs_cold | rn_over_rg 0.1553, ib_ua 17.73, dc_ppm_per_v 1495 | no row |
+| fs_hot | rn_over_rg 0.1592, ib_ua 22.95, dc_ppm_per_v 2603 | no row |
+| ss_rcbcs_cold | rn_over_rg 0.1576, ib_ua 21.38, dc_ppm_per_v 8965 | no row |
+| ff_rcwcs_hot | rn_over_rg 0.1589, ib_ua 19.13, dc_ppm_per_v 1017 | no row |
 
 ### bias: gm_servo (benches/gm_servo.sp, schematic)
 
 | Crossing | Figures | Result |
 |---|---|---|
-| tt | pm_deg 80.68, start_us 0.3522 / 0.3522 / 0.3522, ugf_mhz 7.809, ib_ua 19.92 | met |
-| ff_hot_3v0 | pm_deg 81.24, start_us 0.3316 / 0.3316 / 0.3316, ugf_mhz 7.343, ib_ua 22.91 | met |
-| ss_cold_3v6 | pm_deg 80.34, start_us 0.3724 / 0.3724 / 0.3724, ugf_mhz 8.04, ib_ua 18.01 | met |
-| sf | pm_deg 80.76, start_us 0.353 / 0.353 / 0.353, ugf_mhz 7.763, ib_ua 19.84 | met |
-| sf_cold | pm_deg 80.16, start_us 0.3474 / 0.3474 / 0.3474, ugf_mhz 8.599, ib_ua 18.9 | met |
-| sf_hot | pm_deg 81.49, start_us 0.3679 / 0.3679 / 0.3679, ugf_mhz 6.805, ib_ua 21.23 | met |
-| fs | pm_deg 80.61, start_us 0.3449 / 0.3449 / 0.3449, ugf_mhz 7.851, ib_ua 20 | met |
-| fs_cold | pm_deg 79.98, start_us 0.3322 / 0.3322 / 0.3322, ugf_mhz 8.705, ib_ua 19.04 | met |
-| fs_hot | pm_deg 81.36, start_us 0.3559 / 0.3559 / 0.3559, ugf_mhz 6.881, ib_ua 21.42 | met |
-| ss_rcbcs_cold | pm_deg 80.91, start_us 0.33 / 0.33 / 0.33, ugf_mhz 8.653, ib_ua 20.87 | met |
-| ff_rcwcs_hot | pm_deg 80.74, start_us 0.3694 / 0.3694 / 0.3694, ugf_mhz 6.862, ib_ua 19.51 | met |
+| tt | pm_deg 80.68, start_us 0.3708 / 0.3708 / 0.3708, ugf_mhz 7.81, ib_ua 19.73 | met |
+| ff_hot_3v0 | pm_deg 81.23, start_us 0.3456 / 0.3456 / 0.3456, ugf_mhz 7.343, ib_ua 25.94 | met |
+| ss_cold_3v6 | pm_deg 80.34, start_us 0.3986 / 0.3986 / 0.3986, ugf_mhz 8.04, ib_ua 15.66 | met |
+| sf | pm_deg 80.76, start_us 0.3758 / 0.3758 / 0.3758, ugf_mhz 7.763, ib_ua 19.57 | met |
+| sf_cold | pm_deg 80.16, start_us 0.3674 / 0.3674 / 0.3674, ugf_mhz 8.599, ib_ua 17.44 | met |
+| sf_hot | pm_deg 81.49, start_us 0.3864 / 0.3864 / 0.3864, ugf_mhz 6.805, ib_ua 22.57 | met |
+| fs | pm_deg 80.61, start_us 0.3632 / 0.3632 / 0.3632, ugf_mhz 7.852, ib_ua 19.9 | met |
+| fs_cold | pm_deg 79.97, start_us 0.3518 / 0.3518 / 0.3518, ugf_mhz 8.705, ib_ua 17.73 | met |
+| fs_hot | pm_deg 81.36, start_us 0.3778 / 0.3778 / 0.3778, ugf_mhz 6.882, ib_ua 22.95 | met |
+| ss_rcbcs_cold | pm_deg 80.91, start_us 0.3465 / 0.3465 / 0.3465, ugf_mhz 8.653, ib_ua 21.38 | met |
+| ff_rcwcs_hot | pm_deg 80.74, start_us 0.3936 / 0.3936 / 0.3936, ugf_mhz 6.862, ib_ua 19.13 | met |
 
 ### cfoa: cfoa_ac (design/cfoa_ac.sp, schematic)
 
 | Crossing | Figures | Result |
 |---|---|---|
-| tt | iq_x1_ua 182.9, lag_sum_deg -9.466, rn_re 314.5, ro_re 187.1, rn_rppd 0.1449, ro_rppd 0.08616, u1_izix_deg 0.7342, u2_izix_deg -3.985 | no row |
-| ff_hot_3v0 | iq_x1_ua 200, lag_sum_deg -10.19, rn_re 326.9, ro_re 187.5, rn_rppd 0.165, ro_rppd 0.09466, u1_izix_deg 0.5302, u2_izix_deg -4.023 | no row |
-| ss_cold_3v6 | iq_x1_ua 166.3, lag_sum_deg -9.079, rn_re 311.8, ro_re 191, rn_rppd 0.1319, ro_rppd 0.08075, u1_izix_deg 0.8355, u2_izix_deg -3.91 | no row |
-| sf | iq_x1_ua 174.6, lag_sum_deg -10.19, rn_re 324, ro_re 185.6, rn_rppd 0.1492, ro_rppd 0.0855, u1_izix_deg 0.3876, u2_izix_deg -4.16 | no row |
-| sf_cold | iq_x1_ua 167.6, lag_sum_deg -8.978, rn_re 304.4, ro_re 181.9, rn_rppd 0.1407, ro_rppd 0.08409, u1_izix_deg 0.6256, u2_izix_deg -3.974 | no row |
-| sf_hot | iq_x1_ua 177.5, lag_sum_deg -11.95, rn_re 352.2, ro_re 193.2, rn_rppd 0.1611, ro_rppd 0.08835, u1_izix_deg -0.002289, u2_izix_deg -4.405 | no row |
-| fs | iq_x1_ua 167.6, lag_sum_deg -10.6, rn_re 330.1, ro_re 188.4, rn_rppd 0.152, ro_rppd 0.08678, u1_izix_deg 0.8354, u2_izix_deg -4.021 | no row |
-| fs_cold | iq_x1_ua 145.2, lag_sum_deg -10.82, rn_re 328.9, ro_re 184.8, rn_rppd 0.152, ro_rppd 0.08544, u1_izix_deg 0.7506, u2_izix_deg -3.955 | no row |
-| fs_hot | iq_x1_ua 190.7, lag_sum_deg -11.08, rn_re 341.8, ro_re 195.8, rn_rppd 0.1563, ro_rppd 0.08957, u1_izix_deg 0.71, u2_izix_deg -4.154 | no row |
-| ss_rcbcs_cold | iq_x1_ua 148.3, lag_sum_deg -9.507, rn_re 334.2, ro_re 198.4, rn_rppd 0.1704, ro_rppd 0.1012, u1_izix_deg 0.9278, u2_izix_deg -4.117 | no row |
-| ff_rcwcs_hot | iq_x1_ua 212, lag_sum_deg -10.25, rn_re 313.8, ro_re 182.5, rn_rppd 0.1312, ro_rppd 0.07632, u1_izix_deg 0.364, u2_izix_deg -4.025 | no row |
+| tt | iq_x1_ua 170.5, lag_sum_deg -10.03, rn_re 326.8, ro_re 190.7, rn_rppd 0.1505, ro_rppd 0.08785, u1_izix_deg 0.7999, u2_izix_deg -4.047 | no row |
+| ff_hot_3v0 | iq_x1_ua 196.8, lag_sum_deg -10.3, rn_re 330.1, ro_re 188.7, rn_rppd 0.1666, ro_rppd 0.09527, u1_izix_deg 0.5907, u2_izix_deg -4.03 | no row |
+| ss_cold_3v6 | iq_x1_ua 141.6, lag_sum_deg -10.38, rn_re 340, ro_re 197.7, rn_rppd 0.1438, ro_rppd 0.08359, u1_izix_deg 0.8144, u2_izix_deg -4.072 | no row |
+| sf | iq_x1_ua 176.7, lag_sum_deg -9.643, rn_re 321.8, ro_re 189.6, rn_rppd 0.1482, ro_rppd 0.08732, u1_izix_deg 0.5954, u2_izix_deg -4.067 | no row |
+| sf_cold | iq_x1_ua 166.3, lag_sum_deg -8.728, rn_re 305.1, ro_re 185.7, rn_rppd 0.141, ro_rppd 0.08583, u1_izix_deg 0.7901, u2_izix_deg -3.929 | no row |
+| sf_hot | iq_x1_ua 184.7, lag_sum_deg -11.04, rn_re 350.9, ro_re 197.5, rn_rppd 0.1605, ro_rppd 0.09035, u1_izix_deg 0.2902, u2_izix_deg -4.243 | no row |
+| fs | iq_x1_ua 157.6, lag_sum_deg -11.97, rn_re 350.4, ro_re 191.8, rn_rppd 0.1614, ro_rppd 0.08836, u1_izix_deg 0.6149, u2_izix_deg -4.148 | no row |
+| fs_cold | iq_x1_ua 160.1, lag_sum_deg -11.08, rn_re 337, ro_re 188.2, rn_rppd 0.1558, ro_rppd 0.087, u1_izix_deg 0.7341, u2_izix_deg -3.952 | no row |
+| fs_hot | iq_x1_ua 171.7, lag_sum_deg -12.35, rn_re 362.8, ro_re 199.5, rn_rppd 0.166, ro_rppd 0.09123, u1_izix_deg 0.679, u2_izix_deg -4.304 | no row |
+| ss_rcbcs_cold | iq_x1_ua 141.5, lag_sum_deg -10.03, rn_re 343, ro_re 200.4, rn_rppd 0.1749, ro_rppd 0.1022, u1_izix_deg 0.8852, u2_izix_deg -4.203 | no row |
+| ff_rcwcs_hot | iq_x1_ua 202, lag_sum_deg -10.33, rn_re 322, ro_re 187, rn_rppd 0.1347, ro_rppd 0.07819, u1_izix_deg 0.5921, u2_izix_deg -3.893 | no row |
 
 ### cfoa: cfoa_headroom (design/cfoa_headroom.sp, schematic)
 
 | Crossing | Figures | Result |
 |---|---|---|
-| tt | idle_margin_v 0.264, idle_weakest cfoa.XMNO, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMRP, cfoa.XMSN, cfoa.XMSP, offset_comp.XMEA2A, offset_comp.XMEA2B, offset_comp.XMML2, offset_comp.XMQT, x_minus_y_mv -113.4 to 242.5 | no row |
-| ff_hot_3v0 | idle_margin_v 0.14, idle_weakest cfoa.XMNO, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMCSP, cfoa.XMNC, cfoa.XMNO, cfoa.XMPC, cfoa.XMPO, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, cfoa.XMSP, cfoa.XMXP, offset_comp.XMEA2A, offset_comp.XMEA2B, offset_comp.XMML2, offset_comp.XMQT, x_minus_y_mv -146.4 to 275.1 | no row |
-| ss_cold_3v6 | idle_margin_v 0.3413, idle_weakest cfoa.XMCSN, below_zero cfoa.XMCSN, cfoa.XMSN, x_minus_y_mv -100.0 to 229.8 | no row |
-| sf | idle_margin_v 0.229, idle_weakest cfoa.XMNO, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, cfoa.XMXP, offset_comp.XMEA2A, offset_comp.XMEA2B, offset_comp.XMQT, x_minus_y_mv -173.1 to 213.5 | no row |
-| sf_cold | idle_margin_v 0.2651, idle_weakest cfoa.XMNO, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMRP, cfoa.XMSN, offset_comp.XMDN, offset_comp.XMEA2A, offset_comp.XMEA2B, offset_comp.XMQT, x_minus_y_mv -152.5 to 210.5 | no row |
-| sf_hot | idle_margin_v -0.04132, idle_weakest offset_comp.XMEA2A, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMNC, cfoa.XMPC, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, cfoa.XMSP, cfoa.XMXP, offset_comp.XMEA2A, offset_comp.XMEA2B, offset_comp.XMQT, x_minus_y_mv -202.7 to 220.2 | no row |
-| fs | idle_margin_v 0.1908, idle_weakest cfoa.XMSN, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMSN, offset_comp.XMML2, x_minus_y_mv -98.2 to 294.4 | no row |
-| fs_cold | idle_margin_v 0.2018, idle_weakest cfoa.XMSN, below_zero cfoa.XMCSN, cfoa.XMSN, offset_comp.XMK1, offset_comp.XMML2, x_minus_y_mv -94.4 to 304.2 | no row |
-| fs_hot | idle_margin_v 0.1897, idle_weakest cfoa.XMSN, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMNC, cfoa.XMPC, cfoa.XMPO, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, cfoa.XMSP, offset_comp.XMML2, offset_comp.XMQT, x_minus_y_mv -109.3 to 285.3 | no row |
-| ss_rcbcs_cold | idle_margin_v 0.06049, idle_weakest cfoa.XMSN, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMCSP, cfoa.XMNC, cfoa.XMPC, cfoa.XMRP, cfoa.XMSN, cfoa.XMSP, cfoa.XMXP, offset_comp.XMDN, offset_comp.XMEA2A, offset_comp.XMEA2B, offset_comp.XMML2, offset_comp.XMQT, x_minus_y_mv -154.1 to 365.9 | no row |
-| ff_rcwcs_hot | idle_margin_v 0.2465, idle_weakest cfoa.XMNO, below_zero offset_comp.XMEA2A, offset_comp.XMEA2B, x_minus_y_mv -126.9 to 181.2 | no row |
+| tt | idle_margin_v 0.03694, idle_weakest cfoa.XMSN, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMNC, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, cfoa.XMXP, offset_comp.XMEA1A, offset_comp.XMEA1B, offset_comp.XMML2, x_minus_y_mv -97.3 to 359.9 | no row |
+| ff_hot_3v0 | idle_margin_v 0.1201, idle_weakest cfoa.XMSN, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMNC, cfoa.XMNO, cfoa.XMPC, cfoa.XMPO, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, cfoa.XMSP, cfoa.XMXP, offset_comp.XMEA1A, offset_comp.XMEA1B, offset_comp.XMEA2A, offset_comp.XMEA2B, offset_comp.XMML2, offset_comp.XMQT, x_minus_y_mv -121.2 to 319.1 | no row |
+| ss_cold_3v6 | idle_margin_v -0.02902, idle_weakest cfoa.XMSN, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMNC, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, offset_comp.XMEA1A, offset_comp.XMEA1B, offset_comp.XMML2, x_minus_y_mv -97.7 to 409.3 | no row |
+| sf | idle_margin_v 0.08182, idle_weakest cfoa.XMCSNO, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMNC, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, cfoa.XMXP, offset_comp.XMEA1A, offset_comp.XMEA1B, offset_comp.XMEA2A, offset_comp.XMEA2B, offset_comp.XMML2, x_minus_y_mv -130.0 to 325.3 | no row |
+| sf_cold | idle_margin_v 0.1068, idle_weakest cfoa.XMCSN, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMNC, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, cfoa.XMXP, offset_comp.XMEA2A, offset_comp.XMEA2B, offset_comp.XMML2, x_minus_y_mv -112.0 to 318.7 | no row |
+| sf_hot | idle_margin_v 0.0489, idle_weakest cfoa.XMCSNO, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMNC, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, cfoa.XMXP, offset_comp.XMEA1A, offset_comp.XMEA1B, offset_comp.XMEA2A, offset_comp.XMEA2B, offset_comp.XMML2, x_minus_y_mv -156.9 to 338.9 | no row |
+| fs | idle_margin_v -0.1888, idle_weakest offset_comp.XMML2, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMNC, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, offset_comp.XMEA1A, offset_comp.XMEA1B, offset_comp.XMML2, x_minus_y_mv -97.1 to 401.0 | no row |
+| fs_cold | idle_margin_v -0.3291, idle_weakest offset_comp.XMML2, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMNC, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, offset_comp.XMK1, offset_comp.XMML2, x_minus_y_mv -92.0 to 402.4 | no row |
+| fs_hot | idle_margin_v -0.02534, idle_weakest cfoa.XMSN, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMNC, cfoa.XMPO, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, cfoa.XMXP, offset_comp.XMEA1A, offset_comp.XMEA1B, offset_comp.XMML2, x_minus_y_mv -106.9 to 402.0 | no row |
+| ss_rcbcs_cold | idle_margin_v -0.01537, idle_weakest cfoa.XMSN, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMCSP, cfoa.XMNC, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, cfoa.XMSP, cfoa.XMXP, offset_comp.XMDN, offset_comp.XMEA2A, offset_comp.XMEA2B, offset_comp.XMML2, offset_comp.XMQT, x_minus_y_mv -119.0 to 415.7 | no row |
+| ff_rcwcs_hot | idle_margin_v 0.07107, idle_weakest cfoa.XMSNC, below_zero cfoa.XMCSN, cfoa.XMCSNO, cfoa.XMNC, cfoa.XMRP, cfoa.XMSN, cfoa.XMSNC, cfoa.XMXP, offset_comp.XMEA1A, offset_comp.XMEA1B, offset_comp.XMML2, x_minus_y_mv -99.4 to 310.8 | no row |
 
 ### filter: startup (benches/startup.sp, extracted)
 
 | Crossing | Figures | Result |
 |---|---|---|
-| tt | settle_us 1.164 / 1.249 | met |
-| ff_hot_3v0 | settle_us 1.062 / 1.155 | met |
-| ss_cold_3v6 | settle_us 1.293 / 1.377 | met |
-| sf | settle_us 1.494 / 1.925 | met |
-| sf_cold | settle_us 1.364 / 1.573 | met |
-| sf_hot | settle_us 0.7936 / 0.7174 | met |
-| fs | settle_us 1.233 / 1.324 | met |
-| fs_cold | settle_us 1.297 / 1.388 | met |
-| fs_hot | settle_us 1.248 / 1.349 | met |
-| ss_rcbcs_cold | settle_us 1.016 / 1.096 | met |
-| ff_rcwcs_hot | settle_us 1.366 / 1.485 | met |
+| tt | settle_us 1.326 / 1.43 | met |
+| ff_hot_3v0 | settle_us 1.182 / 1.292 | met |
+| ss_cold_3v6 | settle_us 1.473 / 1.567 | met |
+| sf | settle_us 1.363 / 1.494 | met |
+| sf_cold | settle_us 1.338 / 1.462 | met |
+| sf_hot | settle_us 1.382 / 1.524 | met |
+| fs | settle_us 1.749 / 1.927 | met |
+| fs_cold | settle_us 1.206 / 1.189 | met |
+| fs_hot | settle_us 1.466 / 1.553 | met |
+| ss_rcbcs_cold | settle_us 1.214 / 1.372 | met |
+| ff_rcwcs_hot | settle_us 1.463 / 1.568 | met |
 
 ### filter: trim_range (benches/trim_range.sp, extracted)
 
 | Crossing | Figures | Result |
 |---|---|---|
-| tt | low_pct -21.13, high_pct 22.26, step_pct 3.278, gain0_db -3.613, gain8_db -0.0205, gain15_db 27.23, f0_mid_mhz 70.01 | missed (trim_step 3.278 > 3) |
-| ff_hot_3v0 | low_pct -19.97, high_pct 20.19, step_pct 3.066, gain0_db -2.889, gain8_db 2.506, gain15_db 12.27, f0_mid_mhz 76.65 | missed (trim_low -19.97 > -20; trim_step 3.066 > 3) |
-| ss_cold_3v6 | low_pct -21.86, high_pct 23.8, step_pct 3.432, gain0_db -5.142, gain8_db -3.04, gain15_db 6.209, f0_mid_mhz 61.67 | missed (trim_step 3.432 > 3) |
-| sf | low_pct -20.89, high_pct 21.68, step_pct 3.245, gain0_db -2.547, gain8_db 1.355, gain15_db 24.35, f0_mid_mhz 69.3 | missed (trim_step 3.245 > 3) |
-| sf_cold | low_pct -21.21, high_pct 22.16, step_pct 3.284, gain0_db -3.027, gain8_db 0.4486, gain15_db 31.75, f0_mid_mhz 70.99 | missed (trim_step 3.284 > 3) |
-| sf_hot | low_pct -20.25, high_pct 20.74, step_pct 3.152, gain0_db -2.297, gain8_db 2.041, gain15_db 19.52, f0_mid_mhz 66.5 | missed (trim_step 3.152 > 3) |
-| fs | low_pct -20.8, high_pct 21.49, step_pct 3.218, gain0_db -2.72, gain8_db 1.587, gain15_db 19.03, f0_mid_mhz 68.79 | missed (trim_step 3.218 > 3) |
-| fs_cold | low_pct -20.77, high_pct 21.23, step_pct 3.195, gain0_db -2.048, gain8_db 2.314, gain15_db 16.76, f0_mid_mhz 69.47 | missed (trim_step 3.195 > 3) |
-| fs_hot | low_pct -20.63, high_pct 21.46, step_pct 3.213, gain0_db -3.563, gain8_db 0.4407, gain15_db 36.4, f0_mid_mhz 66.2 | missed (trim_step 3.213 > 3) |
-| ss_rcbcs_cold | low_pct -19.1, high_pct 18.49, step_pct 2.884, gain0_db -0.8112, gain8_db 6.177, gain15_db 7.553, f0_mid_mhz 77.24 | missed (trim_low -19.1 > -20; trim_high 18.49 < 20) |
-| ff_rcwcs_hot | low_pct -22.34, high_pct 25.03, step_pct 3.544, gain0_db -4.954, gain8_db -2.583, gain15_db 7.963, f0_mid_mhz 62.28 | missed (trim_step 3.544 > 3) |
+| tt | low_pct -20.91, high_pct 22.05, step_pct 3.236, gain0_db -3.673, gain8_db -0.02203, gain15_db 28.38, f0_mid_mhz 71 | missed (trim_step 3.236 > 3) |
+| ff_hot_3v0 | low_pct -20.1, high_pct 20.11, step_pct 3.096, gain0_db -4.543, gain8_db -0.3954, gain15_db 23.57, f0_mid_mhz 80.57 | missed (trim_step 3.096 > 3) |
+| ss_cold_3v6 | low_pct -21.03, high_pct 23.19, step_pct 3.287, gain0_db -4.68, gain8_db -1.973, gain15_db 11.64, f0_mid_mhz 59.43 | missed (trim_step 3.287 > 3) |
+| sf | low_pct -21.07, high_pct 22.28, step_pct 3.266, gain0_db -3.703, gain8_db -0.2505, gain15_db 23.23, f0_mid_mhz 70.91 | missed (trim_step 3.266 > 3) |
+| sf_cold | low_pct -20.91, high_pct 21.74, step_pct 3.226, gain0_db -3.688, gain8_db -0.3027, gain15_db 21.16, f0_mid_mhz 70.5 | missed (trim_step 3.226 > 3) |
+| sf_hot | low_pct -20.94, high_pct 22.36, step_pct 3.262, gain0_db -4.1, gain8_db -0.7335, gain15_db 18.37, f0_mid_mhz 69.62 | missed (trim_step 3.262 > 3) |
+| fs | low_pct -20.44, high_pct 20.81, step_pct 3.174, gain0_db -1.717, gain8_db 3.069, gain15_db 13.63, f0_mid_mhz 69.36 | missed (trim_step 3.174 > 3) |
+| fs_cold | low_pct -20.22, high_pct 20.29, step_pct 3.133, gain0_db -1.358, gain8_db 3.501, gain15_db 13.27, f0_mid_mhz 68.34 | missed (trim_step 3.133 > 3) |
+| fs_hot | low_pct -20.35, high_pct 21.23, step_pct 3.152, gain0_db -3.389, gain8_db 0.7269, gain15_db 28.05, f0_mid_mhz 69.21 | missed (trim_step 3.152 > 3) |
+| ss_rcbcs_cold | low_pct -18.02, high_pct 14.31, step_pct 2.755, gain0_db -1.283, gain8_db 4.611, gain15_db 23.16, f0_mid_mhz 76.1 | missed (trim_low -18.02 > -20; trim_high 14.31 < 20) |
+| ff_rcwcs_hot | low_pct -22.52, high_pct 26.15, step_pct 3.57, gain0_db -5.331, gain8_db -2.903, gain15_db 8.724, f0_mid_mhz 63.38 | missed (trim_step 3.57 > 3) |
 
 ### offset loop: comp_loop (benches/comp_loop.sp, extracted)
 
 | Crossing | Figures | Result |
 |---|---|---|
-| tt | pm_deg 61.47 / 73.37, ugf_mhz 1.73 / 1.132 | met |
-| ff_hot_3v0 | pm_deg 60.93 / 73.86, ugf_mhz 1.895 / 1.188 | met |
-| ss_cold_3v6 | pm_deg 61.57 / 73.08, ugf_mhz 1.6 / 1.068 | met |
-| sf | pm_deg 82.57 / 86.15, ugf_mhz 0.5912 / 0.405 | met |
-| sf_cold | pm_deg 76.89 / 81.43, ugf_mhz 0.9254 / 0.6515 | met |
-| sf_hot |  | FAILED: ngspice reported a failure on comp_loop.sp: Error: measure  ugf1  when(WHEN) : out of interval |
-| fs | pm_deg 65.12 / 74.44, ugf_mhz 1.407 / 0.9548 | met |
-| fs_cold | pm_deg 71.22 / 77.08, ugf_mhz 1.006 / 0.718 | met |
-| fs_hot | pm_deg 63.28 / 74.46, ugf_mhz 1.513 / 0.9811 | met |
-| ss_rcbcs_cold | pm_deg 58.09 / 71.72, ugf_mhz 2.154 / 1.37 | met |
-| ff_rcwcs_hot | pm_deg 68.01 / 76.71, ugf_mhz 1.215 / 0.822 | met |
+| tt | pm_deg 60.18 / 71.71, ugf_mhz 1.738 / 1.083 | met |
+| ff_hot_3v0 | pm_deg 59.21 / 73.23, ugf_mhz 1.988 / 1.107 | met |
+| ss_cold_3v6 | pm_deg 60.4 / 72.22, ugf_mhz 1.559 / 0.9912 | met |
+| sf | pm_deg 66.5 / 75.23, ugf_mhz 1.485 / 0.9242 | met |
+| sf_cold | pm_deg 65.27 / 74.28, ugf_mhz 1.573 / 0.994 | met |
+| sf_hot | pm_deg 67.41 / 76.32, ugf_mhz 1.41 / 0.8487 | met |
+| fs |  | FAILED: ngspice reported a failure on comp_loop.sp: Error: measure  ugf1  when(WHEN) : out of interval |
+| fs_cold |  | FAILED: ngspice reported a failure on comp_loop.sp: Error: measure  ugf1  when(WHEN) : out of interval |
+| fs_hot | pm_deg 73.98 / 78.58, ugf_mhz 1.055 / 0.7363 | met |
+| ss_rcbcs_cold | pm_deg 59.75 / 73.13, ugf_mhz 1.977 / 0.956 | met |
+| ff_rcwcs_hot | pm_deg 62.75 / 73.99, ugf_mhz 1.416 / 0.8701 | met |
 
 ### offset loop: core_offset (benches/core_offset.sp, extracted)
 
 | Crossing | Figures | Result |
 |---|---|---|
-| tt | vos_mv -0.105 | no row |
-| ff_hot_3v0 | vos_mv -1.338 | no row |
-| ss_cold_3v6 | vos_mv 0.09871 | no row |
-| sf | vos_mv -2.32 | no row |
-| sf_cold | vos_mv -1.783 | no row |
-| sf_hot | vos_mv 6.099 | no row |
-| fs | vos_mv 2.437 | no row |
-| fs_cold | vos_mv 2.106 | no row |
-| fs_hot | vos_mv 2.153 | no row |
-| ss_rcbcs_cold | vos_mv 1.922 | no row |
-| ff_rcwcs_hot | vos_mv -1.667 | no row |
+| tt | vos_mv 2.121 | no row |
+| ff_hot_3v0 | vos_mv -0.4616 | no row |
+| ss_cold_3v6 | vos_mv 4.219 | no row |
+| sf | vos_mv -1.158 | no row |
+| sf_cold | vos_mv -0.4922 | no row |
+| sf_hot | vos_mv -2.797 | no row |
+| fs | vos_mv -0.7797 | no row |
+| fs_cold | vos_mv -22.04 | no row |
+| fs_hot | vos_mv 5.108 | no row |
+| ss_rcbcs_cold | vos_mv 3.671 | no row |
+| ff_rcwcs_hot | vos_mv 0.2027 | no row |
 
 ### out_buf: out_buf (design/out_buf.sp, schematic)
 
 | Crossing | Figures | Result |
 |---|---|---|
-| tt | idd_ua 341.6, shift_mv -42.31, gain_db -5.995, phase_deg -24.96, vdd_to_out_db -34 | no row |
-| ff_hot_3v0 | idd_ua 367.3, shift_mv -56.01, gain_db -6.177, phase_deg -26.83, vdd_to_out_db -33.8 | no row |
-| ss_cold_3v6 | idd_ua 317.5, shift_mv -36.37, gain_db -5.875, phase_deg -23.82, vdd_to_out_db -34.08 | no row |
-| sf | idd_ua 343.8, shift_mv -106.4, gain_db -6.009, phase_deg -24.86, vdd_to_out_db -34.26 | no row |
-| sf_cold | idd_ua 325.6, shift_mv -86.07, gain_db -5.892, phase_deg -24.28, vdd_to_out_db -34.33 | no row |
-| sf_hot | idd_ua 363.8, shift_mv -135.6, gain_db -6.186, phase_deg -25.7, vdd_to_out_db -34.17 | no row |
-| fs | idd_ua 339.7, shift_mv 22.12, gain_db -5.982, phase_deg -25.07, vdd_to_out_db -33.73 | no row |
-| fs_cold | idd_ua 321.5, shift_mv 43.01, gain_db -5.869, phase_deg -24.49, vdd_to_out_db -33.83 | no row |
-| fs_hot | idd_ua 359.9, shift_mv -7.735, gain_db -6.15, phase_deg -25.91, vdd_to_out_db -33.62 | no row |
-| ss_rcbcs_cold | idd_ua 303, shift_mv -8.988, gain_db -6.284, phase_deg -26.52, vdd_to_out_db -33.82 | no row |
-| ff_rcwcs_hot | idd_ua 380.9, shift_mv -83.46, gain_db -5.809, phase_deg -24.26, vdd_to_out_db -33.76 | no row |
+| tt | idd_ua 333.8, shift_mv -9.536, gain_db -6.119, phase_deg -25.13, vdd_to_out_db -34.48 | no row |
+| ff_hot_3v0 | idd_ua 364.3, shift_mv -44.4, gain_db -6.226, phase_deg -26.9, vdd_to_out_db -34.03 | no row |
+| ss_cold_3v6 | idd_ua 305.8, shift_mv 16.98, gain_db -6.062, phase_deg -24.08, vdd_to_out_db -34.73 | no row |
+| sf | idd_ua 334.9, shift_mv -72.96, gain_db -6.158, phase_deg -25.05, vdd_to_out_db -34.71 | no row |
+| sf_cold | idd_ua 318, shift_mv -53.52, gain_db -6.01, phase_deg -24.44, vdd_to_out_db -34.76 | no row |
+| sf_hot | idd_ua 353.1, shift_mv -100.7, gain_db -6.379, phase_deg -25.92, vdd_to_out_db -34.63 | no row |
+| fs | idd_ua 332.6, shift_mv 54.27, gain_db -6.086, phase_deg -25.22, vdd_to_out_db -34.24 | no row |
+| fs_cold | idd_ua 315.2, shift_mv 74.39, gain_db -5.956, phase_deg -24.62, vdd_to_out_db -34.31 | no row |
+| fs_hot | idd_ua 351.6, shift_mv 25.61, gain_db -6.283, phase_deg -26.09, vdd_to_out_db -34.15 | no row |
+| ss_rcbcs_cold | idd_ua 299.8, shift_mv 2.752, gain_db -6.338, phase_deg -26.6, vdd_to_out_db -34.23 | no row |
+| ff_rcwcs_hot | idd_ua 369.5, shift_mv -30.29, gain_db -5.979, phase_deg -24.47, vdd_to_out_db -34.36 | no row |
 
 ### vcm_gen: vcm_gen (design/vcm_gen.sp, schematic)
 
 | Crossing | Figures | Result |
 |---|---|---|
-| tt | vcm_ratio 0.45, divider_ua 91.67, settle_us 0.3542 | no row |
-| ff_hot_3v0 | vcm_ratio 0.45, divider_ua 91.43, settle_us 0.3202 | no row |
-| ss_cold_3v6 | vcm_ratio 0.45, divider_ua 91.72, settle_us 0.3922 | no row |
-| sf | vcm_ratio 0.45, divider_ua 91.67, settle_us 0.3542 | no row |
-| sf_cold | vcm_ratio 0.45, divider_ua 92.14, settle_us 0.3532 | no row |
-| sf_hot | vcm_ratio 0.45, divider_ua 90.88, settle_us 0.3552 | no row |
-| fs | vcm_ratio 0.45, divider_ua 91.67, settle_us 0.3542 | no row |
-| fs_cold | vcm_ratio 0.45, divider_ua 92.14, settle_us 0.3532 | no row |
-| fs_hot | vcm_ratio 0.45, divider_ua 90.88, settle_us 0.3552 | no row |
-| ss_rcbcs_cold | vcm_ratio 0.45, divider_ua 92.65, settle_us 0.3182 | no row |
-| ff_rcwcs_hot | vcm_ratio 0.45, divider_ua 90.43, settle_us 0.3952 | no row |
+| tt | vcm_v 1.314, supply_ua 194.8, vcm_shift_mv 1.715, settle_us 1.267 | no row |
+| ff_hot_3v0 | vcm_v 1.196, supply_ua 234.7, vcm_shift_mv 1.478, settle_us 1.064 | no row |
+| ss_cold_3v6 | vcm_v 1.435, supply_ua 169, vcm_shift_mv 1.995, settle_us 1.495 | no row |
+| sf | vcm_v 1.314, supply_ua 193.9, vcm_shift_mv 1.709, settle_us 1.268 | no row |
+| sf_cold | vcm_v 1.305, supply_ua 180, vcm_shift_mv 1.7, settle_us 1.259 | no row |
+| sf_hot | vcm_v 1.329, supply_ua 213.3, vcm_shift_mv 1.734, settle_us 1.282 | no row |
+| fs | vcm_v 1.314, supply_ua 195.9, vcm_shift_mv 1.722, settle_us 1.267 | no row |
+| fs_cold | vcm_v 1.305, supply_ua 181.8, vcm_shift_mv 1.713, settle_us 1.258 | no row |
+| fs_hot | vcm_v 1.328, supply_ua 215.7, vcm_shift_mv 1.748, settle_us 1.281 | no row |
+| ss_rcbcs_cold | vcm_v 1.174, supply_ua 204.4, vcm_shift_mv 1.456, settle_us 1.054 | no row |
+| ff_rcwcs_hot | vcm_v 1.462, supply_ua 191.7, vcm_shift_mv 2.046, settle_us 1.511 | no row |
