@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from wimtrimfilter.bench import local_run, read_wrdata, response  # noqa: E402
+from wimtrimfilter.bench import CORNER_CONDITIONS, INPUT_DC, local_run, read_wrdata, response  # noqa: E402
 from wimtrimfilter.measure import half_power_q, peak  # noqa: E402
 from wimtrimfilter.trim import AIM_HZ  # noqa: E402
 
@@ -136,7 +136,7 @@ def deck(run, core, design, codes, real=False, kit=False):
         top_text(design, ideal=not kit),
         "vsupply vdd 0 {vdd}",
         "iref vdd iref 20u",
-        "vemf emf 0 dc 1.28 ac 1",
+        f"vemf emf 0 dc {INPUT_DC:g} ac 1",
         "rsource emf in 200",
         "cload out 0 2p",
         "xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter",
@@ -361,8 +361,7 @@ def top_text(design, ideal=False, probe=False):
 
 def corner_run(name, corner):
     """Run folder and conditions of one CI corner."""
-    supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[corner]
-    temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[corner]
+    supply, temp = CORNER_CONDITIONS[corner]
     return local_run(ROOT / "build" / "bank_solver" / name, corner, supply, temp)
 
 
@@ -485,7 +484,7 @@ def kick(run, design, code):
         top_text(design),
         "vsupply vdd 0 {vdd}",
         "iref vdd iref 20u",
-        "vemf emf 0 dc 1.28 pulse(1.28 1.33 20n 0.5n 0.5n 2n 1)",
+        f"vemf emf 0 dc {INPUT_DC:g} pulse({INPUT_DC:g} {INPUT_DC + 0.05:g} 20n 0.5n 0.5n 2n 1)",
         "rsource emf in 200",
         "cload out 0 2p",
         "xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter",

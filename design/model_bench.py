@@ -9,7 +9,7 @@ from pathlib import Path
 # run from a checkout without installing the package
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wimtrimfilter.bench import local_run  # noqa: E402
+from wimtrimfilter.bench import CORNER_CONDITIONS, local_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design"
@@ -23,8 +23,7 @@ def main():
     args = parser.parse_args()
 
     # conditions of the corner
-    supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[args.corner]
-    temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[args.corner]
+    supply, temp = CORNER_CONDITIONS[args.corner]
     name = Path(args.deck).stem
     run = local_run(ROOT / "build" / "model_bench" / f"{name}_{args.corner}", args.corner, supply, temp)
 

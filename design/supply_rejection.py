@@ -8,7 +8,7 @@ from pathlib import Path
 # run from a checkout without installing the package
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wimtrimfilter.bench import ROOT, fixture, local_run, read_wrdata, say, simulate, write_deck  # noqa: E402
+from wimtrimfilter.bench import CORNER_CONDITIONS, ROOT, fixture, local_run, read_wrdata, say, simulate, write_deck  # noqa: E402
 from wimtrimfilter.measure import peak  # noqa: E402
 
 NAME = "supply_rejection"
@@ -20,8 +20,7 @@ def main():
     parser.add_argument("--code", type=int, default=8)
     parser.add_argument("--extracted", help="extracted netlist of the drawn cfoa_core")
     args = parser.parse_args()
-    supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}[args.corner]
-    temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[args.corner]
+    supply, temp = CORNER_CONDITIONS[args.corner]
     run = local_run(ROOT / "build" / NAME / args.corner, args.corner, supply, temp, extracted=args.extracted)
 
     # signal sweep, then the same sweep with the ripple on VDD alone

@@ -28,7 +28,7 @@ FAILURE = re.compile(
     r"no such vector|can't find|cannot open|not found|transient op failed",
     re.IGNORECASE | re.MULTILINE)
 
-# source DC at the macro's common-mode level (vcm_gen, 1.28 V at tt)
+# source DC near the macro's common-mode level (vcm_gen gives about 1.31 V at tt)
 INPUT_DC = 1.28
 
 LEAF_CELLS = ("cfoa", "offset_comp", "trim_shunt", "trim_series", "bias", "vcm_gen", "out_buf")
@@ -38,6 +38,9 @@ CORNER_LIBS = {
     "ss_cold": ("mos_ss", "res_wcs", "cap_wcs"),
     "ff_hot": ("mos_ff", "res_bcs", "cap_bcs"),
 }
+
+# supply and temperature of each CI corner
+CORNER_CONDITIONS = {"tt": (3.3, 27.0), "ss_cold": (3.0, -20.0), "ff_hot": (3.6, 85.0)}
 
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
