@@ -532,7 +532,7 @@ def main():
     parser.add_argument("--lead-ff", type=float, default=None,
                         help="with --mid-only, the starting lead capacitor across Rb in fF")
     parser.add_argument("--lead", default="cc", choices=("cc", "rs1", "rs2"),
-                        help="with --mid-only, the lead that is solved with C1 and C2: the capacitor across Rb "
+                        help="with --mid-only, the phase lead that is solved with C1 and C2: the capacitor across Rb "
                              "or the rppd in series with C1 or C2")
     parser.add_argument("--set", type=assignment, action="append", default=[],
                         help="NAME=VALUE in SI units, a design value to start from (cc, rs1, rs2, c1, c2, r1_banks)")
@@ -588,7 +588,7 @@ def main():
         core = None
     say("solving the mid code")
     if core is None:
-        # the transistor loop lags more than its phase errors show, so the lead takes the pin gain
+        # the transistor loop lags more than its phase errors show, so the phase lead takes the pin gain
         lead = args.lead or "cc"
         design["rf"] = TRANSISTOR_RF_OHM
         if lead == "cc":

@@ -15,7 +15,7 @@ The exact values are in `design/bank_solution.json`. There is no capacitor acros
 
 ## Phase lead and stability
 
-The drawn core lags about 24 deg more around the loop at 70 MHz than an ideal integrator pair, and the lag grows with frequency like a delay. A capacitor across Rb gives a lead whose time constant is fixed after trim, so it is the same at every code, while the lag moves by about 8 deg over the trim range. With Cc = 4.2 pF the Q at tt ran from 2.3 at code 0 to 18 at code 15. An rppd in series with C1 gives a lead of about ωRs1C1, which follows the lag over the code. Its RC corner also moves the lead in the direction of the MOS corner (RC high with slow devices), so after trim it helps rather than spreads. Rs1 sits at the VSS end of C1 to keep its body capacitance off Z1.
+The drawn core lags about 24 deg more around the loop at 70 MHz than an ideal integrator pair, and the lag grows with frequency like a delay. A capacitor across Rb gives a phase lead whose time constant is fixed after trim, so it is the same at every code, while the lag moves by about 8 deg over the trim range. With Cc = 4.2 pF the Q at tt ran from 2.3 at code 0 to 18 at code 15. An rppd in series with C1 gives a lead of about ωRs1C1, which follows the lag over the code. Its RC corner also moves the lead in the direction of the MOS corner (RC high with slow devices), so after trim it helps rather than spreads. Rs1 sits at the VSS end of C1 to keep its body capacitance off Z1.
 
 Note that the pin peak gain can mislead. At high Q the pin voltage V(IN) collapses near f0 (|V(IN)/V(EMF)| fell to 0.014 at code 12 with Cc = 4.2 pF), so |V(OUT)/V(IN)| reads +35 dB for a loop that is stable with a Q near 9. The ringing after a 2 ns pulse on the source decayed by 0.6 every 20 ns in that case. `python3 design/bank_solver.py --transistor --extracted build/extracted/cfoa_core.spice --check --corner C --kick CODES` sweeps every code on the product's parts at a corner and measures that ringing, and the startup bench checks the mid code from the supply ramp.
 
@@ -29,7 +29,7 @@ Note that the pin peak gain can mislead. At high Q the pin voltage V(IN) collaps
 | Rs2 1447 ohm in series with C2, no Cc | `bank_solver.py --mid-only --lead rs2` at tt, 2026-12-23 | Q 4.0 to 7.2 over the codes at tt, the same as Rs1, with more noise at U1's input |
 | Rs1 168 ohm with C1, bit weights recalibrated, ratio table on the extracted core | `signoff sim signoff/wimtrimfilter.toml trim --corner C`, 2026-12-23 | peak_gain -0.80 to +0.96 dB (tt, code 8), -0.63 to +1.01 dB (ff_hot, code 2), +1.78 to +5.53 dB (ss_cold, code 14) |
 
-The committed top is the last line. The Rs1 arrangement was kept over Rs2 because its noise enters at O1 (about 1.7 nV/rtHz) rather than 4.9 nV/rtHz at U1's input, for the same tracking. Q still rises with the code at every corner, because the lag grows faster than the lead towards the high codes, where the untrimmed Rn and Ro take a larger share of the banks. ss_cold picks code 14, so its gain misses the row by up to 4 dB at 85 C and 3.6 V.
+The committed top is the last line. The Rs1 arrangement was kept over Rs2 because its noise enters at O1 (about 1.7 nV/rtHz) rather than 4.9 nV/rtHz at U1's input, for the same tracking. Q still rises with the code at every corner, because the lag grows faster than the phase lead towards the high codes, where the untrimmed Rn and Ro take a larger share of the banks. ss_cold picks code 14, so its gain misses the row by up to 4 dB at 85 C and 3.6 V.
 
 ### Runs of the committed top
 

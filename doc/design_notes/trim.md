@@ -1,6 +1,6 @@
 # Trim banks
 
-R1 (two trim_series in parallel), Rq (one trim_series) and Rb (trim_shunt) move together with the code. The series bank falls linearly in resistance and the shunt bank rises linearly in conductance, so their ratios agree only near code 8. `design/bank_solver.py` solves the law, writes both bank schematics, solves C1, C2, the Rq fixed part and the lead at code 8, and calibrates the bit weights of the series bank on the netlisted banks. Run it in one command:
+R1 (two trim_series in parallel), Rq (one trim_series) and Rb (trim_shunt) move together with the code. The series bank falls linearly in resistance and the shunt bank rises linearly in conductance, so their ratios agree only near code 8. `design/bank_solver.py` solves the law, writes both bank schematics, solves C1, C2, the Rq fixed part and the phase lead at code 8, and calibrates the bit weights of the series bank on the netlisted banks. Run it in one command:
 
 ```
 python3 design/bank_solver.py --transistor --start --core build/design/tt/cfoa_ac.log --write
