@@ -58,7 +58,7 @@ crossings: netlists build/cfoa_core.spice build/extracted/cfoa_core.spice
 
 # trimmed filter at the typical corner, and the response plot of every code
 run: netlists build/extracted/cfoa_core.spice
-	$(PYTHON) -m wimtrimfilter.run --extracted build/extracted/cfoa_core.spice
+	$(PYTHON) -m benches.run --extracted build/extracted/cfoa_core.spice
 
 # unit tests, then every configuration; a failed signoff run fails make
 test: netlists

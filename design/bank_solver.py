@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from wimtrimfilter.bench import CORNER_CONDITIONS, INPUT_DC, local_run, read_wrdata, response  # noqa: E402
+from benches.bench import CORNER_CONDITIONS, INPUT_DC, local_run, read_wrdata, response  # noqa: E402
 from wimtrimfilter.measure import half_power_q, peak  # noqa: E402
 from wimtrimfilter.trim import AIM_HZ  # noqa: E402
 

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wimtrimfilter.bench import FAILURE, OSDI_FILES, tail  # noqa: E402
+from benches.bench import FAILURE, OSDI_FILES, tail  # noqa: E402
 
 OUTPUT = ROOT / "build" / "crossings"
 MAX_JOBS = 2
@@ -75,7 +75,7 @@ BENCHES = (
           {"low_pct": 1, "high_pct": 1, "step_pct": 1, "gain0_db": 1, "gain8_db": 1, "gain15_db": 1},
           shown=("f0_mid_mhz",)),
     Bench("filter", "startup", "benches/startup.sp", "extracted", {"settle_us": 2},
-          post="wimtrimfilter.startup_post"),
+          post="benches.startup_post"),
     Bench("offset loop", "comp_loop", "benches/comp_loop.sp", "extracted",
           {"pm_deg": 2, "ugf_mhz": 2}),
     Bench("bias", "gm_servo", "benches/gm_servo.sp", "schematic",

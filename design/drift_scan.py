@@ -10,7 +10,7 @@ import numpy as np
 # run from a checkout without installing the package
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wimtrimfilter.bench import local_run, sweep  # noqa: E402
+from benches.bench import local_run, sweep  # noqa: E402
 from wimtrimfilter.measure import peak  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent

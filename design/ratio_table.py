@@ -7,7 +7,7 @@ from pathlib import Path
 # run from a checkout without installing the package
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wimtrimfilter.bench import ROOT, local_run, say, sweep_codes
+from benches.bench import ROOT, local_run, say, sweep_codes
 from wimtrimfilter.measure import peak
 from wimtrimfilter.trim import CODES, MID_CODE, check_table
 

@@ -8,7 +8,7 @@ from pathlib import Path
 # run from a checkout without installing the package
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wimtrimfilter.bench import CORNER_CONDITIONS, ROOT, fixture, local_run, read_wrdata, say, simulate, write_deck  # noqa: E402
+from benches.bench import CORNER_CONDITIONS, ROOT, fixture, local_run, read_wrdata, say, simulate, write_deck  # noqa: E402
 from wimtrimfilter.measure import peak  # noqa: E402
 
 NAME = "supply_rejection"

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wimtrimfilter import bench
-from wimtrimfilter.bench import BenchError, Run, fixture, read_wrdata, simulate, write_deck
-from wimtrimfilter.im3_bench import tone_plan
+from benches import bench
+from benches.bench import BenchError, Run, fixture, read_wrdata, simulate, write_deck
+from benches.im3_bench import tone_plan
 from wimtrimfilter.measure import peak
 
 CASES = Path(__file__).parent / "cases"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from wimtrimfilter.bench import Run, read_wrdata, simulate
+from benches.bench import Run, read_wrdata, simulate
 
 CASES = Path(__file__).parent / "cases"
 BOLTZMANN = 1.380649e-23

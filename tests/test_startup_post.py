@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def post(directory):
-    return subprocess.run([sys.executable, "-m", "wimtrimfilter.startup_post"], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "benches.startup_post"], cwd=ROOT,
                           env={"SIGNOFF_DIR": str(directory), "PATH": "/usr/bin:/bin"},
                           capture_output=True, text=True)
 

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from wimtrimfilter.bench import read_wrdata, vector
+from benches.bench import read_wrdata, vector
 from wimtrimfilter.measure import settling_time
 
 TOLERANCE_V = 1e-3

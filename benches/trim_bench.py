@@ -1,6 +1,6 @@
 """Trimmed f0 and gain"""
 
-from wimtrimfilter.bench import figure, main, say, sweep, trim
+from benches.bench import figure, main, say, sweep, trim
 from wimtrimfilter.measure import f0_error_pct, peak
 
 BENCH = "trim"

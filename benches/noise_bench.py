@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from wimtrimfilter.bench import (
+from benches.bench import (
     SWEEP, BenchError, ac_body, figure, main, read_wrdata, response, say,
     simulate, trim, vector, write_deck)
 from wimtrimfilter.measure import input_noise_nv, peak

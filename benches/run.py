@@ -4,12 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from wimtrimfilter.bench import (
+from benches.bench import (
     ROOT, figure, fixture, local_run, read_wrdata, say, simulate,
     sweep_codes, trim, vector, write_deck)
 from wimtrimfilter.measure import f0_error_pct, half_power_q, peak
-from wimtrimfilter.noise_bench import input_noise
-from wimtrimfilter.plot_codes import plot_codes
+from benches.noise_bench import input_noise
+from plots.response_codes import plot_codes
 
 NAME = "run"
 PLOT = ROOT / "doc" / "response_codes.png"

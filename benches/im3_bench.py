@@ -1,6 +1,6 @@
 """Two-tone IM3 at f0"""
 
-from wimtrimfilter.bench import (
+from benches.bench import (
     BenchError, figure, fixture, main, read_wrdata, say, simulate, sweep, trim,
     vector, write_deck)
 from wimtrimfilter.measure import peak, two_tone, value_at

@@ -9,7 +9,7 @@ from pathlib import Path
 # run from a checkout without installing the package
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wimtrimfilter.bench import CORNER_CONDITIONS, local_run  # noqa: E402
+from benches.bench import CORNER_CONDITIONS, local_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design"
@@ -25,7 +25,7 @@ def main():
     # conditions of the corner
     supply, temp = CORNER_CONDITIONS[args.corner]
     name = Path(args.deck).stem
-    run = local_run(ROOT / "build" / "model_bench" / f"{name}_{args.corner}", args.corner, supply, temp)
+    run = local_run(ROOT / "build" / "macromodel_run" / f"{name}_{args.corner}", args.corner, supply, temp)
 
     # deck: the bench with the model core, stand-in bias and the leaf netlists
     core = json.loads((DESIGN / "bank_solution.json").read_text())["core"]
@@ -40,7 +40,7 @@ def main():
     lines += [f".include {ROOT / 'spice' / 'wimtrimfilter.spice'}"] + body
     deck = run.directory / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    print(f"model_bench: {args.deck} at {args.corner} in {run.directory}", flush=True)
+    print(f"macromodel_run: {args.deck} at {args.corner} in {run.directory}", flush=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run.directory, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True)
     (run.directory / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -48,7 +48,7 @@ def main():
         if " = " in line or line.startswith("code "):
             print(line.strip())
     if result.returncode != 0 or "rror" in result.stdout:
-        print(f"model_bench: ngspice failed, see {run.directory / (name + '.log')}", file=sys.stderr)
+        print(f"macromodel_run: ngspice failed, see {run.directory / (name + '.log')}", file=sys.stderr)
         sys.exit(1)
 
 

@@ -1,0 +1,1 @@
+"""wimtrimfilter benches"""

@@ -10,14 +10,14 @@ Every bench drives the macro as the receiver does: a 200 ohm source at DC 1.28 V
 
 | Bench | Form | Conditions | Prints |
 |---|---|---|---|
-| trim | command `python3 -m wimtrimfilter.trim_bench` | trimmed at 27 C and 3.3 V, measured at the run's own | `code`, `f0_mhz`, `f0_err_pct` (absolute), `gain_db` |
-| noise | command `python3 -m wimtrimfilter.noise_bench` | as trim, at the trimmed code and its own f0 | `noise_nv` |
-| im3 | command `python3 -m wimtrimfilter.im3_bench` | as trim, at the trimmed code and its own f0 | `im3_dbc` |
+| trim | command `python3 -m benches.trim_bench` | trimmed at 27 C and 3.3 V, measured at the run's own | `code`, `f0_mhz`, `f0_err_pct` (absolute), `gain_db` |
+| noise | command `python3 -m benches.noise_bench` | as trim, at the trimmed code and its own f0 | `noise_nv` |
+| im3 | command `python3 -m benches.im3_bench` | as trim, at the trimmed code and its own f0 | `im3_dbc` |
 | offset | deck `benches/offset.sp` | operating point at code 8, one mismatch sample a run | `vos1_mv`, `vos2_mv` (Y minus X, signed) |
-| startup | deck `benches/startup.sp` and `wimtrimfilter/startup_post.py` | 0.2 us supply ramp from zero, every capacitor discharged | `settle_us`, U1 first and U2 second |
+| startup | deck `benches/startup.sp` and `benches/startup_post.py` | 0.2 us supply ramp from zero, every capacitor discharged | `settle_us`, U1 first and U2 second |
 | power | deck `benches/power.sp` | idle transient at code 8, average over 1 to 2 us | `power_mw` |
 
-The command benches share `wimtrimfilter/bench.py`. Each writes its decks into `$SIGNOFF_DIR`, includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the two SPICE levels above the leaf cells, and runs `ngspice -b` on one thread. The trim deck writes `.temp 27` and `.param vdd=3.3` after the header, since ngspice keeps the last of each. A bench exits non-zero when ngspice fails, when its log reports an error, or when a result file is missing or unreadable.
+The command benches share `benches/bench.py`. Each writes its decks into `$SIGNOFF_DIR`, includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the two SPICE levels above the leaf cells, and runs `ngspice -b` on one thread. The trim deck writes `.temp 27` and `.param vdd=3.3` after the header, since ngspice keeps the last of each. A bench exits non-zero when ngspice fails, when its log reports an error, or when a result file is missing or unreadable.
 
 ### Noise
 

@@ -29,7 +29,7 @@ The header holds the kit's corner sections (cornerMOShv.lib and cornerMOSlv.lib,
 | vcm_gen | `design/vcm_gen.sp` | schematic | VCM/VDD, divider current, settling from a 0.2 us ramp |
 | out_buf | `design/out_buf.sp` | schematic, 20 uA ideal IB | supply current, DC shift, gain and phase at 70 MHz, VDD to OUT |
 | filter | `benches/trim_range.sp` | extracted | `low_pct`, `high_pct`, `step_pct`, pin peak gain at codes 0, 8 and 15, f0 at code 8 |
-| filter | `benches/startup.sp` with `wimtrimfilter/startup_post.py` | extracted | `settle_us` of U1 and U2 |
+| filter | `benches/startup.sp` with `benches/startup_post.py` | extracted | `settle_us` of U1 and U2 |
 
 The trim banks have no bench of their own, and trim_range covers them in the filter.
 

@@ -102,7 +102,7 @@ The im3 bench gives no value on the committed top: at tt it reaches only -15 to 
 
 ### Attempts at the two-tone row
 
-Each attempt is the im3 bench (`wimtrimfilter/im3_bench.py` through `local_run` and `run_bench`) at tt, 3.3 V and 85 C, trimmed at 27 C, in a scratch copy of the tree on 2026-12-23, before the bias and VCM change above. The bench stops when the tones stay outside 100 mVpp plus or minus 5 % after its one resize, so the table gives the tones reached and the lower and upper products of its last transient. The schematic attempts are compared with the committed cells on a top solved on the schematic core.
+Each attempt is the im3 bench (`benches/im3_bench.py` through `local_run` and `run_bench`) at tt, 3.3 V and 85 C, trimmed at 27 C, in a scratch copy of the tree on 2026-12-23, before the bias and VCM change above. The bench stops when the tones stay outside 100 mVpp plus or minus 5 % after its one resize, so the table gives the tones reached and the lower and upper products of its last transient. The schematic attempts are compared with the committed cells on a top solved on the schematic core.
 
 | Attempt | View | Tones (mVpp) | Products (dBc) | Cost |
 |---|---|---|---|---|
