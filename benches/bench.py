@@ -129,6 +129,8 @@ def local_run(directory, corner="tt", vdd=3.3, temp=27.0, extracted=None):
         if not path.is_file():
             raise BenchError(f"{path} is missing; run make netlists")
         parts.append(path.read_text())
+    if extracted is None:
+        parts.append((ROOT / "spice" / "cfoa_core.spice").read_text())
     netlist = directory / "cells.spice"
     netlist.write_text("\n".join(parts))
 
@@ -179,7 +181,6 @@ def write_deck(run, name, body, at_trim=False):
         f"* wimtrimfilter {name}",
         f".include {run.header}",
         f".include {run.netlist}",
-        f".include {ROOT / 'spice' / 'cfoa_core.spice'}",
         f".include {ROOT / 'spice' / 'wimtrimfilter.spice'}",
     ]
 

@@ -1,0 +1,262 @@
+"""CFOA, passive and buffer block runs for the system model"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from benches.bench import ROOT, BenchError, read_wrdata, simulate, vector
+from wimtrimfilter.trim import code_bits
+
+# characterisation band around f0 at every corner and code
+BAND = "lin 33 40meg 120meg"
+FIT_HZ = 70e6
+
+# ports of the passive network, in the order of its admittance matrix
+PORTS = ("IN", "x1", "o1", "x2", "z1", "z2")
+
+# cells of the top that are not passive
+ACTIVE_CELLS = ("cfoa_core", "bias", "vcm_gen", "out_buf")
+
+# light loads of the terminals that a test leaves free
+LIGHT_LOAD = "0.1p"
+X_LOAD_OHM = 750
+Z_SENSE_OHM = 100
+
+
+def passive_network(top=ROOT / "spice" / "wimtrimfilter.spice"):
+    """The top's banks, capacitors and lead as a subcircuit with the loop nodes as ports."""
+    text = Path(top).read_text()
+    match = re.search(r"^\.subckt\s+wimtrimfilter\b.*?$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"{top} holds no wimtrimfilter subcircuit")
+    kept = []
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if not words or line.lstrip().startswith("*"):
+            continue
+        cell = next((word for word in reversed(words) if "=" not in word), "")
+        if cell in ACTIVE_CELLS:
+            continue
+        kept.append(line)
+    if not kept:
+        raise BenchError(f"{top} holds no passive element")
+    ports = " ".join(PORTS)
+    return "\n".join([f".subckt model_passives VDD VSS {ports} TRIM0 TRIM1 TRIM2 TRIM3", *kept, ".ends model_passives"])
+
+
+def core(name, bias, y, x, z, o):
+    return f"x{name} vdd 0 {bias} {y} {x} {z} {o} vint_{name} vint_{name} cfoa_core"
+
+
+def deck_body(code):
+    """Block fixture: four cores, out_buf and the passive network at one code."""
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        "iref1 vdd iref1 20u",
+        "iref2 vdd iref2 20u",
+        "xbias1 vdd 0 iref1 ib1 ib2 ib3 ib4 bias",
+        "xbias2 vdd 0 iref2 ib5 ib6 ib7 ib8 bias",
+        "xvcm vdd 0 ib4 vcm vcm_gen",
+        "xvcm_spare vdd 0 ib8 vcm_spare vcm_gen",
+
+        # the common-mode level of the macro as the tests' reference
+        "eref ref 0 vcm 0 1",
+
+        # Rn and kz: current into X, Z sensed into a small resistor
+        "* rn and kz",
+        core("rn", "ib1", "ref", "x_rn", "z_rn", "o_rn"),
+        "ix_rn 0 x_rn dc 0 ac 1",
+        f"rz_rn z_rn ref {Z_SENSE_OHM} noisy=0",
+        f"co_rn o_rn 0 {LIGHT_LOAD}",
+
+        # ax, cn and cy: Y driven, X open, Z held
+        "* ax, cn, cy and en",
+        "vy_ax y_ax ref dc 0 ac 1",
+        core("ax", "ib2", "y_ax", "x_ax", "z_ax", "o_ax"),
+        "vz_ax z_ax ref 0",
+        f"co_ax o_ax 0 {LIGHT_LOAD}",
+
+        # Rz, Cz and ao: Z driven, X loaded
+        "* rz, cz and ao",
+        core("rz", "ib5", "ref", "x_rz", "z_rz", "o_rz"),
+        f"rx_rz x_rz ref {X_LOAD_OHM} noisy=0",
+        "vz_rz z_rz ref dc 0 ac 1",
+        f"co_rz o_rz 0 {LIGHT_LOAD}",
+
+        # Ro and eo: current into O, Z held
+        "* ro and eo",
+        core("ro", "ib6", "ref", "x_ro", "z_ro", "o_ro"),
+        f"rx_ro x_ro ref {X_LOAD_OHM} noisy=0",
+        "vz_ro z_ro ref 0",
+        "io_ro 0 o_ro dc 0 ac 1",
+
+        # out_buf with the pin load, and a spare on the second bias cell
+        "* out_buf",
+        "vob ob_in ref dc 0 ac 1",
+        "xob vdd 0 ib3 ob_in ob_out out_buf",
+        "cob ob_out 0 2p",
+        "xob_spare vdd 0 ib7 ref ob_spare out_buf",
+
+        # passive network at the code
+        "* passives",
+        passive_network(),
+    ]
+    for bit, level in enumerate(code_bits(code)):
+        lines.append(f"vtrim{bit} trim{bit} 0 {'{vdd}' if level else '0'}")
+
+    # one copy of the network for each driven port, every other port held
+    for driven in PORTS:
+        nodes = []
+        for port in PORTS:
+            node = f"p_{driven}_{port}"
+            nodes.append(node)
+            stimulus = "dc 0 ac 1" if port == driven else "dc 0"
+            lines.append(f"vp_{driven}_{port} {node} ref {stimulus}")
+        lines.append(f"xnet_{driven} vdd 0 {' '.join(nodes)} trim0 trim1 trim2 trim3 model_passives")
+    return lines
+
+
+AC_VECTORS = (
+    ["v(x_rn)", "v(z_rn)", "v(x_ax)", "i(vz_ax)", "i(vy_ax)", "i(vz_rz)", "v(o_rz)", "v(o_ro)",
+     "v(ob_out)", "i(vob)"]
+    + [f"i(vp_{driven}_{port})" for driven in PORTS for port in PORTS])
+
+
+def control(name):
+    """Operating point, AC and the three noise runs, each written to a file."""
+    return [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "let vos_mv = 1000 * (v(x_ax) - v(y_ax))",
+        f"wrdata {name}_op.txt vos_mv",
+        f"ac {BAND}",
+        f"wrdata {name}_ac.txt {' '.join(AC_VECTORS)}",
+
+        # each noise run leaves its spectrum plot and then an integrated one
+        f"noise v(x_ax) vy_ax {BAND}",
+        "setplot noise1",
+        f"wrdata {name}_en.txt onoise_spectrum",
+        f"noise v(z_rn) vy_ax {BAND}",
+        "setplot noise3",
+        f"wrdata {name}_iz.txt onoise_spectrum",
+        f"noise v(o_ro) vy_ax {BAND}",
+        "setplot noise5",
+        f"wrdata {name}_eo.txt onoise_spectrum",
+        ".endc",
+    ]
+
+
+def write_block_deck(run, name, code):
+    lines = [
+        f"* wimtrimfilter {name}",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        *deck_body(code),
+        *control(name),
+        ".end",
+        "",
+    ]
+    path = run.directory / f"{name}.sp"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def run_blocks(run, name, code):
+    """Simulate the blocks and return their raw complex vectors on the band."""
+    simulate(run, write_block_deck(run, name, code))
+    ac = read_wrdata(run.directory / f"{name}_ac.txt")
+    raw = {key: vector(ac, key, f"{name}_ac.txt") for key in AC_VECTORS}
+    raw["frequency"] = vector(ac, "frequency", f"{name}_ac.txt")
+    for noise in ("en", "iz", "eo"):
+        data = read_wrdata(run.directory / f"{name}_{noise}.txt")
+        raw[f"noise_{noise}"] = vector(data, "onoise_spectrum", f"{name}_{noise}.txt")
+    operating = read_wrdata(run.directory / f"{name}_op.txt")
+    raw["vos_mv"] = float(np.ravel(vector(operating, "vos_mv", f"{name}_op.txt"))[0])
+    return raw
+
+
+def at(raw, key, freq_hz):
+    """A raw vector interpolated at one frequency inside the band."""
+    freq = raw["frequency"]
+    if not freq[0] <= freq_hz <= freq[-1]:
+        raise BenchError(f"{freq_hz / 1e6:.2f} MHz lies outside the block band")
+    values = raw[key]
+    return complex(np.interp(freq_hz, freq, np.real(values)) + 1j * np.interp(freq_hz, freq, np.imag(values)))
+
+
+def single_pole(gain, omega):
+    """a and tau of a / (1 + s tau) through one complex gain."""
+    inverse = 1 / gain
+    magnitude = 1 / inverse.real
+    return magnitude, inverse.imag * magnitude / omega
+
+
+def core_parameters(raw, freq_hz=FIT_HZ):
+    """Port model of one CFOA at one frequency from the block vectors."""
+    omega = 2 * math.pi * freq_hz
+    s = 1j * omega
+
+    # X: Vx = ax Vy - Zn Ix, with the current driven into X
+    zn = at(raw, "v(x_rn)", freq_hz)
+    ax, tx = single_pole(at(raw, "v(x_ax)", freq_hz), omega)
+
+    # Z: Iz = kz Ix + s cn Vx, with Iz out of Z
+    cn_admittance = at(raw, "i(vz_ax)", freq_hz) / at(raw, "v(x_ax)", freq_hz)
+    z_admittance = -at(raw, "i(vz_rz)", freq_hz)
+    z_sensed = at(raw, "v(z_rn)", freq_hz) * (1 / Z_SENSE_OHM + z_admittance)
+    kz_gain = -(z_sensed - cn_admittance * zn)
+    kz, tz = single_pole(kz_gain, omega)
+
+    # O: Vo = ao Vz - ro Io
+    ao, to = single_pole(at(raw, "v(o_rz)", freq_hz), omega)
+    ro = at(raw, "v(o_ro)", freq_hz).real
+
+    # noise: en at Y, iz into Z, eo at O
+    en = abs(at(raw, "noise_en", freq_hz)) / abs(at(raw, "v(x_ax)", freq_hz))
+    iz = abs(at(raw, "noise_iz", freq_hz)) * abs(1 / Z_SENSE_OHM + z_admittance)
+    eo = abs(at(raw, "noise_eo", freq_hz))
+    return {
+        "ax": ax, "tx": tx, "rn": zn.real, "ln": zn.imag / omega,
+        "kz": kz, "tz": tz, "cn": cn_admittance.imag / omega,
+        "rz": 1 / z_admittance.real, "cz": z_admittance.imag / omega,
+        "ao": ao, "to": to, "ro": ro,
+        "cy": (-at(raw, "i(vy_ax)", freq_hz) / s).real,
+        "en": en, "eo": eo, "iz": iz, "vos": raw["vos_mv"] * 1e-3,
+    }
+
+
+def admittance(raw, freq_hz):
+    """Admittance matrix of the passive network over PORTS, current into each port."""
+    matrix = np.zeros((len(PORTS), len(PORTS)), dtype=complex)
+    for column, driven in enumerate(PORTS):
+        for row, port in enumerate(PORTS):
+            matrix[row, column] = -at(raw, f"i(vp_{driven}_{port})", freq_hz)
+    return matrix
+
+
+def passive_parameters(raw, freq_hz=FIT_HZ):
+    """Banks, capacitors and lead as the model's passives at one frequency."""
+    omega = 2 * math.pi * freq_hz
+    y = admittance(raw, freq_hz)
+    index = {port: number for number, port in enumerate(PORTS)}
+
+    def series(a, b):
+        return (-1 / y[index[a], index[b]]).real
+
+    def shunt(port):
+        return y[index[port]].sum().imag / omega
+
+    lead = 1 / y[index["z1"], index["z1"]]
+    buffer_gain, buffer_tau = single_pole(at(raw, "v(ob_out)", freq_hz), omega)
+    return {
+        "r1": series("IN", "x1"), "rq": series("x1", "o1"), "rb": series("o1", "x2"),
+        "in_cap": shunt("IN"), "x1_cap": shunt("x1"), "o1_cap": shunt("o1"), "x2_cap": shunt("x2"),
+        "c1": -1 / (omega * lead.imag), "rs1": lead.real,
+        "c2": y[index["z2"], index["z2"]].imag / omega,
+        "buffer_gain": buffer_gain, "buffer_tau": buffer_tau,
+        "buffer_cap": (-at(raw, "i(vob)", freq_hz) / (1j * omega)).real,
+    }
