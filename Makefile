@@ -14,7 +14,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 export PDK PDK_ROOT
 
-.PHONY: all netlists layout layout-plot run test signoff pending clean crossings
+.PHONY: all netlists layout layout-plot run test signoff pending clean crossings plots
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -59,6 +59,25 @@ crossings: netlists build/cfoa_core.spice build/extracted/cfoa_core.spice
 # trimmed filter at the typical corner, and the response plot of every code
 run: netlists build/extracted/cfoa_core.spice
 	$(PYTHON) -m benches.run --extracted build/extracted/cfoa_core.spice
+
+# datasheet curves from one typical-corner run of each bench, outside CI.
+# The noise and im3 rows sweep temperature, so every run is pinned to 27 C.
+# A run that misses its row still exits non-zero, so the loop goes on and
+# each plot script fails on its own if a file or figure that it needs is absent.
+PLOT_BENCHES := noise im3 offset startup
+
+plots: netlists build/extracted/cfoa_core.spice
+	@for bench in $(PLOT_BENCHES); do \
+	  echo "make plots: signoff sim $$bench, $$(date -u '+%Y-%m-%d %H:%M:%S') UTC"; \
+	  start=$$(date +%s); \
+	  signoff sim signoff/wimtrimfilter.toml $$bench --corner tt --at temp=27 -j 3 --out build/plots/$$bench \
+	    || echo "make plots: signoff sim $$bench exited with $$?"; \
+	  echo "make plots: $$bench took $$(( $$(date +%s) - start )) s"; \
+	done
+	$(PYTHON) -m plots.noise_density --run build/plots/noise --png doc/noise_density.png
+	$(PYTHON) -m plots.im3_spectrum --run build/plots/im3 --png doc/im3_spectrum.png
+	$(PYTHON) -m plots.offset_histogram --run build/plots/offset --png doc/offset_histogram.png
+	$(PYTHON) -m plots.startup_settling --run build/plots/startup --png doc/startup_settling.png
 
 # unit tests, then every configuration; a failed signoff run fails make
 test: netlists
