@@ -24,6 +24,14 @@ LIGHT_LOAD = "0.1p"
 X_LOAD_OHM = 750
 Z_SENSE_OHM = 100
 
+# passes of the joint solve of the X, Z and reverse terms
+REFITS = 4
+
+# sources that hold each test core's Z, and the passes that set their DC level
+HOLDS = {"rn": "vzh_rn", "ax": "vz_ax", "rz": "vz_rz", "ro": "vz_ro"}
+HOLD_PASSES = 3
+FOLLOWER_GUESS = 0.83
+
 
 def passive_network(top=ROOT / "spice" / "wimtrimfilter.spice"):
     """The top's banks, capacitors and lead as a subcircuit with the loop nodes as ports."""
@@ -61,21 +69,25 @@ def deck_body(code):
         "xvcm vdd 0 ib4 vcm vcm_gen",
         "xvcm_spare vdd 0 ib8 vcm_spare vcm_gen",
 
-        # the common-mode level of the macro as the tests' reference
-        "eref ref 0 vcm 0 1",
+        # the common-mode level of the macro as the tests' reference, low-passed
+        # so that vcm_gen's own noise does not reach the tests' held nodes
+        "rref vcm vcm_quiet 1meg noisy=0",
+        "cref vcm_quiet 0 1",
+        "eref ref 0 vcm_quiet 0 1",
 
         # Rn and kz: current into X, Z sensed into a small resistor
         "* rn and kz",
         core("rn", "ib1", "ref", "x_rn", "z_rn", "o_rn"),
         "ix_rn 0 x_rn dc 0 ac 1",
-        f"rz_rn z_rn ref {Z_SENSE_OHM} noisy=0",
+        f"rz_rn z_rn zh_rn {Z_SENSE_OHM} noisy=0",
+        "vzh_rn zh_rn ref dc 0",
         f"co_rn o_rn 0 {LIGHT_LOAD}",
 
         # ax, cn and cy: Y driven, X open, Z held
         "* ax, cn, cy and en",
         "vy_ax y_ax ref dc 0 ac 1",
         core("ax", "ib2", "y_ax", "x_ax", "z_ax", "o_ax"),
-        "vz_ax z_ax ref 0",
+        "vz_ax z_ax ref dc 0",
         f"co_ax o_ax 0 {LIGHT_LOAD}",
 
         # Rz, Cz and ao: Z driven, X loaded
@@ -89,7 +101,7 @@ def deck_body(code):
         "* ro and eo",
         core("ro", "ib6", "ref", "x_ro", "z_ro", "o_ro"),
         f"rx_ro x_ro ref {X_LOAD_OHM} noisy=0",
-        "vz_ro z_ro ref 0",
+        "vz_ro z_ro ref dc 0",
         "io_ro 0 o_ro dc 0 ac 1",
 
         # out_buf with the pin load, and a spare on the second bias cell
@@ -119,44 +131,58 @@ def deck_body(code):
 
 
 AC_VECTORS = (
-    ["v(x_rn)", "v(z_rn)", "v(x_ax)", "i(vz_ax)", "i(vy_ax)", "i(vz_rz)", "v(o_rz)", "v(o_ro)",
+    ["v(x_rn)", "v(z_rn)", "v(x_ax)", "v(x_rz)", "i(vz_ax)", "i(vy_ax)", "i(vz_rz)", "v(o_rz)", "v(o_ro)",
      "v(ob_out)", "i(vob)"]
     + [f"i(vp_{driven}_{port})" for driven in PORTS for port in PORTS])
 
 
-def control(name):
-    """Operating point, AC and the three noise runs, each written to a file."""
-    return [
+def control(name, noise=True, band=BAND):
+    """Operating point, AC and, with noise, the three noise runs, each written to a file."""
+    lines = [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "op",
-        "let vos_mv = 1000 * (v(x_ax) - v(y_ax))",
-        f"wrdata {name}_op.txt vos_mv",
-        f"ac {BAND}",
-        f"wrdata {name}_ac.txt {' '.join(AC_VECTORS)}",
-
-        # each noise run leaves its spectrum plot and then an integrated one
-        f"noise v(x_ax) vy_ax {BAND}",
-        "setplot noise1",
-        f"wrdata {name}_en.txt onoise_spectrum",
-        f"noise v(z_rn) vy_ax {BAND}",
-        "setplot noise3",
-        f"wrdata {name}_iz.txt onoise_spectrum",
-        f"noise v(o_ro) vy_ax {BAND}",
-        "setplot noise5",
-        f"wrdata {name}_eo.txt onoise_spectrum",
-        ".endc",
     ]
 
+    # move each held Z until its O sits at the reference, where the filter's
+    # loop puts O1 and O2, since Z then sits 50 to 70 mV above VCM
+    for _ in range(HOLD_PASSES):
+        lines += [f"let hold_{core} = @{source}[dc] + (v(ref) - v(o_{core})) / {FOLLOWER_GUESS:g}"
+                  for core, source in HOLDS.items()]
+        lines += [f"alter @{source}[dc] = hold_{core}" for core, source in HOLDS.items()]
+        lines.append("op")
+    lines += [
+        "let vos_mv = 1000 * (v(x_ax) - v(y_ax))",
+        f"wrdata {name}_op.txt vos_mv",
+        f"ac {band}",
+        f"wrdata {name}_ac.txt {' '.join(AC_VECTORS)}",
+    ]
 
-def write_block_deck(run, name, code):
+    # each noise run leaves its spectrum plot and then an integrated one, and
+    # the plots' numbers follow every analysis before them
+    if noise:
+        lines += [
+            f"noise v(x_ax) vy_ax {band}",
+            "setplot previous",
+            f"wrdata {name}_en.txt onoise_spectrum",
+            f"noise v(z_rn) vy_ax {band}",
+            "setplot previous",
+            f"wrdata {name}_iz.txt onoise_spectrum",
+            f"noise v(o_ro) vy_ax {band}",
+            "setplot previous",
+            f"wrdata {name}_eo.txt onoise_spectrum",
+        ]
+    return lines + [".endc"]
+
+
+def write_block_deck(run, name, code, noise=True, band=BAND):
     lines = [
         f"* wimtrimfilter {name}",
         f".include {run.header}",
         f".include {run.netlist}",
         *deck_body(code),
-        *control(name),
+        *control(name, noise, band),
         ".end",
         "",
     ]
@@ -165,17 +191,22 @@ def write_block_deck(run, name, code):
     return path
 
 
-def run_blocks(run, name, code):
-    """Simulate the blocks and return their raw complex vectors on the band."""
-    simulate(run, write_block_deck(run, name, code))
+def run_blocks(run, name, code, noise=True, band=BAND):
+    """Simulate the blocks and return their raw complex vectors on the band.
+
+    Without noise the three noise runs are left out. The raw vectors then
+    hold no spectra and say so, and core_parameters gives en, eo and iz as zero.
+    """
+    simulate(run, write_block_deck(run, name, code, noise, band))
     ac = read_wrdata(run.directory / f"{name}_ac.txt")
     raw = {key: vector(ac, key, f"{name}_ac.txt") for key in AC_VECTORS}
     raw["frequency"] = vector(ac, "frequency", f"{name}_ac.txt")
-    for noise in ("en", "iz", "eo"):
-        data = read_wrdata(run.directory / f"{name}_{noise}.txt")
-        raw[f"noise_{noise}"] = vector(data, "onoise_spectrum", f"{name}_{noise}.txt")
+    for spectrum in ("en", "iz", "eo") if noise else ():
+        data = read_wrdata(run.directory / f"{name}_{spectrum}.txt")
+        raw[f"noise_{spectrum}"] = vector(data, "onoise_spectrum", f"{name}_{spectrum}.txt")
     operating = read_wrdata(run.directory / f"{name}_op.txt")
     raw["vos_mv"] = float(np.ravel(vector(operating, "vos_mv", f"{name}_op.txt"))[0])
+    raw["noise_left_out"] = not noise
     return raw
 
 
@@ -200,28 +231,38 @@ def core_parameters(raw, freq_hz=FIT_HZ):
     omega = 2 * math.pi * freq_hz
     s = 1j * omega
 
-    # X: Vx = ax Vy - Zn Ix, with the current driven into X
-    zn = at(raw, "v(x_rn)", freq_hz)
+    # X: Vx = ax Vy - Zn Ix + hz Vz, with Ix out of X
     ax, tx = single_pole(at(raw, "v(x_ax)", freq_hz), omega)
 
-    # Z: Iz = kz Ix + s cn Vx, with Iz out of Z
+    # Z: Iz = kz Ix + (gn + s cn) Vx out of Z, less its own admittance times Vz
     cn_admittance = at(raw, "i(vz_ax)", freq_hz) / at(raw, "v(x_ax)", freq_hz)
-    z_admittance = -at(raw, "i(vz_rz)", freq_hz)
-    z_sensed = at(raw, "v(z_rn)", freq_hz) * (1 / Z_SENSE_OHM + z_admittance)
-    kz_gain = -(z_sensed - cn_admittance * zn)
+
+    # solve the three tests together, since each term is small in the others
+    vx_rn, vz_rn = at(raw, "v(x_rn)", freq_hz), at(raw, "v(z_rn)", freq_hz)
+    vx_rz = at(raw, "v(x_rz)", freq_hz)
+    zn, z_admittance, hz_gain = vx_rn, -at(raw, "i(vz_rz)", freq_hz), 0
+    for _ in range(REFITS):
+        zn = vx_rn - hz_gain * vz_rn
+        hz_gain = vx_rz * (1 + zn / X_LOAD_OHM)
+        kz_gain = -(vz_rn * (1 / Z_SENSE_OHM + z_admittance) - cn_admittance * vx_rn)
+        z_admittance = -at(raw, "i(vz_rz)", freq_hz) + kz_gain * vx_rz / X_LOAD_OHM + cn_admittance * vx_rz
     kz, tz = single_pole(kz_gain, omega)
+    hz, th = single_pole(hz_gain, omega)
 
     # O: Vo = ao Vz - ro Io
     ao, to = single_pole(at(raw, "v(o_rz)", freq_hz), omega)
     ro = at(raw, "v(o_ro)", freq_hz).real
 
-    # noise: en at Y, iz into Z, eo at O
-    en = abs(at(raw, "noise_en", freq_hz)) / abs(at(raw, "v(x_ax)", freq_hz))
-    iz = abs(at(raw, "noise_iz", freq_hz)) * abs(1 / Z_SENSE_OHM + z_admittance)
-    eo = abs(at(raw, "noise_eo", freq_hz))
+    # noise: en at Y, iz into Z, eo at O, zero only for a run made without noise
+    if raw.get("noise_left_out"):
+        en = eo = iz = 0.0
+    else:
+        en = abs(at(raw, "noise_en", freq_hz)) / abs(at(raw, "v(x_ax)", freq_hz))
+        iz = abs(at(raw, "noise_iz", freq_hz)) * abs(1 / Z_SENSE_OHM + z_admittance)
+        eo = abs(at(raw, "noise_eo", freq_hz))
     return {
-        "ax": ax, "tx": tx, "rn": zn.real, "ln": zn.imag / omega,
-        "kz": kz, "tz": tz, "cn": cn_admittance.imag / omega,
+        "ax": ax, "tx": tx, "rn": zn.real, "ln": zn.imag / omega, "hz": hz, "th": th,
+        "kz": kz, "tz": tz, "gn": cn_admittance.real, "cn": cn_admittance.imag / omega,
         "rz": 1 / z_admittance.real, "cz": z_admittance.imag / omega,
         "ao": ao, "to": to, "ro": ro,
         "cy": (-at(raw, "i(vy_ax)", freq_hz) / s).real,

@@ -89,15 +89,20 @@ class Cfoa:
     The defaults are an ideal core.
     """
 
-    # X port: Vx = ax/(1 + s tx) Vy - (rn + s ln) Ix
+    # X port: Vx = ax/(1 + s tx) Vy - (rn + s ln) Ix + hz/(1 + s th) Vz
     ax: float = _param(POSITIVE, 1.0)
     tx: float = _param(ANY, 0.0)
     rn: float = _param(NON_NEGATIVE, 0.0)
     ln: float = _param(ANY, 0.0)
 
-    # Z port: Iz = kz/(1 + s tz) Ix + s cn Vx into rz, cz and the load
+    # reverse gain from Z to X, with either sign
+    hz: float = _param(ANY, 0.0)
+    th: float = _param(ANY, 0.0)
+
+    # Z port: Iz = kz/(1 + s tz) Ix + (gn + s cn) Vx into rz, cz and the load
     kz: float = _param(POSITIVE, 1.0)
     tz: float = _param(ANY, 0.0)
+    gn: float = _param(ANY, 0.0)
     cn: float = _param(ANY, 0.0)
     # rz is fitted from the real part of the Z admittance at f0, which a
     # feed-forward path through the mirrors can make slightly negative
@@ -217,15 +222,16 @@ def _matrix(s, u1, u2, p):
     put(KCL_X1, O1, -gq)
     put(KCL_X1, IX1, -1.0)
 
-    # U1 X port: Vx1 = ax1(s) Vo2 - Zn1(s) Ix1
+    # U1 X port: Vx1 = ax1(s) Vo2 - Zn1(s) Ix1 + hz1(s) Vz1
     put(PORT_X1, X1, 1.0)
     put(PORT_X1, O2, -u1.ax / (1.0 + s * u1.tx))
     put(PORT_X1, IX1, u1.rn + s * u1.ln)
+    put(PORT_X1, Z1, -u1.hz / (1.0 + s * u1.th))
 
-    # KCL at Z1: rz1, cz1 and C1 with Rs1, fed by kz1(s) Ix1 + s cn1 Vx1
+    # KCL at Z1: rz1, cz1 and C1 with Rs1, fed by kz1(s) Ix1 + (gn1 + s cn1) Vx1
     put(KCL_Z1, Z1, 1.0 / u1.rz + s * u1.cz + _c1_branch(s, p))
     put(KCL_Z1, IX1, -u1.kz / (1.0 + s * u1.tz))
-    put(KCL_Z1, X1, -s * u1.cn)
+    put(KCL_Z1, X1, -(u1.gn + s * u1.cn))
 
     # U1 O port: Vo1 = ao1(s) Vz1 - ro1 Io1
     put(PORT_O1, O1, 1.0)
@@ -243,14 +249,15 @@ def _matrix(s, u1, u2, p):
     put(KCL_X2, O1, -gb)
     put(KCL_X2, IX2, -1.0)
 
-    # U2 X port with Y2 at VCM: Vx2 = -Zn2(s) Ix2
+    # U2 X port with Y2 at VCM: Vx2 = -Zn2(s) Ix2 + hz2(s) Vz2
     put(PORT_X2, X2, 1.0)
     put(PORT_X2, IX2, u2.rn + s * u2.ln)
+    put(PORT_X2, Z2, -u2.hz / (1.0 + s * u2.th))
 
-    # KCL at Z2: rz2, cz2 and C2, fed by kz2(s) Ix2 + s cn2 Vx2
+    # KCL at Z2: rz2, cz2 and C2, fed by kz2(s) Ix2 + (gn2 + s cn2) Vx2
     put(KCL_Z2, Z2, 1.0 / u2.rz + s * (u2.cz + p.c2))
     put(KCL_Z2, IX2, -u2.kz / (1.0 + s * u2.tz))
-    put(KCL_Z2, X2, -s * u2.cn)
+    put(KCL_Z2, X2, -(u2.gn + s * u2.cn))
 
     # U2 O port: Vo2 = ao2(s) Vz2 - ro2 Io2
     put(PORT_O2, O2, 1.0)
@@ -301,7 +308,7 @@ class LagFree:
 
 
 def lag_free(u1, u2, passives):
-    """Exact biquad of the network without lags, ln, cn, cy, bank caps, buffer cap and Rs1.
+    """Exact biquad of the network without lags, ln, hz, gn, cn, cy, bank caps, buffer cap and Rs1.
 
     Rs1 is set to zero because with cz1 it would add a third pole. With
     Ga = 1/(R1 + rs), Gq = 1/Rq, Gb = 1/(Rb + rn2), P = sC1' + 1/rz1,
