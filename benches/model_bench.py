@@ -47,12 +47,20 @@ def run_bench(run):
 
     # transistor filter at the same code and conditions
     say(BENCH, f"transistor filter at code {MID_CODE}")
-    freq, to_emf, _ = sweep(run, "filter_mid_code", MID_CODE)
+    freq, to_emf, to_pin = sweep(run, "filter_mid_code", MID_CODE)
     measured = peak(freq, to_emf, "Vout/Vemf").freq_hz
 
     figure("f0_model_mhz", predicted / 1e6)
     figure("f0_transistors_mhz", measured / 1e6)
     figure("f0_err_pct", abs(predicted / measured - 1) * 100)
+
+    # planning figures of the model beside the transistors', judged by no row
+    figure("gain_model_db", model.peak_gain_db(core, core, passives))
+    figure("gain_transistors_db", peak(freq, to_pin, "Vout/Vin").gain_db)
+    noise = model.input_noise(core, core, passives)
+    figure("noise_model_nv", noise.density * 1e9)
+    say(BENCH, "noise shares " + ", ".join(f"{name} {share:.3f}" for name, share in noise.shares.items()))
+    figure("offset_model_mv", model.output_offset(core, core, passives) * 1e3)
 
 
 if __name__ == "__main__":
