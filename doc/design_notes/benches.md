@@ -16,8 +16,9 @@ Every bench drives the macro as the receiver does: a 200 ohm source at DC 1.28 V
 | offset | deck `benches/offset.sp` | operating point at code 8, one mismatch sample a run | `vos1_mv`, `vos2_mv` (Y minus X, signed) |
 | startup | deck `benches/startup.sp` and `benches/startup_post.py` | 0.2 us supply ramp from zero, every capacitor discharged | `settle_us`, U1 first and U2 second |
 | power | deck `benches/power.sp` | idle transient at code 8, average over 1 to 2 us | `power_mw` |
+| model | command `python3 -m benches.model_bench` | block runs and the transistor filter at code 8, at the run's own conditions | `f0_model_mhz`, `f0_transistors_mhz`, `f0_err_pct` (absolute), and the model's `gain_model_db`, `noise_model_nv`, `offset_model_mv` beside `gain_transistors_db` |
 
-The command benches share `benches/bench.py`. Each writes its decks into `$SIGNOFF_DIR`, includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the two SPICE levels above the leaf cells, and runs `ngspice -b` on one thread. The trim deck writes `.temp 27` and `.param vdd=3.3` after the header, since ngspice keeps the last of each. A bench exits non-zero when ngspice fails, when its log reports an error, or when a result file is missing or unreadable.
+The command benches share `benches/bench.py`. Each writes its decks into `$SIGNOFF_DIR`, includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` (which holds cfoa_core, drawn or schematic) and the top, and runs `ngspice -b` on one thread. The trim deck writes `.temp 27` and `.param vdd=3.3` after the header, since ngspice keeps the last of each. A bench exits non-zero when ngspice fails, when its log reports an error, or when a result file is missing or unreadable.
 
 ### Noise
 
