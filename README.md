@@ -106,8 +106,13 @@ It returns the code whose designed ratio brings f0 nearest to the aim of 71.0 MH
 | `python3 design/drift_scan.py --corner C --code N --extracted build/extracted/cfoa_core.spice` | f0 at one code over the trim bench's temperatures and supplies, beside 27 °C and 3.3 V |
 | `python3 design/bank_solver.py ...` | solves C1, C2, the phase lead and the trim law on the transistor filter and writes the top, the comp_loop bench's probed top and the bank schematics (`--help`) |
 | `make crossings` | runs each block's shortest bench at the corner crossings outside CI and writes `build/crossings/table.md` (about 30 minutes) |
+| `make plots` | redraws the datasheet's noise density, IM3 spectrum, offset histogram and start-up settling from typical-corner runs of the benches (about 6 minutes) |
+| `make yield` | runs the system model over 500 fixed-seed statistical samples of the kit, trims each and reports the share that holds f0 within 5 % of 70 MHz over supply and temperature, outside CI (doc/design_notes/yield.md) |
+| `make yield-transistors` | the first 20 of those samples on the transistor filter, against the model, outside CI |
 
 CI runs `.ci/run`, which installs what it uses and then calls `make` and `make test`.
+
+The trim procedure, the measurements and the system model are the package `wimtrimfilter`, which a user imports. Every bench lives in `benches/`: the plain decks and the command benches (trim, noise, im3, model and their driver `benches/bench.py`), and the datasheet's plot scripts in `plots/`.
 
 ## Tools
 
@@ -118,13 +123,14 @@ CI runs `.ci/run`, which installs what it uses and then calls `make` and `make t
 | ngspice | every simulation, one thread a run |
 | Magic, netgen, KLayout (Python module) | drawing the core, its extraction and LVS, the GDS post-step and the layout picture |
 | signoff | the project's sign-off: it runs every bench at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
-| Python 3 with numpy, matplotlib and pytest | trim procedure, measurements, command benches, plots and tests |
+| Python 3 with numpy, matplotlib and pytest | trim procedure, measurements, system model, command benches, plots and tests |
 | make, patch, rsync | build, planted faults, copying the locked limits |
 
 No package was replaced by another.
 
 ## Documents
 
+- `doc/datasheet.md` is the macro's datasheet: every row with its limit, figure, corner, view and run, the pins, the trim, the offset loop, power, area and the main curves.
 - `doc/design_review.rst` holds the findings of the two design reviews, with the run that covers each and its status.
-- `doc/design_notes/` holds one note for each block (cfoa, trim, bias, filter, benches, layout) and the crossing runs, with the figures of the design runs, the attempts at every unmet row, and every design failure met, its cause and its fix.
+- `doc/design_notes/` holds one note for each block (cfoa, trim, bias, filter, benches, layout), the system model, the trim yield and the crossing runs, with the figures of the design runs, the attempts at every unmet row, and every design failure met, its cause and its fix.
 - The offset loop and the two-CFOA bandpass with digital tuning descend from the thesis "Offset-voltage compensation of the CFOA and applications to programmable-frequency bandpass filters" (M. Djebbi, École Polytechnique de Montréal, 2004), sections 4.2.2 and 4.2.3, translated from French. None of its figures is used as a limit here.
