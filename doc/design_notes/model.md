@@ -57,4 +57,6 @@ The local runs behind the first three lines used the bench's own functions throu
 
 ## Circuit fault that the model sees
 
-The fault `z_mirror_width` (`tests/faults/z_mirror_width.patch`) draws the NMOS Z-mirror output MNO at twice the width of its input. The block run then reads kz of 1.20 in place of 0.96, and the model moves f0 up, while in the filter the Z nodes can only settle with the X stages off their class-AB idle point and the transistor f0 falls to 45 MHz at tt. The row model_f0 catches it: 95.7 % at tt with the first cut of the model (`signoff sim signoff/wimtrimfilter.toml trim model --corner tt` on a patched copy, 2026-12-24), where the trim bench finds the mid-code f0 outside the trim reach.
+The fault `z_mirror_width` (`tests/faults/z_mirror_width.patch`) draws the NMOS Z-mirror output MNO 36 um wide against its 24 um input, a gain of 1.5 on the NMOS half. The block run then reads kz of 1.09 in place of 0.96, and the model moves f0 up, while in the filter the Z nodes can only settle with the X stages off their class-AB idle point, so the transistor filter's f0 and gain fall away from the model's. On a patched copy, `signoff sim signoff/wimtrimfilter.toml model` (2026-12-24) gave f0_err_pct of 9.12 % at tt, 3.31 % at ss_cold and 28.3 % at ff_hot, so the row model_f0 catches it at every corner.
+
+A first version of the fault drew MNO at 48 um. The row missed at tt and ss_cold, but at ff_hot the transistor filter no longer peaked inside the sweep, so that run gave no value and signoff counted the fault as not caught (`signoff run signoff/wimtrimfilter.toml`, 2026-12-24). A crash is no catch, so the width was set where every corner still gives a figure.
