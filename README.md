@@ -29,7 +29,7 @@ so the peak gain from the IN pin is Rq/R1 and the trim code moves w0 through Rb,
 
 ## Results
 
-Every figure below is from `signoff run signoff/wimtrimfilter.toml` and `signoff run signoff/cfoa_core.toml` on 2026-12-23. The filter rows simulate the drawn and extracted cfoa_core (view "extracted") with every other cell on its schematic. The drawn core on its own is signed off (the last line of its run is SIGNOFF PASS). The macro is not: the last line of the filter run is SIGNOFF OPEN, and every unmet row stands in `signoff/pending` with its figure and reason.
+Every figure below is from `signoff run signoff/wimtrimfilter.toml` and `signoff run signoff/cfoa_core.toml` on 2026-12-24. `doc/datasheet.md` gives the same table with the curves. The filter rows simulate the drawn and extracted cfoa_core (view "extracted") with every other cell on its schematic. The drawn core on its own is signed off (the last line of its run is SIGNOFF PASS). The macro is not: the last line of the filter run is SIGNOFF OPEN, and every unmet row stands in `signoff/pending` with its figure and reason.
 
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Every figure below is from `signoff run signoff/wimtrimfilter.toml` and `signoff
 | trim_step | at most 3 % | 3.24 % | tt | extracted | not met |
 | gm_servo_margin (project row) | at least 45° | 80.4° | ss_cold | schematic | met |
 | gm_servo_start (project row) | at most 1 µs | 0.43 µs | ss_cold | schematic | met |
-| model_f0 | at most 3 % | no model yet | | model | not built |
+| model_f0 | at most 3 % | 0.66 % (0.10 at tt, 0.61 at ff_hot) | ss_cold, code 8 | model against extracted | met |
 | core_offset (cfoa_core) | sigma at most 3 mV | 2.70 mV | tt, 30 samples | extracted | met |
 
 The drawn core is DRC- and LVS-clean, and its area is 87 272 µm² (signoff's figure cfoa_core.area_um2). Its wiring still loads the signal nodes with 60 to 150 fF, and the summed lag of the two cores around the loop at 70 MHz is −18.9° on the extracted view against −9.5° on the schematic (`design/run_cfoa.sh tt extracted`), three times the plan's budget. The top is solved on the extracted core, with the phase lead in an rppd in series with C1. doc/design_notes holds the attempts at every unmet row.

@@ -24,7 +24,7 @@ The macro is not signed off. Twelve of the seventeen rows of its specification a
 
 ## Specification and figures
 
-Every transistor figure below comes from `signoff run` on 2026-12-24 at the commit that added this datasheet: `signoff run signoff/wimtrimfilter.toml` for the filter and `signoff run signoff/cfoa_core.toml` for the drawn core. The view "extracted" means the drawn cfoa_core, extracted from its layout, with bias, vcm_gen, out_buf and the trim banks on their schematics. The view "schematic" means a block simulated from its schematic alone. The view "model" means the Python system model, fed by block simulations of the extracted core at the same corner.
+Every transistor figure below comes from `signoff run signoff/wimtrimfilter.toml` (the filter) and `signoff run signoff/cfoa_core.toml` (the drawn core) on 2026-12-24, on the circuit as committed here. The view "extracted" means the drawn cfoa_core, extracted from its layout, with bias, vcm_gen, out_buf and the trim banks on their schematics. The view "schematic" means a block simulated from its schematic alone. The view "model" means the Python system model, fed by block simulations of the extracted core at the same corner.
 
 The corners are tt (3.3 V, 27 °C), ss_cold (ss devices, RC worst case, 3.0 V, −20 °C) and ff_hot (ff devices, RC best case, 3.6 V, 85 °C). Rows marked "over supply and temperature" run at −20 and 85 °C and at 3.0 and 3.6 V at each corner, after a trim at 27 °C and 3.3 V.
 
@@ -49,7 +49,7 @@ The corners are tt (3.3 V, 27 °C), ss_cold (ss devices, RC worst case, 3.0 V, �
 | gm servo start-up (gm_servo_start, a project row) | at most 1 µs | 0.43 µs | ss_cold | schematic | met |
 | offset sigma of one drawn core alone, 30 samples (core_offset) | at most 3 mV | 2.70 mV | tt | extracted | met |
 
-The stretch rows are printed and gate nothing: noise at most 20 nV/√Hz (43.4 at worst, not met) and IM3 at most −50 dBc (no figure). The drawn core is DRC-clean and its LVS matches (`signoff run signoff/cfoa_core.toml`, last line SIGNOFF PASS). The best figures of the unmet rows in other attempts, and why each row is out of reach of today's cell, are in `signoff/pending` and the design notes. The lowest IM3 reached in any recorded attempt is −30.5 dBc, with a gain of 1 in the resonator and a faster X buffer (filter note, "Attempts at the two-tone row").
+The stretch rows are printed and gate nothing: noise at most 20 nV/√Hz (43.4 at worst, not met) and IM3 at most −50 dBc (no figure). The drawn core is DRC-clean and its LVS matches (`signoff run signoff/cfoa_core.toml`, last line SIGNOFF PASS). The best figures of the unmet rows in other attempts, and why each row is out of reach of today's cell, are in `signoff/pending` and the design notes. The lowest IM3 of the recorded attempts is −23.3 dBc on the extracted core, with a gain of 1 in the resonator, and −30.5 dBc on the schematic core with a faster X buffer as well (filter note, "Attempts at the two-tone row").
 
 ## Operating conditions
 
