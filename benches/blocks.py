@@ -20,7 +20,8 @@ PORTS = ("IN", "x1", "o1", "x2", "z1", "z2")
 ACTIVE_CELLS = ("cfoa_core", "bias", "vcm_gen", "out_buf")
 
 # light loads of the terminals that a test leaves free
-LIGHT_LOAD = "0.1p"
+LIGHT_LOAD_F = 0.1e-12
+LIGHT_LOAD = f"{LIGHT_LOAD_F:g}"
 X_LOAD_OHM = 750
 Z_SENSE_OHM = 100
 
@@ -215,6 +216,8 @@ def at(raw, key, freq_hz):
     freq = raw["frequency"]
     if not freq[0] <= freq_hz <= freq[-1]:
         raise BenchError(f"{freq_hz / 1e6:.2f} MHz lies outside the block band")
+    if key not in raw:
+        raise BenchError(f"the block run holds no vector {key}")
     values = raw[key]
     return complex(np.interp(freq_hz, freq, np.real(values)) + 1j * np.interp(freq_hz, freq, np.imag(values)))
 
@@ -249,9 +252,9 @@ def core_parameters(raw, freq_hz=FIT_HZ):
     kz, tz = single_pole(kz_gain, omega)
     hz, th = single_pole(hz_gain, omega)
 
-    # O: Vo = ao Vz - ro Io
-    ao, to = single_pole(at(raw, "v(o_rz)", freq_hz), omega)
+    # O: Vo = ao Vz - ro Io, less the light load's current in the rz test
     ro = at(raw, "v(o_ro)", freq_hz).real
+    ao, to = single_pole(at(raw, "v(o_rz)", freq_hz) * (1 + s * LIGHT_LOAD_F * ro), omega)
 
     # noise: en at Y, iz into Z, eo at O, zero only for a run made without noise
     if raw.get("noise_left_out"):
