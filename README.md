@@ -48,7 +48,7 @@ Every figure below is from `signoff run signoff/wimtrimfilter.toml` and `signoff
 | trim_step | at most 3 % | 3.24 % | tt | extracted | not met |
 | gm_servo_margin (project row) | at least 45° | 80.4° | ss_cold | schematic | met |
 | gm_servo_start (project row) | at most 1 µs | 0.43 µs | ss_cold | schematic | met |
-| model_f0 | at most 3 % | 0.66 % (0.10 at tt, 0.61 at ff_hot) | ss_cold, code 8 | model against extracted | met |
+| model_f0 | at most 3 % | 0.77 % (0.03 at tt, 0.61 at ff_hot) | ss_cold, code 8 | model against extracted | met |
 | core_offset (cfoa_core) | sigma at most 3 mV | 2.70 mV | tt, 30 samples | extracted | met |
 
 The drawn core is DRC- and LVS-clean, and its area is 87 272 µm² (signoff's figure cfoa_core.area_um2). Its wiring still loads the signal nodes with 60 to 150 fF, and the summed lag of the two cores around the loop at 70 MHz is −18.9° on the extracted view against −9.5° on the schematic (`design/run_cfoa.sh tt extracted`), three times the plan's budget. The top is solved on the extracted core, with the phase lead in an rppd in series with C1. doc/design_notes holds the attempts at every unmet row.

@@ -24,7 +24,7 @@ The macro is not signed off. Twelve of the seventeen rows of its specification a
 
 ## Specification and figures
 
-Every transistor figure below comes from `signoff run signoff/wimtrimfilter.toml` (the filter) and `signoff run signoff/cfoa_core.toml` (the drawn core) on 2026-12-24, on the circuit as committed here. The view "extracted" means the drawn cfoa_core, extracted from its layout, with bias, vcm_gen, out_buf and the trim banks on their schematics. The view "schematic" means a block simulated from its schematic alone. The view "model" means the Python system model, fed by block simulations of the extracted core at the same corner.
+Every transistor figure below comes from `signoff run signoff/wimtrimfilter.toml` (the filter) and `signoff run signoff/cfoa_core.toml` (the drawn core) on 2026-12-24, on the circuit as committed here. The model_f0 figure is from `signoff sim signoff/wimtrimfilter.toml model` of the same day, after the last change to the model's block fits. The view "extracted" means the drawn cfoa_core, extracted from its layout, with bias, vcm_gen, out_buf and the trim banks on their schematics. The view "schematic" means a block simulated from its schematic alone. The view "model" means the Python system model, fed by block simulations of the extracted core at the same corner.
 
 The corners are tt (3.3 V, 27 °C), ss_cold (ss devices, RC worst case, 3.0 V, −20 °C) and ff_hot (ff devices, RC best case, 3.6 V, 85 °C). Rows marked "over supply and temperature" run at −20 and 85 °C and at 3.0 and 3.6 V at each corner, after a trim at 27 °C and 3.3 V.
 
@@ -44,7 +44,7 @@ The corners are tt (3.3 V, 27 °C), ss_cold (ss devices, RC worst case, 3.0 V, �
 | trim range, code 0 against code 8 (trim_low) | at most −20 % | −20.31 % | ss_cold | extracted | met |
 | trim range, code 15 against code 8 (trim_high) | at least +20 % | +20.56 % | ff_hot | extracted | met |
 | largest step between adjacent codes (trim_step) | at most 3 % | 3.24 % | tt | extracted | not met |
-| model f0 against the transistors at code 8 (model_f0) | at most 3 % | 0.66 % | ss_cold | model against extracted | met |
+| model f0 against the transistors at code 8 (model_f0) | at most 3 % | 0.77 % | ss_cold | model against extracted | met |
 | gm servo phase margin (gm_servo_margin, a project row) | at least 45° | 80.4° | ss_cold | schematic | met |
 | gm servo start-up (gm_servo_start, a project row) | at most 1 µs | 0.43 µs | ss_cold | schematic | met |
 | offset sigma of one drawn core alone, 30 samples (core_offset) | at most 3 mV | 2.70 mV | tt | extracted | met |
@@ -127,8 +127,8 @@ The macro draws 14.00 mW at 3.3 V and 27 °C (tt). One drawn cfoa_core measures 
 
 | Corner | Model f0 | Transistor f0 | Difference | Model gain | Transistor gain | Model noise |
 |---|---|---|---|---|---|---|
-| tt | 71.07 MHz | 71.00 MHz | 0.10 % | −0.80 dB | −0.02 dB | 35.9 nV/√Hz |
-| ss_cold | 57.14 MHz | 57.52 MHz | 0.66 % | −3.43 dB | −2.20 dB | 37.0 nV/√Hz |
-| ff_hot | 84.76 MHz | 84.25 MHz | 0.61 % | +2.53 dB | +1.89 dB | 34.8 nV/√Hz |
+| tt | 71.02 MHz | 71.00 MHz | 0.03 % | −1.85 dB | −0.02 dB | 36.6 nV/√Hz |
+| ss_cold | 57.07 MHz | 57.52 MHz | 0.77 % | −4.24 dB | −2.20 dB | 37.6 nV/√Hz |
+| ff_hot | 84.76 MHz | 84.25 MHz | 0.61 % | +1.07 dB | +1.89 dB | 35.5 nV/√Hz |
 
-The gain and noise of the model are planning figures. doc/design_notes/model.md describes the model and its fit.
+The gain and noise of the model are planning figures, and the model's gain runs 0.8 to 2.0 dB under the transistors'. doc/design_notes/model.md describes the model and its fit.

@@ -32,13 +32,13 @@ The model bench (`benches/model_bench.py`, row model_f0) runs the blocks and the
 
 | Corner | Model f0 | Transistor f0 | f0_err_pct | Model gain | Transistor gain | Model noise |
 |---|---|---|---|---|---|---|
-| tt | 71.068 MHz | 70.995 MHz | 0.10 % | −0.80 dB | −0.02 dB | 35.9 nV/√Hz |
-| ss_cold | 57.138 MHz | 57.518 MHz | 0.66 % | −3.43 dB | −2.20 dB | 37.0 nV/√Hz |
-| ff_hot | 84.760 MHz | 84.247 MHz | 0.61 % | +2.53 dB | +1.89 dB | 34.8 nV/√Hz |
+| tt | 71.017 MHz | 70.995 MHz | 0.03 % | −1.85 dB | −0.02 dB | 36.6 nV/√Hz |
+| ss_cold | 57.073 MHz | 57.518 MHz | 0.77 % | −4.24 dB | −2.20 dB | 37.6 nV/√Hz |
+| ff_hot | 84.764 MHz | 84.247 MHz | 0.61 % | +1.07 dB | +1.89 dB | 35.5 nV/√Hz |
 
-The noise bench gives 32.5 nV/√Hz on the transistors at tt, 27 C, code 8 (`make plots`, 2026-12-24), against the model's 35.9. In the model U2's Z current noise makes 59 to 64 % of the noise power, U2's en 14 to 18 %, U1's Z current noise 10 %, and every resistor together under 6 %. The gain and the noise are planning figures and are judged by no row.
+The noise bench gives 32.5 nV/√Hz on the transistors at tt, 27 C, code 8 (`make plots`, 2026-12-24), against the model's 36.6. The model's peak gain runs 0.8 to 2.0 dB under the transistors', so the model damps the loop a little more than the cores do, and a plan that leans on Q should take that from the transistors. In the model U2's Z current noise makes 59 to 64 % of the noise power, U2's en 14 to 18 %, U1's Z current noise 10 %, and every resistor together under 6 %. The gain and the noise are planning figures and are judged by no row.
 
-In the filter's own conditions at tt, each port equation agrees with the extracted core within 0.4 % and 0.5°. That was checked by probing the currents of both cores in the transistor filter at the model's f0, and by driving one core's four terminals with the phasors and DC levels that the filter gives them: the core's currents then match the filter's within 1e-5.
+In the filter's own conditions at tt, each port equation agrees with the extracted core within 0.4 % and 0.5°, before the light load of the rz test was taken out of ao, which moved ao by 0.48° of lead and the tt figures above from 0.10 % and −0.80 dB to 0.03 % and −1.85 dB. That was checked by probing the currents of both cores in the transistor filter at the model's f0, and by driving one core's four terminals with the phasors and DC levels that the filter gives them: the core's currents then match the filter's within 1e-5.
 
 ## Faults met while building the model
 
