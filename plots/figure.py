@@ -1,6 +1,8 @@
 """Datasheet figure files"""
 
+import argparse
 import io
+from pathlib import Path
 
 import matplotlib
 from PIL import Image, PngImagePlugin
@@ -27,3 +29,21 @@ def save_png(figure, path, software, description):
     info.add_text("Software", software)
     info.add_text("Description", description)
     image.save(path, optimize=True, pnginfo=info)
+
+
+def finish(figure, axes, path, software, caption):
+    """Grid, legend and caption on one set of axes, then the PNG."""
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper right")
+    axes.set_title(caption, fontsize=8)
+    figure.tight_layout()
+    save_png(figure, path, software, caption)
+
+
+def arguments(description, bench, png):
+    """--run and --png of a plot script, defaulting to make plots' folders."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--run", type=Path, default=Path("build/plots") / bench,
+                        help=f"--out folder of signoff sim for the {bench} bench")
+    parser.add_argument("--png", type=Path, default=Path("doc") / png)
+    return parser.parse_args()

@@ -1,6 +1,5 @@
 """Two-tone output spectrum at f0"""
 
-import argparse
 import math
 import re
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 
 from benches.bench import response, say
 from benches.im3_bench import SETTLE_S, TONE_VPP, WINDOW_S, tone_plan
-from plots.figure import new_figure, save_png
+from plots.figure import arguments, finish, new_figure
 from plots.runs import PlotError, conditions, generator, one_folder, printed, read_table, run_script
 from wimtrimfilter.measure import MeasurementError, peak, two_tone
 
@@ -100,21 +99,11 @@ def plot(freq, amplitude, f_low, f_high, lines, caption, path, software):
     axes.set_ylim(bottom, top + 12)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("amplitude at OUT (dBV, peak)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper right")
-    axes.set_title(caption, fontsize=8)
-    figure.tight_layout()
-
-    # store as a small palette PNG
-    save_png(figure, path, software, caption)
+    finish(figure, axes, path, software, caption)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", type=Path, default=Path("build/plots/im3"),
-                        help="--out folder of signoff sim for the im3 bench")
-    parser.add_argument("--png", type=Path, default=Path("doc/im3_spectrum.png"))
-    args = parser.parse_args()
+    args = arguments(__doc__, "im3", "im3_spectrum.png")
 
     def work():
         folder = one_folder(args.run, "im3")

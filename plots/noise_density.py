@@ -1,6 +1,5 @@
 """Input-referred noise density around f0"""
 
-import argparse
 import math
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 
 from benches.bench import response, say
 from benches.noise_bench import log_interpolate
-from plots.figure import new_figure, save_png
+from plots.figure import arguments, finish, new_figure
 from plots.runs import (
     PlotError, conditions, generator, one_folder, printed_once, read_table, run_script)
 from wimtrimfilter.measure import MeasurementError, input_noise_nv, peak
@@ -62,21 +61,11 @@ def plot(freq, density, f0, noise_nv, caption, path, software):
     axes.set_ylim(0, 1.1 * float(np.max(density[inside])) * 1e9)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("noise at IN (nV/\u221aHz)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper right")
-    axes.set_title(caption, fontsize=8)
-    figure.tight_layout()
-
-    # store as a small palette PNG
-    save_png(figure, path, software, caption)
+    finish(figure, axes, path, software, caption)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", type=Path, default=Path("build/plots/noise"),
-                        help="--out folder of signoff sim for the noise bench")
-    parser.add_argument("--png", type=Path, default=Path("doc/noise_density.png"))
-    args = parser.parse_args()
+    args = arguments(__doc__, "noise", "noise_density.png")
 
     def work():
         folder = one_folder(args.run, "noise")

@@ -1,14 +1,12 @@
 """Offset histogram of each CFOA over the mismatch samples"""
 
-import argparse
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 
 from benches.bench import say
-from plots.figure import new_figure, save_png
+from plots.figure import arguments, finish, new_figure
 from plots.runs import (
     PlotError, bench_folders, conditions, generator, printed_once, row_samples, run_script)
 
@@ -67,21 +65,11 @@ def plot(offsets, caption, path, software):
     axes.set_xlabel("Vp \u2212 Vn (mV)")
     axes.set_ylabel("samples per 1 mV bin")
     axes.yaxis.get_major_locator().set_params(integer=True)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper right")
-    axes.set_title(caption, fontsize=8)
-    figure.tight_layout()
-
-    # store as a small palette PNG
-    save_png(figure, path, software, caption)
+    finish(figure, axes, path, software, caption)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", type=Path, default=Path("build/plots/offset"),
-                        help="--out folder of signoff sim for the offset bench")
-    parser.add_argument("--png", type=Path, default=Path("doc/offset_histogram.png"))
-    args = parser.parse_args()
+    args = arguments(__doc__, "offset", "offset_histogram.png")
 
     def work():
         count = row_samples("offset.vos1_mv")

@@ -1,13 +1,11 @@
 """Offset settling of each CFOA after the supply ramp"""
 
-import argparse
-from pathlib import Path
 
 import numpy as np
 
 from benches.bench import say
 from benches.startup_post import TOLERANCE_V
-from plots.figure import new_figure, save_png
+from plots.figure import arguments, finish, new_figure, save_png
 from plots.runs import PlotError, conditions, generator, one_folder, printed, read_table, run_script
 
 NAME = "startup_settling"
@@ -66,11 +64,7 @@ def plot(time, offsets, settle_us, caption, path, software):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", type=Path, default=Path("build/plots/startup"),
-                        help="--out folder of signoff sim for the startup bench")
-    parser.add_argument("--png", type=Path, default=Path("doc/startup_settling.png"))
-    args = parser.parse_args()
+    args = arguments(__doc__, "startup", "startup_settling.png")
 
     def work():
         folder = one_folder(args.run, "startup")
