@@ -93,3 +93,20 @@ test: netlists
 
 clean:
 	rm -rf build
+
+# trim yield of the model over the kit's global process spread, and its first
+# samples on the transistor filter, outside CI (about 140 minutes, then a few
+# minutes). samples.csv waits only for the netlists, so yield-transistors reads
+# the table of the last make yield and does not run the model again.
+.PHONY: yield yield-transistors
+YIELD_FLAGS ?= --samples 500 --first-seed 1 --jobs 4 --check 2
+YIELD_TRANSISTOR_FLAGS ?= --samples 20 --first-seed 1 --jobs 4
+
+yield: netlists build/extracted/cfoa_core.spice
+	$(PYTHON) design/trim_yield.py $(YIELD_FLAGS)
+
+build/yield/samples.csv: | netlists build/extracted/cfoa_core.spice
+	$(PYTHON) design/trim_yield.py $(YIELD_FLAGS)
+
+yield-transistors: build/yield/samples.csv netlists build/extracted/cfoa_core.spice
+	$(PYTHON) design/trim_yield_transistors.py $(YIELD_TRANSISTOR_FLAGS)

@@ -88,7 +88,7 @@ def test_one_folder_refuses_none_and_several(tmp_path):
 
 
 def test_row_samples_follow_the_include(tmp_path):
-    limits = tmp_path / "limits.toml"
+    limits = tmp_path / "rows.toml"
     limits.write_text('[[spec]]\nname = "offset_u1"\nfigure = "offset.vos1_mv"\nsamples = 30\n')
     config = tmp_path / "config.toml"
     config.write_text(f'include = "{limits}"\n')
