@@ -93,7 +93,9 @@ It returns the code whose designed ratio brings f0 nearest to the aim of 71.0 MH
 | ss_cold | 59.47 MHz | 14 | 1.41 to 4.92 % |
 | ff_hot | 85.09 MHz | 2 | 1.19 to 2.97 % |
 
-These are from the trim bench of the same `signoff run`. The trim yield over process spread, from the system model and checked on the transistor filter, is in doc/design_notes/yield.md.
+These are from the trim bench of the same `signoff run`.
+
+Over the kit's global process spread, 490 of 500 fixed-seed samples of the system model (98.0 %) hold f0 within 5 % of 70 MHz at −20 and 85 °C and 3.0 and 3.6 V after this trim, with a worst error of 5.77 % (`make yield`, 2026-12-24, view model). The ten that miss were trimmed up to 1.5 % away from the 71.0 MHz aim by the code step and then drifted by up to 6 % at 85 °C. The first 20 samples on the transistor filter (`make yield-transistors`, 2026-12-24, view extracted) are all within, with the same codes as the model, and the model reads their f0 0.6 % high on average and 2.6 % at most, so 98.0 % is an upper estimate. Mismatch is not in these figures. doc/design_notes/yield.md holds the tables.
 
 ![Response at every code](response_codes.png)
 
