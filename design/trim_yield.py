@@ -139,6 +139,14 @@ def sample_status(errors_pct, limit_pct):
     return "within" if worst <= limit_pct else "outside"
 
 
+def outcome(record):
+    """One line of progress for a finished sample."""
+    if record["status"] == "failed":
+        return f"FAILED: {record['reason']}"
+    text = f"code {record['code']}, worst error {record['worst_err_pct']:.2f} %, {record['status']}"
+    return text + (f" ({record['reason']})" if record["reason"] else "")
+
+
 def spread(values):
     values = list(values)
     if not values:
@@ -791,12 +799,7 @@ def main(argv=None):
             records.append(record)
             done = len(records)
             left = (time.monotonic() - begin) / done * (len(seeds) - done)
-            if record["status"] == "failed":
-                text = f"FAILED: {record['reason']}"
-            else:
-                text = (f"code {record['code']}, worst error {record['worst_err_pct']:.2f} %, {record['status']}"
-                        + (f" ({record['reason']})" if record["reason"] else ""))
-            say(f"[{done}/{len(seeds)}] seed {record['seed']}: {text} ({record['seconds']:.0f} s, "
+            say(f"[{done}/{len(seeds)}] seed {record['seed']}: {outcome(record)} ({record['seconds']:.0f} s, "
                 f"about {left / 60:.0f} min left)")
             write_samples(records, output / "samples.partial.csv")
 

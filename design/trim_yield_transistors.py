@@ -211,11 +211,8 @@ def main(argv=None):
         for future in as_completed(futures):
             record = future.result()
             records.append(record)
-            if record["status"] == "failed":
-                text = f"FAILED: {record['reason']}"
-            else:
-                text = f"code {record['code']}, worst error {record['worst_err_pct']:.2f} %, {record['status']}"
-            say(f"[{len(records)}/{len(seeds)}] seed {record['seed']}: {text} ({record['seconds']:.0f} s)")
+            say(f"[{len(records)}/{len(seeds)}] seed {record['seed']}: {model_yield.outcome(record)} "
+                f"({record['seconds']:.0f} s)")
 
     # table, comparison and summary
     elapsed = time.monotonic() - begin
