@@ -7,7 +7,8 @@ PYTHON ?= python3
 SIGNOFF_FLAGS ?=
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# the crossings configuration runs outside CI, by make crossings
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(CONFIGS))
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
@@ -49,12 +50,18 @@ layout-plot: build/layout/cfoa_core.gds
 	$(PYTHON_KLAYOUT) layout/plot_layout.py $< doc/cfoa_core_layout.png $(PDK_ROOT)
 
 # extracted core, which the filter rows simulate
-build/extracted/cfoa_core.spice: build/layout/cfoa_core.gds
+build/extracted/cfoa_core.spice: build/layout/cfoa_core.gds build/cfoa_core.spice
 	signoff extract signoff/cfoa_core.toml cfoa_core
 
-# each block's shortest bench at the corner crossings, outside CI
-crossings: netlists build/cfoa_core.spice build/extracted/cfoa_core.spice
-	$(PYTHON) design/crossings.py
+# every filter row at the corner crossings, judged by signoff, then the design
+# decks that no row judges, printed only; outside CI
+CROSSINGS_FLAGS ?= -j 3
+
+crossings: all build/extracted/cfoa_core.spice
+	@status=0; \
+	signoff run signoff/crossings.toml --only spec $(CROSSINGS_FLAGS) || status=$$?; \
+	$(PYTHON) design/crossings.py || status=$$?; \
+	exit $$status
 
 # trimmed filter at the typical corner, and the response plot of every code
 run: netlists build/extracted/cfoa_core.spice
@@ -80,7 +87,7 @@ plots: netlists build/extracted/cfoa_core.spice
 	$(PYTHON) -m plots.startup_settling --run build/plots/startup --png doc/startup_settling.png
 
 # unit tests, then every configuration; a failed signoff run fails make
-test: netlists
+test: all
 	$(PYTHON) -m pytest
 	@status=0; \
 	for config in $(CONFIGS); do \

@@ -66,20 +66,12 @@ class Bench:
     view: str
     figures: dict
     shown: tuple = ()
-    post: str = ""
 
 
+# Design decks that no row of the filter's configuration judges. Every bench
+# with a row runs at the crossings through signoff/crossings.toml instead.
 # Longest first, so that the two job slots finish together.
 BENCHES = (
-    Bench("filter", "trim_range", "benches/trim_range.sp", "extracted",
-          {"low_pct": 1, "high_pct": 1, "step_pct": 1, "gain0_db": 1, "gain8_db": 1, "gain15_db": 1},
-          shown=("f0_mid_mhz",)),
-    Bench("filter", "startup", "benches/startup.sp", "extracted", {"settle_us": 2},
-          post="benches.startup_post"),
-    Bench("offset loop", "comp_loop", "benches/comp_loop.sp", "extracted",
-          {"pm_deg": 2, "ugf_mhz": 2}),
-    Bench("bias", "gm_servo", "benches/gm_servo.sp", "schematic",
-          {"pm_deg": 1, "start_us": 3, "ugf_mhz": 1, "ib_ua": 1}),
     Bench("cfoa", "cfoa_headroom", "design/cfoa_headroom.sp", "schematic", {},
           shown=("idle_margin_v", "idle_weakest", "below_zero", "x_minus_y_mv")),
     Bench("cfoa", "cfoa_ac", "design/cfoa_ac.sp", "schematic",
@@ -100,8 +92,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.MULTILINE)
 MARGIN_LINE = re.compile(r"^margin\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 CASE_LINE = re.compile(r"^case\s+(dy=\S+\s+ix=\S+)\s*$", re.MULTILINE)
-CODE_LINE = re.compile(rf"^code\s+(\d+)\s+f0_hz\s+({NUMBER})\s+pin_peak_db\s+({NUMBER})\s*$",
-                       re.MULTILINE)
 
 
 def say(message):
@@ -178,80 +168,14 @@ def headroom_figures(margins, offsets, idle="dy=0 ix=0"):
     }
 
 
-def parse_codes(log):
-    """f0 at every trim code, and the mid code's f0 in MHz."""
-    codes = {int(match.group(1)): number(match.group(2), f"f0 at code {match.group(1)}")
-             for match in CODE_LINE.finditer(log)}
-    if sorted(codes) != list(range(16)):
-        raise CrossingError(f"trim_range printed f0 for codes {sorted(codes)}, expected 0 to 15")
-    return {"f0_mid_mhz": [codes[8] / 1e6]}
-
-
-@dataclass(frozen=True)
-class Row:
-    """A limit that a figure is held to, from the project's configuration."""
-    name: str
-    figure: str
-    low: float | None
-    high: float | None
-    source: str
-
-
-def load_rows(paths):
-    """Rows that hold at any corner on a single run, keyed by 'bench.figure'.
-
-    Stretch rows gate nothing, rows on a mismatch statistic need their samples,
-    and rows limited to named corners do not apply at a crossing.
-    """
-    rows = {}
-    for path in paths:
-        config = tomllib.loads(Path(path).read_text())
-        source = "specification" if "limits" in Path(path).name else "project row"
-        for spec in config.get("spec", []):
-            if spec.get("stretch") or "samples" in spec or "corners" in spec:
-                continue
-            row = Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"), source)
-            rows.setdefault(row.figure, []).append(row)
-    return rows
-
-
-def judge(value, row):
-    """'met' or 'missed', with the bound that was missed."""
-    if row.low is not None and value < row.low:
-        return False, f"{row.name} {value:.4g} < {row.low:g}"
-    if row.high is not None and value > row.high:
-        return False, f"{row.name} {value:.4g} > {row.high:g}"
-    return True, ""
-
-
 @dataclass
 class Result:
     bench: Bench
     crossing: Crossing
     figures: dict = field(default_factory=dict)
-    misses: list = field(default_factory=list)
-    judged: int = 0
     error: str = ""
     seconds: float = 0.0
     notes: list = field(default_factory=list)
-
-    @property
-    def verdict(self):
-        if self.error:
-            return "FAILED"
-        if self.misses:
-            return "missed"
-        return "met" if self.judged else "no row"
-
-
-def judge_result(result, rows):
-    for name, values in result.figures.items():
-        for row in rows.get(f"{result.bench.name}.{name}", []):
-            for value in values:
-                met, reason = judge(value, row)
-                result.judged += 1
-                if not met:
-                    result.misses.append(reason)
 
 
 def header_text(crossing, options):
@@ -380,21 +304,10 @@ def run_one(bench, crossing, options):
         if "Transient op started" in log + messages:
             result.notes.append("operating point from a transient")
 
-        # run the post script on what the deck wrote
-        if bench.post:
-            post = subprocess.run([sys.executable, "-m", bench.post], cwd=ROOT, capture_output=True, text=True,
-                                  env={**os.environ, "SIGNOFF_DIR": str(directory)})
-            (directory / "post.log").write_text(post.stdout + post.stderr)
-            if post.returncode != 0:
-                raise CrossingError(f"{bench.post} failed: {post.stderr.strip()}")
-            log += post.stdout
-
         # read the figures
         result.figures = parse_figures(log, bench.figures)
         if bench.name == "cfoa_headroom":
             result.figures.update(headroom_figures(*parse_margins(log, devices)))
-        if bench.name == "trim_range":
-            result.figures.update(parse_codes(log))
     except (CrossingError, OSError) as error:
         result.error = str(error)
     result.seconds = time.monotonic() - started
@@ -419,12 +332,7 @@ def figure_text(result):
 def result_text(result):
     if result.error:
         return "FAILED: " + result.error.splitlines()[0]
-    text = result.verdict
-    if result.misses:
-        text += " (" + "; ".join(result.misses) + ")"
-    if result.notes:
-        text += ", " + ", ".join(result.notes)
-    return text
+    return ", ".join(["ran"] + result.notes)
 
 
 def write_table(results, command, elapsed):
@@ -469,7 +377,6 @@ def main():
     benches = [b for b in BENCHES if not args.bench or b.name in args.bench]
     config = tomllib.loads((ROOT / "signoff" / "wimtrimfilter.toml").read_text())
     options = config["spice"]["options"]
-    rows = load_rows([ROOT / "signoff" / "wimtrimfilter.limits.toml", ROOT / "signoff" / "wimtrimfilter.toml"])
     jobs = [(bench, crossing) for bench in benches for crossing in crossings]
     command = "python3 design/crossings.py " + " ".join(sys.argv[1:]) if sys.argv[1:] else "make crossings"
 
@@ -481,8 +388,6 @@ def main():
         futures = [pool.submit(run_one, bench, crossing, options) for bench, crossing in jobs]
         for future in as_completed(futures):
             result = future.result()
-            if not result.error:
-                judge_result(result, rows)
             results.append(result)
             say(f"[{len(results)}/{len(jobs)}] {result.bench.name} at {result.crossing.name}: "
                 f"{result_text(result)} ({result.seconds:.0f} s)")
@@ -494,9 +399,8 @@ def main():
 
     # summary
     failed = [r for r in results if r.error]
-    missed = [r for r in results if r.misses]
     say(f"table in {(OUTPUT / 'table.md').relative_to(ROOT)}, {elapsed / 60:.1f} min")
-    say(f"{len(results) - len(failed)} runs gave every figure, {len(missed)} missed a row, {len(failed)} FAILED")
+    say(f"{len(results) - len(failed)} runs gave every figure, {len(failed)} FAILED")
     for result in failed:
         print(f"crossings: FAILED {result.bench.name} at {result.crossing.name}: {result.error.splitlines()[0]}",
               file=sys.stderr, flush=True)

@@ -58,64 +58,6 @@ def test_garbled_figure_raises(text):
         crossings.parse_figures(text + "\n", {"pm_deg": 1})
 
 
-def test_judge_against_each_bound():
-    low = crossings.Row("trim_low", "trim_range.low_pct", None, -20, "specification")
-    high = crossings.Row("trim_high", "trim_range.high_pct", 20, None, "specification")
-    assert crossings.judge(-21.0, low) == (True, "")
-    assert crossings.judge(-19.0, low) == (False, "trim_low -19 > -20")
-    assert crossings.judge(21.0, high) == (True, "")
-    assert crossings.judge(19.0, high) == (False, "trim_high 19 < 20")
-
-
-def test_every_printed_value_is_judged():
-    rows = {"comp_loop.pm_deg": [crossings.Row("margin", "comp_loop.pm_deg", 45, None, "specification")]}
-    for values in ([63.9, 40.0], [40.0, 63.9]):
-        result = crossings.Result(crossings.BENCHES[2], crossings.CROSSINGS[0], figures={"pm_deg": values})
-        crossings.judge_result(result, rows)
-        assert result.judged == 2
-        assert result.misses == ["margin 40 < 45"]
-        assert result.verdict == "missed"
-
-
-def test_rows_skip_stretch_samples_and_named_corners(tmp_path):
-    limits = tmp_path / "demo.limits.toml"
-    limits.write_text("""
-[[spec]]
-name = "trim_low"
-figure = "trim_range.low_pct"
-max = -20
-[[spec]]
-name = "noise_stretch"
-figure = "noise.noise_nv"
-max = 20
-stretch = true
-[[spec]]
-name = "offset_u1"
-figure = "offset.vos1_mv"
-max = 3
-samples = 30
-statistic = "sigma"
-[[spec]]
-name = "power"
-figure = "power.power_mw"
-max = 20
-corners = ["tt"]
-""")
-    own = tmp_path / "demo.toml"
-    own.write_text("""
-[[spec]]
-name = "gm_servo_margin"
-figure = "gm_servo.pm_deg"
-min = 45
-""")
-    rows = crossings.load_rows([limits, own])
-    assert sorted(rows) == ["gm_servo.pm_deg", "trim_range.low_pct"]
-    assert rows["trim_range.low_pct"][0].high == -20
-    assert rows["trim_range.low_pct"][0].source == "specification"
-    assert rows["gm_servo.pm_deg"][0].low == 45
-    assert rows["gm_servo.pm_deg"][0].source == "project row"
-
-
 def test_headroom_picks_the_weakest_in_both_orders():
     devices = ["cfoa.XMXN", "cfoa.XMXP"]
     for first, second in ((0.30, 0.12), (0.12, 0.30)):
@@ -146,17 +88,6 @@ def test_headroom_without_idle_case_raises():
     log = margin_log({"dy=0.4 ix=0": {"x_minus_y_mv": 0.1, "cfoa.XMXN": 0.3}})
     with pytest.raises(crossings.CrossingError, match="no case dy=0 ix=0"):
         crossings.headroom_figures(*crossings.parse_margins(log, ["cfoa.XMXN"]))
-
-
-def test_mid_code_f0():
-    log = "".join(f"code {code} f0_hz {50e6 + code * 2e6:.6e} pin_peak_db 1.0\n" for code in range(16))
-    assert crossings.parse_codes(log)["f0_mid_mhz"] == pytest.approx([66.0])
-
-
-def test_missing_code_raises():
-    log = "".join(f"code {code} f0_hz 6.6e7 pin_peak_db 1.0\n" for code in range(16) if code != 8)
-    with pytest.raises(crossings.CrossingError, match="expected 0 to 15"):
-        crossings.parse_codes(log)
 
 
 def test_deck_gets_header_and_absolute_includes(tmp_path):

@@ -100,17 +100,17 @@ It returns the code whose designed ratio brings f0 nearest to the aim of 71.0 MH
 | `make` | netlists every xschem leaf cell into `build/xschem` and draws the core into `build/layout/cfoa_core.gds` |
 | `make layout-plot` | draws `doc/cfoa_core_layout.png` from the GDS |
 | `make run` | trims the filter on the extracted core at tt, 27 °C and 3.3 V, prints the code, f0, f0_err_pct, gain, Q, noise and power, and writes `doc/response_codes.png` (the response at all 16 codes) |
-| `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | builds what `make` builds, runs the unit tests, then `signoff run` on every configuration in `signoff/` but the crossings, then prints `signoff/pending` |
 | `python3 design/ratio_table.py` | regenerates `wimtrimfilter/ratio_table.py` from a tt run of the transistor filter |
 | `design/run_cfoa.sh CORNER [schematic\|extracted]` | runs the CFOA design benches (Rn, Ro, Rz, Cz, en, eo, iz, in-loop phases, headroom) at one corner on either view |
 | `python3 design/drift_scan.py --corner C --code N --extracted build/extracted/cfoa_core.spice` | f0 at one code over the trim bench's temperatures and supplies, beside 27 °C and 3.3 V |
 | `python3 design/bank_solver.py ...` | solves C1, C2, the phase lead and the trim law on the transistor filter and writes the top, the comp_loop bench's probed top and the bank schematics (`--help`) |
-| `make crossings` | runs each block's shortest bench at the corner crossings outside CI and writes `build/crossings/table.md` (about 30 minutes) |
+| `make crossings` | runs `signoff run signoff/crossings.toml --only spec`, which judges every filter row at the corner crossings as added corners, then prints the design decks' figures at the crossings into `build/crossings/table.md`; outside CI |
 | `make plots` | redraws the datasheet's noise density, IM3 spectrum, offset histogram and start-up settling from typical-corner runs of the benches (about 6 minutes) |
 | `make yield` | runs the system model over 500 fixed-seed statistical samples of the kit, trims each and reports the share that holds f0 within 5 % of 70 MHz over supply and temperature, outside CI (doc/design_notes/yield.md) |
 | `make yield-transistors` | the first 20 of those samples on the transistor filter, against the model, outside CI |
 
-CI runs `.ci/run`, which installs what it uses and then calls `make` and `make test`.
+CI runs `.ci/run`, which installs what it uses and then runs the two commands a newcomer would: `make run` in a fresh copy of the checkout, and `make test`. Each builds what it needs from a clean tree.
 
 The trim procedure, the measurements and the system model are the package `wimtrimfilter`, which a user imports. Every bench lives in `benches/`: the plain decks and the command benches (trim, noise, im3, model and their driver `benches/bench.py`), and the datasheet's plot scripts in `plots/`.
 

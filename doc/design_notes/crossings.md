@@ -14,26 +14,23 @@ CI runs every row at tt, ss_cold and ff_hot. The specification's ranges also all
 
 ## Running the crossings
 
-You run `make crossings` after a clean checkout. It netlists the leaf cells, draws and extracts the core (`signoff extract signoff/cfoa_core.toml cfoa_core`) and then runs `design/crossings.py`. The script writes one folder for each crossing and bench under `build/crossings/`, with the deck, its header, its cell includes and the ngspice log, and it collects the figures into `build/crossings/table.md` and `table.csv`. Each run uses one ngspice thread, and two runs go at once. With `--crossing NAME` and `--bench NAME` (both repeatable) you rerun a part, for example the CFOA and filter benches after a change to the core.
+You run `make crossings` after a clean checkout. It netlists the leaf cells, draws and extracts the core, and then runs two things.
 
-The header holds the kit's corner sections (cornerMOShv.lib and cornerMOSlv.lib, cornerRES.lib, cornerCAP.lib), the `[spice]` options of the filter's sign-off configuration, the temperature and `vdd`. Decks written for signoff get it after their title line, as signoff places its own. The design decks that include `corner.inc` and `cells.inc` find both in their run folder.
+1. `signoff run signoff/crossings.toml --only spec`. That configuration includes the filter's and adds each crossing above as a `[[corner]]`, so signoff runs every bench of the filter at the crossings as it does at tt, ss_cold and ff_hot, and judges every row there itself. Its report is in `build/signoff/crossings/`. The Makefile leaves this configuration out of `make test`, because a run over thirteen corners takes far longer than CI's half hour.
+2. `design/crossings.py`, which runs the design decks that no row of the filter's configuration judges and prints their figures into `build/crossings/table.md`. It judges nothing.
 
-| Block | Bench | View | Figures |
+The script writes one folder for each crossing and deck under `build/crossings/`. The header holds the kit's corner sections (cornerMOShv.lib and cornerMOSlv.lib, cornerRES.lib, cornerCAP.lib), the `[spice]` options of the filter's sign-off configuration, the temperature and `vdd`.
+
+| Block | Deck | View | Figures |
 |---|---|---|---|
-| bias | `benches/gm_servo.sp` | schematic | `pm_deg`, `start_us` for each output, `ugf_mhz`, `ib_ua` |
 | bias | `design/bias_servo.sp` | schematic | `rn_over_rg`, `ib_ua`, `dc_ppm_per_v` |
 | cfoa | `design/cfoa_ac.sp` | schematic, 20 uA ideal IB | follower current, loop lag sum, Rn, Ro and their ratio to rppd, Iz/Ix phase of U1 and U2 |
 | cfoa | `design/cfoa_headroom.sp` | schematic, 20 uA ideal IB | weakest Vds - Vdsat at Y = VCM with no X current, every device below zero in the nine cases, X - Y |
-| offset loop | `benches/comp_loop.sp` with its probed top | extracted | `pm_deg`, `ugf_mhz` of U1 and U2 |
 | offset loop | `benches/core_offset.sp` | extracted | `vos_mv` without mismatch |
 | vcm_gen | `design/vcm_gen.sp` | schematic | VCM/VDD, divider current, settling from a 0.2 us ramp |
 | out_buf | `design/out_buf.sp` | schematic, 20 uA ideal IB | supply current, DC shift, gain and phase at 70 MHz, VDD to OUT |
-| filter | `benches/trim_range.sp` | extracted | `low_pct`, `high_pct`, `step_pct`, pin peak gain at codes 0, 8 and 15, f0 at code 8 |
-| filter | `benches/startup.sp` with `benches/startup_post.py` | extracted | `settle_us` of U1 and U2 |
 
-The trim banks have no bench of their own, and trim_range covers them in the filter.
-
-A figure is judged against every row of `signoff/wimtrimfilter.limits.toml` and `signoff/wimtrimfilter.toml` that names it, and every value printed under that name is judged. Stretch rows, rows on a mismatch statistic and rows limited to named corners are not applied, because one run without mismatch cannot give them. A run whose ngspice exits non-zero, whose log reports an error, or whose post script fails is marked FAILED, as is a run that prints a figure the wrong number of times or as something other than a finite number. The script then exits non-zero after writing the table. A missed row is a result and does not stop the script.
+The findings below were written before the crossings moved into signoff, when `design/crossings.py` still ran trim_range, startup, comp_loop and gm_servo itself and compared their figures with the rows.
 
 ## Findings
 
