@@ -1,5 +1,7 @@
 """Two-tone IM3 at f0"""
 
+import math
+
 from benches.bench import (
     BenchError, figure, fixture, main, read_wrdata, say, simulate, sweep, trim,
     vector, write_deck)
@@ -12,9 +14,49 @@ WINDOW_S = 2e-6
 SETTLE_S = 0.4e-6
 STEP_S = 0.2e-9
 
-# A tone further than this from 100 mVpp at OUT resizes the source, at most once
+# Both tones must land within 5 % of 100 mVpp at OUT. The source level is
+# searched by count, not by time, and a level that grows this little for a
+# larger source is taken as the output's compression limit.
 LEVEL_TOLERANCE = 0.05
-RESIZES = 1
+TRIES = 5
+MAX_STEP = 3.0
+LEAST_SLOPE = 0.2
+
+
+class LevelSearch:
+    """Source amplitude of one tone, searched for a target output level."""
+
+    def __init__(self, amplitude, target=TONE_VPP / 2):
+        if not amplitude > 0:
+            raise BenchError(f"a source amplitude of {amplitude!r} V cannot start the search")
+        self.target = target
+        self.amplitude = amplitude
+        self.tried = []
+
+    def reached(self, level):
+        """Record the output level of the present amplitude; True when it is on target."""
+        if not level > 0:
+            raise BenchError(f"an output tone of {level!r} V cannot be searched from")
+        self.tried.append((self.amplitude, level))
+        return abs(level / self.target - 1) <= LEVEL_TOLERANCE
+
+    def next_amplitude(self):
+        """Secant step in log amplitude against log level, limited to MAX_STEP."""
+        amplitude, level = self.tried[-1]
+        if abs(level / self.target - 1) <= LEVEL_TOLERANCE:
+            return self.amplitude
+        slope = 1.0
+        if len(self.tried) > 1:
+            (old_amplitude, old_level) = self.tried[-2]
+            if amplitude != old_amplitude:
+                slope = math.log(level / old_level) / math.log(amplitude / old_amplitude)
+        if slope < LEAST_SLOPE and level < self.target:
+            raise BenchError(f"the output cannot reach {self.target * 2e3:.0f} mVpp: "
+                             f"it rises by {slope:.2f} dB per dB of source at "
+                             f"{level * 2e3:.1f} mVpp")
+        step = (self.target / level) ** (1.0 / max(slope, LEAST_SLOPE))
+        self.amplitude = amplitude * min(max(step, 1.0 / MAX_STEP), MAX_STEP)
+        return self.amplitude
 
 
 def tone_plan(f0_hz):
@@ -41,20 +83,25 @@ def run_bench(run):
     say(BENCH, f"f0 {f0 / 1e6:.3f} MHz, tones {f_low / 1e6:.1f} and {f_high / 1e6:.1f} MHz, "
                f"source {tones[0][1] * 2e3:.1f} and {tones[1][1] * 2e3:.1f} mVpp")
 
-    # transient from the settled operating point; resize once if the tones miss 100 mVpp
-    for attempt in range(1 + RESIZES):
+    # transient from the settled operating point, searching the source level
+    searches = [LevelSearch(amplitude) for _, amplitude in tones]
+    for attempt in range(1, TRIES + 1):
+        tones = [(tone, search.amplitude) for (tone, _), search in zip(tones, searches)]
         lines = two_tone_run(run, result.code, tones, f_low, f_high)
-        reached = (lines.tone_low * 2, lines.tone_high * 2)
-        say(BENCH, f"output tones {reached[0] * 1e3:.1f} and {reached[1] * 1e3:.1f} mVpp, "
-                   f"products {lines.im3_low_dbc:.1f} and {lines.im3_high_dbc:.1f} dBc")
-        if all(abs(level / TONE_VPP - 1) <= LEVEL_TOLERANCE for level in reached):
+        reached = (lines.tone_low, lines.tone_high)
+        say(BENCH, f"try {attempt} of {TRIES}: source {tones[0][1] * 2e3:.1f} and "
+                   f"{tones[1][1] * 2e3:.1f} mVpp, output {reached[0] * 2e3:.1f} and "
+                   f"{reached[1] * 2e3:.1f} mVpp, products {lines.im3_low_dbc:.1f} and "
+                   f"{lines.im3_high_dbc:.1f} dBc")
+        on_target = [search.reached(level) for search, level in zip(searches, reached)]
+        if all(on_target):
             break
-        if attempt == RESIZES:
-            raise BenchError("the output tones stay outside 100 mVpp "
+        if attempt == TRIES:
+            raise BenchError(f"after {TRIES} tries the output tones are {reached[0] * 2e3:.1f} "
+                             f"and {reached[1] * 2e3:.1f} mVpp, outside 100 mVpp "
                              f"+/- {LEVEL_TOLERANCE * 100:g} %")
-        tones = [(tone, amplitude * TONE_VPP / level)
-                 for (tone, amplitude), level in zip(tones, reached)]
-        say(BENCH, "resizing the source tones from the levels reached")
+        for search in searches:
+            search.next_amplitude()
     figure("im3_dbc", lines.im3_dbc)
 
 

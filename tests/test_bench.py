@@ -9,7 +9,7 @@ import pytest
 
 from benches import bench
 from benches.bench import BenchError, Run, fixture, read_wrdata, simulate, write_deck
-from benches.im3_bench import tone_plan
+from benches.im3_bench import TRIES, LevelSearch, tone_plan
 from wimtrimfilter.measure import peak
 
 CASES = Path(__file__).parent / "cases"
@@ -152,3 +152,55 @@ def test_response_peak_of_a_written_sweep(tmp_path):
                comments=" ")
     freq, to_emf, to_pin = bench.response(read_wrdata(path), path.name)
     assert peak(freq, to_emf).freq_hz == pytest.approx(72e6, rel=2e-4)
+
+
+# im3 source level search
+
+def search_until_done(search, output):
+    """Drive a search against an output law; the tries taken, or the error."""
+    for attempt in range(1, TRIES + 1):
+        if search.reached(output(search.amplitude)):
+            return attempt
+        search.next_amplitude()
+    raise AssertionError("the search ran out of tries without an error")
+
+
+def test_level_search_linear_output_lands_on_the_second_try():
+    search = LevelSearch(0.01)
+    assert search_until_done(search, lambda amplitude: 2.0 * amplitude) == 2
+    assert search.amplitude == pytest.approx(0.025, rel=1e-9)
+
+
+@pytest.mark.parametrize("start", [0.02, 0.2])
+def test_level_search_compressing_output_from_either_side(start):
+    # 2x small-signal gain, halved at 60 mV of source
+    def output(amplitude):
+        return 2.0 * amplitude / (1 + amplitude / 0.06)
+
+    search = LevelSearch(start)
+    search_until_done(search, output)
+    assert output(search.amplitude) == pytest.approx(0.05, rel=0.05)
+    assert search.amplitude > 0.025
+
+
+def test_level_search_stops_at_a_clipped_output_with_the_level_reached():
+    def output(amplitude):
+        return min(2.0 * amplitude, 0.0425 + 1e-4 * amplitude)
+
+    search = LevelSearch(0.025)
+    with pytest.raises(BenchError, match=r"cannot reach 100 mVpp.*85\.\d mVpp"):
+        search_until_done(search, output)
+
+
+def test_level_search_holds_a_tone_already_on_target():
+    search = LevelSearch(0.03)
+    assert search.reached(0.049)
+    assert search.next_amplitude() == 0.03
+
+
+@pytest.mark.parametrize("bad", [0.0, -0.01, float("nan")])
+def test_level_search_refuses_a_bad_start_or_level(bad):
+    with pytest.raises(BenchError):
+        LevelSearch(bad)
+    with pytest.raises(BenchError):
+        LevelSearch(0.01).reached(bad)

@@ -12,7 +12,7 @@ Every bench drives the macro as the receiver does: a 200 ohm source at DC 1.28 V
 |---|---|---|---|
 | trim | command `python3 -m benches.trim_bench` | trimmed at 27 C and 3.3 V, measured at the run's own | `code`, `f0_mhz`, `f0_err_pct` (absolute), `gain_db` |
 | noise | command `python3 -m benches.noise_bench` | as trim, at the trimmed code and its own f0 | `noise_nv` |
-| im3 | command `python3 -m benches.im3_bench` | as trim, at the trimmed code and its own f0 | `im3_dbc` |
+| im3 | command `python3 -m benches.im3_bench` | as trim, at the trimmed code and its own f0; the source level is searched in at most 5 transients until both tones are within 5 % of 100 mVpp at OUT | `im3_dbc` there, or an error with the levels reached |
 | offset | deck `benches/offset.sp` | operating point at code 8, one mismatch sample a run | `vos1_mv`, `vos2_mv` (Y minus X, signed) |
 | startup | deck `benches/startup.sp` and `benches/startup_post.py` | 0.2 us supply ramp from zero, every capacitor discharged | `settle_us`, U1 first and U2 second |
 | power | deck `benches/power.sp` | idle transient at code 8, average over 1 to 2 us | `power_mw` |
@@ -44,3 +44,7 @@ The supply, the source's DC level and the trim pins ramp together from zero in 0
 | The output tones reached 11 to 49 mVpp in place of 100 mVpp, with subharmonics | The first sine was written with a zero offset, which replaces the source's DC value in a transient, so the input fell from 0.45 VDD to 0 V at the start | The first sine carries the DC level. The bench also resizes the source once when the tones miss 100 mVpp by more than 5 %, and fails when they still miss it |
 | Start-up and the AC sweeps of a first-cut filter ran for 5 to 10 minutes | The filter oscillated, so the transient and the transient operating point took very small steps | None in the benches. signoff's bench time-out bounds such a run, and the circuit was mended. |
 | `make run` spent 10 minutes on code 14 of its 16-code sweep | The codes were swept in one deck with alter, and ngspice started code 14 from the operating point of code 13, which failed and fell back to a slow transient operating point | Each code is swept in its own deck, which found code 14 in about 2 s, and the whole run takes under 2 minutes |
+
+## Source level of the im3 bench
+
+The bench sizes both tones from the small-signal response, then runs the two-tone transient and moves each tone's source level by a secant step in log level against log source, at most a factor of 3 a try. It stops after 5 transients. When a tone grows by less than 0.2 dB per dB of source while still under 100 mVpp, the output is taken as compressed, and the bench fails with the level reached. On today's core at tt (`signoff sim signoff/wimtrimfilter.toml im3 --corner tt --at temp=27 -j 1`, 2026-12-24, 6.2 min) the tones reached 76.8/69.4, 85.0/86.6 and 111.2/88.8 mVpp for sources of 175, 228 to 252 and 319 to 349 mVpp, with products of -13.5 to -17.1 dBc, and the bench stopped on the upper tone at 88.8 mVpp.
