@@ -1,4 +1,4 @@
-CFOA headroom with Y at VCM +/- 0.4 V and 0.4 mA at X
+CFOA headroom with Y at VCM +/- 0.25 V and 0.71 mA at X
 .include corner.inc
 .include cells.inc
 .param vcm=1.28 dy=0 ix=0
@@ -15,8 +15,8 @@ iol o 0 {ix}
 cl o 0 0.3p
 
 .control
-foreach shift -0.4 0 0.4
-  foreach load -0.4m 0 0.4m
+foreach shift -0.25 0 0.25
+  foreach load -0.71m 0 0.71m
     alterparam dy = $shift
     alterparam ix = $load
     reset

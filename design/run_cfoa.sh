@@ -61,7 +61,7 @@ fi
 python3 "$root/design/core_view.py" margins "$view" > "$work/margins.inc"
 
 # run every deck
-for deck in ${DECKS:-cfoa_ac cfoa_noise cfoa_headroom cfoa_startup}; do
+for deck in ${DECKS:-cfoa_ac cfoa_noise cfoa_im3 cfoa_headroom cfoa_startup}; do
     python3 "$root/design/core_view.py" rewrite "$view" "$root/design/$deck.sp" |
         sed -e "/^\* device margins/r $work/margins.inc" > "$work/$deck.sp"
     echo "run_cfoa: $deck at $corner ($vdd V, $temp C), $view view"

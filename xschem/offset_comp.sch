@@ -184,7 +184,7 @@ l=33u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 0 1070 0 0 {name=l41 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 0 1070 0 0 {name=l41 sig_type=std_logic lab=vlc}
 C {lab_pin.sym} 0 1130 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {1.7 pF to VSS} 30 1140 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1100 0 0 {name=CL2
@@ -195,8 +195,20 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 300 1070 0 0 {name=l43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 300 1130 0 0 {name=l44 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 300 1130 0 0 {name=l44 sig_type=std_logic lab=vlc}
 T {1.7 pF to VDD, so VINT starts at mid-supply} 330 1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 600 1100 0 0 {name=RLZ
+w=1u
+l=38.66u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 1070 0 0 {name=l101 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 600 1130 0 0 {name=l102 sig_type=std_logic lab=vlc}
+T {zero of the loop near 2 MHz, phase margin of U1} 630 1140 0 0 0.18 0.18 {}
 T {Subtractors} -300 1340 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MQT
 l=1u
@@ -239,8 +251,8 @@ C {lab_pin.sym} 620 1400 0 0 {name=l56 sig_type=std_logic lab=nq}
 T {loop side, driven from VINT} 630 1440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1400 0 0 {name=MDN
 l=1u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -249,7 +261,7 @@ C {lab_pin.sym} 920 1370 0 0 {name=l57 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 880 1400 0 1 {name=l58 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 920 1430 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1400 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {unit that MSN and MSNZ copy} 930 1440 0 0 0.18 0.18 {}
+T {unit that MSN copies, the density of the NMOS sinks} 930 1440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1400 0 0 {name=MK1
 l=1u
 w=4u
@@ -288,4 +300,4 @@ C {lab_pin.sym} 1820 1370 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 1400 0 1 {name=l70 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1820 1430 0 0 {name=l71 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1820 1400 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {unit that MSP and MSPZ copy} 1830 1440 0 0 0.18 0.18 {}
+T {unit that MSP copies} 1830 1440 0 0 0.18 0.18 {}
