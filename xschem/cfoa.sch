@@ -76,7 +76,7 @@ C {lab_pin.sym} 1220 0 0 1 {name=l13 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1260 -30 0 0 {name=l14 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1260 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {NMOS reference, length of its sinks} 1280 40 0 0 0.18 0.18 {}
+T {NMOS reference, 8/1 so that its sinks keep a low Vdsat} 1280 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RFN
 w=0.5e-6
 l=190e-6
@@ -132,7 +132,7 @@ C {lab_pin.sym} 700 200 0 1 {name=l25 sig_type=std_logic lab=VCPF}
 C {lab_pin.sym} 740 170 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 230 0 0 {name=l27 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 740 200 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {Icp steering, 10 copies of the VCP diode, 0 to 400 uA} 760 240 0 0 0.18 0.18 {}
+T {Icp steering, 10 copies of the VCP diode, 0 to 400 uA, covers the fs and sf skew} 760 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 980 200 0 0 {name=RCN
 w=0.5e-6
 l=94e-6
@@ -193,7 +193,7 @@ C {lab_pin.sym} 440 400 0 1 {name=l41 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 480 370 0 0 {name=l42 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 480 430 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 400 0 0 {name=l44 sig_type=std_logic lab=AP}
-T {own well, Vsg near Vgs of MXN} 500 440 0 0 0.18 0.18 {}
+T {own well, Vsg near Vgs of MXN, its fingers centre the steering at tt, drain to VSS} 500 440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=MCSN
 l=1u
 w=32u
@@ -219,7 +219,7 @@ C {lab_pin.sym} 960 400 0 1 {name=l49 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1000 370 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1000 430 0 0 {name=l51 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 1000 400 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {Vgs near Vsg of MXP} 1020 440 0 0 0.18 0.18 {}
+T {Vgs near Vsg of MXP, drain to VDD} 1020 440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 400 0 0 {name=MXN
 l=0.6u
 w=112u
@@ -232,7 +232,7 @@ C {lab_pin.sym} 1220 400 0 1 {name=l53 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 1260 370 0 0 {name=l54 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1260 430 0 0 {name=l55 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1260 400 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {X follower, 0.35 mA idle; fingers against MLSP set it} 1280 440 0 0 0.18 0.18 {}
+T {X follower, 0.35 mA idle at tt set by its fingers, 0.6 um for its match to MRN} 1280 440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 400 0 0 {name=MXP
 l=0.6u
 w=93.38u
@@ -245,11 +245,11 @@ C {lab_pin.sym} 1480 400 0 1 {name=l57 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 1520 370 0 0 {name=l58 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1520 430 0 0 {name=l59 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 1520 400 0 0 {name=l60 sig_type=std_logic lab=X}
-T {X follower, own well} 1540 440 0 0 0.18 0.18 {}
+T {X follower, own well, 0.6 um as MXN} 1540 440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 400 0 0 {name=MRN
 l=0.6u
-w=64u
-ng=8
+w=56u
+ng=7
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -258,11 +258,11 @@ C {lab_pin.sym} 1740 400 0 1 {name=l61 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 1780 370 0 0 {name=l62 sig_type=std_logic lab=DNR}
 C {lab_pin.sym} 1780 430 0 0 {name=l63 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} 1780 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {replica, 8/14 of MXN, drain on its dummy mirror input} 1800 440 0 0 0.18 0.18 {}
+T {replica, half of MXN at its density, drain on its dummy mirror input} 1800 440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2020 400 0 0 {name=MRP
 l=0.6u
-w=53.36u
-ng=8
+w=46.69u
+ng=7
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -271,7 +271,7 @@ C {lab_pin.sym} 2000 400 0 1 {name=l65 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 2040 370 0 0 {name=l66 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} 2040 430 0 0 {name=l67 sig_type=std_logic lab=DPR}
 C {lab_pin.sym} 2040 400 0 0 {name=l68 sig_type=std_logic lab=VNR}
-T {replica, 8/14 of MXP} 2060 440 0 0 0.18 0.18 {}
+T {replica, half of MXP, drain on its dummy mirror input} 2060 440 0 0 0.18 0.18 {}
 T {Gate current return} -300 540 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CGR
 model=cap_cmim
@@ -281,7 +281,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 200 570 0 0 {name=l69 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} 200 630 0 0 {name=l70 sig_type=std_logic lab=NZ}
-T {returns the gate current of MXP to Z} 240 640 0 0 0.18 0.18 {}
+T {270 fF from VNR into NZ, returns the followers' gate current to Z (U1 Iz/Ix)} 240 640 0 0 0.18 0.18 {}
 T {Z mirrors} -300 740 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 800 0 0 {name=MPI
 l=0.45u
@@ -328,7 +328,7 @@ m=1
 }
 C {lab_pin.sym} 980 770 0 0 {name=l79 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 980 830 0 0 {name=l80 sig_type=std_logic lab=GPC}
-T {cascode gate drop, PZ at the drain voltage of MPI} 1020 840 0 0 0.18 0.18 {}
+T {cascode gate drop, PZ at the drain voltage of MPI over the class-AB swing} 1020 840 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1240 800 0 0 {name=CGP
 model=cap_cmim
 w=18.2e-6
@@ -350,7 +350,7 @@ C {lab_pin.sym} 1480 800 0 1 {name=l83 sig_type=std_logic lab=VBNF}
 C {lab_pin.sym} 1520 770 0 0 {name=l84 sig_type=std_logic lab=GPC}
 C {lab_pin.sym} 1520 830 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 800 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {10 uA shift current} 1540 840 0 0 0.18 0.18 {}
+T {10 uA through RSP and the cascode gate drop} 1540 840 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 800 0 0 {name=MPO
 l=0.45u
 w=24u
@@ -376,7 +376,7 @@ C {lab_pin.sym} 2000 800 0 1 {name=l91 sig_type=std_logic lab=GPC}
 C {lab_pin.sym} 2040 770 0 0 {name=l92 sig_type=std_logic lab=PZ}
 C {lab_pin.sym} 2040 830 0 0 {name=l93 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 2040 800 0 0 {name=l94 sig_type=std_logic lab=PZ}
-T {Z-side cascode, density of MPI} 2060 840 0 0 0.18 0.18 {}
+T {Z-side cascode, density of MPI so PZ tracks DN} 2060 840 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=MNI
 l=0.9u
 w=24u
@@ -422,7 +422,7 @@ m=1
 }
 C {lab_pin.sym} 980 970 0 0 {name=l103 sig_type=std_logic lab=GNC}
 C {lab_pin.sym} 980 1030 0 0 {name=l104 sig_type=std_logic lab=GN}
-T {cascode gate drop, NZ at the drain voltage of MNI} 1020 1040 0 0 0.18 0.18 {}
+T {cascode gate drop, NZ at the drain voltage of MNI over the class-AB swing} 1020 1040 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1240 1000 0 0 {name=CGN
 model=cap_cmim
 w=18.2e-6
@@ -444,7 +444,7 @@ C {lab_pin.sym} 1480 1000 0 1 {name=l107 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1520 970 0 0 {name=l108 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1030 0 0 {name=l109 sig_type=std_logic lab=GNC}
 C {lab_pin.sym} 1520 1000 0 0 {name=l110 sig_type=std_logic lab=VDD}
-T {10 uA shift current} 1540 1040 0 0 0.18 0.18 {}
+T {10 uA through RSN and the cascode gate drop} 1540 1040 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1000 0 0 {name=MNO
 l=0.9u
 w=24u
@@ -484,7 +484,7 @@ C {lab_pin.sym} 180 1200 0 1 {name=l119 sig_type=std_logic lab=GPR}
 C {lab_pin.sym} 220 1170 0 0 {name=l120 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 1230 0 0 {name=l121 sig_type=std_logic lab=DNR}
 C {lab_pin.sym} 220 1200 0 0 {name=l122 sig_type=std_logic lab=VDD}
-T {MPI at the replica's density} 240 1240 0 0 0.18 0.18 {}
+T {MPI at the replica's density, DNR at DN with the replica current off Z} 240 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 460 1200 0 0 {name=RSPR
 w=0.5e-6
 l=65e-6
@@ -522,7 +522,7 @@ C {lab_pin.sym} 960 1200 0 1 {name=l129 sig_type=std_logic lab=GNR}
 C {lab_pin.sym} 1000 1170 0 0 {name=l130 sig_type=std_logic lab=DPR}
 C {lab_pin.sym} 1000 1230 0 0 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1000 1200 0 0 {name=l132 sig_type=std_logic lab=VSS}
-T {MNI at the replica's density} 1020 1240 0 0 0.18 0.18 {}
+T {MNI at the replica's density, DPR at DP with the replica current off Z} 1020 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1240 1200 0 0 {name=RSNR
 w=0.5e-6
 l=65e-6
