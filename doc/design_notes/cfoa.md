@@ -4,65 +4,121 @@ The filter uses two instances of one current-feedback op-amp, `cfoa_core` in `sp
 
 ## Amplifier
 
-The amplifier is a class-AB translinear CCII followed by a class-AB follower. Every stage is a follower or a mirror, so no stage holds a local feedback loop. No bench needs a nodeset, and a supply ramp reaches the normal operating point at every corner (see the start-up bench under Characterisation). Device names below are those of `xschem/cfoa.sch`.
+The amplifier is a class-AB translinear CCII followed by a class-AB follower. Every stage is a follower or a mirror, so no stage holds a local feedback loop. No bench needs a nodeset, and a supply ramp reaches the normal operating point at every corner (see Figures of the third revision under Offset loop). Device names below are those of `xschem/cfoa.sch`, and this section describes the cell of the third revision.
 
 ### Input buffer
 
-Y drives two level shifters. MLSP is a PMOS in its own well whose source AP is fed by Icp (MCSP, 80 uA, plus the steering source MSP). MLSN is an NMOS whose source AN is pulled down by Icn (MCSN, 40 uA, plus the steering sink MSN). AP drives the gate of the NMOS follower MXN and AN the gate of the PMOS follower MXP, and the followers' sources form X. The loop MLSP, MLSN, MXN, MXP sets the followers' idle current at about 0.18 mA (tt), and X follows Y with Rn near 1/(gm_n + gm_p). MLSP is sized so that its Vsg is close to the body-affected Vgs of MXN, and MLSN so that its Vgs is close to the Vsg of MXP, which leaves X within the steering range at every corner.
+Y drives two level shifters. MLSP is a PMOS in its own well whose source AP is fed by Icp (MCSP, 160 uA, plus the steering source MSP). MLSN is an NMOS whose source AN is pulled down by Icn (MCSN, 80 uA, plus the steering sink MSN). AP drives the gate of the NMOS follower MXN and AN the gate of the PMOS follower MXP, and the followers' sources form X. The loop MLSP, MLSN, MXN, MXP sets the followers' idle current at 0.35 mA (tt, 27 C, 3.3 V), and X follows Y with Rn near 1/(gm_n + gm_p), 177 ohm at tt.
 
-The drain of MLSP goes to the NMOS mirror input DP and the drain of MLSN to the PMOS mirror input DN, not to the rails. The current that X pushes through the followers' gate capacitances into AP and AN then leaves the level shifters at their drains, and the mirrors return it to Z with the right sign. At tt this took the Iz/Ix lag of U1 from 5.1 to 1.8 deg. The level-shifter currents, steering included, then flow through the mirrors as well, so the steering would move the DC current of Z by Isp - Isn. MSPZ and MSNZ are copies of MSP and MSN that inject the same steering currents at Z with the opposite sign, and MPZB (35 uA) cancels the difference of the base currents. Each reaches Z through its own small cascode (MSPC, MSNC), so their drain capacitance stays off Z. The DC current that Z then needs with X held at Y is -8 to +10 uA over the corners, against 45 to 86 uA without the copies.
+The level shifters' drains go to the rails (MLSP to VSS, MLSN to VDD), so the Z mirrors carry the followers' drain currents and nothing else. The followers, the replica and the level shifters are 0.6 um long, because at 0.45 um the kit's 3 nm length mismatch outweighs the area term in every follower and replica device (see Offset budget). The shifters keep the followers' length so that the translinear loop holds its current over the corners.
+
+### X idle current
+
+The X idle current is set by the follower fingers against the level shifters, with the shifter currents fixed. Each finger pair (8 um of MXN and 6.67 um of MXP at 0.6 um) adds about 24.5 uA at tt. Keep the replica at half the followers' fingers and the dummies MPIR and MNIR at the replica's density when you move it.
+
+| Follower fingers (MXN, MXP) | Replica fingers | X idle current at tt (uA) | One cfoa_core at tt (mA) |
+|---|---|---|---|
+| 12 | 6 | 305 | 2.35 |
+| 14 (as drawn) | 7 | 354 | 2.47 |
+| 16 | 8 | 403 | 2.59 |
+| 20 | 10 | 498 | 2.82 |
+
+These are operating points of one core with Y at 1.28 V, 750 ohm from X to Y and Z held (scratch deck, 2026-12-24). The filter draws 17.75 mW at 0.35 mA, so 0.5 mA (two cores at +0.35 mA) would reach about 20.1 mW and needs power taken elsewhere, for example from the replica.
 
 ### Z mirrors
 
-The drain of MXN feeds the PMOS mirror MPI, MPO and the drain of MXP the NMOS mirror MNI, MNO, both with k_z = 1. Each output is cascoded on the Z side (MPC, MNC). MNI and MNO are 24/0.9 um, because the NMOS mirror was the largest term of the offset at 0.45 um (see Offset budget). Neither mirror input is a plain diode. The gate of each input device sits 0.35 V beyond its drain, held by 10 uA through a 35 kohm rppd (RSP, RSN) that a 1 pF cap_cmim (CSP, CSN) bypasses at signal frequencies, so the follower drains sit about 0.35 V closer to the rails than a diode would leave them (F9). MIST and MISB set the two shift currents, and each flows through its mirror input and out of its mirror output, so the two cancel at Z. The cascode gates come from diodes of the cascodes' density on rppd drops (RBP, RBN) that put PZ and NZ at the drain voltages of MPI and MNI. Both cascode gate nodes carry 0.5 pF (CBP, CBN). Without them the gates followed Z through the cascodes' Cgd at 70 MHz, which cost 3 deg of Iz/Ix and 35 fF of Cz.
+The drain of MXN feeds the PMOS mirror MPI, MPO and the drain of MXP the NMOS mirror MNI, MNO, both with k_z = 1 and cascoded on the Z side (MPC, MNC). The gate of each mirror input sits 0.35 V beyond its drain, held by 10 uA through a 35 kohm rppd (RSP, RSN) that a 1 pF cap_cmim (CSP, CSN) bypasses at signal frequencies, so the follower drains sit 0.35 V closer to the rails than a diode would leave them.
+
+The same 10 uA then flows through a second rppd (RGP, 77 kohm, and RGN, 87 kohm) into the shift sources MIST and MISB, and the far ends of those resistors (GPC, GNC) are the cascode gates. Each cascode gate therefore rides a fixed drop from its own mirror's gate. MPC has the density of MPI, so PZ tracks DN over the class-AB current swing, and NZ tracks DP in the same way. A 0.5 pF cap_cmim across each drop (CGP, CGN) makes the cascode gate follow the mirror gate at 70 MHz. With X held at Y and no X current, Z needs -1.3 to +3.5 uA of DC current at the four corners of Characterisation (headroom bench, Y at VCM and plus or minus 0.25 V). The small-signal ratio of the Z current to the X current at DC is 0.949 to 0.973 over plus or minus 130 uA of X current (scratch DC sweep of U2's load, tt, 2026-12-24), and PZ sits 0.10 V above DN.
+
+### Gate current return
+
+The followers' gate currents no longer reach Z through the level-shifter drains. CGR, 270 fF from the replica source VNR into the NMOS cascode source NZ, returns an equal current to Z through MNC. VNR follows Y without the X current, so the return works where Y is driven (U1) and adds nothing where X is driven through Rb (U2). It brings U1's Iz/Ix at 70 MHz from -7.0 to -1.8 deg at tt. The same capacitor taken from X adds 1.8 deg of lag to U2, and taken into the mirror inputs DN or DP it adds lag to both (see Design failures).
 
 ### Output stage
 
-Z drives the same translinear pair. MLSPO (320 uA) and MLSNO (200 uA) set the gates of MON and MOP, whose sources form O. On the drawn core the wiring on APO and ANO (110 to 180 fF) against 1/gm of the level shifters was the pole of O/Z, so both shifters and their sources (MCSPO, MCSNO) run at twice the current in twice the width. MLSPO is 96/0.45 um and MLSNO 16/0.45 um, which keeps each at the current density of the cut before and so leaves the pair's idle current where it was. MOP is 96/0.45 um so that the pair idles near the current that its Ro needs. None of this current passes through the Z mirrors, so iz does not change. The pair idles at about 0.19 mA and Ro is 183 to 199 ohm. The followers' drains go to the rails. The PMOS level shifters of both stages run at more current than the NMOS ones because they are the slow nodes of their stages.
+Z drives the same translinear pair. MLSPO (320 uA) and MLSNO (200 uA) set the gates of MON and MOP, whose sources form O. MCSNO and the other NMOS sinks use the 8/1 um reference MND, which lowers their Vdsat to widen the Y window. The pair idles at about 0.21 mA, and Ro is 190 ohm at tt. The followers' drains go to the rails. This stage keeps its size of the second revision.
 
 ### Replica
 
-MRN and MRP are half of MXN and MXP, with the same finger widths, driven from AP and AN, with their drains on DN and DP, so each replica device sees the drain voltage of its main device. Their joined sources are VNR, which is X without the X current. The replica current flows through both mirrors and cancels at Z.
+MRN and MRP are half of MXN and MXP, with the same finger widths and length, driven from AP and AN. Their joined sources are VNR, which is X without the X current. Their drains land on dummies of the shifted-gate mirror inputs at the replica's density (MPIR with RSPR and MISTR, MNIR with RSNR and MISBR), tied to the rails. The replica then sits at the followers' drain voltages (DNR within 9 mV of DN and DPR within 5 mV of DP at tt) while its current stays out of Z.
 
 ### Bias
 
-IB is the PMOS diode MPD, which takes the 20 uA that the bias block sinks, and MPN and MND make the NMOS reference VBN. Every current of the cell is a mirror of IB, so it scales with the gm servo. The gates of the signal-path sources are taken through 100 kohm and 1 pF (VBP from IB, VBNF from VBN), because the reference diodes' noise otherwise reaches X through every source (2.4 nV/rtHz from MPD alone at tt). The steering gates are filtered inside the cell as well (RCP, CCP and RCN, CCN, 50 kohm and 0.2 pF, 16 MHz), because the subtractors of `offset_comp` put about 4 nV/rtHz on X through one copy of each steering device.
+IB is the PMOS diode MPD, which takes the 20 uA that the bias block sinks, and MPN and MND make the NMOS reference VBN. Every current of the cell is a mirror of IB, so it scales with the gm servo. The gates of the signal-path sources are taken through 100 kohm and 1 pF (VBP from IB, VBNF from VBN), and the steering gates through 50 kohm and 0.2 pF (RCP, CCP and RCN, CCN). The diode-biased cascode references of the second revision are gone.
 
 ## Interface
 
-The figures of this section are from `design/run_cfoa.sh` and a DC operating point of one `cfoa_core` with Y at VCM, both on 2026-12-23 on the schematic view, with IB from an ideal 20 uA source and the offset loop settled. VCM was then 0.45 VDD.
+The figures of this section are from `design/run_cfoa.sh` at each corner on 2026-12-24 on the schematic view, with IB from an ideal 20 uA source and the offset loop settled.
 
-| Item | Device | Size (W/L, ng) | Current (tt, ss_cold, ff_hot, tt at 85 C) |
+| Item | Device | Size (W/L, ng) | Current (tt, ss_cold, ff_hot) |
 |---|---|---|---|
-| Icp steering | MSP, sg13_hv_pmos, source VDD, gate VCP through 50 kohm and 0.2 pF to VDD | 24u/1u, ng 3 (three copies of the 8u/1u diode MDP) | 0 to 120 uA; 65, 40, 92, 82 uA |
-| Icn steering | MSN, sg13_hv_nmos, source VSS, gate VCN through 50 kohm and 0.2 pF to VSS | 12u/1u, ng 3 (three copies of the 4u/1u diode MDN) | 0 to 120 uA; 57, 75, 34, 41 uA |
-| Steering copies at Z | MSPZ (as MSP), MSNZ (as MSN), gates on the filtered VCP and VCN | as MSP and MSN | as MSP and MSN |
-| Icp | MCSP and MSP into AP | MCSP 32u/1u, ng 4, from VBP | 80 uA plus the steering, 140 uA at mid-range (plus or minus 43%) |
-| Icn | MCSN and MSN out of AN | MCSN 8u/1u, ng 2, from VBNF | 40 uA plus the steering, 100 uA at mid-range (plus or minus 60%) |
-| X followers | MXN, sg13_hv_nmos, body VSS | 48u/0.45u, ng 8 | 183, 149, 211, 196 uA |
-| | MXP, sg13_hv_pmos, own well | 40u/0.45u, ng 8 | same as MXN |
-| Replica | MRN, sg13_hv_nmos | 24u/0.45u, ng 4 | 92, 74, 106, 99 uA |
-| | MRP, sg13_hv_pmos, own well | 20u/0.45u, ng 4 | same as MRN |
-| Output followers | MON, sg13_hv_nmos | 80u/0.45u, ng 10 | 185, 171, 196, 186 uA |
-| | MOP, sg13_hv_pmos, own well | 96u/0.45u, ng 16 | same as MON |
-| IB | MPD, PMOS diode to VDD | 8u/1u | 20 uA sunk by the bias block |
-| VBN | MND, NMOS diode | 4u/1u | 20 uA |
+| Icp steering | MSP, gate VCP through 50 kohm and 0.2 pF | 80u/1u, ng 10 (ten copies of the 8u/1u diode MDP) | 0 to 400 uA |
+| Icn steering | MSN, gate VCN through 50 kohm and 0.2 pF | 80u/1u, ng 10 (ten copies of the 8u/1u diode MDN) | 0 to 400 uA |
+| Icp base | MCSP from VBP | 64u/1u, ng 8 | 160 uA |
+| Icn base | MCSN from VBNF | 32u/1u, ng 8 | 80 uA |
+| Level shifters | MLSP (own well), MLSN | 72u/0.6u, ng 12; 21.32u/0.6u, ng 4 | Icp and Icn |
+| X followers | MXN, MXP (own well) | 112u/0.6u, ng 14; 93.38u/0.6u, ng 14 | 354, 302, 407 uA |
+| Replica | MRN, MRP (own well) | 56u/0.6u, ng 7; 46.69u/0.6u, ng 7 | half of the followers |
+| Z mirrors | MPI, MPO, MPC; MNI, MNO; MNC | 24u/0.45u, ng 4; 24u/0.9u, ng 4; 12u/0.45u, ng 2 | X current plus 10 uA |
+| Output followers | MON, MOP (own well) | 80u/0.45u, ng 10; 96u/0.45u, ng 16 | about 0.21 mA |
 
-The steering devices are three copies of the diodes of `offset_comp`. One copy moved X by about 25 mV over its 40 uA, while the X - Y offset of the translinear loop spreads about 35 mV over the corners, because the NMOS follower's body effect and the PMOS level shifter do not track. Three copies cover the spread with the steering at 34 to 92 uA of its 120 uA, and they put the offset loop's unity gain at 0.8 to 1.3 MHz (Sign-off benches below). The steering currents move in opposite directions, and a higher Icp and a lower Icn both raise X. The steering range is therefore wider than the plus or minus 20% that was planned.
-
-VNR is the source node of MRN and MRP. It is X at zero X current, and the loop drives it to VP (= Y). It is loaded by 20 fF of wiring and by the 50 kohm averaging resistor of `offset_comp`. With the loop settled, X - Y is -0.2 to -2.0 mV at the four corners, set by the finite gain of the loop.
-
-A gm servo replica in the bias block can copy MXN and MXP at any fraction with their finger widths (6 um for MXN, 5 um for MXP) and current density. At tt the pair's small-signal conductance is 1/Rn = 3.2 mS at 183 uA, and Rn moves with the follower current as the Characterisation table shows.
+The steering devices are ten copies of the diodes of `offset_comp`. The X - Y offset of the translinear loop moves in one direction at fs and in the other at sf, because the NMOS follower and the PMOS shifter do not track. MLSP has 12 fingers, so that at tt with the loop settled Icp and Icn steer 225 and 165 uA of their 400 uA. Over the corners and crossings the steering stays between 49 and 335 uA (Figures of the third revision under Offset loop).
 
 ## Offset loop
 
 The replica pair MRN and MRP (see Replica above) gives VNR, which is X without the X current. The loop nulls VP - VNR, so the residual Vp - Vn is whatever makes X differ from VNR, together with the offset of the loop's own amplifier.
 
-`offset_comp` averages VP (= Y) and VNR through RAP and RAN (8 kohm each) into CAP and CAN (0.1 pF each) and the gates of the error amplifier, about 0.6 pF on each side, which puts the averaging pole near 28 MHz. The error amplifier is a common-centroid PMOS quad (MEA1A, MEA2A, MEA2B, MEA1B, 32/3 um each) on a 40 uA tail. Its NMOS mirror load (MML1, MML2, 8/8 um) is degenerated by RML1 and RML2 (about 10 kohm, 2 um wide), which lowers the load's weight at the input to a quarter. The mirror output integrates on the loop capacitor VINT. VPF, VNRF, VINT, VCP and VCN carry estimated wire loads of 5 to 10 fF. The loop capacitor is split into CL1 (1.7 pF to VSS) and CL2 (1.7 pF to VDD), so VINT starts near mid-supply when the supply ramps from zero with both discharged. The subtractor pair MQ1 and MQ2 compares VINT with the averaged VP. The current of MQ2 sets VCN through MDN, and the current of MQ1, turned by MK1 and MK2, sets VCP through MDP. In the amplifier, MSP and MSN copy each of them three times, into AP and out of AN. Icp and Icn move in opposite directions, and both moves shift X the same way. The tails MET and MQT mirror IB, so the loop gain and the slew follow the bias.
+`offset_comp` averages VP (= Y) and VNR through RAP and RAN (8 kohm each) into CAP and CAN (0.1 pF each) and the gates of the error amplifier, about 0.6 pF on each side, which puts the averaging pole near 28 MHz. The error amplifier is a common-centroid PMOS quad (MEA1A, MEA2A, MEA2B, MEA1B, 32/3 um each) on a 40 uA tail. Its NMOS mirror load (MML1, MML2, 8/8 um) is degenerated by RML1 and RML2 (about 10 kohm, 2 um wide), which lowers the load's weight at the input to a quarter. The mirror output integrates on the loop capacitor VINT. VPF, VNRF, VINT, VCP and VCN carry estimated wire loads of 5 to 10 fF. The loop capacitor is split into CL1 (1.7 pF to VSS) and CL2 (1.7 pF to VDD), so VINT starts near mid-supply when the supply ramps from zero with both discharged. Both reach VINT through RLZ (10 kohm), whose zero near 4.7 MHz gives U1 its phase margin once the ten steering copies raise the loop gain. The subtractor pair MQ1 and MQ2 compares VINT with the averaged VP. The current of MQ2 sets VCN through MDN (8/1 um, the density of the NMOS sinks), and the current of MQ1, turned by MK1 and MK2, sets VCP through MDP. In the amplifier, MSP and MSN copy each of them ten times, into AP and out of AN. Icp and Icn move in opposite directions, and both moves shift X the same way. The tails MET and MQT mirror IB, so the loop gain and the slew follow the bias.
 
 The loop output VINT and the subtractor input VCTL are separate ports of `offset_comp`, tied together in `cfoa_core`. `benches/comp_loop.sp` defines its own core with a Tian probe between them. A break at VNR would not work for U1, because the filter's own DC loop moves Y1 and closes the offset loop through VP.
 
-### Loop figures
+### Figures of the third revision
+
+The rows below are from `signoff sim` with `--schematic` on 2026-12-24, with the cell as committed with this note and the project's top level as it stands. The crossings ran through a scratch configuration that includes `signoff/wimtrimfilter.toml` and adds them as `[[corner]]` entries, for example `signoff sim build/crossings_scratch.toml offset_mean --corner fs_cold --schematic`. The steering currents are from a scratch copy of `benches/offset.sp` that prints them (U1, of 400 uA each). The second revision's residual is that of its drawn core, `signoff sim signoff/wimtrimfilter.toml offset_mean --corner CORNER` on the extracted netlist of that cell.
+
+| Corner | offset_mean U1, U2 (mV) | Second revision, drawn (mV) | Icp, Icn steering (uA) | comp_loop U1, U2 | startup U1, U2 (us) |
+|---|---|---|---|---|---|
+| tt | 0.41, 0.45 | 1.74, 1.45 | 225, 165 | 72.6 deg at 2.53 MHz, 82.6 deg at 1.45 MHz | 1.22, 1.25 |
+| ss_cold | 0.40, 0.53 | | 206, 99 | 76.4 deg at 2.14 MHz, 85.1 deg at 1.14 MHz | 1.39, 1.43 |
+| ff_hot | -0.47, -0.61 | 2.73, 4.56 | 246, 261 | 68.7 deg at 2.90 MHz, 79.7 deg at 1.56 MHz | 1.08, 1.12 |
+| fs (fs, RC typ, 3.3 V, 27 C) | 0.50, 0.55 | | 117, 259 | 71.7 deg at 2.46 MHz, 81.8 deg at 1.44 MHz | 1.26, 1.28 |
+| fs_cold (fs, RC typ, 3.3 V, -20 C) | 0.32, 0.36 | | 90, 242 | 71.4 deg at 2.52 MHz, 81.5 deg at 1.50 MHz | 1.23, 1.26 |
+| sf (sf, RC typ, 3.3 V, 27 C) | 0.25, 0.29 | | 335, 65 | 77.8 deg at 2.01 MHz, 83.9 deg at 1.18 MHz | 1.25, 1.29 |
+| sf_cold (sf, RC typ, 3.3 V, -20 C) | 0.18, 0.20 | | 311, 49 | 78.3 deg at 1.99 MHz, 83.9 deg at 1.19 MHz | 1.23, 1.26 |
+| ff_hot_3v0 (ff, RC bcs, 3.0 V, 85 C) | 0.38, 0.25 | | 265, 234 | 69.6 deg at 2.81 MHz, 79.9 deg at 1.53 MHz | 1.11, 1.16 |
+| ss_rcbcs_cold (ss, RC bcs, 3.0 V, -20 C) | 0.23, -0.03 | | 173, 210 | 69.2 deg at 3.10 MHz, 79.7 deg at 1.60 MHz | 1.10, 1.16 |
+
+The residual without mismatch stays within plus or minus 0.62 mV, and the steering keeps at least 49 uA of each end of its range. The loop keeps 68.7 deg or more, with unity gain at 1.14 MHz or above (ss_cold, U2). The offset settles within 1.43 us of the start of the supply ramp, which includes the VCM settling.
+
+With 30 fixed-seed samples at tt (`signoff sim signoff/wimtrimfilter.toml offset --corner tt --schematic --samples 30`), the sigma is 1.80 mV for U1 and 1.71 mV for U2.
+
+### Offset budget of the third revision
+
+Each line of this table had mismatch on in its group alone, with the same 30 seeds, in scratch runs of `benches/offset.sp` at tt on the schematic (2026-12-24, population sigma). The first two lines are the cell before the followers, shifters and replica moved to 0.6 um.
+
+| Group | Devices | Sigma U1, U2 (mV) |
+|---|---|---|
+| X followers at 0.45 um | MXN, MXP | 1.92, 2.45 |
+| Replica at 0.45 um | MRN, MRP | 1.98, 2.56 |
+| X followers at 0.6 um | MXN, MXP | 0.67, 0.94 |
+| Replica at 0.6 um | MRN, MRP | 0.77, 1.05 |
+| PMOS Z mirror | MPI, MPO, MPC | 0.64, 0.76 |
+| NMOS Z mirror | MNI, MNO, MNC | 0.46, 0.64 |
+| offset_comp | all | 0.61, 0.64 |
+| Shift and cascode drops | MIST, MISB, RSP, RSN, RGP, RGN | 0.34, 0.42 |
+| Replica dummies | MPIR, MNIR, MISTR, MISBR, RSPR, RSNR | 0.16, 0.20 |
+| References | MPD, MPN, MND | 0.14, 0.15 |
+| Level shifters, their sources, steering, output stage, the rest of the filter | | 0.06 or less |
+| Every device, the cell as committed | | 1.77, 1.68 |
+
+The kit gives every device a length sigma of 3 nm whatever its width, and at 0.45 um that term moves the threshold of the followers and of the replica more than their area term does. At 0.6 um it falls to about a third. The Z mirrors reach the offset through Rn, because at DC their imbalance current must leave Z through X.
+
+### Second revision
+
+The sections from here to Ports record the offset loop of the second revision's cell, before the changes above.
+
+#### Loop figures
 
 These are from the project's decks run with ngspice on 2026-12-23 at each corner's models, supply and temperature, with `rshunt=1e10` as in the sign-off configuration and without node sets, on the schematic. The filter decks used a copy of the top level with the bias's new IB3 output added, because the top level at this revision still instantiates the bias with five ports.
 
@@ -90,7 +146,7 @@ U2's unity gain falls to 0.86 MHz where the RC corner is wcs with fast or typica
 
 `benches/core_offset.sp` holds one cfoa_core with its own copy of the bias block. Y is at VCM through 200 ohm. X has 1 kohm to a source at VCM and 2 kohm (Rq) to O, and O has Rq, 600 ohm (Rb) to VCM and 300 fF. Z carries 8 pF to VSS. It prints `vos_mv`, which is Y - X in mV.
 
-### Offset budget
+#### Offset budget
 
 Every pair is sized from Pelgrom's law with the kit's HV MOS mismatch parameters, which give each device a threshold sigma of 7 mV um (NMOS) or 4.5 mV um (PMOS) over the square root of its gate area. A pair's difference therefore has the square root of two times the device figure. The same parameters also give each device a length sigma of 3 nm and a width sigma of 3 nm that do not shrink with area. At 0.45 um length the length term moves the threshold through the short-channel effect, and it outweighs the area term in every 0.45 um pair of the present cfoa.
 
@@ -120,7 +176,7 @@ The Z mirrors reach Vp - Vn because at DC their imbalance current must leave Z t
 | `benches/core_offset.sp`, offset_comp alone (mismatch off in cfoa and bias) | 0.63 | -0.44 |
 | the same with the first-cut offset_comp | 1.44 | 0.76 |
 
-### Sizes for the cfoa
+#### Sizes for the cfoa
 
 The loop cannot see any of the cfoa groups above, so the offset rows are met by sizing them. The following changes to `cfoa` were run in scratch copies of its netlist, with `benches/core_offset.sp` at tt and 30 samples. They were checked for offset only, not for phase, noise or headroom.
 
@@ -141,7 +197,7 @@ With the followers and replica alone at the lengths below (widths scaled with th
 
 An equal replica alone does not help at 0.45 um, because the length term is the same for any width. The replica must carry exactly the main pair's density (the same reference and mirror ratio as the followers' quiescent current), and its drains must sit at the main followers' drain voltages, as they do now on DN and DP. The steering copies at Z (MSNZ, MSPZ) should match MSN and MSP in length and layout. The steering range itself needs no matching, because the subtractors sit after the integrator.
 
-### Attempts at the offset rows
+#### Attempts at the offset rows
 
 | Attempt | Run | offset_u1, offset_u2 (mV) |
 |---|---|---|
@@ -152,7 +208,7 @@ An equal replica alone does not help at 0.45 um, because the length term is the 
 
 Both rows stay unmet until the cfoa groups above are resized. The scratch copy with the changes of the last line of the sizes table gives 2.44 mV on `benches/core_offset.sp`.
 
-### Attempts at the offset sizes in the filter loads
+#### Attempts at the offset sizes in the filter loads
 
 The sizes of the last line of the table above were run with `design/cfoa_ac.sp` and `design/cfoa_noise.sp` at each corner on 2026-12-23 (scratch copy of the netlist, schematic view, IB from an ideal 20 uA source). The committed cell is listed for comparison. Neither line changes the cell as committed.
 
@@ -186,9 +242,44 @@ The longer followers lose their match to the 0.45 um level shifters, so the tran
 | offset_comp | VCP, VCN | subtractor outputs |
 | offset_comp | VINT, VCTL | loop capacitor and subtractor input, tied in the core |
 
+The third revision changed these device names against the second, which the floorplan rows of the drawn core name.
+
+| Change | cfoa | offset_comp |
+|---|---|---|
+| removed | MSPZ, MPZB, MSPC, MSNZ, MSNC (steering copies at Z), MBP2, MBP3, RBP, CBP, MBN1, MBN2, RBN, CBN (cascode references and their nets VBPC, VBNC) | |
+| added | RGP, CGP, RGN, CGN (cascode gate drops, nets GPC, GNC), CGR (gate current return), MPIR, RSPR, MISTR, MNIR, RSNR, MISBR (replica dummies, nets DNR, GPR, DPR, GNR) | RLZ (loop zero, net vlc between VINT and CL1, CL2) |
+| resized | MND, MSP, MSN, MCSP, MCSN, MLSP, MLSN, MXN, MXP, MRN, MRP, MIST, MCSNO; MLSP and MLSN drains on the rails, MRN and MRP drains on DNR and DPR | MDN (8/1 um) |
+
 ## Characterisation
 
-You run the design benches of one corner with `design/run_cfoa.sh CORNER [VIEW]` from the project root, where CORNER is `tt`, `ss_cold`, `ff_hot`, `tt_hot` (tt models at 3.3 V and 85 C) or `ff_hot_3v0`, and VIEW is `schematic` (the default) or `extracted`. The script netlists nothing, so run `make netlists` first, and for the extracted view `make layout` and `signoff extract signoff/cfoa_core.toml cfoa_core`, which write the flat netlist `build/extracted/cfoa_core.spice`. The decks and logs go to `build/design/CORNER` or `build/design/CORNER-extracted`. The decks name devices as in the schematic, and `design/core_view.py` maps each device onto its extracted fingers (by model, length, gate, body and the pair of drain and source nets), so that a current is the sum over the fingers and a headroom margin the least over them.
+You run the design benches of one corner with `design/run_cfoa.sh CORNER [VIEW]` from the project root, where CORNER is `tt`, `ss_cold`, `ff_hot`, `tt_hot` (tt models at 3.3 V and 85 C) or `ff_hot_3v0`, and VIEW is `schematic` (the default) or `extracted`. The script netlists nothing, so run `make netlists` first, and for the extracted view `make layout` and `signoff extract signoff/cfoa_core.toml cfoa_core`, which write the flat netlist `build/extracted/cfoa_core.spice`. `TEMP_OVERRIDE` and `VDD_OVERRIDE` move the temperature and supply of a corner, for example `TEMP_OVERRIDE=85 VDD_OVERRIDE=3.0 design/run_cfoa.sh tt`. The decks and logs go to `build/design/CORNER` or `build/design/CORNER-extracted`, with `_tTEMP_vVDD` added for an override. The decks name devices as in the schematic, and `design/core_view.py` maps each device onto its extracted fingers (by model, length, gate, body and the pair of drain and source nets), so that a current is the sum over the fingers and a headroom margin the least over them.
+
+### Third revision against the second
+
+The table was made on 2026-12-24 on the schematic view with `design/run_cfoa.sh tt`, `ss_cold`, `ff_hot` and `TEMP_OVERRIDE=85 VDD_OVERRIDE=3.0 design/run_cfoa.sh tt`, once with the cell of the second revision (before) and once with the cell as committed with this note (after), with IB from an ideal 20 uA source and VCM at 1.28 V.
+
+| Figure at 70 MHz | tt, before | tt, after | ss_cold, before | ss_cold, after | ff_hot, before | ff_hot, after | tt 85 C 3.0 V, before | tt 85 C 3.0 V, after |
+|---|---|---|---|---|---|---|---|---|
+| X follower current (uA) | 170 | 354 | 142 | 302 | 200 | 407 | 186 | 373 |
+| Supply of one cfoa_core (mA) | 1.89 | 2.46 | 1.75 | 2.26 | 2.05 | 2.66 | 1.96 | 2.53 |
+| Rn (ohm) | 327 | 177 | 341 | 184 | 325 | 178 | 349 | 193 |
+| iz at 70 MHz (pA/rtHz) | 10.99 | 9.45 | 10.21 | 8.57 | 11.49 | 10.18 | 11.34 | 9.85 |
+| en (nV/rtHz) | 5.18 | 3.61 | 4.73 | 3.25 | 5.74 | 4.05 | 5.73 | 4.03 |
+| eo (nV/rtHz) | 2.47 | 2.51 | 2.22 | 2.26 | 2.75 | 2.82 | 2.74 | 2.81 |
+| U1 Iz/Ix | 0.992, 0.80 deg | 0.949, -1.76 deg | 1.056, 0.87 deg | 0.964, -1.28 deg | 0.921, 0.58 deg | 0.923, -2.49 deg | 0.957, 0.61 deg | 0.929, -2.33 deg |
+| U2 Iz/Ix | 0.912, -4.05 deg | 0.922, -6.95 deg | 0.934, -4.10 deg | 0.934, -7.14 deg | 0.864, -4.02 deg | 0.898, -6.94 deg | 0.883, -4.18 deg | 0.900, -7.41 deg |
+| Sum of the six phases (deg) | -10.03 | -15.71 | -10.24 | -15.57 | -10.22 | -16.60 | -10.98 | -17.66 |
+| Rz (kohm) | 439 | 151 | 912 | 184 | 162 | 106 | 158 | 98 |
+| Cz (fF) | 50 | 73 | 50 | 72 | 51 | 76 | 54 | 85 |
+| IM3 of Iz, 0.71 mA peak (dBc) | -30.4 | -46.4 | -32.4 | -46.0 | -28.2 | -46.8 | -28.5 | -44.6 |
+| IM3 of Iz, 0.45 mA peak (dBc) | -37.9 | -54.3 | -39.8 | -53.3 | -35.7 | -55.3 | -35.7 | -52.8 |
+| Start-up settling of X1 (us) | 1.05 | 0.94 | 1.19 | 1.04 | 0.94 | 0.86 | 1.10 | 1.00 |
+
+`design/cfoa_im3.sp` drives X of a core with two tones at 69 and 71 MHz, 0.71 mA peak together (0.355 mA each) and 0.45 mA in a second core, with Y at VCM and Z held at VCM through a source. It takes the Z current over one 1 us period after 0.6 us of settling and prints the larger of the 67 and 73 MHz products against the mean of the tones. The stripped CCII of the tool notes loaded X with 700 ohm and swung Y, so its figures compare with these only roughly. The third revision gains 14 to 17 dB over the second at both levels.
+
+The summed lag grows by 5.5 to 6.7 deg. U1's Iz/Ix stays at -1.3 to -2.5 deg through CGR, but U2's Iz/Ix goes from -4.1 to -7.1 deg, and Vx/Vy and O/Z lose about 0.3 deg each. The mirrors carry about the current they carried before (the second revision's mirrors also carried the level-shifter and replica currents), so the loss is not the mirror density. It was not isolated further. The stripped CCII of the tool notes gave -6.2 deg at 0.35 mA, where the cascode gates also follow the mirror gates. Rz at 70 MHz falls to 98 to 184 kohm, also not isolated. The top level's lead and capacitors must be solved again for this lag.
+
+The second revision's table on both views follows.
 
 Every figure in this section is from `design/run_cfoa.sh` at the four corners in both views, run on 2026-12-23 with the cell as committed with this note, with IB from an ideal 20 uA source.
 
@@ -227,6 +318,19 @@ The gains below 1 are real gain errors. Vx/Vy and O/Z are mostly Rn and Ro again
 `design/cfoa_startup.sp` ramps the supply, VCM and IB from zero in 0.2 us under two cores, one loaded as U1 and one as an integrator with a 10 kohm DC path from O to X, with the loop capacitors discharged and no nodeset. At every corner and in both views both cores reach their X follower current (155 to 202 uA) and X is within 3.9 mV of Y at 3 us. X1 stays within 2 mV of its final value after 0.91 to 1.11 us.
 
 ### Headroom
+
+`design/cfoa_headroom.sp` sets Y and Z to VCM - 0.25 V, VCM and VCM + 0.25 V with -0.71, 0 and +0.71 mA out of X and out of O (the two-tone peaks), and prints Vds - Vdsat of every device of the core with the offset loop settled at each point, VCM at 1.28 V. The table lists every device below zero in the runs of the table above. A negative X current pushes current into X.
+
+| Run | Y = VCM - 0.25 V | Y = VCM | Y = VCM + 0.25 V |
+|---|---|---|---|
+| ss_cold, before | MSN -0.22 V, MCSN -0.15 V, MRP -0.16 V (-0.71 mA), MCSNO -0.11 V, MNC -0.07 V, MSNC -0.04 V; offset_comp MML2 -0.44 V | MSN -0.03 V, MPO -0.07 V (+0.71 mA) | MPO -0.06 V (+0.71 mA) |
+| ss_cold, after | MNC -0.19 V (-0.71 mA), MSN -0.17 V, MCSN -0.13 V, MCSNO -0.07 V, MXP -0.03 V (-0.71 mA) | none | MSP -0.02 V |
+| tt, 85 C, 3.0 V, before | MSN -0.23 V, MRP -0.28 V, MPO -0.17 V, MCSN -0.15 V, MCSNO -0.11 V, MXP -0.10 V, MNO -0.10 V, MNC -0.10 V, MSNC -0.09 V; offset_comp MML2 -0.47 V | MPO -0.21 V (+0.71 mA), MRP -0.15 V, MNO -0.13 V (-0.71 mA) | MPO -0.18 V, MNO -0.15 V, MRN -0.05 V |
+| tt, 85 C, 3.0 V, after | MNC -0.26 V (-0.71 mA), MSN -0.16 V, MXP -0.15 V (-0.71 mA), MCSN -0.14 V, MCSNO -0.06 V | MNC -0.04 V (-0.71 mA) | MXN -0.04 V, MSP -0.03 V, MPC -0.01 V (+0.71 mA) |
+
+With Y at VCM and no X current, the sinks MCSN, MSN and MCSNO keep 0.06, 0.08 and 0.13 V at 85 C and 3.0 V (before 0.06, 0.06 and 0.08 V) and 0.03, 0.03 and 0.12 V at ss_cold. The 8/1 um NMOS reference took about 0.05 V off the sinks' Vdsat, and the replica on its own dummies no longer leaves saturation. The low side of the window is still short by about 0.15 V at ss_cold, as in the second revision: the sinks need AN = Y - Vgs(MLSN) about 0.3 V above VSS. MNC leaves saturation when Z is low and the NMOS mirror carries the peak, since DP and NZ rise with the mirror current. In the filter the X current and the Z voltage of an integrator peak in quadrature, so this corner of the bench is harsher than the filter.
+
+#### Headroom of the second revision
 
 `design/cfoa_headroom.sp` sets Y and Z to VCM - 0.4 V, VCM and VCM + 0.4 V with -0.4, 0 and +0.4 mA out of X and out of O, and prints Vds - Vdsat of every device of the core with the offset loop settled at each point. The figures below were taken with VCM at 0.45 VDD, as vcm_gen then gave it. The design benches now hold VCM at 1.28 V, near the level of the present vcm_gen (doc/design_notes/bias.md). The table lists every device below zero.
 
@@ -298,6 +402,22 @@ Other tries gained nothing. Doubling the NMOS shifters as well gave -16.3 deg fo
 
 ## Sign-off benches
 
+### Filter on the schematic with the third revision's cell
+
+These figures are from `signoff sim signoff/wimtrimfilter.toml BENCH --corner tt --schematic` on 2026-12-24 (`--at temp=27,85` for noise and `--at temp=27` for im3), with the cell as committed with this note and the project's top level unchanged. That top level (banks, C1, C2 and the lead) was solved for the second revision's drawn core, so these rows show where the new cell leaves it, not what it can reach.
+
+| Bench | Figure |
+|---|---|
+| trim | f0 at code 8 90.34 MHz, so the trim picks code 0: 67.10 MHz (4.14 %) and -7.62 dB at the pin; the peak of V(OUT)/V(EMF) at code 8 is -10.0 dB at 90.5 MHz |
+| noise | 42.1 nV/rtHz at 27 C and 45.5 nV/rtHz at 85 C (code 0, output noise 16.9 nV/rtHz through a pin gain of 0.40) |
+| im3 | -15.3 dBc with 96.4 and 96.5 mVpp per tone at OUT (code 0, tones at 66 and 68 MHz) |
+| power | 17.75 mW |
+| offset (30 samples) | sigma 1.80 mV (U1) and 1.71 mV (U2) |
+
+Rn fell from 327 to 177 ohm and the summed lag grew by about 6 deg, while R1, Rq and Rb were solved with the old Rn as part of them and the lead with the old lag. f0 at code 8 then sits 29 % above the trim aim of 70 MHz, beyond the trim range, and Q and the gain are off their design. The split between these causes was not measured. The pin gain of 0.40 multiplies the noise and the source level of the im3 bench by 2.5, so neither row can be read against its limit until the top is solved again.
+
+### Second revision
+
 These figures are from `signoff sim signoff/wimtrimfilter.toml BENCH --corner CORNER` on 2026-12-23, on the schematic, with the cell as committed with this note and the project's top level as it stands (its resistors and capacitors are still those of the first cut).
 
 | Bench | tt | ss_cold | ff_hot |
@@ -335,18 +455,24 @@ The first rows come from the class-A core of the first cut, which this cell repl
 | On the extracted core GP carried 106 fF and cost 3.4 deg of the summed lag, 39 fF of it to VCNF. | The gate-shift parts RSP and CSP sat in the resistor and capacitor rows, so the GP trunk crossed them and was pushed 70 um from its stubs into the one free gap, beside the VCNF trunk. | RSP, RSN, CSP and CSN sit in their own row above the PMOS mirror (GP 60 fF). |
 | On the extracted core the summed lag is about 16 deg larger than on the schematic and spreads -1.79/+1.15 deg, against -0.78/+0.58 deg. | Wiring of 100 to 150 fF on the level-shifter outputs AP, AN, APO, ANO and on the mirror inputs DN, DP, each a node of 1 to 2 kohm. | None in this revision. The floorplan must shorten these nets, or the level shifters must run at more current. |
 | The design-bench script stopped at the ss_cold headroom run. | ngspice's operating point gave way to its transient fallback at Y = VCM + 0.4 V, and the script read the stepping warnings as failures. | The script ignores the stepping warnings, and the headroom table leaves that point out (see Headroom). |
+| With the level-shifter drains on 4 to 8 kohm rppds to the rails and 2 pF from each drain into the opposite mirror input, U2's Iz/Ix fell to 0.82 at 70 MHz (third revision, tt). | The capacitor hangs the rppd on the mirror input, which at 70 MHz takes its share of the mirror current. | The shifter drains go straight to the rails, and the gate current returns through CGR. |
+| A capacitor from X into DP or DN took U1's Iz/Ix from -7.0 to -7.4 deg. | DN and DP move the same way when the X current changes, so either capacitor lowers the Z current where X follows Y. | The capacitor feeds a cascode source (NZ), whose current reaches Z through MNC. |
+| A 150 to 250 fF capacitor from X to Z led U1 by up to 2.5 deg but brought U2's Iz/Ix to 0.76 to 0.83 and Rz to 51 to 74 kohm. | Z's own voltage drives current back into X through it, and X loads Z with Rn. | As the row above. |
+| From X into NZ, 150 fF brought U1's Iz/Ix to -1.7 deg and U2's to -7.7 deg (from -5.9 deg). | In U2 X carries Rn times the X current, so the capacitor's current lags there. | CGR is taken from VNR, which follows Y without the X current (U2 unchanged at -7.0 deg). |
+| The first cascode gate drops left PZ 0.2 V above DN and NZ 0.4 V below DP, and the mirrors' DC ratio was 0.89. | A larger drop lowers a PMOS cascode's source, and the NMOS cascode carries body effect that its input does not. | RGP 77 kohm and RGN 87 kohm, ratio 0.95 to 0.97. |
+| With the level shifters and followers at twice the second revision's current, the offset loop ran out of steering at fs (-12.7 mV) and fs_cold (-30.9 mV), and at tt Icp sat at 78 of 240 uA. | The X - Y offset of the translinear loop follows the fast NMOS against the slow PMOS, and the shifters were centred on another density. | Ten steering copies (0 to 400 uA) and MLSP in more fingers, which centres tt at 225 and 165 uA. |
+| With ten steering copies, U1's comp_loop margin fell to 50 to 54 deg at 1.9 to 2.5 MHz. | The loop gain rose with the copies, and the averaging and steering-gate poles sit near 16 to 28 MHz. | RLZ, 10 kohm in series with the loop capacitor, puts a zero near 4.7 MHz (68.7 to 85 deg). |
+| The first 0.35 mA cell gave 3.68 and 3.75 mV of offset sigma (30 samples, schematic). | The followers and the replica at 0.45 um gave about 2 to 2.5 mV each through the kit's length mismatch. | Followers, replica and shifters at 0.6 um (1.77 and 1.68 mV). |
 
 ## Open items
 
-The following targets are not met in this revision. Each figure is from the runs above, extracted view unless stated.
+The following targets are not met by the third revision's cell. Each figure is from the runs above, on the schematic view.
 
-- The six loop elements lag 18.9 to 21.1 deg in sum at 70 MHz (9.5 to 10.7 deg on the schematic), against at most about 6 deg. The spread over the four corners is -1.29 to +0.87 deg around its mean, outside the plus or minus 0.9 deg asked, with tt, 85 C the outlier. On the schematic it is -0.67 to +0.53 deg.
-- core_offset is 2.70 mV and offset_u1 and offset_u2 are 3.61 and 3.87 mV, against 3 mV (budget 2 mV for the core). The cell before this revision gave 3.34, 2.97 and 3.28 mV, and the difference is within the scatter of the fixed draws (see Attempts at the extracted lag). The sizes of attempt C give 2.52 mV but break the phase spread.
-- Rn is 331 to 356 ohm on the extracted view, above the 100 to 250 ohm range, because the X pair idles at 0.14 to 0.20 mA.
-- Rz is 216 to 1550 kohm at 70 MHz on the extracted view, below 300 kohm at ff_hot and at tt, 85 C.
-- en is 4.5 to 5.4 nV/rtHz (budget 3), eo 2.1 to 2.6 nV/rtHz (budget 3, met), iz 9.9 to 11.1 pA/rtHz (budget 6.3 at 85 C). By the budget's formula the noise that enters at U2's input alone is about 31.5 nV/rtHz at 85 C, against 30 nV/rtHz for the whole filter.
-- The Y window at ss_cold is VCM - 0.05 V to VCM + 0.20 V, against plus or minus 0.4 V (see Headroom).
-- One cfoa_core draws 1.77 to 2.09 mA (1.94 mA at tt), against 1.45 mA for cfoa and offset_comp in the power budget. The filter draws 14.6 mW at tt (`signoff sim signoff/wimtrimfilter.toml power --corner tt`).
-- Rn/rppd moves from 0.142 to 0.161 over the corners at a fixed IB (plus or minus 6%), which is what the gm servo of the bias block must take out.
-- With X held at Y and no X current, Z still needs -14 to +8 uA over the corners (headroom bench at Y = VCM, -14 uA at ff_hot), against -8 to +10 uA before MNI and MNO were lengthened. In the filter this appears as up to 4.5 mV of X - Y through Rn.
-- Vx/Vy and O/Z carry the followers' body effect (gain about 0.85).
+- The six loop elements lag 15.6 to 17.7 deg in sum at 70 MHz on the schematic, against 10.0 to 11.0 deg for the second revision's cell, mostly U2's Iz/Ix (-6.9 to -7.4 deg). The top level must be solved again for it, and the layout will add to it.
+- Rz at 70 MHz is 98 to 184 kohm, below the 300 kohm of the architecture.
+- The Y window at ss_cold is short by about 0.15 V on the low side at VCM 1.28 V, and MNC leaves saturation when Z is 0.25 V below VCM with the peak current into X (see Headroom). The sinks keep 0.06 to 0.13 V at 85 C and 3.0 V, short of 0.1 V for MCSN and MSN.
+- iz is 8.6 to 10.2 pA/rtHz and en 3.3 to 4.1 nV/rtHz, at the stripped bench's level for 0.35 mA.
+- One cfoa_core draws 2.26 to 2.66 mA (2.46 mA at tt), and the filter draws 17.75 mW at tt. At 0.5 mA of X idle current it would reach about 20.1 mW.
+- The drawn core is still the second revision's cell, so every row on the extracted netlist, offset_mean among them, measures that cell until the core is drawn again. The device names that changed are listed under Ports.
+
+The second revision's open items stand for its drawn core: a lag of 18.9 to 21.1 deg in sum on the extracted view, offset sigma of 2.70 mV for core_offset and 3.50 and 2.52 mV for the filter rows, Rn of 331 to 356 ohm, iz of 9.9 to 11.1 pA/rtHz and a window of VCM - 0.05 V to VCM + 0.20 V at ss_cold.
