@@ -91,7 +91,7 @@ The rows below are from `signoff sim` with `--schematic` on 2026-12-24, with the
 
 The residual without mismatch stays within plus or minus 0.62 mV, and the steering keeps at least 49 uA of each end of its range. The loop keeps 68.7 deg or more, with unity gain at 1.14 MHz or above (ss_cold, U2). The offset settles within 1.43 us of the start of the supply ramp, which includes the VCM settling.
 
-With 30 fixed-seed samples at tt (`signoff sim signoff/wimtrimfilter.toml offset --corner tt --schematic --samples 30`), the sigma is 1.80 mV for U1 and 1.71 mV for U2.
+With 30 fixed-seed samples at tt (`signoff sim signoff/wimtrimfilter.toml offset --corner tt --schematic --samples 30`), the sigma is 1.80 mV for U1 and 1.71 mV for U2, and with 300 samples 1.91 and 1.79 mV.
 
 ### Offset budget of the third revision
 
@@ -329,6 +329,8 @@ The gains below 1 are real gain errors. Vx/Vy and O/Z are mostly Rn and Ro again
 | tt, 85 C, 3.0 V, after | MNC -0.26 V (-0.71 mA), MSN -0.16 V, MXP -0.15 V (-0.71 mA), MCSN -0.14 V, MCSNO -0.06 V | MNC -0.04 V (-0.71 mA) | MXN -0.04 V, MSP -0.03 V, MPC -0.01 V (+0.71 mA) |
 
 With Y at VCM and no X current, the sinks MCSN, MSN and MCSNO keep 0.06, 0.08 and 0.13 V at 85 C and 3.0 V (before 0.06, 0.06 and 0.08 V) and 0.03, 0.03 and 0.12 V at ss_cold. The 8/1 um NMOS reference took about 0.05 V off the sinks' Vdsat, and the replica on its own dummies no longer leaves saturation. The low side of the window is still short by about 0.15 V at ss_cold, as in the second revision: the sinks need AN = Y - Vgs(MLSN) about 0.3 V above VSS. MNC leaves saturation when Z is low and the NMOS mirror carries the peak, since DP and NZ rise with the mirror current. In the filter the X current and the Z voltage of an integrator peak in quadrature, so this corner of the bench is harsher than the filter.
+
+An NMOS reference of 16/1 um with every NMOS sink and MDN twice as wide again was tried (scratch, 2026-12-24). It gave MCSN, MSN and MCSNO 0.10, 0.12 and 0.17 V at 85 C and 3.0 V and took 0.03 to 0.04 V off the sinks' shortfall at ss_cold, but the summed lag at tt grew from -15.7 to -16.6 deg, mostly in U1's O/Z, and a larger CFN won back only 0.3 deg of it. It was not kept.
 
 #### Headroom of the second revision
 
