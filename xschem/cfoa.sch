@@ -232,7 +232,7 @@ C {lab_pin.sym} 1220 400 0 1 {name=l53 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 1260 370 0 0 {name=l54 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1260 430 0 0 {name=l55 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1260 400 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {X follower, 0.35 mA idle at tt set by its fingers, 0.6 um for its match to MRN} 1280 440 0 0 0.18 0.18 {}
+T {X follower, its fingers set the idle current, 0.6 um for its match to MRN} 1280 440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 400 0 0 {name=MXP
 l=0.6u
 w=93.38u

@@ -14,7 +14,7 @@ The level shifters' drains go to the rails (MLSP to VSS, MLSN to VDD), so the Z 
 
 ### X idle current
 
-The X idle current is set by the follower fingers against the level shifters, with the shifter currents fixed. Each finger pair (8 um of MXN and 6.67 um of MXP at 0.6 um) adds about 24.5 uA at tt. Keep the replica at half the followers' fingers and the dummies MPIR and MNIR at the replica's density when you move it.
+The X idle current is set by the follower fingers against the level shifters, with the shifter currents fixed. Each finger pair (8 um of MXN and 6.67 um of MXP at 0.6 um) adds about 24.5 uA at tt. `xschem/cfoa.sch` is written by `design/cfoa_schematic.py`, and `python3 design/cfoa_schematic.py --fingers N` moves the X idle current, with the replica at half the followers, so that the dummies MPIR and MNIR stay at the replica's density. Run `make netlists build/cfoa_core.spice` after it. The steering stays centred, since the X - Y offset of the translinear loop does not depend on the follower width (16 fingers gave the same steering currents at tt, fs_cold and sf_cold as 14).
 
 | Follower fingers (MXN, MXP) | Replica fingers | X idle current at tt (uA) | One cfoa_core at tt (mA) |
 |---|---|---|---|
