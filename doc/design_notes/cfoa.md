@@ -89,7 +89,7 @@ The rows below are from `signoff sim` with `--schematic` on 2026-12-24, with the
 | ff_hot_3v0 (ff, RC bcs, 3.0 V, 85 C) | 0.38, 0.25 | | 265, 234 | 69.6 deg at 2.81 MHz, 79.9 deg at 1.53 MHz | 1.11, 1.16 |
 | ss_rcbcs_cold (ss, RC bcs, 3.0 V, -20 C) | 0.23, -0.03 | | 173, 210 | 69.2 deg at 3.10 MHz, 79.7 deg at 1.60 MHz | 1.10, 1.16 |
 
-The residual without mismatch stays within plus or minus 0.62 mV, and the steering keeps at least 49 uA of each end of its range. The loop keeps 68.7 deg or more, with unity gain at 1.14 MHz or above (ss_cold, U2). The offset settles within 1.43 us of the start of the supply ramp, which includes the VCM settling.
+The residual without mismatch stays within plus or minus 0.62 mV, and the steering keeps at least 49 uA of each end of its range. At the other crossings of `make crossings` (tt_hot, fs_hot, sf_hot, ss_cold_3v6 and ff_rcwcs_hot) the same deck gives 0.05 to 0.66 mV (scratch runs on the schematic, 2026-12-24), and at sf_hot Icp steers 368 of its 400 uA, the nearest that any corner comes to an end of the range. The loop keeps 68.7 deg or more, with unity gain at 1.14 MHz or above (ss_cold, U2). The offset settles within 1.43 us of the start of the supply ramp, which includes the VCM settling.
 
 With 30 fixed-seed samples at tt (`signoff sim signoff/wimtrimfilter.toml offset --corner tt --schematic --samples 30`), the sigma is 1.80 mV for U1 and 1.71 mV for U2, and with 300 samples 1.91 and 1.79 mV.
 
@@ -256,7 +256,7 @@ You run the design benches of one corner with `design/run_cfoa.sh CORNER [VIEW]`
 
 ### Third revision against the second
 
-The table was made on 2026-12-24 on the schematic view with `design/run_cfoa.sh tt`, `ss_cold`, `ff_hot` and `TEMP_OVERRIDE=85 VDD_OVERRIDE=3.0 design/run_cfoa.sh tt`, once with the cell of the second revision (before) and once with the cell as committed with this note (after), with IB from an ideal 20 uA source and VCM at 1.28 V.
+The table was made on 2026-12-24 on the schematic view with `design/run_cfoa.sh tt`, `ss_cold`, `ff_hot` and `TEMP_OVERRIDE=85 VDD_OVERRIDE=3.0 design/run_cfoa.sh tt`, once with the cell of the second revision (before, the same decks on a scratch copy of the tree that held that cell's netlists) and once with the cell as committed with this note (after), with IB from an ideal 20 uA source and VCM at 1.28 V.
 
 | Figure at 70 MHz | tt, before | tt, after | ss_cold, before | ss_cold, after | ff_hot, before | ff_hot, after | tt 85 C 3.0 V, before | tt 85 C 3.0 V, after |
 |---|---|---|---|---|---|---|---|---|
@@ -475,6 +475,7 @@ The following targets are not met by the third revision's cell. Each figure is f
 - The Y window at ss_cold is short by about 0.15 V on the low side at VCM 1.28 V, and MNC leaves saturation when Z is 0.25 V below VCM with the peak current into X (see Headroom). The sinks keep 0.06 to 0.13 V at 85 C and 3.0 V, short of 0.1 V for MCSN and MSN.
 - iz is 8.6 to 10.2 pA/rtHz and en 3.3 to 4.1 nV/rtHz, at the stripped bench's level for 0.35 mA.
 - One cfoa_core draws 2.26 to 2.66 mA (2.46 mA at tt), and the filter draws 17.75 mW at tt. At 0.5 mA of X idle current it would reach about 20.1 mW.
+- `make layout` stops on this schematic (`xamp_XMRN has 7 fingers, which can't be drawn in units of 2`, and the floorplan rows still name the removed devices), so `make` and CI fail until the core is drawn again.
 - The drawn core is still the second revision's cell, so every row on the extracted netlist, offset_mean among them, measures that cell until the core is drawn again. The device names that changed are listed under Ports.
 
 The second revision's open items stand for its drawn core: a lag of 18.9 to 21.1 deg in sum on the extracted view, offset sigma of 2.70 mV for core_offset and 3.50 and 2.52 mV for the filter rows, Rn of 331 to 356 ohm, iz of 9.9 to 11.1 pA/rtHz and a window of VCM - 0.05 V to VCM + 0.20 V at ss_cold.
