@@ -19,7 +19,7 @@ The X idle current is set by the follower fingers against the level shifters, wi
 | Follower fingers (MXN, MXP) | Replica fingers | X idle current at tt (uA) | One cfoa_core at tt (mA) |
 |---|---|---|---|
 | 12 | 6 | 305 | 2.35 |
-| 14 (as drawn) | 7 | 354 | 2.47 |
+| 14 (committed) | 7 | 354 | 2.47 |
 | 16 | 8 | 403 | 2.59 |
 | 20 | 10 | 498 | 2.82 |
 
@@ -63,7 +63,7 @@ The figures of this section are from `design/run_cfoa.sh` at each corner on 2026
 | Z mirrors | MPI, MPO, MPC; MNI, MNO; MNC | 24u/0.45u, ng 4; 24u/0.9u, ng 4; 12u/0.45u, ng 2 | X current plus 10 uA |
 | Output followers | MON, MOP (own well) | 80u/0.45u, ng 10; 96u/0.45u, ng 16 | about 0.21 mA |
 
-The steering devices are ten copies of the diodes of `offset_comp`. The X - Y offset of the translinear loop moves in one direction at fs and in the other at sf, because the NMOS follower and the PMOS shifter do not track. MLSP has 12 fingers, so that at tt with the loop settled Icp and Icn steer 225 and 165 uA of their 400 uA. Over the corners and crossings the steering stays between 49 and 335 uA (Figures of the third revision under Offset loop).
+The steering devices are ten copies of the diodes of `offset_comp`. The X - Y offset of the translinear loop moves in one direction at fs and in the other at sf, because the NMOS follower and the PMOS shifter do not track. MLSP has 12 fingers, so that at tt with the loop settled Icp and Icn steer 225 and 165 uA of their 400 uA. Over the corners and crossings the steering stays between 49 and 368 uA (Figures of the third revision under Offset loop).
 
 ## Offset loop
 
