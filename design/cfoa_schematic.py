@@ -59,6 +59,10 @@ def draw(fingers):
              "NMOS reference, 8/1 so that its sinks keep a low Vdsat")
     cell.res("RFN", "VBN", "VBNF", 100e3, "100 kohm", length=190)
     cell.cap("CFN", "VBNF", "VSS", 1e-12, "1 pF, 1.6 MHz with RFN", side=26)
+    cell.res("RFPO", "IB", "VBPO", 100e3, "100 kohm, own reference of MCSPO, keeps APO off VBP", length=190)
+    cell.cap("CFPO", "VBPO", "VDD", 1e-12, "1 pF", side=26)
+    cell.res("RFNO", "VBN", "VBNO", 100e3, "100 kohm, own reference of MCSNO, keeps ANO off VBNF", length=190)
+    cell.cap("CFNO", "VBNO", "VSS", 1e-12, "1 pF", side=26)
 
     # steering from the offset loop
     cell.section("Steering")
@@ -126,10 +130,10 @@ def draw(fingers):
 
     # class-AB output follower
     cell.section("Output stage")
-    cell.mos("MCSPO", "pmos", "APO", "VBP", "VDD", "VDD", "128u", "1u", 16,
+    cell.mos("MCSPO", "pmos", "APO", "VBPO", "VDD", "VDD", "128u", "1u", 16,
              "320 uA, 1/gm of MLSPO against the wiring on APO")
     cell.mos("MLSPO", "pmos", "VSS", "Z", "APO", "APO", "96u", "0.45u", 16, "own well, wide for gm (eo)")
-    cell.mos("MCSNO", "nmos", "ANO", "VBNF", "VSS", "VSS", "80u", "1u", 20,
+    cell.mos("MCSNO", "nmos", "ANO", "VBNO", "VSS", "VSS", "80u", "1u", 20,
              "200 uA, 1/gm of MLSNO against the wiring on ANO")
     cell.mos("MLSNO", "nmos", "VDD", "Z", "ANO", "VSS", "16u", "0.45u", 4, "Vgs near Vsg of MOP at 200 uA")
     cell.mos("MON", "nmos", "VDD", "APO", "O", "VSS", "80u", "0.45u", 10, "output follower")

@@ -98,8 +98,50 @@ spiceprefix=X}
 C {lab_pin.sym} 1760 -30 0 0 {name=l19 sig_type=std_logic lab=VBNF}
 C {lab_pin.sym} 1760 30 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {1 pF, 1.6 MHz with RFN} 1800 40 0 0 0.18 0.18 {}
-T {Steering} -300 140 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RCP
+C {sg13g2_pr/rppd.sym} 2020 0 0 0 {name=RFPO
+w=0.5e-6
+l=190e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 2020 30 0 0 {name=l22 sig_type=std_logic lab=VBPO}
+T {100 kohm, own reference of MCSPO, keeps APO off VBP} 2060 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CFPO
+model=cap_cmim
+w=26e-6
+l=26e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 200 170 0 0 {name=l23 sig_type=std_logic lab=VBPO}
+C {lab_pin.sym} 200 230 0 0 {name=l24 sig_type=std_logic lab=VDD}
+T {1 pF} 240 240 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 460 200 0 0 {name=RFNO
+w=0.5e-6
+l=190e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 460 170 0 0 {name=l25 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 460 230 0 0 {name=l26 sig_type=std_logic lab=VBNO}
+T {100 kohm, own reference of MCSNO, keeps ANO off VBNF} 500 240 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 720 200 0 0 {name=CFNO
+model=cap_cmim
+w=26e-6
+l=26e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 720 170 0 0 {name=l27 sig_type=std_logic lab=VBNO}
+C {lab_pin.sym} 720 230 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {1 pF} 760 240 0 0 0.18 0.18 {}
+T {Steering} -300 340 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RCP
 w=0.5e-6
 l=94e-6
 model=rppd
@@ -108,19 +150,19 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 200 170 0 0 {name=l21 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 200 230 0 0 {name=l22 sig_type=std_logic lab=VCPF}
-T {50 kohm} 240 240 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 460 200 0 0 {name=CCP
+C {lab_pin.sym} 200 370 0 0 {name=l29 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 200 430 0 0 {name=l30 sig_type=std_logic lab=VCPF}
+T {50 kohm} 240 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 460 400 0 0 {name=CCP
 model=cap_cmim
 w=11.5e-6
 l=11.5e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 460 170 0 0 {name=l23 sig_type=std_logic lab=VCPF}
-C {lab_pin.sym} 460 230 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {0.2 pF, 16 MHz, filters the offset loop noise} 500 240 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 200 0 0 {name=MSP
+C {lab_pin.sym} 460 370 0 0 {name=l31 sig_type=std_logic lab=VCPF}
+C {lab_pin.sym} 460 430 0 0 {name=l32 sig_type=std_logic lab=VDD}
+T {0.2 pF, 16 MHz, filters the offset loop noise} 500 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 400 0 0 {name=MSP
 l=1u
 w=80u
 ng=10
@@ -128,12 +170,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 700 200 0 1 {name=l25 sig_type=std_logic lab=VCPF}
-C {lab_pin.sym} 740 170 0 0 {name=l26 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 740 230 0 0 {name=l27 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 740 200 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {Icp steering, 10 copies of the VCP diode, 0 to 400 uA, covers the fs and sf skew} 760 240 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 980 200 0 0 {name=RCN
+C {lab_pin.sym} 700 400 0 1 {name=l33 sig_type=std_logic lab=VCPF}
+C {lab_pin.sym} 740 370 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740 430 0 0 {name=l35 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 740 400 0 0 {name=l36 sig_type=std_logic lab=VDD}
+T {Icp steering, 10 copies of the VCP diode, 0 to 400 uA, covers the fs and sf skew} 760 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 980 400 0 0 {name=RCN
 w=0.5e-6
 l=94e-6
 model=rppd
@@ -142,19 +184,19 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 980 170 0 0 {name=l29 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 980 230 0 0 {name=l30 sig_type=std_logic lab=VCNF}
-T {50 kohm} 1020 240 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 200 0 0 {name=CCN
+C {lab_pin.sym} 980 370 0 0 {name=l37 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 980 430 0 0 {name=l38 sig_type=std_logic lab=VCNF}
+T {50 kohm} 1020 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1240 400 0 0 {name=CCN
 model=cap_cmim
 w=11.5e-6
 l=11.5e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1240 170 0 0 {name=l31 sig_type=std_logic lab=VCNF}
-C {lab_pin.sym} 1240 230 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {0.2 pF} 1280 240 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MSN
+C {lab_pin.sym} 1240 370 0 0 {name=l39 sig_type=std_logic lab=VCNF}
+C {lab_pin.sym} 1240 430 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {0.2 pF} 1280 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 400 0 0 {name=MSN
 l=1u
 w=80u
 ng=10
@@ -162,13 +204,13 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 200 0 1 {name=l33 sig_type=std_logic lab=VCNF}
-C {lab_pin.sym} 1520 170 0 0 {name=l34 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 1520 230 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 200 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {Icn steering, 10 copies of the VCN diode, 0 to 400 uA} 1540 240 0 0 0.18 0.18 {}
-T {Input buffer} -300 340 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 400 0 0 {name=MCSP
+C {lab_pin.sym} 1480 400 0 1 {name=l41 sig_type=std_logic lab=VCNF}
+C {lab_pin.sym} 1520 370 0 0 {name=l42 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 1520 430 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 400 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {Icn steering, 10 copies of the VCN diode, 0 to 400 uA} 1540 440 0 0 0.18 0.18 {}
+T {Input buffer} -300 540 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MCSP
 l=1u
 w=64u
 ng=8
@@ -176,12 +218,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 180 400 0 1 {name=l37 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 220 370 0 0 {name=l38 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 430 0 0 {name=l39 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 220 400 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {Icp base, 160 uA} 240 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 400 0 0 {name=MLSP
+C {lab_pin.sym} 180 600 0 1 {name=l45 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 570 0 0 {name=l46 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 630 0 0 {name=l47 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 220 600 0 0 {name=l48 sig_type=std_logic lab=VDD}
+T {Icp base, 160 uA} 240 640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 600 0 0 {name=MLSP
 l=0.6u
 w=72u
 ng=12
@@ -189,12 +231,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 400 0 1 {name=l41 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 480 370 0 0 {name=l42 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 480 430 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 400 0 0 {name=l44 sig_type=std_logic lab=AP}
-T {own well, Vsg near Vgs of MXN, its fingers centre the steering at tt, drain to VSS} 500 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=MCSN
+C {lab_pin.sym} 440 600 0 1 {name=l49 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 480 570 0 0 {name=l50 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 480 630 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 600 0 0 {name=l52 sig_type=std_logic lab=AP}
+T {own well, Vsg near Vgs of MXN, its fingers centre the steering at tt, drain to VSS} 500 640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=MCSN
 l=1u
 w=32u
 ng=8
@@ -202,12 +244,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 700 400 0 1 {name=l45 sig_type=std_logic lab=VBNF}
-C {lab_pin.sym} 740 370 0 0 {name=l46 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 740 430 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 400 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {Icn base, 80 uA} 760 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 400 0 0 {name=MLSN
+C {lab_pin.sym} 700 600 0 1 {name=l53 sig_type=std_logic lab=VBNF}
+C {lab_pin.sym} 740 570 0 0 {name=l54 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 740 630 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 600 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {Icn base, 80 uA} 760 640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 600 0 0 {name=MLSN
 l=0.6u
 w=21.32u
 ng=4
@@ -215,12 +257,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 960 400 0 1 {name=l49 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1000 370 0 0 {name=l50 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1000 430 0 0 {name=l51 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 1000 400 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {Vgs near Vsg of MXP, drain to VDD} 1020 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 400 0 0 {name=MXN
+C {lab_pin.sym} 960 600 0 1 {name=l57 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1000 570 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1000 630 0 0 {name=l59 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 1000 600 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {Vgs near Vsg of MXP, drain to VDD} 1020 640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 600 0 0 {name=MXN
 l=0.6u
 w=112u
 ng=14
@@ -228,12 +270,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 400 0 1 {name=l53 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 1260 370 0 0 {name=l54 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1260 430 0 0 {name=l55 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1260 400 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {X follower, its fingers set the idle current, 0.6 um for its match to MRN} 1280 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 400 0 0 {name=MXP
+C {lab_pin.sym} 1220 600 0 1 {name=l61 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 1260 570 0 0 {name=l62 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1260 630 0 0 {name=l63 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1260 600 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {X follower, its fingers set the idle current, 0.6 um for its match to MRN} 1280 640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 600 0 0 {name=MXP
 l=0.6u
 w=93.38u
 ng=14
@@ -241,12 +283,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 400 0 1 {name=l57 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 1520 370 0 0 {name=l58 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1520 430 0 0 {name=l59 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 1520 400 0 0 {name=l60 sig_type=std_logic lab=X}
-T {X follower, own well, 0.6 um as MXN} 1540 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 400 0 0 {name=MRN
+C {lab_pin.sym} 1480 600 0 1 {name=l65 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 1520 570 0 0 {name=l66 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1520 630 0 0 {name=l67 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 1520 600 0 0 {name=l68 sig_type=std_logic lab=X}
+T {X follower, own well, 0.6 um as MXN} 1540 640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 600 0 0 {name=MRN
 l=0.6u
 w=56u
 ng=7
@@ -254,12 +296,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1740 400 0 1 {name=l61 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 1780 370 0 0 {name=l62 sig_type=std_logic lab=DNR}
-C {lab_pin.sym} 1780 430 0 0 {name=l63 sig_type=std_logic lab=VNR}
-C {lab_pin.sym} 1780 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {replica, half of MXN at its density, drain on its dummy mirror input} 1800 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 400 0 0 {name=MRP
+C {lab_pin.sym} 1740 600 0 1 {name=l69 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 1780 570 0 0 {name=l70 sig_type=std_logic lab=DNR}
+C {lab_pin.sym} 1780 630 0 0 {name=l71 sig_type=std_logic lab=VNR}
+C {lab_pin.sym} 1780 600 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {replica, half of MXN at its density, drain on its dummy mirror input} 1800 640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 600 0 0 {name=MRP
 l=0.6u
 w=46.69u
 ng=7
@@ -267,23 +309,23 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2000 400 0 1 {name=l65 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 2040 370 0 0 {name=l66 sig_type=std_logic lab=VNR}
-C {lab_pin.sym} 2040 430 0 0 {name=l67 sig_type=std_logic lab=DPR}
-C {lab_pin.sym} 2040 400 0 0 {name=l68 sig_type=std_logic lab=VNR}
-T {replica, half of MXP, drain on its dummy mirror input} 2060 440 0 0 0.18 0.18 {}
-T {Gate current return} -300 540 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CGR
+C {lab_pin.sym} 2000 600 0 1 {name=l73 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 2040 570 0 0 {name=l74 sig_type=std_logic lab=VNR}
+C {lab_pin.sym} 2040 630 0 0 {name=l75 sig_type=std_logic lab=DPR}
+C {lab_pin.sym} 2040 600 0 0 {name=l76 sig_type=std_logic lab=VNR}
+T {replica, half of MXP, drain on its dummy mirror input} 2060 640 0 0 0.18 0.18 {}
+T {Gate current return} -300 740 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CGR
 model=cap_cmim
 w=13.36e-6
 l=13.36e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 200 570 0 0 {name=l69 sig_type=std_logic lab=VNR}
-C {lab_pin.sym} 200 630 0 0 {name=l70 sig_type=std_logic lab=NZ}
-T {270 fF from VNR into NZ, returns the followers' gate current to Z (U1 Iz/Ix)} 240 640 0 0 0.18 0.18 {}
-T {Z mirrors} -300 740 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 800 0 0 {name=MPI
+C {lab_pin.sym} 200 770 0 0 {name=l77 sig_type=std_logic lab=VNR}
+C {lab_pin.sym} 200 830 0 0 {name=l78 sig_type=std_logic lab=NZ}
+T {270 fF from VNR into NZ, returns the followers' gate current to Z (U1 Iz/Ix)} 240 840 0 0 0.18 0.18 {}
+T {Z mirrors} -300 940 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1000 0 0 {name=MPI
 l=0.45u
 w=24u
 ng=4
@@ -291,12 +333,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 180 800 0 1 {name=l71 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 220 770 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 830 0 0 {name=l73 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 220 800 0 0 {name=l74 sig_type=std_logic lab=VDD}
-T {PMOS mirror input, high density for speed} 240 840 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 460 800 0 0 {name=RSP
+C {lab_pin.sym} 180 1000 0 1 {name=l79 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 220 970 0 0 {name=l80 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 1030 0 0 {name=l81 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 220 1000 0 0 {name=l82 sig_type=std_logic lab=VDD}
+T {PMOS mirror input, high density for speed} 240 1040 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 460 1000 0 0 {name=RSP
 w=0.5e-6
 l=65e-6
 model=rppd
@@ -305,19 +347,19 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 460 770 0 0 {name=l75 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 460 830 0 0 {name=l76 sig_type=std_logic lab=GP}
-T {35 kohm shift, DN sits 0.35 V above the diode} 500 840 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 720 800 0 0 {name=CSP
+C {lab_pin.sym} 460 970 0 0 {name=l83 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 460 1030 0 0 {name=l84 sig_type=std_logic lab=GP}
+T {35 kohm shift, DN sits 0.35 V above the diode} 500 1040 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 720 1000 0 0 {name=CSP
 model=cap_cmim
 w=26e-6
 l=26e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 720 770 0 0 {name=l77 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 720 830 0 0 {name=l78 sig_type=std_logic lab=GP}
-T {1 pF, holds the shift at signal frequencies} 760 840 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 980 800 0 0 {name=RGP
+C {lab_pin.sym} 720 970 0 0 {name=l85 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 720 1030 0 0 {name=l86 sig_type=std_logic lab=GP}
+T {1 pF, holds the shift at signal frequencies} 760 1040 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 980 1000 0 0 {name=RGP
 w=0.5e-6
 l=151.4e-6
 model=rppd
@@ -326,19 +368,19 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 980 770 0 0 {name=l79 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 980 830 0 0 {name=l80 sig_type=std_logic lab=GPC}
-T {cascode gate drop, PZ at the drain voltage of MPI over the class-AB swing} 1020 840 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 800 0 0 {name=CGP
+C {lab_pin.sym} 980 970 0 0 {name=l87 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 980 1030 0 0 {name=l88 sig_type=std_logic lab=GPC}
+T {cascode gate drop, PZ at the drain voltage of MPI over the class-AB swing} 1020 1040 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1240 1000 0 0 {name=CGP
 model=cap_cmim
 w=18.2e-6
 l=18.2e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1240 770 0 0 {name=l81 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 1240 830 0 0 {name=l82 sig_type=std_logic lab=GPC}
-T {0.5 pF, the cascode gate follows GP at 70 MHz} 1280 840 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 800 0 0 {name=MIST
+C {lab_pin.sym} 1240 970 0 0 {name=l89 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 1240 1030 0 0 {name=l90 sig_type=std_logic lab=GPC}
+T {0.5 pF, the cascode gate follows GP at 70 MHz} 1280 1040 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1000 0 0 {name=MIST
 l=1u
 w=4u
 ng=1
@@ -346,12 +388,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 800 0 1 {name=l83 sig_type=std_logic lab=VBNF}
-C {lab_pin.sym} 1520 770 0 0 {name=l84 sig_type=std_logic lab=GPC}
-C {lab_pin.sym} 1520 830 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 800 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {10 uA through RSP and the cascode gate drop} 1540 840 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 800 0 0 {name=MPO
+C {lab_pin.sym} 1480 1000 0 1 {name=l91 sig_type=std_logic lab=VBNF}
+C {lab_pin.sym} 1520 970 0 0 {name=l92 sig_type=std_logic lab=GPC}
+C {lab_pin.sym} 1520 1030 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1000 0 0 {name=l94 sig_type=std_logic lab=VSS}
+T {10 uA through RSP and the cascode gate drop} 1540 1040 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1000 0 0 {name=MPO
 l=0.45u
 w=24u
 ng=4
@@ -359,12 +401,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1740 800 0 1 {name=l87 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 1780 770 0 0 {name=l88 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1780 830 0 0 {name=l89 sig_type=std_logic lab=PZ}
-C {lab_pin.sym} 1780 800 0 0 {name=l90 sig_type=std_logic lab=VDD}
-T {PMOS mirror output, k_z = 1} 1800 840 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 800 0 0 {name=MPC
+C {lab_pin.sym} 1740 1000 0 1 {name=l95 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 1780 970 0 0 {name=l96 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 1030 0 0 {name=l97 sig_type=std_logic lab=PZ}
+C {lab_pin.sym} 1780 1000 0 0 {name=l98 sig_type=std_logic lab=VDD}
+T {PMOS mirror output, k_z = 1} 1800 1040 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 1000 0 0 {name=MPC
 l=0.45u
 w=24u
 ng=4
@@ -372,12 +414,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2000 800 0 1 {name=l91 sig_type=std_logic lab=GPC}
-C {lab_pin.sym} 2040 770 0 0 {name=l92 sig_type=std_logic lab=PZ}
-C {lab_pin.sym} 2040 830 0 0 {name=l93 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 2040 800 0 0 {name=l94 sig_type=std_logic lab=PZ}
-T {Z-side cascode, density of MPI so PZ tracks DN} 2060 840 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=MNI
+C {lab_pin.sym} 2000 1000 0 1 {name=l99 sig_type=std_logic lab=GPC}
+C {lab_pin.sym} 2040 970 0 0 {name=l100 sig_type=std_logic lab=PZ}
+C {lab_pin.sym} 2040 1030 0 0 {name=l101 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 2040 1000 0 0 {name=l102 sig_type=std_logic lab=PZ}
+T {Z-side cascode, density of MPI so PZ tracks DN} 2060 1040 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=MNI
 l=0.9u
 w=24u
 ng=4
@@ -385,12 +427,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 180 1000 0 1 {name=l95 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 220 970 0 0 {name=l96 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 220 1030 0 0 {name=l97 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 1000 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {NMOS mirror input, 0.9 um for its match (offset)} 240 1040 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 460 1000 0 0 {name=RSN
+C {lab_pin.sym} 180 1200 0 1 {name=l103 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 220 1170 0 0 {name=l104 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 220 1230 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 1200 0 0 {name=l106 sig_type=std_logic lab=VSS}
+T {NMOS mirror input, 0.9 um for its match (offset)} 240 1240 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 460 1200 0 0 {name=RSN
 w=0.5e-6
 l=65e-6
 model=rppd
@@ -399,19 +441,19 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 460 970 0 0 {name=l99 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 460 1030 0 0 {name=l100 sig_type=std_logic lab=DP}
-T {35 kohm shift, DP sits 0.35 V below the diode} 500 1040 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 720 1000 0 0 {name=CSN
+C {lab_pin.sym} 460 1170 0 0 {name=l107 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 460 1230 0 0 {name=l108 sig_type=std_logic lab=DP}
+T {35 kohm shift, DP sits 0.35 V below the diode} 500 1240 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 720 1200 0 0 {name=CSN
 model=cap_cmim
 w=26e-6
 l=26e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 720 970 0 0 {name=l101 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 720 1030 0 0 {name=l102 sig_type=std_logic lab=DP}
-T {1 pF} 760 1040 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 980 1000 0 0 {name=RGN
+C {lab_pin.sym} 720 1170 0 0 {name=l109 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 720 1230 0 0 {name=l110 sig_type=std_logic lab=DP}
+T {1 pF} 760 1240 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 980 1200 0 0 {name=RGN
 w=0.5e-6
 l=171.1e-6
 model=rppd
@@ -420,19 +462,19 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 980 970 0 0 {name=l103 sig_type=std_logic lab=GNC}
-C {lab_pin.sym} 980 1030 0 0 {name=l104 sig_type=std_logic lab=GN}
-T {cascode gate drop, NZ at the drain voltage of MNI over the class-AB swing} 1020 1040 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 1000 0 0 {name=CGN
+C {lab_pin.sym} 980 1170 0 0 {name=l111 sig_type=std_logic lab=GNC}
+C {lab_pin.sym} 980 1230 0 0 {name=l112 sig_type=std_logic lab=GN}
+T {cascode gate drop, NZ at the drain voltage of MNI over the class-AB swing} 1020 1240 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1240 1200 0 0 {name=CGN
 model=cap_cmim
 w=18.2e-6
 l=18.2e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1240 970 0 0 {name=l105 sig_type=std_logic lab=GNC}
-C {lab_pin.sym} 1240 1030 0 0 {name=l106 sig_type=std_logic lab=GN}
-T {0.5 pF} 1280 1040 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1000 0 0 {name=MISB
+C {lab_pin.sym} 1240 1170 0 0 {name=l113 sig_type=std_logic lab=GNC}
+C {lab_pin.sym} 1240 1230 0 0 {name=l114 sig_type=std_logic lab=GN}
+T {0.5 pF} 1280 1240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1200 0 0 {name=MISB
 l=1u
 w=4u
 ng=1
@@ -440,12 +482,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 1000 0 1 {name=l107 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1520 970 0 0 {name=l108 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 1030 0 0 {name=l109 sig_type=std_logic lab=GNC}
-C {lab_pin.sym} 1520 1000 0 0 {name=l110 sig_type=std_logic lab=VDD}
-T {10 uA through RSN and the cascode gate drop} 1540 1040 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1000 0 0 {name=MNO
+C {lab_pin.sym} 1480 1200 0 1 {name=l115 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1520 1170 0 0 {name=l116 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 1230 0 0 {name=l117 sig_type=std_logic lab=GNC}
+C {lab_pin.sym} 1520 1200 0 0 {name=l118 sig_type=std_logic lab=VDD}
+T {10 uA through RSN and the cascode gate drop} 1540 1240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1200 0 0 {name=MNO
 l=0.9u
 w=24u
 ng=4
@@ -453,12 +495,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1740 1000 0 1 {name=l111 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 1780 970 0 0 {name=l112 sig_type=std_logic lab=NZ}
-C {lab_pin.sym} 1780 1030 0 0 {name=l113 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1780 1000 0 0 {name=l114 sig_type=std_logic lab=VSS}
-T {NMOS mirror output, k_z = 1, 0.9 um as MNI} 1800 1040 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 1000 0 0 {name=MNC
+C {lab_pin.sym} 1740 1200 0 1 {name=l119 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 1780 1170 0 0 {name=l120 sig_type=std_logic lab=NZ}
+C {lab_pin.sym} 1780 1230 0 0 {name=l121 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 1200 0 0 {name=l122 sig_type=std_logic lab=VSS}
+T {NMOS mirror output, k_z = 1, 0.9 um as MNI} 1800 1240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 1200 0 0 {name=MNC
 l=0.45u
 w=12u
 ng=2
@@ -466,13 +508,13 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2000 1000 0 1 {name=l115 sig_type=std_logic lab=GNC}
-C {lab_pin.sym} 2040 970 0 0 {name=l116 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 2040 1030 0 0 {name=l117 sig_type=std_logic lab=NZ}
-C {lab_pin.sym} 2040 1000 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {Z-side cascode} 2060 1040 0 0 0.18 0.18 {}
-T {Replica mirror dummies} -300 1140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1200 0 0 {name=MPIR
+C {lab_pin.sym} 2000 1200 0 1 {name=l123 sig_type=std_logic lab=GNC}
+C {lab_pin.sym} 2040 1170 0 0 {name=l124 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 2040 1230 0 0 {name=l125 sig_type=std_logic lab=NZ}
+C {lab_pin.sym} 2040 1200 0 0 {name=l126 sig_type=std_logic lab=VSS}
+T {Z-side cascode} 2060 1240 0 0 0.18 0.18 {}
+T {Replica mirror dummies} -300 1340 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1400 0 0 {name=MPIR
 l=0.45u
 w=12u
 ng=2
@@ -480,12 +522,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 180 1200 0 1 {name=l119 sig_type=std_logic lab=GPR}
-C {lab_pin.sym} 220 1170 0 0 {name=l120 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 1230 0 0 {name=l121 sig_type=std_logic lab=DNR}
-C {lab_pin.sym} 220 1200 0 0 {name=l122 sig_type=std_logic lab=VDD}
-T {MPI at the replica's density, DNR at DN with the replica current off Z} 240 1240 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 460 1200 0 0 {name=RSPR
+C {lab_pin.sym} 180 1400 0 1 {name=l127 sig_type=std_logic lab=GPR}
+C {lab_pin.sym} 220 1370 0 0 {name=l128 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 1430 0 0 {name=l129 sig_type=std_logic lab=DNR}
+C {lab_pin.sym} 220 1400 0 0 {name=l130 sig_type=std_logic lab=VDD}
+T {MPI at the replica's density, DNR at DN with the replica current off Z} 240 1440 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 460 1400 0 0 {name=RSPR
 w=0.5e-6
 l=65e-6
 model=rppd
@@ -494,10 +536,10 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 460 1170 0 0 {name=l123 sig_type=std_logic lab=DNR}
-C {lab_pin.sym} 460 1230 0 0 {name=l124 sig_type=std_logic lab=GPR}
-T {as RSP} 500 1240 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1200 0 0 {name=MISTR
+C {lab_pin.sym} 460 1370 0 0 {name=l131 sig_type=std_logic lab=DNR}
+C {lab_pin.sym} 460 1430 0 0 {name=l132 sig_type=std_logic lab=GPR}
+T {as RSP} 500 1440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1400 0 0 {name=MISTR
 l=1u
 w=4u
 ng=1
@@ -505,12 +547,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 700 1200 0 1 {name=l125 sig_type=std_logic lab=VBNF}
-C {lab_pin.sym} 740 1170 0 0 {name=l126 sig_type=std_logic lab=GPR}
-C {lab_pin.sym} 740 1230 0 0 {name=l127 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 1200 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {as MIST} 760 1240 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 1200 0 0 {name=MNIR
+C {lab_pin.sym} 700 1400 0 1 {name=l133 sig_type=std_logic lab=VBNF}
+C {lab_pin.sym} 740 1370 0 0 {name=l134 sig_type=std_logic lab=GPR}
+C {lab_pin.sym} 740 1430 0 0 {name=l135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 1400 0 0 {name=l136 sig_type=std_logic lab=VSS}
+T {as MIST} 760 1440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1400 0 0 {name=MNIR
 l=0.9u
 w=12u
 ng=2
@@ -518,12 +560,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 960 1200 0 1 {name=l129 sig_type=std_logic lab=GNR}
-C {lab_pin.sym} 1000 1170 0 0 {name=l130 sig_type=std_logic lab=DPR}
-C {lab_pin.sym} 1000 1230 0 0 {name=l131 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1000 1200 0 0 {name=l132 sig_type=std_logic lab=VSS}
-T {MNI at the replica's density, DPR at DP with the replica current off Z} 1020 1240 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1240 1200 0 0 {name=RSNR
+C {lab_pin.sym} 960 1400 0 1 {name=l137 sig_type=std_logic lab=GNR}
+C {lab_pin.sym} 1000 1370 0 0 {name=l138 sig_type=std_logic lab=DPR}
+C {lab_pin.sym} 1000 1430 0 0 {name=l139 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 1400 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {MNI at the replica's density, DPR at DP with the replica current off Z} 1020 1440 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1240 1400 0 0 {name=RSNR
 w=0.5e-6
 l=65e-6
 model=rppd
@@ -532,10 +574,10 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1240 1170 0 0 {name=l133 sig_type=std_logic lab=GNR}
-C {lab_pin.sym} 1240 1230 0 0 {name=l134 sig_type=std_logic lab=DPR}
-T {as RSN} 1280 1240 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1200 0 0 {name=MISBR
+C {lab_pin.sym} 1240 1370 0 0 {name=l141 sig_type=std_logic lab=GNR}
+C {lab_pin.sym} 1240 1430 0 0 {name=l142 sig_type=std_logic lab=DPR}
+T {as RSN} 1280 1440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1400 0 0 {name=MISBR
 l=1u
 w=4u
 ng=1
@@ -543,13 +585,13 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 1200 0 1 {name=l135 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1520 1170 0 0 {name=l136 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 1230 0 0 {name=l137 sig_type=std_logic lab=GNR}
-C {lab_pin.sym} 1520 1200 0 0 {name=l138 sig_type=std_logic lab=VDD}
-T {as MISB} 1540 1240 0 0 0.18 0.18 {}
-T {Output stage} -300 1340 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1400 0 0 {name=MCSPO
+C {lab_pin.sym} 1480 1400 0 1 {name=l143 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1520 1370 0 0 {name=l144 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 1430 0 0 {name=l145 sig_type=std_logic lab=GNR}
+C {lab_pin.sym} 1520 1400 0 0 {name=l146 sig_type=std_logic lab=VDD}
+T {as MISB} 1540 1440 0 0 0.18 0.18 {}
+T {Output stage} -300 1540 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1600 0 0 {name=MCSPO
 l=1u
 w=128u
 ng=16
@@ -557,12 +599,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 180 1400 0 1 {name=l139 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 220 1370 0 0 {name=l140 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 1430 0 0 {name=l141 sig_type=std_logic lab=APO}
-C {lab_pin.sym} 220 1400 0 0 {name=l142 sig_type=std_logic lab=VDD}
-T {320 uA, 1/gm of MLSPO against the wiring on APO} 240 1440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 1400 0 0 {name=MLSPO
+C {lab_pin.sym} 180 1600 0 1 {name=l147 sig_type=std_logic lab=VBPO}
+C {lab_pin.sym} 220 1570 0 0 {name=l148 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 1630 0 0 {name=l149 sig_type=std_logic lab=APO}
+C {lab_pin.sym} 220 1600 0 0 {name=l150 sig_type=std_logic lab=VDD}
+T {320 uA, 1/gm of MLSPO against the wiring on APO} 240 1640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 1600 0 0 {name=MLSPO
 l=0.45u
 w=96u
 ng=16
@@ -570,12 +612,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 1400 0 1 {name=l143 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 480 1370 0 0 {name=l144 sig_type=std_logic lab=APO}
-C {lab_pin.sym} 480 1430 0 0 {name=l145 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 1400 0 0 {name=l146 sig_type=std_logic lab=APO}
-T {own well, wide for gm (eo)} 500 1440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1400 0 0 {name=MCSNO
+C {lab_pin.sym} 440 1600 0 1 {name=l151 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 480 1570 0 0 {name=l152 sig_type=std_logic lab=APO}
+C {lab_pin.sym} 480 1630 0 0 {name=l153 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 1600 0 0 {name=l154 sig_type=std_logic lab=APO}
+T {own well, wide for gm (eo)} 500 1640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1600 0 0 {name=MCSNO
 l=1u
 w=80u
 ng=20
@@ -583,12 +625,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 700 1400 0 1 {name=l147 sig_type=std_logic lab=VBNF}
-C {lab_pin.sym} 740 1370 0 0 {name=l148 sig_type=std_logic lab=ANO}
-C {lab_pin.sym} 740 1430 0 0 {name=l149 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 1400 0 0 {name=l150 sig_type=std_logic lab=VSS}
-T {200 uA, 1/gm of MLSNO against the wiring on ANO} 760 1440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 1400 0 0 {name=MLSNO
+C {lab_pin.sym} 700 1600 0 1 {name=l155 sig_type=std_logic lab=VBNO}
+C {lab_pin.sym} 740 1570 0 0 {name=l156 sig_type=std_logic lab=ANO}
+C {lab_pin.sym} 740 1630 0 0 {name=l157 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 1600 0 0 {name=l158 sig_type=std_logic lab=VSS}
+T {200 uA, 1/gm of MLSNO against the wiring on ANO} 760 1640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1600 0 0 {name=MLSNO
 l=0.45u
 w=16u
 ng=4
@@ -596,12 +638,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 960 1400 0 1 {name=l151 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 1000 1370 0 0 {name=l152 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1000 1430 0 0 {name=l153 sig_type=std_logic lab=ANO}
-C {lab_pin.sym} 1000 1400 0 0 {name=l154 sig_type=std_logic lab=VSS}
-T {Vgs near Vsg of MOP at 200 uA} 1020 1440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1400 0 0 {name=MON
+C {lab_pin.sym} 960 1600 0 1 {name=l159 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 1000 1570 0 0 {name=l160 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1000 1630 0 0 {name=l161 sig_type=std_logic lab=ANO}
+C {lab_pin.sym} 1000 1600 0 0 {name=l162 sig_type=std_logic lab=VSS}
+T {Vgs near Vsg of MOP at 200 uA} 1020 1640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1600 0 0 {name=MON
 l=0.45u
 w=80u
 ng=10
@@ -609,12 +651,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1400 0 1 {name=l155 sig_type=std_logic lab=APO}
-C {lab_pin.sym} 1260 1370 0 0 {name=l156 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1260 1430 0 0 {name=l157 sig_type=std_logic lab=O}
-C {lab_pin.sym} 1260 1400 0 0 {name=l158 sig_type=std_logic lab=VSS}
-T {output follower} 1280 1440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1400 0 0 {name=MOP
+C {lab_pin.sym} 1220 1600 0 1 {name=l163 sig_type=std_logic lab=APO}
+C {lab_pin.sym} 1260 1570 0 0 {name=l164 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1260 1630 0 0 {name=l165 sig_type=std_logic lab=O}
+C {lab_pin.sym} 1260 1600 0 0 {name=l166 sig_type=std_logic lab=VSS}
+T {output follower} 1280 1640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1600 0 0 {name=MOP
 l=0.45u
 w=96u
 ng=16
@@ -622,8 +664,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 1400 0 1 {name=l159 sig_type=std_logic lab=ANO}
-C {lab_pin.sym} 1520 1370 0 0 {name=l160 sig_type=std_logic lab=O}
-C {lab_pin.sym} 1520 1430 0 0 {name=l161 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 1400 0 0 {name=l162 sig_type=std_logic lab=O}
-T {output follower, own well} 1540 1440 0 0 0.18 0.18 {}
+C {lab_pin.sym} 1480 1600 0 1 {name=l167 sig_type=std_logic lab=ANO}
+C {lab_pin.sym} 1520 1570 0 0 {name=l168 sig_type=std_logic lab=O}
+C {lab_pin.sym} 1520 1630 0 0 {name=l169 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1600 0 0 {name=l170 sig_type=std_logic lab=O}
+T {output follower, own well} 1540 1640 0 0 0.18 0.18 {}

@@ -37,7 +37,7 @@ The followers' gate currents no longer reach Z through the level-shifter drains.
 
 ### Output stage
 
-Z drives the same translinear pair. MLSPO (320 uA) and MLSNO (200 uA) set the gates of MON and MOP, whose sources form O. MCSNO and the other NMOS sinks use the 8/1 um reference MND, which lowers their Vdsat to widen the Y window. The pair idles at about 0.21 mA, and Ro is 190 ohm at tt. The followers' drains go to the rails. This stage keeps its size of the second revision.
+Z drives the same translinear pair. MLSPO (320 uA) and MLSNO (200 uA) set the gates of MON and MOP, whose sources form O. MCSNO and the other NMOS sinks use the 8/1 um reference MND, which lowers their Vdsat to widen the Y window. The pair idles at about 0.21 mA, and Ro is 190 ohm at tt. The followers' drains go to the rails. This stage keeps its size of the second revision, but its sources MCSPO and MCSNO take their gates from references of their own (RFPO, CFPO from IB and RFNO, CFNO from VBN). Through the Cgd of the shared sources, APO and ANO otherwise moved VBP and VBNF, and with them the input stage and the mirror shift sources. The separate references took 0.7 deg off the summed lag at tt and raised Rz at 70 MHz from 151 to 253 kohm (scratch runs of `design/cfoa_ac.sp`, tt, 2026-12-24).
 
 ### Replica
 
@@ -77,21 +77,21 @@ The loop output VINT and the subtractor input VCTL are separate ports of `offset
 
 The rows below are from `signoff sim` with `--schematic` on 2026-12-24, with the cell as committed with this note and the project's top level as it stands. The crossings ran through a scratch configuration that includes `signoff/wimtrimfilter.toml` and adds them as `[[corner]]` entries, for example `signoff sim build/crossings_scratch.toml offset_mean --corner fs_cold --schematic`. The steering currents are from a scratch copy of `benches/offset.sp` that prints them (U1, of 400 uA each). The second revision's residual is that of its drawn core, `signoff sim signoff/wimtrimfilter.toml offset_mean --corner CORNER` on the extracted netlist of that cell.
 
-| Corner | offset_mean U1, U2 (mV) | Second revision, drawn (mV) | Icp, Icn steering (uA) | comp_loop U1, U2 | startup U1, U2 (us) |
-|---|---|---|---|---|---|
-| tt | 0.41, 0.45 | 1.74, 1.45 | 225, 165 | 72.6 deg at 2.53 MHz, 82.6 deg at 1.45 MHz | 1.22, 1.25 |
-| ss_cold | 0.40, 0.53 | | 206, 99 | 76.4 deg at 2.14 MHz, 85.1 deg at 1.14 MHz | 1.39, 1.43 |
-| ff_hot | -0.47, -0.61 | 2.73, 4.56 | 246, 261 | 68.7 deg at 2.90 MHz, 79.7 deg at 1.56 MHz | 1.08, 1.12 |
-| fs (fs, RC typ, 3.3 V, 27 C) | 0.50, 0.55 | | 117, 259 | 71.7 deg at 2.46 MHz, 81.8 deg at 1.44 MHz | 1.26, 1.28 |
-| fs_cold (fs, RC typ, 3.3 V, -20 C) | 0.32, 0.36 | | 90, 242 | 71.4 deg at 2.52 MHz, 81.5 deg at 1.50 MHz | 1.23, 1.26 |
-| sf (sf, RC typ, 3.3 V, 27 C) | 0.25, 0.29 | | 335, 65 | 77.8 deg at 2.01 MHz, 83.9 deg at 1.18 MHz | 1.25, 1.29 |
-| sf_cold (sf, RC typ, 3.3 V, -20 C) | 0.18, 0.20 | | 311, 49 | 78.3 deg at 1.99 MHz, 83.9 deg at 1.19 MHz | 1.23, 1.26 |
-| ff_hot_3v0 (ff, RC bcs, 3.0 V, 85 C) | 0.38, 0.25 | | 265, 234 | 69.6 deg at 2.81 MHz, 79.9 deg at 1.53 MHz | 1.11, 1.16 |
-| ss_rcbcs_cold (ss, RC bcs, 3.0 V, -20 C) | 0.23, -0.03 | | 173, 210 | 69.2 deg at 3.10 MHz, 79.7 deg at 1.60 MHz | 1.10, 1.16 |
+| Corner | offset_mean U1, U2 (mV) | Second revision, drawn (mV) | Icp, Icn steering (uA) | comp_loop U1 | comp_loop U2 | startup, both cores (us) |
+|---|---|---|---|---|---|---|
+| tt | 0.41, 0.45 | 1.74, 1.45 | 225, 165 | 72.7 deg at 2.53 MHz | 82.7 deg at 1.45 MHz | 1.15 to 1.16 |
+| ss_cold | 0.40, 0.53 |  | 206, 99 | 76.5 deg at 2.14 MHz | 85.2 deg at 1.14 MHz | 1.27 to 1.31 |
+| ff_hot | -0.47, -0.62 | 2.73, 4.56 | 246, 261 | 68.8 deg at 2.90 MHz | 79.8 deg at 1.57 MHz | 1.01 to 1.04 |
+| fs (fs, RC typ, 3.3 V, 27 C) | 0.50, 0.55 |  | 117, 259 | 71.8 deg at 2.46 MHz | 81.8 deg at 1.44 MHz | 1.18 to 1.19 |
+| fs_cold (fs, RC typ, 3.3 V, -20 C) | 0.32, 0.36 |  | 90, 242 | 71.4 deg at 2.51 MHz | 81.6 deg at 1.50 MHz | 1.15 to 1.16 |
+| sf (sf, RC typ, 3.3 V, 27 C) | 0.25, 0.29 |  | 335, 65 | 77.8 deg at 2.01 MHz | 84.0 deg at 1.18 MHz | 1.17 to 1.18 |
+| sf_cold (sf, RC typ, 3.3 V, -20 C) | 0.18, 0.20 |  | 311, 49 | 78.3 deg at 1.99 MHz | 84.0 deg at 1.19 MHz | 1.09 to 1.14 |
+| ff_hot_3v0 (ff, RC bcs, 3.0 V, 85 C) | 0.38, 0.25 |  | 265, 234 | 69.7 deg at 2.81 MHz | 79.9 deg at 1.53 MHz | 1.04 to 1.08 |
+| ss_rcbcs_cold (ss, RC bcs, 3.0 V, -20 C) | 0.23, -0.03 |  | 173, 210 | 69.3 deg at 3.10 MHz | 79.8 deg at 1.60 MHz | 1.04 to 1.10 |
 
-The residual without mismatch stays within plus or minus 0.62 mV, and the steering keeps at least 49 uA of each end of its range. At the other crossings of `make crossings` (tt_hot, fs_hot, sf_hot, ss_cold_3v6 and ff_rcwcs_hot) the same deck gives 0.05 to 0.66 mV (scratch runs on the schematic, 2026-12-24), and at sf_hot Icp steers 368 of its 400 uA, the nearest that any corner comes to an end of the range. The loop keeps 68.7 deg or more, with unity gain at 1.14 MHz or above (ss_cold, U2). The offset settles within 1.43 us of the start of the supply ramp, which includes the VCM settling.
+The residual without mismatch stays within plus or minus 0.62 mV, and the steering keeps at least 49 uA of each end of its range. At the other crossings of `make crossings` (tt_hot, fs_hot, sf_hot, ss_cold_3v6 and ff_rcwcs_hot) the same deck gives 0.05 to 0.66 mV (scratch runs on the schematic, 2026-12-24), and at sf_hot Icp steers 368 of its 400 uA, the nearest that any corner comes to an end of the range. The loop keeps 68.8 deg or more, with unity gain at 1.14 MHz or above (ss_cold, U2). The offset settles within 1.31 us of the start of the supply ramp, which includes the VCM settling.
 
-With 30 fixed-seed samples at tt (`signoff sim signoff/wimtrimfilter.toml offset --corner tt --schematic --samples 30`), the sigma is 1.80 mV for U1 and 1.71 mV for U2, and with 300 samples 1.91 and 1.79 mV.
+With 30 fixed-seed samples at tt (`signoff sim signoff/wimtrimfilter.toml offset --corner tt --schematic --samples 30`), the sigma is 1.76 mV for U1 and 1.90 mV for U2, and with 300 samples 1.91 and 1.82 mV. The same runs before the output stage's references were separated gave 1.80 and 1.71 mV (30) and 1.91 and 1.79 mV (300): every added device shifts the fixed seeds' draws.
 
 ### Offset budget of the third revision
 
@@ -110,7 +110,7 @@ Each line of this table had mismatch on in its group alone, with the same 30 see
 | Replica dummies | MPIR, MNIR, MISTR, MISBR, RSPR, RSNR | 0.16, 0.20 |
 | References | MPD, MPN, MND | 0.14, 0.15 |
 | Level shifters, their sources, steering, output stage, the rest of the filter | | 0.06 or less |
-| Every device, the cell as committed | | 1.77, 1.68 |
+| Every device, the cell before the output stage's own references | | 1.77, 1.68 |
 
 The kit gives every device a length sigma of 3 nm whatever its width, and at 0.45 um that term moves the threshold of the followers and of the replica more than their area term does. At 0.6 um it falls to about a third. The Z mirrors reach the offset through Rn, because at DC their imbalance current must leave Z through X.
 
@@ -247,8 +247,8 @@ The third revision changed these device names against the second, which the floo
 | Change | cfoa | offset_comp |
 |---|---|---|
 | removed | MSPZ, MPZB, MSPC, MSNZ, MSNC (steering copies at Z), MBP2, MBP3, RBP, CBP, MBN1, MBN2, RBN, CBN (cascode references and their nets VBPC, VBNC) | |
-| added | RGP, CGP, RGN, CGN (cascode gate drops, nets GPC, GNC), CGR (gate current return), MPIR, RSPR, MISTR, MNIR, RSNR, MISBR (replica dummies, nets DNR, GPR, DPR, GNR) | RLZ (loop zero, net vlc between VINT and CL1, CL2) |
-| resized | MND, MSP, MSN, MCSP, MCSN, MLSP, MLSN, MXN, MXP, MRN, MRP, MIST, MCSNO; MLSP and MLSN drains on the rails, MRN and MRP drains on DNR and DPR | MDN (8/1 um) |
+| added | RGP, CGP, RGN, CGN (cascode gate drops, nets GPC, GNC), CGR (gate current return), MPIR, RSPR, MISTR, MNIR, RSNR, MISBR (replica dummies, nets DNR, GPR, DPR, GNR), RFPO, CFPO, RFNO, CFNO (references of the output stage's sources, nets VBPO, VBNO) | RLZ (loop zero, net vlc between VINT and CL1, CL2) |
+| resized or reconnected | MND, MSP, MSN, MCSP, MCSN, MLSP, MLSN, MXN, MXP, MRN, MRP, MIST, MCSNO; MLSP and MLSN drains on the rails, MRN and MRP drains on DNR and DPR, MCSPO and MCSNO gates on VBPO and VBNO | MDN (8/1 um) |
 
 ## Characterisation
 
@@ -264,20 +264,20 @@ The table was made on 2026-12-24 on the schematic view with `design/run_cfoa.sh 
 | Supply of one cfoa_core (mA) | 1.89 | 2.46 | 1.75 | 2.26 | 2.05 | 2.66 | 1.96 | 2.53 |
 | Rn (ohm) | 327 | 177 | 341 | 184 | 325 | 178 | 349 | 193 |
 | iz at 70 MHz (pA/rtHz) | 10.99 | 9.45 | 10.21 | 8.57 | 11.49 | 10.18 | 11.34 | 9.85 |
-| en (nV/rtHz) | 5.18 | 3.61 | 4.73 | 3.25 | 5.74 | 4.05 | 5.73 | 4.03 |
-| eo (nV/rtHz) | 2.47 | 2.51 | 2.22 | 2.26 | 2.75 | 2.82 | 2.74 | 2.81 |
-| U1 Iz/Ix | 0.992, 0.80 deg | 0.949, -1.76 deg | 1.056, 0.87 deg | 0.964, -1.28 deg | 0.921, 0.58 deg | 0.923, -2.49 deg | 0.957, 0.61 deg | 0.929, -2.33 deg |
-| U2 Iz/Ix | 0.912, -4.05 deg | 0.922, -6.95 deg | 0.934, -4.10 deg | 0.934, -7.14 deg | 0.864, -4.02 deg | 0.898, -6.94 deg | 0.883, -4.18 deg | 0.900, -7.41 deg |
-| Sum of the six phases (deg) | -10.03 | -15.71 | -10.24 | -15.57 | -10.22 | -16.60 | -10.98 | -17.66 |
-| Rz (kohm) | 439 | 151 | 912 | 184 | 162 | 106 | 158 | 98 |
-| Cz (fF) | 50 | 73 | 50 | 72 | 51 | 76 | 54 | 85 |
+| en (nV/rtHz) | 5.18 | 3.61 | 4.73 | 3.24 | 5.74 | 4.04 | 5.73 | 4.02 |
+| eo (nV/rtHz) | 2.47 | 2.50 | 2.22 | 2.25 | 2.75 | 2.81 | 2.74 | 2.80 |
+| U1 Iz/Ix | 0.992, 0.80 deg | 0.950, -1.70 deg | 1.056, 0.87 deg | 0.965, -1.22 deg | 0.921, 0.58 deg | 0.924, -2.43 deg | 0.957, 0.61 deg | 0.930, -2.27 deg |
+| U2 Iz/Ix | 0.912, -4.05 deg | 0.922, -6.84 deg | 0.934, -4.10 deg | 0.935, -7.03 deg | 0.864, -4.02 deg | 0.899, -6.83 deg | 0.883, -4.18 deg | 0.901, -7.30 deg |
+| Sum of the six phases (deg) | -10.03 | -15.03 | -10.24 | -14.87 | -10.22 | -15.86 | -10.98 | -16.88 |
+| Rz (kohm) | 439 | 253 | 912 | 334 | 162 | 151 | 158 | 133 |
+| Cz (fF) | 50 | 74 | 50 | 73 | 51 | 77 | 54 | 85 |
 | IM3 of Iz, 0.71 mA peak (dBc) | -30.4 | -46.4 | -32.4 | -46.0 | -28.2 | -46.8 | -28.5 | -44.6 |
 | IM3 of Iz, 0.45 mA peak (dBc) | -37.9 | -54.3 | -39.8 | -53.3 | -35.7 | -55.3 | -35.7 | -52.8 |
-| Start-up settling of X1 (us) | 1.05 | 0.94 | 1.19 | 1.04 | 0.94 | 0.86 | 1.10 | 1.00 |
+| Start-up settling of X1 (us) | 1.05 | 0.86 | 1.19 | 0.95 | 0.94 | 0.79 | 1.10 | 0.93 |
 
 `design/cfoa_im3.sp` drives X of a core with two tones at 69 and 71 MHz, 0.71 mA peak together (0.355 mA each) and 0.45 mA in a second core, with Y at VCM and Z held at VCM through a source. It takes the Z current over one 1 us period after 0.6 us of settling and prints the larger of the 67 and 73 MHz products against the mean of the tones. The stripped CCII of the tool notes loaded X with 700 ohm and swung Y, so its figures compare with these only roughly. The third revision gains 14 to 17 dB over the second at both levels.
 
-The summed lag grows by 5.5 to 6.7 deg. U1's Iz/Ix stays at -1.3 to -2.5 deg through CGR, but U2's Iz/Ix goes from -4.1 to -7.1 deg, and Vx/Vy and O/Z lose about 0.3 deg each. The mirrors carry about the current they carried before (the second revision's mirrors also carried the level-shifter and replica currents), so the loss is not the mirror density. It was not isolated further. The stripped CCII of the tool notes gave -6.2 deg at 0.35 mA, where the cascode gates also follow the mirror gates. Rz at 70 MHz falls to 98 to 184 kohm, also not isolated. The top level's lead and capacitors must be solved again for this lag.
+The summed lag grows by 4.6 to 5.9 deg. U1's Iz/Ix stays at -1.2 to -2.4 deg through CGR, but U2's Iz/Ix goes from -4.1 to -7.3 deg. The mirrors carry about the current they carried before (the second revision's mirrors also carried the level-shifter and replica currents), so the loss is not the mirror density. It was not isolated further. The stripped CCII of the tool notes gave -6.2 deg at 0.35 mA, where the cascode gates also follow the mirror gates. Rz at 70 MHz is 133 to 334 kohm, below the second revision's at every corner, and the loss was not isolated either. The top level's lead and capacitors must be solved again for this lag.
 
 The second revision's table on both views follows.
 
@@ -464,14 +464,15 @@ The first rows come from the class-A core of the first cut, which this cell repl
 | The first cascode gate drops left PZ 0.2 V above DN and NZ 0.4 V below DP, and the mirrors' DC ratio was 0.89. | A larger drop lowers a PMOS cascode's source, and the NMOS cascode carries body effect that its input does not. | RGP 77 kohm and RGN 87 kohm, ratio 0.95 to 0.97. |
 | With the level shifters and followers at twice the second revision's current, the offset loop ran out of steering at fs (-12.7 mV) and fs_cold (-30.9 mV), and at tt Icp sat at 78 of 240 uA. | The X - Y offset of the translinear loop follows the fast NMOS against the slow PMOS, and the shifters were centred on another density. | Ten steering copies (0 to 400 uA) and MLSP in more fingers, which centres tt at 225 and 165 uA. |
 | With ten steering copies, U1's comp_loop margin fell to 50 to 54 deg at 1.9 to 2.5 MHz. | The loop gain rose with the copies, and the averaging and steering-gate poles sit near 16 to 28 MHz. | RLZ, 10 kohm in series with the loop capacitor, puts a zero near 4.7 MHz (68.7 to 85 deg). |
+| With the output stage's sources on the shared VBP and VBNF, U1's O/Z lagged 3.3 deg at tt (2.7 deg in the second revision) and Rz was 151 kohm. | APO and ANO moved the shared references through the sources' Cgd, once MCSNO was twice as wide for the 8/1 um reference. | MCSPO and MCSNO have references of their own (2.4 deg, 253 kohm). |
 | The first 0.35 mA cell gave 3.68 and 3.75 mV of offset sigma (30 samples, schematic). | The followers and the replica at 0.45 um gave about 2 to 2.5 mV each through the kit's length mismatch. | Followers, replica and shifters at 0.6 um (1.77 and 1.68 mV). |
 
 ## Open items
 
 The following targets are not met by the third revision's cell. Each figure is from the runs above, on the schematic view.
 
-- The six loop elements lag 15.6 to 17.7 deg in sum at 70 MHz on the schematic, against 10.0 to 11.0 deg for the second revision's cell, mostly U2's Iz/Ix (-6.9 to -7.4 deg). The top level must be solved again for it, and the layout will add to it.
-- Rz at 70 MHz is 98 to 184 kohm, below the 300 kohm of the architecture.
+- The six loop elements lag 14.9 to 16.9 deg in sum at 70 MHz on the schematic, against 10.0 to 11.0 deg for the second revision's cell, mostly U2's Iz/Ix (-6.8 to -7.3 deg). The spread over the four runs is 2.0 deg, against 1.0 deg before. The top level must be solved again for it, and the layout will add to it.
+- Rz at 70 MHz is 133 to 334 kohm, below the 300 kohm of the architecture except at ss_cold.
 - The Y window at ss_cold is short by about 0.15 V on the low side at VCM 1.28 V, and MNC leaves saturation when Z is 0.25 V below VCM with the peak current into X (see Headroom). The sinks keep 0.06 to 0.13 V at 85 C and 3.0 V, short of 0.1 V for MCSN and MSN.
 - iz is 8.6 to 10.2 pA/rtHz and en 3.3 to 4.1 nV/rtHz, at the stripped bench's level for 0.35 mA.
 - One cfoa_core draws 2.26 to 2.66 mA (2.46 mA at tt), and the filter draws 17.75 mW at tt. At 0.5 mA of X idle current it would reach about 20.1 mW.
