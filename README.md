@@ -61,8 +61,8 @@ The drawn core is DRC- and LVS-clean, and its area is 87 272 µm² (signoff's fi
 |---|---|---|
 | wimtrimfilter | SPICE top (`spice/wimtrimfilter.spice`, written by `design/bank_solver.py`) | U1, U2, R1 (two trim_series in parallel), Rq (trim_series and a fixed rppd), Rb (trim_shunt), C1 with its lead rppd, C2, out_buf, bias, vcm_gen |
 | cfoa_core | SPICE (`spice/cfoa_core.spice`), drawn by `layout/cfoa_core.tcl` | cfoa and offset_comp; the offset loop closes outside it (VINT to VCTL) so that comp_loop can break it on the extracted netlist |
-| cfoa | xschem leaf | class-AB translinear CCII: complementary level shifters and X followers, push-pull Z mirrors cascoded on the Z side, class-AB follower output, Vnr replica, steering of Icp and Icn |
-| offset_comp | xschem leaf | averaging RC, common-centroid error quad, split loop capacitor, subtractors setting VCP and VCN |
+| cfoa | xschem leaf (written by `design/cfoa_schematic.py`) | class-AB translinear CCII: complementary level shifters and X followers, push-pull Z mirrors that carry only the followers' currents, cascoded on the Z side with gates that track the mirror gates, class-AB follower output, Vnr replica on dummy mirror inputs, steering of Icp and Icn |
+| offset_comp | xschem leaf | averaging RC, common-centroid error quad, split loop capacitor behind a zero resistor, subtractors setting VCP and VCN |
 | trim_series | xschem leaf | binary rppd segments in series, each bypassed by an rppd and a transmission gate |
 | trim_shunt | xschem leaf | binary rppd branches in parallel, each switched by a transmission gate at the X2 end |
 | out_buf | xschem leaf | class-AB follower from O1 and a 1/G rppd divider driving OUT outside the loop |
@@ -102,7 +102,8 @@ It returns the code whose designed ratio brings f0 nearest to the aim of 71.0 MH
 | `make run` | trims the filter on the extracted core at tt, 27 °C and 3.3 V, prints the code, f0, f0_err_pct, gain, Q, noise and power, and writes `doc/response_codes.png` (the response at all 16 codes) |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `python3 design/ratio_table.py` | regenerates `wimtrimfilter/ratio_table.py` from a tt run of the transistor filter |
-| `design/run_cfoa.sh CORNER [schematic\|extracted]` | runs the CFOA design benches (Rn, Ro, Rz, Cz, en, eo, iz, in-loop phases, headroom) at one corner on either view |
+| `design/run_cfoa.sh CORNER [schematic\|extracted]` | runs the CFOA design benches (Rn, Ro, Rz, Cz, en, eo, iz, in-loop phases, two-tone IM3 of the Z current, headroom) at one corner on either view; `TEMP_OVERRIDE` and `VDD_OVERRIDE` move its temperature and supply |
+| `python3 design/cfoa_schematic.py [--fingers N]` | writes `xschem/cfoa.sch`; the follower fingers set the X idle current (14 for 0.35 mA at tt) |
 | `python3 design/drift_scan.py --corner C --code N --extracted build/extracted/cfoa_core.spice` | f0 at one code over the trim bench's temperatures and supplies, beside 27 °C and 3.3 V |
 | `python3 design/bank_solver.py ...` | solves C1, C2, the phase lead and the trim law on the transistor filter and writes the top, the comp_loop bench's probed top and the bank schematics (`--help`) |
 | `make crossings` | runs each block's shortest bench at the corner crossings outside CI and writes `build/crossings/table.md` (about 30 minutes) |
