@@ -46,12 +46,13 @@ Every figure below is from `signoff run signoff/wimtrimfilter.toml` and `signoff
 | trim_low | at most −20 % | −20.31 % | ss_cold | extracted | met |
 | trim_high | at least 20 % | +20.56 % | ff_hot | extracted | met |
 | trim_step | at most 3 % | 3.24 % | tt | extracted | not met |
+| offset_mean_u1, offset_mean_u2 (project rows) | −1 to +1 mV | 1.74 and 1.45 mV at tt, 2.73 and 4.56 mV at ff_hot; −0.62 to +0.55 mV for the third revision's schematic | ff_hot | extracted | not met until the core is drawn again |
 | gm_servo_margin (project row) | at least 45° | 80.4° | ss_cold | schematic | met |
 | gm_servo_start (project row) | at most 1 µs | 0.43 µs | ss_cold | schematic | met |
 | model_f0 | at most 3 % | 0.77 % (0.03 at tt, 0.61 at ff_hot) | ss_cold, code 8 | model against extracted | met |
 | core_offset (cfoa_core) | sigma at most 3 mV | 2.70 mV | tt, 30 samples | extracted | met |
 
-The drawn core is DRC- and LVS-clean, and its area is 87 272 µm² (signoff's figure cfoa_core.area_um2). Its wiring still loads the signal nodes with 60 to 150 fF, and the summed lag of the two cores around the loop at 70 MHz is −18.9° on the extracted view against −9.5° on the schematic (`design/run_cfoa.sh tt extracted`), three times the plan's budget. The top is solved on the extracted core, with the phase lead in an rppd in series with C1. doc/design_notes holds the attempts at every unmet row.
+The figures above are those of the second revision's drawn core. The third revision's cfoa schematic is committed but not drawn yet (doc/design_notes/cfoa.md), so `make layout` stops on it until the core is drawn again. The drawn core was DRC- and LVS-clean against its own schematic, and its area is 87 272 µm² (signoff's figure cfoa_core.area_um2). Its wiring still loads the signal nodes with 60 to 150 fF, and the summed lag of the two cores around the loop at 70 MHz is −18.9° on the extracted view against −9.5° on the schematic (`design/run_cfoa.sh tt extracted`), three times the plan's budget. The top is solved on the extracted core, with the phase lead in an rppd in series with C1. doc/design_notes holds the attempts at every unmet row.
 
 ![Drawn cfoa_core](doc/cfoa_core_layout.png)
 
