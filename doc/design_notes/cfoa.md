@@ -410,11 +410,11 @@ These figures are from `signoff sim signoff/wimtrimfilter.toml BENCH --corner tt
 
 | Bench | Figure |
 |---|---|
-| trim | f0 at code 8 90.34 MHz, so the trim picks code 0: 67.10 MHz (4.14 %) and -7.62 dB at the pin; the peak of V(OUT)/V(EMF) at code 8 is -10.0 dB at 90.5 MHz |
-| noise | 42.1 nV/rtHz at 27 C and 45.5 nV/rtHz at 85 C (code 0, output noise 16.9 nV/rtHz through a pin gain of 0.40) |
-| im3 | -15.3 dBc with 96.4 and 96.5 mVpp per tone at OUT (code 0, tones at 66 and 68 MHz) |
+| trim | f0 at code 8 90.18 MHz, so the trim picks code 0: 67.02 MHz (4.26 %) and -7.62 dB at the pin; the peak of V(OUT)/V(EMF) at code 8 is -9.9 dB at 90.0 MHz |
+| noise | 42.2 nV/rtHz at 27 C and 45.6 nV/rtHz at 85 C (code 0, through a pin gain of about 0.40) |
+| im3 | -15.4 dBc with 96.5 mVpp in each tone at OUT (code 0, tones at 66 and 68 MHz) |
 | power | 17.75 mW |
-| offset (30 samples) | sigma 1.80 mV (U1) and 1.71 mV (U2) |
+| offset (30 samples) | sigma 1.76 mV (U1) and 1.90 mV (U2) |
 
 Rn fell from 327 to 177 ohm and the summed lag grew by about 6 deg, while R1, Rq and Rb were solved with the old Rn as part of them and the lead with the old lag. f0 at code 8 then sits 29 % above the trim aim of 70 MHz, beyond the trim range, and Q and the gain are off their design. The split between these causes was not measured. The pin gain of 0.40 multiplies the noise and the source level of the im3 bench by 2.5, so neither row can be read against its limit until the top is solved again.
 
