@@ -46,12 +46,13 @@ Every figure below is from `signoff run signoff/wimtrimfilter.toml` and `signoff
 | trim_low | at most −20 % | −20.31 % | ss_cold | extracted | met |
 | trim_high | at least 20 % | +20.56 % | ff_hot | extracted | met |
 | trim_step | at most 3 % | 3.24 % | tt | extracted | not met |
+| offset_mean_u1, offset_mean_u2 (project rows) | −1 to +1 mV | 1.74 and 1.45 mV at tt, 2.73 and 4.56 mV at ff_hot; −0.62 to +0.55 mV for the third revision's schematic | ff_hot | extracted | not met until the core is drawn again |
 | gm_servo_margin (project row) | at least 45° | 80.4° | ss_cold | schematic | met |
 | gm_servo_start (project row) | at most 1 µs | 0.43 µs | ss_cold | schematic | met |
 | model_f0 | at most 3 % | 0.77 % (0.03 at tt, 0.61 at ff_hot) | ss_cold, code 8 | model against extracted | met |
 | core_offset (cfoa_core) | sigma at most 3 mV | 2.70 mV | tt, 30 samples | extracted | met |
 
-The drawn core is DRC- and LVS-clean, and its area is 87 272 µm² (signoff's figure cfoa_core.area_um2). Its wiring still loads the signal nodes with 60 to 150 fF, and the summed lag of the two cores around the loop at 70 MHz is −18.9° on the extracted view against −9.5° on the schematic (`design/run_cfoa.sh tt extracted`), three times the plan's budget. The top is solved on the extracted core, with the phase lead in an rppd in series with C1. doc/design_notes holds the attempts at every unmet row.
+The figures above are those of the second revision's drawn core. The third revision's cfoa schematic is committed but not drawn yet (doc/design_notes/cfoa.md), so `make layout` stops on it until the core is drawn again. The drawn core was DRC- and LVS-clean against its own schematic, and its area is 87 272 µm² (signoff's figure cfoa_core.area_um2). Its wiring still loads the signal nodes with 60 to 150 fF, and the summed lag of the two cores around the loop at 70 MHz is −18.9° on the extracted view against −9.5° on the schematic (`design/run_cfoa.sh tt extracted`), three times the plan's budget. The top is solved on the extracted core, with the phase lead in an rppd in series with C1. doc/design_notes holds the attempts at every unmet row.
 
 ![Drawn cfoa_core](doc/cfoa_core_layout.png)
 
@@ -61,8 +62,8 @@ The drawn core is DRC- and LVS-clean, and its area is 87 272 µm² (signoff's fi
 |---|---|---|
 | wimtrimfilter | SPICE top (`spice/wimtrimfilter.spice`, written by `design/bank_solver.py`) | U1, U2, R1 (two trim_series in parallel), Rq (trim_series and a fixed rppd), Rb (trim_shunt), C1 with its lead rppd, C2, out_buf, bias, vcm_gen |
 | cfoa_core | SPICE (`spice/cfoa_core.spice`), drawn by `layout/cfoa_core.tcl` | cfoa and offset_comp; the offset loop closes outside it (VINT to VCTL) so that comp_loop can break it on the extracted netlist |
-| cfoa | xschem leaf | class-AB translinear CCII: complementary level shifters and X followers, push-pull Z mirrors cascoded on the Z side, class-AB follower output, Vnr replica, steering of Icp and Icn |
-| offset_comp | xschem leaf | averaging RC, common-centroid error quad, split loop capacitor, subtractors setting VCP and VCN |
+| cfoa | xschem leaf (written by `design/cfoa_schematic.py`) | class-AB translinear CCII: complementary level shifters and X followers, push-pull Z mirrors that carry only the followers' currents, cascoded on the Z side with gates that track the mirror gates, class-AB follower output, Vnr replica on dummy mirror inputs, steering of Icp and Icn |
+| offset_comp | xschem leaf | averaging RC, common-centroid error quad, split loop capacitor behind a zero resistor, subtractors setting VCP and VCN |
 | trim_series | xschem leaf | binary rppd segments in series, each bypassed by an rppd and a transmission gate |
 | trim_shunt | xschem leaf | binary rppd branches in parallel, each switched by a transmission gate at the X2 end |
 | out_buf | xschem leaf | class-AB follower from O1 and a 1/G rppd divider driving OUT outside the loop |
@@ -102,7 +103,8 @@ It returns the code whose designed ratio brings f0 nearest to the aim of 71.0 MH
 | `make run` | trims the filter on the extracted core at tt, 27 °C and 3.3 V, prints the code, f0, f0_err_pct, gain, Q, noise and power, and writes `doc/response_codes.png` (the response at all 16 codes) |
 | `make test` | builds what `make` builds, runs the unit tests, then `signoff run` on every configuration in `signoff/` but the crossings, then prints `signoff/pending` |
 | `python3 design/ratio_table.py` | regenerates `wimtrimfilter/ratio_table.py` from a tt run of the transistor filter |
-| `design/run_cfoa.sh CORNER [schematic\|extracted]` | runs the CFOA design benches (Rn, Ro, Rz, Cz, en, eo, iz, in-loop phases, headroom) at one corner on either view |
+| `design/run_cfoa.sh CORNER [schematic\|extracted]` | runs the CFOA design benches (Rn, Ro, Rz, Cz, en, eo, iz, in-loop phases, two-tone IM3 of the Z current, headroom) at one corner on either view; `TEMP_OVERRIDE` and `VDD_OVERRIDE` move its temperature and supply |
+| `python3 design/cfoa_schematic.py [--fingers N]` | writes `xschem/cfoa.sch`; the follower fingers set the X idle current (14 for 0.35 mA at tt) |
 | `python3 design/drift_scan.py --corner C --code N --extracted build/extracted/cfoa_core.spice` | f0 at one code over the trim bench's temperatures and supplies, beside 27 °C and 3.3 V |
 | `python3 design/bank_solver.py ...` | solves C1, C2, the phase lead and the trim law on the transistor filter and writes the top, the comp_loop bench's probed top and the bank schematics (`--help`) |
 | `make crossings` | runs `signoff run signoff/crossings.toml --only spec`, which judges every filter row at the corner crossings as added corners, then prints the design decks' figures at the crossings into `build/crossings/table.md`; outside CI |
