@@ -13,8 +13,8 @@ C {iopin.sym} -400 -380 0 0 {name=p5 lab=IB2}
 C {iopin.sym} -400 -350 0 0 {name=p6 lab=IB3}
 C {iopin.sym} -400 -320 0 0 {name=p7 lab=IB4}
 T {Replica scale} -300 240 0 0 0.4 0.4 {}
-C {code_shown.sym} 0 300 0 0 {name=PARAMS only_toplevel=false value=".param replica_ratio=8 branch_ratio=8"}
-T {replica_ratio is the CFOA X follower width (MXN 48 um, MXP 40 um, 8 fingers) over the replica width. branch_ratio is the beta-multiplier ratio.} 300 260 0 0 0.18 0.18 {}
+C {code_shown.sym} 0 300 0 0 {name=PARAMS only_toplevel=false value=".param replica_ratio=14 branch_ratio=8"}
+T {replica_ratio is the CFOA X follower width (MXN 112 um, MXP 93.38 um, 14 fingers, 0.6 um) over the replica width. branch_ratio is the beta-multiplier ratio.} 300 260 0 0 0.18 0.18 {}
 T {Reference} -300 540 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MCI
 l=1u
@@ -158,9 +158,9 @@ C {lab_pin.sym} 320 1230 0 0 {name=l39 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 320 1200 0 0 {name=l40 sig_type=std_logic lab=VDD}
 T {matched to MP1} 330 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=MRP1
-l=0.45u
-w='40u/replica_ratio'
-ng='8/replica_ratio'
+l=0.6u
+w='93.38u/replica_ratio'
+ng='14/replica_ratio'
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -171,9 +171,9 @@ C {lab_pin.sym} 620 1230 0 0 {name=l43 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 620 1200 0 0 {name=l44 sig_type=std_logic lab=t1}
 T {replica of MXP, own well, 5 um fingers} 630 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1200 0 0 {name=MRN1
-l=0.45u
-w='48u/replica_ratio'
-ng='8/replica_ratio'
+l=0.6u
+w='112u/replica_ratio'
+ng='14/replica_ratio'
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -185,7 +185,7 @@ C {lab_pin.sym} 920 1200 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {replica of MXN, 6 um fingers} 930 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RG
 w=0.5u
-l=33.5u
+l=34.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -196,9 +196,9 @@ C {lab_pin.sym} 1200 1170 0 0 {name=l49 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1200 1230 0 0 {name=l50 sig_type=std_logic lab=u2}
 T {gm reference, 17 kohm sets 20 uA at tt} 1230 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1200 0 0 {name=MRP2
-l=0.45u
-w='branch_ratio*40u/replica_ratio'
-ng='branch_ratio*8/replica_ratio'
+l=0.6u
+w='branch_ratio*93.38u/replica_ratio'
+ng='branch_ratio*14/replica_ratio'
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -209,9 +209,9 @@ C {lab_pin.sym} 1520 1230 0 0 {name=l53 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 1520 1200 0 0 {name=l54 sig_type=std_logic lab=u2}
 T {branch_ratio times MRP1} 1530 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1200 0 0 {name=MRN2
-l=0.45u
-w='branch_ratio*48u/replica_ratio'
-ng='branch_ratio*8/replica_ratio'
+l=0.6u
+w='branch_ratio*112u/replica_ratio'
+ng='branch_ratio*14/replica_ratio'
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
