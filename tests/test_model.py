@@ -8,8 +8,9 @@ import pytest
 
 from wimtrimfilter.measure import half_power_q, peak
 from wimtrimfilter.model import (
-    BOLTZMANN, Cfoa, ModelError, Passives, a0, cfoa_from_dict, f0, input_noise,
-    output_offset, passives_from_dict, q, response, w0)
+    BOLTZMANN, Cfoa, ModelError, Passives, PassivesB, a0, cfoa_from_dict, f0, input_noise,
+    nodes_per_pin, output_offset, passives_b_from_dict, passives_from_dict, peak_gain_db, q,
+    response, w0)
 
 RS, R1, RQ, RB, C1, C2 = 200.0, 700.0, 1450.0, 450.0, 4.05e-12, 0.60e-12
 IDEAL = Cfoa()
@@ -78,6 +79,83 @@ def test_every_parameter_moves_the_response():
     for name in ("tx", "ln", "tz", "cn", "cy", "to"):
         moved = dataclasses.replace(LAGGED, **{name: 2 * getattr(LAGGED, name)})
         assert response([70e6], moved, LAGGED, LAGGED_PASSIVES).from_emf[0] != base, name
+
+
+# Topology B
+
+W0 = 2 * math.pi * 70e6
+GAIN, FOLLOW, QUALITY, R1_PLAN, RB_PLAN = 2.0, 1.0, 5.0, 1000.0, 600.0
+
+
+def plan_b():
+    # Rz sets the gain, C1 the Q, C2 the O2/O1 ratio and R2 the f0
+    rz = GAIN * R1_PLAN
+    c1 = QUALITY / (W0 * rz)
+    c2 = 1 / (FOLLOW * W0 * RB_PLAN)
+    r2 = FOLLOW * GAIN * R1_PLAN / QUALITY
+    return PassivesB(r1=R1_PLAN, r2=r2, rz=rz, rb=RB_PLAN, c1=c1, c2=c2)
+
+
+def plan_a():
+    # Rq sets the gain and C1 the Q, C2 takes w0 from the pin
+    rq = GAIN * R1_PLAN
+    c1 = QUALITY / (W0 * rq)
+    c2 = (1 / R1_PLAN + 1 / rq) / (W0 ** 2 * c1 * RB_PLAN)
+    return Passives(r1=R1_PLAN, rq=rq, rb=RB_PLAN, c1=c1, c2=c2)
+
+
+def test_ideal_cores_give_topology_b_response():
+    passives = plan_b()
+    freq = np.array([20e6, 55e6, 70e6, 85e6, 200e6, 900e6])
+    s = 2j * np.pi * freq
+    p = passives
+    expected = -(s / (p.r1 * p.c1)) / (s * s + s / (p.rz * p.c1) + 1 / (p.r2 * p.rb * p.c1 * p.c2))
+    measured = response(freq, IDEAL, IDEAL, passives).from_pin
+    assert np.abs(measured) == pytest.approx(np.abs(expected), rel=1e-3)
+    assert np.angle(measured / expected) == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("plan, follow", [(plan_a, QUALITY / (GAIN + 1)), (plan_b, FOLLOW)])
+def test_ideal_plans_peak_at_70_mhz(plan, follow):
+    passives = plan()
+    freq = np.geomspace(35e6, 140e6, 8001)
+    from_pin = response(freq, IDEAL, IDEAL, passives).from_pin
+    top = peak(freq, from_pin)
+    nodes = nodes_per_pin([top.freq_hz], IDEAL, IDEAL, passives)
+    ratio = abs(nodes["o2"][0] / nodes["o1"][0])
+    print(f"{type(passives).__name__}: f0 {top.freq_hz / 1e6:.3f} MHz, gain {top.magnitude:.4f}, "
+          f"Q {half_power_q(freq, from_pin):.3f}, O2/O1 {ratio:.3f}")
+    assert top.freq_hz == pytest.approx(70e6, rel=1e-3)
+    assert top.magnitude == pytest.approx(GAIN, rel=1e-3)
+    assert half_power_q(freq, from_pin) == pytest.approx(QUALITY, rel=2e-3)
+    assert ratio == pytest.approx(follow, rel=2e-3)
+    assert round(ratio, 2) == (1.67 if plan is plan_a else 1.00)
+
+
+def test_topology_b_keeps_its_loss_in_rz():
+    passives = plan_b()
+    assert peak_gain_db(IDEAL, IDEAL, passives) == pytest.approx(20 * math.log10(GAIN), abs=0.01)
+
+    # X1 is a virtual ground and U2's Y carries O1
+    nodes = nodes_per_pin([70e6], IDEAL, IDEAL, passives)
+    assert abs(nodes["x1"][0]) < 1e-9
+    assert abs(nodes["x2"][0] / nodes["o1"][0]) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_topology_b_noise_names_its_resistors():
+    noise = input_noise(IDEAL, IDEAL, dataclasses.replace(plan_b(), temperature_c=85.0))
+    assert {name for name, value in noise.sources.items() if value > 0} == {"r1", "r2", "rz", "rb"}
+
+
+def test_topology_b_dict_round_trip():
+    passives = plan_b()
+    values = {item.name: getattr(passives, item.name) for item in dataclasses.fields(PassivesB)}
+    assert passives_b_from_dict(values) == passives
+
+
+def test_closed_forms_refuse_topology_b():
+    with pytest.raises(ModelError, match="topology A"):
+        w0(IDEAL, IDEAL, plan_b())
 
 
 # Direction of f0

@@ -157,6 +157,39 @@ class Passives:
         _check_fields(self)
 
 
+@dataclass(frozen=True, kw_only=True)
+class PassivesB:
+    """Filter elements of topology B at one trim code, SI units.
+
+    Y1 sits at VCM and X1 is a virtual ground fed by R1 from IN and by R2
+    from O2. Rz damps Z1, O1 drives Y2, and Rb returns X2 to VCM. Each bank
+    is a series resistance with a shunt capacitance to ground at its ends.
+    """
+
+    rs: float = _param(POSITIVE, 200.0)
+    r1: float = _param(POSITIVE)
+    r1_in_cap: float = _param(NON_NEGATIVE, 0.0)
+    r1_x_cap: float = _param(NON_NEGATIVE, 0.0)
+    r2: float = _param(POSITIVE)
+    r2_o_cap: float = _param(NON_NEGATIVE, 0.0)
+    r2_x_cap: float = _param(NON_NEGATIVE, 0.0)
+    rz: float = _param(POSITIVE)
+    rz_cap: float = _param(NON_NEGATIVE, 0.0)
+    rb: float = _param(POSITIVE)
+    rb_x_cap: float = _param(NON_NEGATIVE, 0.0)
+    c1: float = _param(POSITIVE)
+    rs1: float = _param(NON_NEGATIVE, 0.0)
+    c2: float = _param(POSITIVE)
+    rs2: float = _param(NON_NEGATIVE, 0.0)
+    buffer_gain: float = _param(POSITIVE, 1.0)
+    buffer_tau: float = _param(ANY, 0.0)
+    buffer_in_cap: float = _param(NON_NEGATIVE, 0.0)
+    temperature_c: float = _param(ABOVE_ZERO_KELVIN, 27.0)
+
+    def __post_init__(self):
+        _check_fields(self)
+
+
 def cfoa_from_dict(values):
     """Cfoa from a dict that holds every field, numbers or numeric strings."""
     return _from_dict(Cfoa, values)
@@ -167,10 +200,17 @@ def passives_from_dict(values):
     return _from_dict(Passives, values)
 
 
+def passives_b_from_dict(values):
+    """PassivesB from a dict that holds every field, numbers or numeric strings."""
+    return _from_dict(PassivesB, values)
+
+
 def _check_objects(u1, u2, passives):
-    for name, value, cls in (("u1", u1, Cfoa), ("u2", u2, Cfoa), ("passives", passives, Passives)):
-        if not isinstance(value, cls):
-            raise ModelError(f"{name} must be a {cls.__name__}, got {type(value).__name__}")
+    for name, value, kinds in (("u1", u1, (Cfoa,)), ("u2", u2, (Cfoa,)),
+                               ("passives", passives, (Passives, PassivesB))):
+        if not isinstance(value, kinds):
+            expected = " or ".join(kind.__name__ for kind in kinds)
+            raise ModelError(f"{name} must be a {expected}, got {type(value).__name__}")
         _check_fields(value)
 
 
@@ -200,12 +240,24 @@ def _c1_branch(s, passives):
     return s * passives.c1 / (1.0 + s * passives.rs1 * passives.c1)
 
 
+def _c2_branch(s, passives):
+    # C2 to ground, through its own lead resistor in topology B
+    lead = getattr(passives, "rs2", 0.0)
+    return s * passives.c2 / (1.0 + s * lead * passives.c2)
+
+
+def is_topology_b(passives):
+    return isinstance(passives, PassivesB)
+
+
 def _matrix(s, u1, u2, p):
     """Nodal matrix at each s, shape (len(s), 12, 12).
 
     KCL rows read: current leaving the node through passives, less the port
     current entering it, equals the current injected into the node.
     """
+    if is_topology_b(p):
+        return _matrix_b(s, u1, u2, p)
     a = np.zeros((s.size, SIZE, SIZE), dtype=complex)
     g1, gq, gb = 1.0 / p.r1, 1.0 / p.rq, 1.0 / p.rb
 
@@ -274,6 +326,74 @@ def _matrix(s, u1, u2, p):
     return a
 
 
+def _matrix_b(s, u1, u2, p):
+    """Nodal matrix of topology B, with the rows and unknowns of topology A."""
+    a = np.zeros((s.size, SIZE, SIZE), dtype=complex)
+    g1, g2, gz, gb = 1.0 / p.r1, 1.0 / p.r2, 1.0 / p.rz, 1.0 / p.rb
+
+    def put(row, column, value):
+        a[:, row, column] += value
+
+    # KCL at IN: source through rs, R1 bank
+    put(KCL_IN, IN, 1.0 / p.rs + g1 + s * p.r1_in_cap)
+    put(KCL_IN, X1, -g1)
+
+    # KCL at X1: R1 and R2 banks, fed by Ix1
+    put(KCL_X1, X1, g1 + g2 + s * (p.r1_x_cap + p.r2_x_cap))
+    put(KCL_X1, IN, -g1)
+    put(KCL_X1, O2, -g2)
+    put(KCL_X1, IX1, -1.0)
+
+    # U1 X port with Y1 at VCM: Vx1 = -Zn1(s) Ix1 + hz1(s) Vz1
+    put(PORT_X1, X1, 1.0)
+    put(PORT_X1, IX1, u1.rn + s * u1.ln)
+    put(PORT_X1, Z1, -u1.hz / (1.0 + s * u1.th))
+
+    # KCL at Z1: rz1, cz1, the Rz bank and C1 with Rs1
+    put(KCL_Z1, Z1, 1.0 / u1.rz + s * u1.cz + gz + s * p.rz_cap + _c1_branch(s, p))
+    put(KCL_Z1, IX1, -u1.kz / (1.0 + s * u1.tz))
+    put(KCL_Z1, X1, -(u1.gn + s * u1.cn))
+
+    # U1 O port
+    put(PORT_O1, O1, 1.0)
+    put(PORT_O1, Z1, -u1.ao / (1.0 + s * u1.to))
+    put(PORT_O1, IO1, u1.ro)
+
+    # KCL at O1: U2's Y input and the buffer gate, fed by Io1
+    put(KCL_O1, O1, s * (u2.cy + p.buffer_in_cap))
+    put(KCL_O1, IO1, -1.0)
+
+    # KCL at X2: Rb bank to VCM, fed by Ix2
+    put(KCL_X2, X2, gb + s * p.rb_x_cap)
+    put(KCL_X2, IX2, -1.0)
+
+    # U2 X port with Y2 on O1: Vx2 = ax2(s) Vo1 - Zn2(s) Ix2 + hz2(s) Vz2
+    put(PORT_X2, X2, 1.0)
+    put(PORT_X2, O1, -u2.ax / (1.0 + s * u2.tx))
+    put(PORT_X2, IX2, u2.rn + s * u2.ln)
+    put(PORT_X2, Z2, -u2.hz / (1.0 + s * u2.th))
+
+    # KCL at Z2: rz2, cz2 and C2 with Rs2
+    put(KCL_Z2, Z2, 1.0 / u2.rz + s * u2.cz + _c2_branch(s, p))
+    put(KCL_Z2, IX2, -u2.kz / (1.0 + s * u2.tz))
+    put(KCL_Z2, X2, -(u2.gn + s * u2.cn))
+
+    # U2 O port
+    put(PORT_O2, O2, 1.0)
+    put(PORT_O2, Z2, -u2.ao / (1.0 + s * u2.to))
+    put(PORT_O2, IO2, u2.ro)
+
+    # KCL at O2: the R2 bank, fed by Io2
+    put(KCL_O2, O2, g2 + s * p.r2_o_cap)
+    put(KCL_O2, X1, -g2)
+    put(KCL_O2, IO2, -1.0)
+
+    # out_buf
+    put(BUFFER, OUT, 1.0)
+    put(BUFFER, O1, -p.buffer_gain / (1.0 + s * p.buffer_tau))
+    return a
+
+
 def _solve(s, u1, u2, passives, rhs):
     try:
         return np.linalg.solve(_matrix(s, u1, u2, passives), rhs)
@@ -299,6 +419,33 @@ def response(freq_hz, u1, u2, passives):
     return Response(nodes[:, OUT], nodes[:, OUT] / nodes[:, IN])
 
 
+NODE_NAMES = ("in", "x1", "z1", "o1", "x2", "z2", "o2", "out", "ix1", "ix2", "io1", "io2")
+
+
+def nodes_per_pin(freq_hz, u1, u2, passives):
+    """Every node voltage and port current per volt at IN, one dict of arrays by name."""
+    _check_objects(u1, u2, passives)
+    freq = _check_freq(freq_hz)
+    s = 2j * np.pi * freq
+    rhs = np.zeros((s.size, SIZE, 1), dtype=complex)
+    rhs[:, KCL_IN, 0] = 1.0 / passives.rs
+    nodes = _solve(s, u1, u2, passives, rhs)[:, :, 0]
+    return {name: nodes[:, index] / nodes[:, IN] for index, name in enumerate(NODE_NAMES)}
+
+
+def current_to_out(freq_hz, u1, u2, passives, node):
+    """V(OUT) per ampere injected into Z1 or Z2 ("z1", "z2"), an array over frequency."""
+    _check_objects(u1, u2, passives)
+    freq = _check_freq(freq_hz)
+    rows = {"z1": KCL_Z1, "z2": KCL_Z2}
+    if node not in rows:
+        raise ModelError(f"no current injection at {node!r}")
+    s = 2j * np.pi * freq
+    rhs = np.zeros((s.size, SIZE, 1), dtype=complex)
+    rhs[:, rows[node], 0] = 1.0
+    return _solve(s, u1, u2, passives, rhs)[:, OUT, 0]
+
+
 @dataclass(frozen=True)
 class LagFree:
     """H(s) = V(O1)/V(EMF) of the lag-free network as n(s)/d(s), coefficients high first."""
@@ -321,6 +468,8 @@ def lag_free(u1, u2, passives):
       with M = D1 (1 + ro1 Gb) + ro1 Gq (1 + rn1 Ga).
     """
     _check_objects(u1, u2, passives)
+    if is_topology_b(passives):
+        raise ModelError("the lag-free closed forms cover topology A only")
     p = passives
     ga, gq, gb = 1.0 / (p.r1 + p.rs), 1.0 / p.rq, 1.0 / (p.rb + u2.rn)
     gz1, gz2 = 1.0 / u1.rz, 1.0 / u2.rz
@@ -376,8 +525,18 @@ def a0(u1, u2, passives):
     return -biquad.numerator[1] / biquad.denominator[0]
 
 
+def rough_w0(u1, u2, passives):
+    """Rough w0 of topology B, with the cores' gains and series resistances, to centre the sweep."""
+    _check_objects(u1, u2, passives)
+    p = passives
+    gains = u1.kz * u1.ao * u2.ax * u2.kz * u2.ao
+    r2 = p.r2 + u2.ro + u1.rn * (1.0 + p.r2 / p.r1)
+    return math.sqrt(gains / (r2 * (p.rb + u2.rn) * (p.c1 + u1.cz) * (p.c2 + u2.cz)))
+
+
 def _sweep(u1, u2, passives):
-    centre = w0(u1, u2, passives) / (2.0 * math.pi)
+    omega = rough_w0(u1, u2, passives) if is_topology_b(passives) else w0(u1, u2, passives)
+    centre = omega / (2.0 * math.pi)
     return np.geomspace(SWEEP_SPAN[0] * centre, SWEEP_SPAN[1] * centre, SWEEP_POINTS)
 
 
@@ -438,6 +597,14 @@ def _noise_sources(s, u1, u2, passives):
     add("iz2", u2.iz, [(KCL_Z2, 1.0)])
 
     # thermal current noise across each bank resistor
+    if is_topology_b(p):
+        add("r1", math.sqrt(four_kt / p.r1), [(KCL_IN, 1.0), (KCL_X1, -1.0)])
+        add("r2", math.sqrt(four_kt / p.r2), [(KCL_O2, 1.0), (KCL_X1, -1.0)])
+        add("rz", math.sqrt(four_kt / p.rz), [(KCL_Z1, 1.0)])
+        add("rb", math.sqrt(four_kt / p.rb), [(KCL_X2, 1.0)])
+        add("rs1", math.sqrt(four_kt * p.rs1), [(KCL_Z1, _c1_branch(s, p))])
+        add("rs2", math.sqrt(four_kt * p.rs2), [(KCL_Z2, _c2_branch(s, p))])
+        return sources
     add("r1", math.sqrt(four_kt / p.r1), [(KCL_IN, 1.0), (KCL_X1, -1.0)])
     add("rq", math.sqrt(four_kt / p.rq), [(KCL_O1, 1.0), (KCL_X1, -1.0)])
     add("rb", math.sqrt(four_kt / p.rb), [(KCL_O1, 1.0), (KCL_X2, -1.0)])
