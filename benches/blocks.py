@@ -211,6 +211,22 @@ def run_blocks(run, name, code, noise=True, band=BAND):
     return raw
 
 
+def read_block_run(directory, name="blocks"):
+    """The raw vectors of a finished block run, read back from its folder."""
+    directory = Path(directory)
+    ac = read_wrdata(directory / f"{name}_ac.txt")
+    raw = {key: vector(ac, key, f"{name}_ac.txt") for key in AC_VECTORS}
+    raw["frequency"] = vector(ac, "frequency", f"{name}_ac.txt")
+    spectra = [spectrum for spectrum in ("en", "iz", "eo") if (directory / f"{name}_{spectrum}.txt").is_file()]
+    for spectrum in spectra:
+        data = read_wrdata(directory / f"{name}_{spectrum}.txt")
+        raw[f"noise_{spectrum}"] = vector(data, "onoise_spectrum", f"{name}_{spectrum}.txt")
+    operating = read_wrdata(directory / f"{name}_op.txt")
+    raw["vos_mv"] = float(np.ravel(vector(operating, "vos_mv", f"{name}_op.txt"))[0])
+    raw["noise_left_out"] = len(spectra) < 3
+    return raw
+
+
 def at(raw, key, freq_hz):
     """A raw vector interpolated at one frequency inside the band."""
     freq = raw["frequency"]
