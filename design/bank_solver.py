@@ -280,6 +280,164 @@ def solve_law(run, core, design):
     return best[1], best[2]
 
 
+# law search on the system model: shunt steps tried, model refits at each f0
+MODEL_SHUNT_STEPS = np.arange(0.020, 0.0401, 0.0025)
+MODEL_REFITS = 3
+HIGH_MARGIN_PCT = 0.5
+SECANT_STEPS = 4
+
+
+def model_f0(raw, fitted, design, code):
+    """f0 of the system model at one code, its banks moved from the fitted mid code by the law."""
+    from benches import blocks
+    from wimtrimfilter import model
+
+    series, shunt = law(design, code)
+    scale_series = series / design["series_mid"]
+    scale_shunt = 1 / (shunt * design["shunt_mid"])
+    lead_banks = int(design.get("lead_banks", 0))
+    lead = design["series_mid"] / lead_banks * scale_series if lead_banks else fitted["rs1"]
+    passives = model.Passives(
+        rs=200.0, r1=fitted["r1"] * scale_series, r1_in_cap=fitted["in_cap"], r1_x_cap=fitted["x1_cap"],
+        rq=(fitted["rq"] - design["rf"]) * scale_series + design["rf"], rq_o_cap=fitted["o1_cap"],
+        rb=fitted["rb"] * scale_shunt, rb_x_cap=fitted["x2_cap"], c1=fitted["c1"], rs1=lead, c2=fitted["c2"],
+        buffer_gain=fitted["buffer_gain"], buffer_tau=fitted["buffer_tau"], buffer_in_cap=fitted["buffer_cap"])
+    freq = F0_HZ
+    for _ in range(MODEL_REFITS):
+        core = model.cfoa_from_dict(blocks.core_parameters(raw, freq))
+        freq = model.f0(core, core, passives)
+    return freq
+
+
+def model_law(raw, fitted, design, low_pct):
+    """Shunt step and the series step for the low end with the smallest largest step on the model."""
+    best = None
+    for shunt_step in MODEL_SHUNT_STEPS:
+        low, high = 0.0, 0.12
+        for _ in range(BISECTIONS + 3):
+            trial = dict(design, series_step=(low + high) / 2, shunt_step=float(shunt_step))
+            ratio = model_f0(raw, fitted, trial, 0) / model_f0(raw, fitted, trial, MID)
+            if 100 * (ratio - 1) > low_pct:
+                low = trial["series_step"]
+            else:
+                high = trial["series_step"]
+        trial["series_step"] = high
+        try:
+            banks.series_values(trial["series_mid"], high)
+        except ValueError as error:
+            say(f"model: shunt step {shunt_step:.4f} needs {error}")
+            continue
+        f0 = [model_f0(raw, fitted, trial, code) for code in range(CODES)]
+        largest = max(steps_pct(f0))
+        high_pct = 100 * (f0[-1] / f0[MID] - 1)
+        say(f"model: shunt step {shunt_step:.4f}, series step {high:.4f}: largest step {largest:.3f} %, "
+            f"high end {high_pct:+.2f} %, steps " + " ".join(f"{value:.2f}" for value in steps_pct(f0)))
+        if high_pct < -low_pct + HIGH_MARGIN_PCT:
+            continue
+        if best is None or largest < best[0]:
+            best = (largest, trial)
+    if best is None:
+        raise RuntimeError("no law on the model reached the designed range")
+    return best[1]
+
+
+def write_banks(design, weights):
+    """Both bank schematics for a law, netlisted."""
+    series = banks.write_series(ROOT / "xschem" / "trim_series.sch", design["series_mid"],
+                                design["series_step"], weights)
+    shunt = banks.write_shunt(ROOT / "xschem" / "trim_shunt.sch", design["shunt_mid"], design["shunt_step"])
+    subprocess.run(["make", "-s", "netlists"], cwd=ROOT, check=True, capture_output=True)
+    return series, shunt
+
+
+def real_law(run, design, weights, shunt_steps, low_pct):
+    """Shunt step with the smallest largest step on the netlisted banks, each with its series step by secant."""
+    best = None
+    for shunt_step in shunt_steps:
+        trial = dict(design, shunt_step=float(shunt_step))
+        points = []
+        for _ in range(SECANT_STEPS):
+            if len(points) < 2:
+                trial["series_step"] = design["series_step"] * (1.0 + 0.03 * len(points))
+            else:
+                (s0, l0), (s1, l1) = points[-2:]
+                trial["series_step"] = s1 + (low_pct - l1) * (s1 - s0) / (l1 - l0)
+            write_banks(trial, weights)
+            figures = evaluate(run, None, trial, [0, MID], real=True)
+            low = 100 * (figures[0][0] / figures[MID][0] - 1)
+            points.append((trial["series_step"], low))
+            if abs(low - low_pct) < 0.03:
+                break
+        figures = evaluate(run, None, trial, range(CODES), real=True)
+        f0 = [figures[code][0] for code in range(CODES)]
+        largest = max(steps_pct(f0))
+        say(f"netlisted banks: shunt step {shunt_step:.4f}, series step {trial['series_step']:.4f}: "
+            f"low {100 * (f0[0] / f0[MID] - 1):+.2f} %, high {100 * (f0[-1] / f0[MID] - 1):+.2f} %, "
+            f"largest step {largest:.3f} %, steps " + " ".join(f"{value:.2f}" for value in steps_pct(f0)))
+        if best is None or largest < best[0]:
+            best = (largest, dict(trial))
+    return best[1]
+
+
+def law_on_model(args):
+    """The cancelling law solved on the system model, then the banks calibrated on the transistor filter.
+
+    The model is fitted from a model bench run at tt. The lead moves onto the
+    code when --lead-banks is given. C1, C2 and the lead are kept.
+    """
+    from benches import blocks
+    global SHUNT_STEPS, LOW_TARGET_PCT
+
+    solution = json.loads(SOLUTION.read_text())
+    design = solution["design"]
+    design.update(args.set)
+    raw = blocks.read_block_run(args.model_law)
+    fitted = blocks.passive_parameters(raw, F0_HZ)
+    if args.lead_banks:
+        design["lead_banks"] = args.lead_banks
+        design["rs1"] = 0.0
+    low_pct = LOW_TARGET_PCT if args.low_target is None else args.low_target
+    if not args.keep_law:
+        say(f"solving the law on the model for a low end of {low_pct:+.2f} %")
+        design = model_law(raw, fitted, design, low_pct)
+    say(f"law: series step {design['series_step']:.4f}, shunt step {design['shunt_step']:.4f}")
+
+    # the same law with ideal banks on the transistor filter, and the shunt steps
+    # asked for around it, each with its series step for the low end
+    run = corner_run("model_law_tt", "tt")
+    subprocess.run(["make", "-s", "netlists"], cwd=ROOT, check=True, capture_output=True)
+    if args.shunt_steps:
+        SHUNT_STEPS, LOW_TARGET_PCT = np.array(args.shunt_steps), low_pct
+        design, _ = solve_law(run, None, design)
+        say(f"law on the transistor filter: series step {design['series_step']:.4f}, "
+            f"shunt step {design['shunt_step']:.4f}")
+    ideal = report_codes(evaluate(run, None, design, range(CODES)), "ideal banks")
+    ideal_steps = steps_pct(ideal)
+
+    # bit weights of the series bank against the ideal banks' steps, from the last bank's
+    weights = list(solution["series_bank"]["bit_weights"])
+    for calibration in range(args.calibrate + 1):
+        series, shunt = write_banks(design, weights)
+        write_tops(design)
+        if calibration == args.calibrate:
+            break
+        say(f"calibration {calibration}: bit weights " + " ".join(f"{w:.4f}" for w in weights))
+        figures = evaluate(run, None, design, range(CODES), real=True)
+        steps = steps_pct(report_codes(figures))
+        acting = acting_weights(steps, ideal_steps)
+        weights = [w / value for w, value in zip(weights, acting)]
+
+    # the law once more on the netlisted banks, whose steps tilt from the ideal banks'
+    if args.real_shunt_steps:
+        design = real_law(run, design, weights, args.real_shunt_steps, low_pct)
+        series, shunt = write_banks(design, weights)
+        write_tops(design)
+        report_codes(evaluate(run, None, design, range(CODES), real=True))
+    SOLUTION.write_text(json.dumps({"core": "transistor", "design": design, "series_bank": series,
+                                    "shunt_bank": shunt}, indent=1) + "\n")
+    say(f"wrote {SOLUTION.relative_to(ROOT)}, both tops and both bank schematics")
+
+
 def top_text(design, ideal=False, probe=False):
     """The filter top, with ideal parts for the solver or kit parts for the product.
 
@@ -290,10 +448,19 @@ def top_text(design, ideal=False, probe=False):
 
     def capacitor(name, plus, farad, note):
         series = design.get(f"rs{name}", 0.0)
-        foot = f"c{name}r" if series > 0 else "VSS"
+        banks_on_code = int(design.get("lead_banks", 0)) if name == "1" else 0
+        foot = f"c{name}r" if series > 0 or banks_on_code else "VSS"
+
+        # lead on the trimmed code: trim_series copies in parallel, switch end at VSS
+        lead_banks = []
+        if banks_on_code:
+            lead_banks = [f"* lead in series with C1, {banks_on_code} trim_series in parallel: "
+                          "on the trimmed code, so the lead is fixed after trim"]
+            lead_banks += [f"xrs1{chr(97 + bank)} VDD VSS VSS {foot} TRIM0 TRIM1 TRIM2 TRIM3 trim_series"
+                           for bank in range(banks_on_code)]
         if ideal:
             lines = [f"c{name} {plus} {foot} {farad:.6g}"]
-            return lines + ([f"rs{name} {foot} VSS {series:.6g}"] if series > 0 else [])
+            return lines + ([f"rs{name} {foot} VSS {series:.6g}"] if series > 0 else []) + lead_banks
         plates = max(1, math.ceil(farad / 2.2e-12))
         side = cmim_side_um(farad / plates)
         lines = [f"* {note}"] + [f"xc{name}{chr(97 + plate)} {plus} {foot} cap_cmim w={side:.4g}e-6 l={side:.4g}e-6"
@@ -302,7 +469,7 @@ def top_text(design, ideal=False, probe=False):
             width, length = banks.rppd_fit(series)
             lines += [f"* lead in series with C{name}, {series:.0f} ohm: tracks the cores' lag over the code",
                       f"xrs{name} {foot} VSS VSS rppd w={width}e-6 l={length:.4g}e-6 b=0"]
-        return lines
+        return lines + lead_banks
 
     lead_side = cmim_side_um(design["cc"]) if design["cc"] > 5e-15 else None
     lines = [
@@ -547,6 +714,15 @@ def main():
                         help="shunt bank steps that the law solve tries")
     parser.add_argument("--low-target", type=float, default=None,
                         help="designed low end of the range at tt in percent")
+    parser.add_argument("--model-law", type=Path,
+                        help="folder of a model bench run at tt: solve the law on the system model, then "
+                             "calibrate the series bit weights --calibrate times on the transistor filter")
+    parser.add_argument("--real-shunt-steps", type=float, nargs="*",
+                        help="with --model-law, shunt steps tried last on the netlisted banks with the calibrated weights")
+    parser.add_argument("--keep-law", action="store_true",
+                        help="with --model-law, take the series and shunt steps from the solution and --set")
+    parser.add_argument("--lead-banks", type=int, default=0,
+                        help="with --model-law, trim_series copies in parallel that form the lead in series with C1")
     parser.add_argument("--tops", action="store_true",
                         help="only rewrite the filter tops from design/bank_solution.json")
     args = parser.parse_args()
@@ -561,6 +737,11 @@ def main():
             parser.error("--extracted needs --transistor and an existing netlist (signoff extract signoff/cfoa_core.toml cfoa_core)")
         EXTRACTED = args.extracted.resolve()
     core = core_from_logs(args.core)
+    if args.model_law:
+        if args.calibrate is None:
+            args.calibrate = 2
+        law_on_model(args)
+        return
     if args.check:
         check(args)
         return

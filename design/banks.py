@@ -21,12 +21,13 @@ GATE_FEED_OHM = 50e3
 # netlisted banks, where the switches make the low bits act light.
 BIT_WEIGHTS = (1.0, 1.0, 1.0, 1.0)
 
-# largest bypass against its segment, and the shortest fixed part
+# largest bypass against its segment, and the shortest fixed part; the fixed
+# part also pays for the calibrated bit weights, about 60 ohm on today's core
 BYPASS_RATIO = 1.2
-FIXED_MIN_OHM = 60.0
+FIXED_MIN_OHM = 130.0
 
 
-def rppd_fit(ohm, widths=(4, 8, 10)):
+def rppd_fit(ohm, widths=(4, 8, 10, 20)):
     """Narrowest width of the list whose length is at least 0.6 um."""
     for width in widths:
         try:
@@ -53,7 +54,7 @@ def series_values(mid_ohm, step):
     segment = drop * (1 + ratio)
     bypass = segment * ratio - SERIES_GATE_OHM / 8
     fixed = top - 15 * segment
-    if bypass <= 0 or fixed < FIXED_MIN_OHM:
+    if bypass <= 0 or fixed < FIXED_MIN_OHM - 1e-6:
         raise ValueError(f"no series bank for {mid_ohm:.0f} ohm and step {step:.4f}")
     return segment, bypass, fixed, ratio
 

@@ -63,7 +63,7 @@ Noise falls with G, because U2's and the resistors' terms are divided by it, and
 
 ## Why the loop figure and not the budget's
 
-A current injected at U1's Z node reaches the output through the same transimpedance as the input current, but each core's X current is the resonance's circulating current, Q times the input current at f0. The products of Iz, taken relative to Iz, therefore reach OUT about 20·log(Q) higher relative to the tones, 13 to 14 dB at Q = 5. The budget's U1 line (Ix1,pk ≤ 1.7·Iq for −48.5 dBc) reads the stripped CCII's IM3 of Iz as the core's share at OUT and leaves that factor out. The figures measured before this study agree with the loop figure. With today's cell, U1's products were about −15 to −20 dBc at four to five times its idle current, against −30 dBc of Iz on the stripped bench with diode-biased cascodes at 4.5 times. The single run of B with today's core gave −25 dBc at 1.4 times U1's idle current, where the loop figure is near −40 and the budget's near −54. Both figures are printed, and the choice is made on the loop figure. The budget's IM3 line needs to be re-derived with this factor, which puts each core near an IM3 of Iz of −62 dBc, an X peak of about 0.9 times its least idle current.
+A current injected at U1's Z node reaches the output through the same transimpedance as the input current, but each core's X current is the resonance's circulating current, Q times the input current at f0. The products of Iz, taken relative to Iz, therefore reach OUT about 20·log(Q) higher relative to the tones. Over the grid the model puts that factor at 11 to 14 dB for U1 and 13 to 14.5 dB for U2. The budget's U1 line (Ix1,pk ≤ 1.7·Iq for −48.5 dBc) reads the stripped CCII's IM3 of Iz as the core's share at OUT and leaves that factor out. The figures measured before this study agree with the loop figure. With today's cell, U1's products were about −15 to −20 dBc at four to five times its idle current, against −30 dBc of Iz on the stripped bench with diode-biased cascodes at 4.5 times. The single run of B with today's core gave −25 dBc at 1.4 times U1's idle current, where the loop figure is near −40 and the budget's near −54. Both figures are printed, and the choice is made on the loop figure. The budget's IM3 line needs to be re-derived with this factor, which puts each core near an IM3 of Iz of −62 dBc, an X peak of about 0.9 times its least idle current.
 
 ## Topology B's VCM buffer
 
