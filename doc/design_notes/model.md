@@ -2,6 +2,10 @@
 
 `wimtrimfilter/model.py` describes the filter as a small linear network: the 200 ohm source, the R1, Rq and Rb banks at the chosen code (each a series resistance with its shunt capacitance at both ends), C1 with its lead Rs1, C2, out_buf's gate and gain, and two CFOA port models. `response` solves the nodal equations of that network at each frequency, `f0` and `peak_gain_db` take the peaks of |V(OUT)/V(EMF)| and |V(OUT)/V(IN)| as the benches do, and `input_noise` and `output_offset` add the cores' noise and offset. `a0`, `w0` and `q` are the closed forms of the same network without lags and parasitic capacitances, for planning by hand. With ideal cores they reduce to the textbook H(s) of the README.
 
+## Topology B
+
+`PassivesB` describes the alternative loop of the dynamic-range trade: Y1 at VCM with X1 a virtual ground fed by R1 from IN and R2 from O2, Rz damping Z1, O1 driving Y2, and Rb returning X2 to VCM. Passing it in place of `Passives` makes `response`, `f0`, `peak_gain_db`, `input_noise` and `output_offset` solve that network with the same port models. With ideal cores it gives −(s/R1C1)/(s² + s/(RzC1) + 1/(R2RbC1C2)). The closed forms `a0`, `w0` and `q` cover topology A only. `nodes_per_pin` returns every node and port current per volt at the pin, and `current_to_out` the transfer from a current at Z1 or Z2 to OUT, which `design/dynamic_range.py` uses for the swings and the IM3 of each core.
+
 ## CFOA port model
 
 Currents are counted out of X, Z and O. Every parameter is fitted at the model's own f0 from one ngspice run of the blocks.

@@ -60,6 +60,14 @@ The linear pair has no third parameter, so on today's core its floor is about 1.
 
 The pin peak at code 15 is the ratio |V(OUT)/V(IN)| where the pin's own voltage dips, not a ringing loop: a 2 ns kick at codes 14 and 15 at tt decays to 0.05 of its size in 100 ns (`python3 design/bank_solver.py --transistor --extracted build/extracted/cfoa_core.spice --check --kick 15 14`, half-power Q 6.7 and 7.0). The mid-code f0 moved from 70.995 to 71.235 MHz with the new fixed part, and C1 and C2 are solved again on the new core. `wimtrimfilter/ratio_table.py` was generated again from this law, and the model row gives 0.02 % at tt (`signoff sim signoff/wimtrimfilter.toml model --corner tt -j 1 --out build/sim/model`).
 
+The trim rows were run at the three corners on the new banks and, for comparison, on the previous ones (`signoff sim signoff/wimtrimfilter.toml trim --corner CORNER -j 1`, 2026-12-24, extracted core). Every f0 row is still met. The peak gain row was missed before and is missed by a little more now, because the wider series span moves Q further over the codes and the mid code sits at -0.30 dB until C1 and C2 are solved again.
+
+| Corner | Code | f0_after_trim, new / previous | peak_gain worst, new / previous |
+|---|---|---|---|
+| tt | 8 | 3.13 / 3.37 % | -2.35 / -2.10 dB |
+| ss_cold | 14 | 4.53 / 4.92 % | +7.01 / +6.25 dB |
+| ff_hot | 2 | 3.45 / 2.97 % | -3.62 / -3.29 dB |
+
 ### Faults met while solving the law
 
 | Seen | Cause | Fix |
