@@ -16,6 +16,22 @@ The filter runs in topology A at an internal gain G of 3 with R1 = 700 Ω, U1's 
 
 The cell must therefore widen its Y window from VCM − 0.15/+0.21 V to about ±0.36 V, and its output stage must take ±0.44 V at Z, both at ss, 3.0 V and −20 C. The runner-up is topology B at R1 = 1.0 kΩ, G = 3 and k = 1.4 with both cores at 0.35 mA: 28.1 nV/√Hz, −33.8 dBc (−43.9 with each core at its own IM3 of Iz), 18.7 mW with its VCM buffer, and ±0.30 V at Y2 but ±0.60 V at Z2.
 
+## Both cores at 0.35 mA
+
+The filter is built with both cores at 0.35 mA, the row just above the chosen one in this run:
+
+```
+python3 design/dynamic_range.py --fit build/sim/model_base/spec/model/tt --topology A --r1 700 --gain 3 \
+    --z2 1000 1400 --idle 0.35 0.5
+```
+
+| Iq1 / Iq2 (mA) | Noise at 85 C (nV/√Hz) | IM3 budget / loop (dBc) | Power in the study (mW) |
+|---|---|---|---|
+| 0.35 / 0.35 | 28.1 | −43.7 / −33.4 | 17.6 |
+| 0.35 / 0.5 | 29.2 | −46.4 / −37.9 | 19.1 |
+
+The study costs a core's extra idle current at the stripped CCII's stage supply. Both cores are one cell, so U2 can only run at 0.5 mA with 1.41 times the bias current at its IB, and every current of the cell follows IB: the level shifters and their steering, the output stage and the offset loop. The third revision's cell takes 17.75 mW with both cores at 0.35 mA (power bench on the schematic, tt, 2026-12-24, doc/design_notes/cfoa.md), so U2 at 0.5 mA through its IB would add roughly 1 mA of supply, about 21 mW against the 20 mW row. The lower noise also keeps more margin on the row that is met first. IM3 is about 4.5 dB worse on the loop figure.
+
 ## How the trade is computed
 
 `design/dynamic_range.py` solves the system model (`wimtrimfilter/model.py`, both topologies) at every point of a grid and prints one row a point. Both cores start from today's cell as the model bench fits it at 70 MHz (extracted core, tt). Rn, iz, en and the Iz/Ix phase are then replaced by the stripped CCII's figures of the tool notes, interpolated at each core's X idle current, with iz and en at the top of their ranges for 85 C. Every other port parameter (ax and its lag, ln, hz, kz, gn, cn, rz, cz, ao and its lag, Ro, cy, eo) stays at today's value. For each point the script solves the damping resistor (Rq or Rz), C1 and C2, and in B also R2, for f0 = 70 MHz at the peak of V(OUT)/V(EMF), a half-power Q of 5, and a pin peak of 0 dB with out_buf's divider at 1/G through its own lag. Rb follows from U2's Z transimpedance. The banks carry no parasitic capacitance and the lead is left out.
