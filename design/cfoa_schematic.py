@@ -45,7 +45,8 @@ def um(value):
 
 
 def draw(fingers):
-    cell = Cell("CFOA, class-AB translinear buffer, push-pull Z mirrors, class-AB output", PORTS)
+    cell = Cell("CFOA, class-AB translinear buffer, push-pull Z mirrors, class-AB output", PORTS,
+                generator="design/cfoa_schematic.py")
     replica = fingers // 2
     lx = um(LENGTH_X)
 
