@@ -24,32 +24,56 @@ set unit_gap 2.0
 # draw these devices in more units than their fingers, for common centroid
 set split_units {comp.MQ1 2 comp.MQ2 2 comp.MML1 2 comp.MML2 2 comp.RAP 2 comp.RAN 2}
 
-# draw these in fewer, wider units: each unit's stubs couple its terminals by
-# about 1.5 fF, which the signal nodes can't afford
-set merge_units {
-  amp.MON 2 amp.MOP 2 amp.MXN 2 amp.MRN 2 amp.MXP 2 amp.MRP 2
-  amp.MCSPO 2 amp.MLSPO 2 amp.MCSNO 2 amp.MLSNO 2 amp.MPI 2 amp.MPO 2 amp.MPC 2
+# draw these as units of several fingers on one diffusion, the number given
+# for each unit, so that one guard ring and one well serve several fingers.
+# The X followers take two, so that each finger is as wide as a finger of
+# their replica, whose 7 fingers stay single: a wider finger shifts the
+# threshold by enough to leave about 2 mV that the offset loop can't see.
+set finger_units {
+  amp.MXN 2 amp.MXP 2 amp.MON 5 amp.MOP 4
+  amp.MSP 5 amp.MCSP 4 amp.MLSP 4 amp.MSN 5 amp.MCSN 4 amp.MLSN 2
+  amp.MCSPO 4 amp.MLSPO 4 amp.MCSNO 10 amp.MLSNO 4
+  amp.MPI 2 amp.MPO 2 amp.MPC 2 amp.MPIR 2 amp.MND 2
 }
 
+# rows, counted from 0, whose transistors face the channel below them
+set flip_rows {3}
+
+# draw these resistors from their second node, so that the node that belongs
+# to the mirror row sits at the end that faces it
+set swap_ends {amp.RSN amp.RSNR amp.RGP amp.RGN}
+
+# The PMOS followers sit right above the NMOS mirror and the NMOS followers
+# right below the PMOS mirror, so DP and DN each span two neighbouring rows,
+# and each mirror's gate shift lies on its far side. The NMOS follower row is
+# flipped, so both follower rows and the output stage share one channel. The
+# followers and their replica interleave with at most two like units side by
+# side. Seven units of each can't share a centroid exactly in one row, and
+# this order leaves theirs 0.9 um apart.
 set rows {
   {
-    {dummy sg13_hv_nmos 3 0.45 VSS} {mix amp.MNI amp.MNO} {dummy sg13_hv_nmos 3 0.45 VSS}
-    amp.MIST amp.MNC amp.MSNC {mix amp.MSNZ amp.MSN} amp.MND amp.MBP3 amp.MBN2
+    amp.CSN amp.RSN amp.RGN amp.CGN amp.RSNR amp.CGR
   }
   {
-    {dummy sg13_hv_nmos 3 0.45 VSS} {mix amp.MXN amp.MRN} {dummy sg13_hv_nmos 3 0.45 VSS}
-    amp.MLSN amp.MCSN amp.MLSNO amp.MCSNO amp.MON
+    {dummy sg13_hv_nmos 6 0.9 VSS} {part amp.MNIR 0} {order amp.MNI amp.MNO {0 1 1 0 0 1 1 0}}
+    {part amp.MNIR 1} {dummy sg13_hv_nmos 6 0.9 VSS} amp.MNC amp.MND
   }
   {
-    {dummy sg13_hv_pmos 3 0.45 VDD} {mix amp.MXP amp.MRP} {dummy sg13_hv_pmos 3 0.45 VDD}
-    amp.MLSP amp.MCSP amp.MOP amp.MLSPO amp.MCSPO
+    amp.MISB amp.MISBR
+    {dummy sg13_hv_pmos 6.67 0.6 VDD} {order amp.MXP amp.MRP {0 1 1 0 1 0 0 1 0 1 0 1 1 0}} {dummy sg13_hv_pmos 6.67 0.6 VDD}
+    amp.MLSP amp.MCSP amp.MSP amp.MOP amp.MLSPO amp.MCSPO
   }
   {
-    {dummy sg13_hv_pmos 3 0.45 VDD} {mix amp.MPI amp.MPO} {dummy sg13_hv_pmos 3 0.45 VDD}
-    amp.MISB amp.MPC amp.MSPC {mix amp.MSPZ amp.MSP} amp.MPZB amp.MPD amp.MPN amp.MBP2 amp.MBN1
+    amp.MIST amp.MISTR
+    {dummy sg13_hv_nmos 8 0.6 VSS} {order amp.MXN amp.MRN {0 1 1 0 1 0 0 1 0 1 0 1 1 0}} {dummy sg13_hv_nmos 8 0.6 VSS}
+    amp.MLSN amp.MCSN amp.MSN {at 168} amp.MLSNO amp.MCSNO amp.MON
   }
   {
-    amp.CSP amp.RSP amp.RSN amp.CSN
+    {dummy sg13_hv_pmos 6 0.45 VDD} {order amp.MPI amp.MPO {0 1 1 0}} amp.MPIR {dummy sg13_hv_pmos 6 0.45 VDD}
+    amp.MPC amp.MPD amp.MPN
+  }
+  {
+    amp.CSP amp.RSP amp.RGP amp.CGP amp.RSPR
   }
   {
     {dummy sg13_hv_pmos 8 3 VDD} comp.MEA1A comp.MEA2A comp.MEA2B comp.MEA1B {dummy sg13_hv_pmos 8 3 VDD}
@@ -59,13 +83,13 @@ set rows {
     {mix comp.MML1 comp.MML2} comp.MDN comp.MK1 comp.MK2
   }
   {
-    {mix comp.RAP comp.RAN} comp.RML1 comp.RML2 amp.RCP amp.RCN amp.RBP amp.RBN
+    {mix comp.RAP comp.RAN} comp.RML1 comp.RML2 amp.RCP amp.RCN comp.RLZ
   }
   {
-    amp.RFP amp.RFN
+    amp.RFP amp.RFN amp.RFPO amp.RFNO
   }
   {
-    comp.CAP comp.CAN amp.CCP amp.CCN amp.CBP amp.CBN
+    comp.CAP comp.CAN amp.CCP amp.CCN amp.CFPO amp.CFNO
   }
   {
     amp.CFP amp.CFN comp.CL1 comp.CL2
@@ -155,11 +179,11 @@ proc on_grid {x} {
 }
 
 # ------------------------------------------------------------------
-# units: every device is drawn as repeated single-finger pieces
+# units: every device is drawn as repeated pieces, each in its own guard ring
 
 # split the flat devices into units {unit device model gen params terminals}
 proc make_units {devices} {
-  global max_res_l max_cap_side split merge
+  global max_res_l max_cap_side split swap finger
   set units {}
   foreach device $devices {
     lassign $device name nets model params
@@ -168,21 +192,23 @@ proc make_units {devices} {
         lassign $nets d g s b
         set fingers [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
         if {[dict exists $split $name]} { set fingers [expr {$fingers * [dict get $split $name]}] }
-        if {[dict exists $merge $name]} {
-          set by [dict get $merge $name]
-          if {$fingers % $by} { error "$name has $fingers fingers, which can't be drawn in units of $by" }
-          set fingers [expr {$fingers / $by}]
-        }
         set w [expr {[spice_value [dict get $params w]] * 1e6 / $fingers}]
         set l [expr {[spice_value [dict get $params l]] * 1e6}]
+        set nf 1
+        if {[dict exists $finger $name]} {
+          set nf [dict get $finger $name]
+          if {$fingers % $nf} { error "$name has $fingers fingers, which can't be drawn in units of $nf" }
+          set fingers [expr {$fingers / $nf}]
+        }
         for {set k 0} {$k < $fingers} {incr k} {
           lappend units [list $name.$k $name $model \
-            [list w [on_grid $w] l [on_grid $l] nf 1 guard 1 viagate 0] \
+            [list w [on_grid $w] l [on_grid $l] nf $nf guard 1 viagate 0 viasrc 0 viadrn 0] \
             [list D $d G $g S $s B $b]]
         }
       }
       rppd {
         lassign $nets a b sub
+        if {$name in $swap} { lassign [list $b $a] a b }
         set w [expr {[spice_value [dict get $params w]] * 1e6}]
         set l [expr {[spice_value [dict get $params l]] * 1e6}]
         set pieces [expr {int(ceil($l / $max_res_l))}]
@@ -292,27 +318,40 @@ proc place_unit {instance gen x y params} {
   select clear
   set found [cell_labels $cell {D S G B R1 R2 C1 C2}]
   dict set found _origin [list $bx0 $by0]
+  foreach key {w l nf} {
+    if {[dict exists $params $key]} { dict set found _$key [dict get $params $key] }
+  }
   return $found
 }
 
 # ------------------------------------------------------------------
 # terminals: where each unit's nets leave it on metal3, going up or down
 
-# guard ring tap at the middle of its lower bar: metal1 widened outward only,
-# since the lower gate contact sits 0.185 um above the bar
-proc body_tap {at net} {
+# guard ring tap at the middle of its lower bar, or of its upper bar in a
+# flipped unit: metal1 widened outward only, since the gate contact sits
+# 0.185 um inside the bar
+proc body_tap {at net flip mirror} {
   lassign [dict get $at B] x y
   set top [expr {$y + 0.08}]
-  draw_rect metal1 [expr {$x - 0.15}] [expr {$top - 0.23}] [expr {$x + 0.15}] $top
   set yv [expr {$top - 0.115}]
+  set direction down
+  if {$flip} {
+    set y [expr {$mirror - $y}]
+    set top [expr {$y + 0.15}]
+    set yv [expr {$y + 0.035}]
+    set direction up
+  }
+  draw_rect metal1 [expr {$x - 0.15}] [expr {$top - 0.23}] [expr {$x + 0.15}] $top
   draw_square metal2 $x $yv 0.2
   draw_cut 1 $x $yv
   draw_cut 2 $x $yv
-  return [list $net $x $yv down]
+  return [list $net $x $yv $direction]
 }
 
-# list of {net x y direction} for one placed unit; draws the vias that lift each terminal to metal3
-proc unit_terminals {gen labels nets} {
+# list of {net x y direction} for one placed unit; draws the vias that lift each
+# terminal to metal3. A flipped transistor sends its drain, source and gate down
+# and its body up.
+proc unit_terminals {gen labels nets {flip 0}} {
   lassign [dict get $labels _origin] ox oy
   lassign [dict get $labels _size] sx sy
   set points {}
@@ -323,40 +362,56 @@ proc unit_terminals {gen labels nets} {
       dict set at $name [list [expr {$ox + $lx}] [expr {$oy + $ly}]]
     }
   }
+  if {[string match sg13_hv_* $gen] && [dict get $labels _nf] > 1} {
+    return [finger_terminals $labels $nets $flip]
+  }
   switch -glob -- $gen {
     sg13_hv_* {
-      # source and drain: metal2 stripes from the generator
+      set mirror [expr {2 * $oy + $sy}]
+      set way [expr {$flip ? "down" : "up"}]
+
+      # source and drain: metal2 stripes from the generator, lifted at the end
+      # that faces the channel, so that the stubs do not run alongside each
+      # other over half the width
+      set reach [expr {max(0.0, [dict get $labels _w] / 2.0 - 0.45)}]
       foreach name {D S} {
         lassign [dict get $at $name] x y
+        set y [expr {$y + ($flip ? -$reach : $reach)}]
         draw_rect metal2 [expr {$x - 0.2}] [expr {$y - 0.19}] [expr {$x + 0.2}] [expr {$y + 0.19}]
+        draw_cut 1 $x $y
         draw_cut 2 $x $y
-        lappend points [list [dict get $nets $name] $x $y up]
+        lappend points [list [dict get $nets $name] $x $y $way]
       }
 
-      # gate: via1 on the upper contact, metal2 grown up to its minimum area
+      # gate: via1 on the contact facing the channel, metal2 grown outward to its minimum area
       lassign [dict get $at G] x y
-      set yb [expr {2 * ($oy + $sy / 2.0) - $y}]
+      set yb [expr {$mirror - $y}]
       draw_rect metal1 [expr {$x - 0.215}] [expr {$y - 0.105}] [expr {$x + 0.215}] [expr {$y + 0.105}]
       draw_rect metal1 [expr {$x - 0.215}] [expr {$yb - 0.105}] [expr {$x + 0.215}] [expr {$yb + 0.105}]
+      set sign [expr {$flip ? -1 : 1}]
+      if {$flip} { set y $yb }
       draw_cut 1 $x $y
-      draw_rect metal2 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.5}]
-      draw_cut 2 $x [expr {$y + 0.3}]
-      lappend points [list [dict get $nets G] $x [expr {$y + 0.3}] up]
+      draw_rect metal2 [expr {$x - 0.115}] [expr {min($y - $sign * 0.145, $y + $sign * 0.5)}] \
+        [expr {$x + 0.115}] [expr {max($y - $sign * 0.145, $y + $sign * 0.5)}]
+      set yv [expr {$y + $sign * 0.3}]
+      draw_cut 2 $x $yv
+      lappend points [list [dict get $nets G] $x $yv $way]
 
-      # body: the middle of the guard ring's lower bar
-      lappend points [body_tap $at [dict get $nets B]]
+      # body: the middle of the guard ring's outer bar
+      lappend points [body_tap $at [dict get $nets B] $flip $mirror]
     }
     rppd {
       lassign [dict get $at R1] x y
       draw_square metal2 $x $y 0.2
       draw_cut 2 $x $y
       lappend points [list [dict get $nets R1] $x $y up]
+      # a strap as tall as the contact's own metal2, which sits off the label
+      # by half a grid step on some lengths and left a notch with a thinner one
       lassign [dict get $at R2] x y
-      draw_wire metal2 0.2 $x $y [expr {$x + 0.6}] $y 0.1
-      draw_square metal2 [expr {$x + 0.6}] $y 0.15
+      draw_rect metal2 [expr {$x - 0.1}] [expr {$y - 0.185}] [expr {$x + 0.785}] [expr {$y + 0.185}]
       draw_cut 2 [expr {$x + 0.6}] $y
       lappend points [list [dict get $nets R2] [expr {$x + 0.6}] $y down]
-      lappend points [body_tap $at [dict get $nets B]]
+      lappend points [body_tap $at [dict get $nets B] 0 0]
     }
     cap_cmim {
       # bottom plate: its metal5 tab, down to metal3
@@ -376,6 +431,53 @@ proc unit_terminals {gen labels nets} {
       lappend points [list [dict get $nets C1] $xv $y up]
     }
   }
+  return $points
+}
+
+# terminals of a unit of several fingers, which the generator leaves
+# unlabelled and unconnected: source and drain stripes alternate from the
+# left, and each finger has a gate contact at both ends
+proc finger_terminals {labels nets flip} {
+  lassign [dict get $labels _origin] ox oy
+  lassign [dict get $labels _size] sx sy
+  set w [dict get $labels _w]
+  set l [dict get $labels _l]
+  set nf [dict get $labels _nf]
+  set cx [expr {$ox + $sx / 2.0}]
+  set cy [expr {$oy + $sy / 2.0}]
+  set sign [expr {$flip ? -1 : 1}]
+  set way [expr {$flip ? "down" : "up"}]
+  set pitch [expr {$l + 0.38}]
+  set points {}
+
+  # every stripe: lifted at the end that faces the channel
+  set yt [expr {$cy + $sign * max(0.0, $w / 2.0 - 0.45)}]
+  for {set k 0} {$k <= $nf} {incr k} {
+    set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+    draw_rect metal2 [expr {$x - 0.2}] [expr {$yt - 0.19}] [expr {$x + 0.2}] [expr {$yt + 0.19}]
+    draw_cut 1 $x $yt
+    draw_cut 2 $x $yt
+    lappend points [list [dict get $nets [expr {$k % 2 ? "D" : "S"}]] $x $yt $way]
+  }
+
+  # gate: the contacts joined on metal1 at each end, lifted over the finger
+  # right of the middle, between two stripe stubs
+  set reach [expr {($nf / 2.0 - 0.5) * $pitch + 0.28}]
+  set yg [expr {$cy + $sign * ($w / 2.0 + 0.22)}]
+  foreach y [list $yg [expr {2 * $cy - $yg}]] {
+    draw_rect metal1 [expr {$cx - $reach}] [expr {$y - 0.105}] [expr {$cx + $reach}] [expr {$y + 0.105}]
+  }
+  set x [expr {$cx + (($nf % 2) ? 0.0 : 0.5) * $pitch}]
+  draw_cut 1 $x $yg
+  draw_rect metal2 [expr {$x - 0.115}] [expr {min($yg - $sign * 0.145, $yg + $sign * 0.5)}] \
+    [expr {$x + 0.115}] [expr {max($yg - $sign * 0.145, $yg + $sign * 0.5)}]
+  set yv [expr {$yg + $sign * 0.3}]
+  draw_cut 2 $x $yv
+  lappend points [list [dict get $nets G] $x $yv $way]
+
+  lassign [dict get $labels B] bx by
+  set at [dict create B [list [expr {$ox + $bx}] [expr {$oy + $by}]]]
+  lappend points [body_tap $at [dict get $nets B] $flip [expr {2 * $oy + $sy}]]
   return $points
 }
 
@@ -399,7 +501,10 @@ proc device_units {short} {
 }
 
 # unit names of one floorplan entry: a device, {mix A B ...} interleaving the
-# units of several devices evenly, or {dummy GEN W L NET} for a shorted dummy
+# units of several devices evenly, {order A B ... PICKS} taking the next unit
+# of device PICK in turn, {part A K} for unit K of A alone, or
+# {dummy GEN W L NET} for a shorted dummy. A row may also hold {at X}, which
+# moves the next unit right to X um.
 proc entry_units {entry} {
   global unit_data
   switch -- [lindex $entry 0] {
@@ -428,11 +533,31 @@ proc entry_units {entry} {
       }
       return $names
     }
+    order {
+      set devices [lrange $entry 1 end-1]
+      set taken [lrepeat [llength $devices] 0]
+      set names {}
+      foreach pick [lindex $entry end] {
+        set list [device_units [lindex $devices $pick]]
+        set k [lindex $taken $pick]
+        if {$k >= [llength $list]} { error "the order of $entry runs past [lindex $devices $pick]" }
+        lappend names [lindex $list $k]
+        lset taken $pick [expr {$k + 1}]
+      }
+      foreach device $devices k $taken {
+        if {$k != [llength [device_units $device]]} { error "the order of $entry leaves out units of $device" }
+      }
+      return $names
+    }
+    part {
+      lassign $entry - short k
+      return [list [lindex [device_units $short] $k]]
+    }
     dummy {
       global dummies
       lassign $entry - gen w l net
       set name dummy[incr dummies]
-      set unit_data($name) [list $name $gen [list w $w l $l nf 1 guard 1 viagate 0] [list D $net G $net S $net B $net]]
+      set unit_data($name) [list $name $gen [list w $w l $l nf 1 guard 1 viagate 0 viasrc 0 viadrn 0] [list D $net G $net S $net B $net]]
       return [list $name]
     }
     default { return [device_units $entry] }
@@ -452,6 +577,10 @@ proc place_rows {rows ports} {
     set height 0.0
     set placed {}
     foreach entry $row {
+      if {[lindex $entry 0] eq "at"} {
+        set x [expr {max($x, [lindex $entry 1])}]
+        continue
+      }
       foreach name [entry_units $entry] {
         if {![info exists unit_data($name)]} { error "the floorplan names $name, which the netlist lacks" }
         if {[info exists done($name)]} { error "the floorplan places $name twice" }
@@ -462,6 +591,7 @@ proc place_rows {rows ports} {
         set labels [place_unit $instance $gen $x [expr {2000.0 * [llength $row_units]}] $params]
         lassign [dict get $labels _size] sx sy
         lappend placed [list $instance $gen $labels $nets]
+        if {[info exists ::env(LAYOUT_DEBUG)]} { puts "  $name [format %.1f $x]" }
         set x [expr {$x + $sx + $unit_gap}]
         set height [expr {max($height, $sy)}]
       }
@@ -478,9 +608,13 @@ proc place_rows {rows ports} {
 }
 
 # nets that leave a unit upward and downward, before it is drawn
-proc unit_directions {gen nets} {
+proc unit_directions {gen nets {flip 0}} {
   switch -glob -- $gen {
-    sg13_hv_* { return [list [list [dict get $nets D] [dict get $nets S] [dict get $nets G]] [list [dict get $nets B]]] }
+    sg13_hv_* {
+      set terminals [list [dict get $nets D] [dict get $nets S] [dict get $nets G]]
+      if {$flip} { return [list [list [dict get $nets B]] $terminals] }
+      return [list $terminals [list [dict get $nets B]]]
+    }
     rppd { return [list [list [dict get $nets R1]] [list [dict get $nets R2] [dict get $nets B]]] }
     cap_cmim { return [list [list [dict get $nets C1] [dict get $nets C2]] {}] }
   }
@@ -500,7 +634,7 @@ proc stack_tracks {nets} {
 }
 
 proc route_core {row_units row_height xmax ports} {
-  global top
+  global top flip_rows
   set nrows [llength $row_units]
 
   # channel k lies above row k (channel -1 below row 0): the up-going nets of
@@ -509,7 +643,7 @@ proc route_core {row_units row_height xmax ports} {
   for {set r 0} {$r < $nrows} {incr r} {
     foreach unit [lindex $row_units $r] {
       lassign $unit instance gen labels nets
-      lassign [unit_directions $gen $nets] ups downs
+      lassign [unit_directions $gen $nets [expr {$r in $flip_rows}]] ups downs
       foreach net $ups { if {$net ni $lower($r)} { lappend lower($r) $net } }
       foreach net $downs { set c [expr {$r - 1}]; if {$net ni $upper($c)} { lappend upper($c) $net } }
     }
@@ -538,17 +672,23 @@ proc route_core {row_units row_height xmax ports} {
     foreach unit [lindex $row_units $r] {
       lassign $unit instance gen labels nets
       set dy [expr {$row_y($r) - 2000.0 * $r}]
+
+      # push transistors and capacitors against the channel that takes their
+      # signal stubs; only resistors use both channels
+      lassign [dict get $labels _size] sx sy
+      if {$gen ne "rppd" && $r ni $flip_rows} {
+        set dy [expr {$dy + [lindex $row_height $r] - $sy}]
+      }
       select cell $instance
       if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
       select clear
       lassign [dict get $labels _origin] ox oy
       dict set labels _origin [list $ox [expr {$oy + $dy}]]
       if {$gen eq "cap_cmim"} {
-        lassign [dict get $labels _size] sx sy
         set oy [expr {$oy + $dy}]
         lappend metal5_blocks [list [expr {$ox - 2.6}] [expr {$oy - 0.5}] [expr {$ox + $sx + 0.5}] [expr {$oy + $sy + 0.5}]]
       }
-      foreach point [unit_terminals $gen $labels $nets] {
+      foreach point [unit_terminals $gen $labels $nets [expr {$r in $flip_rows}]] {
         lassign $point net x ty direction
         if {$direction eq "up"} {
           set c $r
@@ -646,10 +786,15 @@ dict for {short count} $split_units {
   lassign [split $short .] instance device
   dict set split "x${instance}_X$device" $count
 }
-set merge [dict create]
-dict for {short count} $merge_units {
+set finger [dict create]
+dict for {short count} $finger_units {
   lassign [split $short .] instance device
-  dict set merge "x${instance}_X$device" $count
+  dict set finger "x${instance}_X$device" $count
+}
+set swap {}
+foreach short $swap_ends {
+  lassign [split $short .] instance device
+  lappend swap "x${instance}_X$device"
 }
 set cells [read_netlists $netlists]
 set ports [dict get $cells $top ports]
