@@ -30,9 +30,11 @@ Q_TARGET = 5.0
 CODES = 16
 MID = 8
 
-# impedance level from the noise budget: one series bank, the shunt bank
-SERIES_MID_OHM = 1400.0
-SHUNT_MID_OHM = 450.0
+# impedance level of the dynamic-range study at G = 3: Rq is one series bank and
+# R1 three in parallel (700 ohm), and Rb with Rn2 gives U2's Z node 1.0 kohm at Q 5
+SERIES_MID_OHM = 2100.0
+SHUNT_MID_OHM = 425.0
+R1_BANKS = 3
 
 # designed range with margin for the corners
 LOW_TARGET_PCT = -20.3
@@ -172,7 +174,7 @@ def excess_phase_deg(path, f0, design, code):
     index = int(np.argmin(np.abs(vectors["frequency"] - f0)))
     o1, o2, x1, pin = (vectors[name][index] for name in ("v(xdut.o1)", "v(xdut.o2)", "v(xdut.x1)", "v(in)"))
     series, _ = law(design, code)
-    current = (pin - x1) / (series / int(design.get("r1_banks", 2))) + (o1 - x1) / (series + design["rf"])
+    current = (pin - x1) / (series / int(design.get("r1_banks", R1_BANKS))) + (o1 - x1) / (series + design["rf"])
     error2 = math.degrees(np.angle(o2 / o1)) - 90
     error1 = math.degrees(np.angle(o1 / current)) - 90
     return error1 + error2
@@ -486,9 +488,9 @@ def top_text(design, ideal=False, probe=False):
         "* inverting integrator",
         f"xu2 VDD VSS ib2 vcm x2 z2 o2 vint2 {'vctl2' if probe else 'vint2'} cfoa_core",
         "",
-        f"* input resistor, {int(design.get('r1_banks', 2))} banks in parallel with their switches at IN",
+        f"* input resistor, {int(design.get('r1_banks', R1_BANKS))} banks in parallel with their switches at IN",
         *[f"xr1{chr(97 + bank)} VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series"
-          for bank in range(int(design.get("r1_banks", 2)))],
+          for bank in range(int(design.get("r1_banks", R1_BANKS)))],
         "* damping resistor, one bank matched to them with its switches at o1, and a fixed part at x1",
         "xrq VDD VSS o1 rqf TRIM0 TRIM1 TRIM2 TRIM3 trim_series",
     ]
@@ -757,7 +759,7 @@ def main():
     # first cut of the mid code from the closed-form loop, or the last solution
     rq = SERIES_MID_OHM + 3 * core["core_rn"] + core["core_ro"]
     design = {
-        "series_mid": SERIES_MID_OHM, "shunt_mid": SHUNT_MID_OHM, "series_step": 0.035,
+        "series_mid": SERIES_MID_OHM, "shunt_mid": SHUNT_MID_OHM, "r1_banks": R1_BANKS, "series_step": 0.035,
         "shunt_step": 0.035, "rf": 300.0,
         "c1": Q_TARGET / (2 * math.pi * F0_HZ * rq) - core["core_cz"], "c2": 2e-12, "cc": 0.0,
     }

@@ -32,13 +32,14 @@ def main():
     parser.add_argument("--corner", default="tt", help="tt, ss_cold or ff_hot")
     parser.add_argument("--code", type=int, default=8)
     parser.add_argument("--extracted", help="extracted netlist of the drawn cfoa_core")
+    parser.add_argument("--jobs", type=int, default=3, help="conditions run at once, one ngspice thread each")
     args = parser.parse_args()
 
-    # run the five conditions side by side, one ngspice thread each
+    # run the conditions side by side, one ngspice thread each
     print(f"drift_scan: code {args.code} at {args.corner}, "
           f"{'extracted' if args.extracted else 'schematic'} core", flush=True)
     jobs = [(args.corner, args.code, args.extracted, condition) for condition in CONDITIONS]
-    with ProcessPoolExecutor(len(jobs)) as pool:
+    with ProcessPoolExecutor(min(args.jobs, len(jobs))) as pool:
         results = list(pool.map(one_condition, jobs))
 
     # report against the trim point

@@ -12,9 +12,10 @@ xu1 VDD VSS ib1 o2 x1 z1 o1 vint1 vint1 cfoa_core
 * inverting integrator
 xu2 VDD VSS ib2 vcm x2 z2 o2 vint2 vint2 cfoa_core
 
-* input resistor, 2 banks in parallel with their switches at IN
+* input resistor, 3 banks in parallel with their switches at IN
 xr1a VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series
 xr1b VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series
+xr1c VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series
 * damping resistor, one bank matched to them with its switches at o1, and a fixed part at x1
 xrq VDD VSS o1 rqf TRIM0 TRIM1 TRIM2 TRIM3 trim_series
 * fixed part, 50 ohm: G for 0 dB at the pin with the core's gains and Ro1
@@ -23,13 +24,13 @@ xrf rqf x1 VSS rppd w=10e-6 l=1.655e-6 b=0
 * feedback resistor, switches at x2
 xrb VDD VSS o1 x2 TRIM0 TRIM1 TRIM2 TRIM3 trim_shunt
 
-* C1, 4.05 pF: Q of 5 with Rq at code 8
-xc1a z1 c1r cap_cmim w=36.67e-6 l=36.67e-6
-xc1b z1 c1r cap_cmim w=36.67e-6 l=36.67e-6
-* lead in series with C1, 143 ohm: tracks the cores' lag over the code
-xrs1 c1r VSS VSS rppd w=4e-6 l=1.933e-6 b=0
-* C2, 0.60 pF: f0 at the trim aim (71 MHz) at code 8
-xc2a z2 VSS cap_cmim w=19.89e-6 l=19.89e-6
+* C1, 3.44 pF: Q of 5 with Rq at code 8
+xc1a z1 c1r cap_cmim w=33.81e-6 l=33.81e-6
+xc1b z1 c1r cap_cmim w=33.81e-6 l=33.81e-6
+* lead in series with C1, 107 ohm: tracks the cores' lag over the code
+xrs1 c1r VSS VSS rppd w=4e-6 l=1.385e-6 b=0
+* C2, 1.04 pF: f0 at the trim aim (71.8 MHz) at code 8
+xc2a z2 VSS cap_cmim w=26.27e-6 l=26.27e-6
 
 * pin driver outside the loop
 xob VDD VSS ib3 o1 OUT out_buf

@@ -7,11 +7,10 @@ from dataclasses import dataclass
 
 TARGET_HZ = 70e6
 
-# The trim at 27 C and 3.3 V aims 1.4 % above 70 MHz, because f0 then falls by
-# up to about 5 % towards 3.0 V and 85 C and rises by about 1 % at most. A higher
-# aim would centre the drift better but sends ss_cold to code 15, where its Q
-# runs away.
-AIM_HZ = 71.0e6
+# The trim at 27 C and 3.3 V aims 2.6 % above 70 MHz, the centre of the drift
+# measured at the trimmed codes of the three corners: f0 falls by up to 7.5 %
+# towards 85 C and 3.0 V and rises by up to 2.5 % towards -20 C and 3.6 V.
+AIM_HZ = 71.8e6
 MID_CODE = 8
 CODES = 16
 
