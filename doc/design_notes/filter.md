@@ -1,17 +1,72 @@
 # Filter top level
 
-The top level, `spice/wimtrimfilter.spice`, is written by `design/bank_solver.py`. It joins two `cfoa_core` instances, the R1, Rq and Rb banks, C1 with its series lead resistor Rs1, C2, `out_buf`, `bias` (with IB3 for out_buf and IB4 for vcm_gen) and `vcm_gen`. The resonator runs at an internal gain of about 2. `out_buf` drives OUT from O1 outside the loop, so the 2 pF pin load never sits on a loop node.
+The top level, `spice/wimtrimfilter.spice`, is written by `design/bank_solver.py`. It joins two `cfoa_core` instances, the R1, Rq and Rb banks, C1 with its series lead resistor Rs1, C2, `out_buf`, `bias` (with IB3 for out_buf and IB4 for vcm_gen) and `vcm_gen`. The resonator runs in topology A at an internal gain G of 3, the point of the dynamic-range study (doc/design_notes/dynamic_range.md), with both cores at 0.35 mA. `out_buf` drives OUT from O1 outside the loop, so the 2 pF pin load never sits on a loop node.
 
 | Element | Value at code 8 | Reason |
 |---|---|---|
-| R1 | two trim_series banks in parallel, 700 ohm | switches at IN, away from X1 |
-| Rq | one trim_series bank, 1400 ohm, and a fixed rppd of 50 ohm at X1 | matched to R1, so G holds over the code |
-| Rb | trim_shunt, 450 ohm | switches at X2 |
-| C1 | cap_cmim, 4.05 pF | Q of 5 at code 8 on the extracted core |
-| Rs1 | rppd of 143 ohm between C1 and VSS | phase lead that grows with frequency, as the cores' lag does |
-| C2 | cap_cmim, 0.60 pF | f0 at the trim aim (71.0 MHz) at code 8 |
+| R1 | three trim_series banks in parallel, 700 ohm | switches at IN, away from X1 |
+| Rq | one trim_series bank, 2100 ohm, and a fixed rppd of 50 ohm at X1 | matched to R1, so G = 3 holds over the code |
+| Rb | trim_shunt, 425 ohm | with Rn2 (177 ohm) U2's Z node sees Q (Rb + Rn2)/G = 1.0 kohm |
+| C1 | cap_cmim, 3.44 pF in two plates | Q of 5 at code 8 on the schematic core |
+| Rs1 | rppd of 107 ohm between C1 and VSS | phase lead, 9.5 deg at 71.8 MHz |
+| C2 | cap_cmim, 1.04 pF | f0 at the trim aim (71.8 MHz) at code 8 |
+| out_buf divider | 300 ohm over 300 ohm | with the follower's gain, -9.6 dB and -37 deg at 70 MHz into 2 pF (`design/out_buf.sp`, tt), the pin at 1/G of O1 |
 
-The exact values are in `design/bank_solution.json`. There is no capacitor across Rb.
+The exact values are in `design/bank_solution.json`. There is no capacitor across Rb. No drawn core of the third-revision cell exists yet, so the top is solved on the schematic core and every figure below is from the schematic view.
+
+## Third-revision top
+
+The top was solved in four commands on 2026-12-24. The first writes the banks for the new impedance level and solves C1, C2 and Rs1 at code 8, the second fits the system model to that top, the third solves the cancelling law on the model and calibrates the series bit weights on the transistor filter (doc/design_notes/trim.md), and the last calibrates once more and solves the mid code again. After the trim aim moved to 71.8 MHz, the mid code was solved once more and the ratio table generated again.
+
+```
+python3 design/bank_solver.py --transistor --calibrate 0 --lead rs1 --set series_mid=2100 --set shunt_mid=425 \
+    --set r1_banks=3 --set c1=2.8e-12 --set c2=1.0e-12 --set rs1=130 --set series_step=0.06 --set shunt_step=0.036
+signoff sim signoff/wimtrimfilter.toml model --corner tt --schematic -j 1 --out build/sim/model_base
+python3 design/bank_solver.py --transistor --model-law build/sim/model_base/spec/model/tt --calibrate 2 \
+    --low-target -20.7 --real-shunt-steps 0.033 0.0345 0.036
+python3 design/bank_solver.py --transistor --calibrate 1 --lead rs1
+python3 design/bank_solver.py --transistor --mid-only --lead rs1 --write
+python3 design/ratio_table.py
+```
+
+Every run below is `signoff sim signoff/wimtrimfilter.toml BENCH --corner CORNER --schematic -j 1` on 2026-12-24, with the top of the table above. The noise row at 27 C adds `--at temp=27`.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trim, code | 8 | 14 | 2 |
+| trim, f0_err_pct at the corner's own conditions | 2.58 (27 C, 3.3 V) | 0.16 (-20 C, 3.0 V) | 1.97 (85 C, 3.6 V) |
+| trim, f0_err_pct at -20 C 3.0 V, -20 C 3.6 V, 85 C 3.0 V, 85 C 3.6 V | 1.57, 3.91, 3.64, 0.12 | 0.16, 3.52, 4.30, 2.08 | 4.55, 6.24, 4.17, 1.97 |
+| trim, gain_db at the corner's own conditions | -0.04 | +5.30 | -0.70 |
+| trim, gain_db at -20 C 3.0 V, -20 C 3.6 V, 85 C 3.0 V, 85 C 3.6 V | +0.25, -0.12, -0.62, -0.58 | +5.30, +4.11, +3.98, +3.67 | +1.63, +1.18, -0.62, -0.70 |
+| trim_range, low, high, step | -20.76 %, +22.89 %, 3.143 % | -20.22 %, +22.60 %, 3.051 % | -20.67 %, +22.25 %, 3.168 % |
+| noise_nv at -20 and 85 C | 19.6, 23.4 | 17.7, 20.9 | 22.5, 26.1 |
+| noise_nv at 27 C | 21.5 | not run | not run |
+| power_mw | 18.11 | not run | not run |
+| offset_mean, vos1_mv and vos2_mv | +0.40, +0.45 | not run | not run |
+| comp_loop, pm_deg of U1 and U2 (unity gain) | 82.6 (2.57 MHz), 72.4 (1.47 MHz) | not run | not run |
+| startup, settle_us of U1 and U2 | 1.14, 1.15 | not run | not run |
+| model, f0_err_pct | 0.61 (model 71.37 MHz, transistors 71.81 MHz) | not run | not run |
+| im3 at -20 and 85 C | no value: the tones compress at 74/66 and 79/71 mVpp from 190 mVpp of source, with products of -13.0/-15.4 and -14.3/-16.3 dBc there | not run | not run |
+
+The model bench parses the new top (three R1 banks, two C1 plates) and stays within 0.6 % of f0. Its peak gain is -3.0 dB against -0.04 dB on the transistors, which no row judges.
+
+The im3 bench searched three source levels at each temperature and stopped, because the output rose by -0.45 dB (-20 C) and -0.09 dB (85 C) per dB of source below 100 mVpp. At G = 3 the swing inside the loop is larger than at G = 2 (O2 about Q G/(a (G + 1)) times the pin), and the study's windows (Y1 at about +/-0.36 V, Z at +/-0.44 V at ss_cold) are not yet those of the cell, so the tones compress before they reach the row's level. The study itself found no point that meets noise and IM3 together (doc/design_notes/dynamic_range.md).
+
+Rows met: noise at every corner (30 nV/rtHz; the 20 nV/rtHz stretch only at -20 C), power, offset_mean, comp_loop, startup, model, trim_low and trim_high at the three corners, f0 after trim at tt and ss_cold, and the peak gain at tt. Rows missed: the step row at every corner (see doc/design_notes/trim.md), f0 after trim at ff_hot (6.24 % at -20 C and 3.6 V), the peak gain at ss_cold (+3.67 to +5.30 dB) and ff_hot (+1.63 dB at -20 C and 3.0 V), and im3.
+
+### Peak gain after trim
+
+The peak gain follows Q, and Q follows the summed lag of the six loop elements (-15.0 deg on the schematic at tt). Three terms set where it lands, read from the trim rows above and the trim_range rows' pin peaks at each code:
+
+| Term | tt (code 8) | ss_cold (code 14) | ff_hot (code 2) |
+|---|---|---|---|
+| code: pin peak at the trimmed code against code 8, at the corner's own conditions | 0 dB | +7.25 dB (+5.30 against -1.95) | -2.47 dB (-0.70 against +1.77) |
+| temperature and supply at the trimmed code (spread of the five trim conditions) | 0.87 dB (-0.62 to +0.25) | 1.63 dB (+3.67 to +5.30) | 2.33 dB (-0.70 to +1.63) |
+| mid code at the corner's own conditions against tt at 27 C and 3.3 V (MOS, RC and the lead's RC together) | 0 dB | -1.95 dB | +1.77 dB |
+
+The code term is the largest. On the netlisted banks at tt Q runs from 4.32 at code 0 to 7.87 at code 15, and it also jumps at every carry into a higher bit: 6.15 at code 7 against 5.00 at code 8, 6.36 at code 11 against 5.96 at code 12. Q rises with the number of bits that are on, which the ideal banks do not show (5.83 to 8.01, smooth). Feeding the series gates through 200 kohm in place of 50 kohm changed this by less than 0.3 of Q (code 7 6.07, code 14 6.65, scratch run of `--calibrate 1`, not kept), so the gate feed is not its cause, and it was not isolated further. ss_cold trims to code 14, where the two add up, and misses the row by 2.2 to 3.8 dB. The lead Rs1 is fixed, so its own RC corner adds to the mid-code term: it leads about 9.5 deg at tt and more at ss_cold, where RC is high, which pulls that corner's mid code down to -1.95 dB. A lead on the trimmed code was tried again and failed (doc/design_notes/trim.md, Faults met while solving the law).
+
+The loop is stable at the high codes where the pin peak is large. A 2 ns kick on the source decays to 0.028 and 0.037 of its size in 100 ns at codes 14 and 15 at ss_cold (half-power Q 6.10 and 6.82, from 4.07 at code 0 and 4.57 at code 8), and to 0.020 to 0.030 at codes 13 to 15 at ff_hot (Q 7.69 and 8.79 at codes 14 and 15), from `python3 design/bank_solver.py --transistor --check --corner CORNER --kick CODES` on 2026-12-24, schematic core.
 
 ## Phase lead and stability
 
@@ -31,9 +86,9 @@ Note that the pin peak gain can mislead. At high Q the pin voltage V(IN) collaps
 
 The committed top is the last line. The Rs1 arrangement was kept over Rs2 because its noise enters at O1 (about 1.7 nV/rtHz) rather than 4.9 nV/rtHz at U1's input, for the same tracking. Q still rises with the code at every corner, because the lag grows faster than the phase lead towards the high codes, where the untrimmed Rn and Ro take a larger share of the banks. ss_cold picks code 14, so its gain misses the row by up to 4 dB at 85 C and 3.6 V.
 
-### Runs of the committed top
+### Runs of the second-revision top
 
-All figures are from `signoff run signoff/wimtrimfilter.toml` on 2026-12-23, on the extracted core, with every bias output servo-scaled, vcm_gen at 20 uA into 67 kohm and the trim aim at 71.0 MHz.
+All figures in this section and the next describe the G = 2 top on the second-revision core. They are from `signoff run signoff/wimtrimfilter.toml` on 2026-12-23, on the extracted core, with every bias output servo-scaled, vcm_gen at 20 uA into 67 kohm and the trim aim at 71.0 MHz.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -157,4 +212,7 @@ All runs on 2026-12-23, schematic view, `signoff sim` with a scratch copy of the
 |---|---|---|
 | Pin gain jumped by up to 15 dB between codes with the Rq bank made of two banks in series | the switches of the second bank loaded the mid node of Rq | R1 is two banks in parallel and Rq one bank |
 | Pin gain rose by up to 23 dB at code 15 on the transistor core | channel capacitance of on switches at inner nodes of Rq and at X2, where Rn2 is about 310 ohm | switch gates fed through 50 kohm rppd; code 15 still reads +18 dB at tt (open) |
+| f0 after trim at ff_hot 6.24 % at -20 C and 3.6 V on the G = 3 top | the third-revision cell drifts over 10 % at ff_hot (-7.5 % at 85 C and 3.0 V, -5.4 % at 85 C even at 3.6 V, +2.5 % at -20 C and 3.6 V), and code 2 sits 0.9 % above the aim | open: the aim at the centre of the drift (71.8 MHz) cannot hold a 10 % drift within 5 %; the temperature drift at ff_hot is the cell's |
+| Peak gain +3.67 to +5.30 dB at ss_cold on the G = 3 top | ss_cold trims to code 14, where Q is 6.1 against 4.6 at code 8, because the lag grows with f0 faster than the fixed lead, and Q also rises with the number of bank bits that are on | open: a lead on the trimmed code failed again (doc/design_notes/trim.md); the bit-count term was not isolated |
+| im3 gives no value on the G = 3 top | the tones compress at 66 to 79 mVpp with products of -13 to -16 dBc, since the swing inside the loop at G = 3 exceeds the cell's windows | open: noise is met first, as the dynamic-range study chose |
 | f0 at code 8 spreads from 53.4 MHz (ss_cold) to 88.2 MHz (ff_hot) | rppd and cap_cmim corners alone move RC by +20 and -18 %, and the core adds about 7 % | open: ss_cold cannot be trimmed to within 5 % |
