@@ -64,7 +64,15 @@ The peak gain follows Q, and Q follows the summed lag of the six loop elements (
 | temperature and supply at the trimmed code (spread of the five trim conditions) | 0.87 dB (-0.62 to +0.25) | 1.63 dB (+3.67 to +5.30) | 2.33 dB (-0.70 to +1.63) |
 | mid code at the corner's own conditions against tt at 27 C and 3.3 V (MOS, RC and the lead's RC together) | 0 dB | -1.95 dB | +1.77 dB |
 
-The code term is the largest. On the netlisted banks at tt Q runs from 4.32 at code 0 to 7.87 at code 15, and it also jumps at every carry into a higher bit: 6.15 at code 7 against 5.00 at code 8, 6.36 at code 11 against 5.96 at code 12. Q rises with the number of bits that are on, which the ideal banks do not show (5.83 to 8.01, smooth). Feeding the series gates through 200 kohm in place of 50 kohm changed this by less than 0.3 of Q (code 7 6.07, code 14 6.65, scratch run of `--calibrate 1`, not kept), so the gate feed is not its cause, and it was not isolated further. ss_cold trims to code 14, where the two add up, and misses the row by 2.2 to 3.8 dB. The lead Rs1 is fixed, so its own RC corner adds to the mid-code term: it leads about 9.5 deg at tt and more at ss_cold, where RC is high, which pulls that corner's mid code down to -1.95 dB. A lead on the trimmed code was tried again and failed (doc/design_notes/trim.md, Faults met while solving the law).
+The code term is the largest. On the netlisted banks at tt Q runs from 4.32 at code 0 to 7.87 at code 15, and it also jumps at every carry into a higher bit: 6.15 at code 7 against 5.00 at code 8, 6.36 at code 11 against 5.96 at code 12. Q rises with the number of bits that are on, which the ideal banks do not show (5.83 to 8.01, smooth). The three R1 banks cause it. With an ideal resistor on the law in place of one kind of bank at a time (scratch copies of the solver's deck, tt, 2026-12-24), the netlisted shunt bank leaves Q smooth (6.25 to 9.11), the netlisted Rq bank alone gives 5.67 to 9.21 with a dip of 0.14 at code 8, and the netlisted R1 banks alone give 4.16 to 5.76 with the jumps (5.25 at code 7, 4.54 at code 8). The capacitance of the 45 transmission gates of the R1 banks sits on IN, which carries the 200 ohm source inside the resonator, and on the banks' inner nodes, and it damps the loop by an amount that follows the bits that are on. Feeding the series gates through 200 kohm in place of 50 kohm changed Q by less than 0.3 (code 7 6.07, code 14 6.65, scratch run of `--calibrate 1`, not kept).
+
+| Series switches | Run | Q at codes 7 / 8 / 14 / 15, tt | Largest step at tt | trim at ss_cold | trim at ff_hot |
+|---|---|---|---|---|---|
+| NMOS 20 um (ng 4), PMOS 5 um (kept) | the runs above | 6.15 / 5.00 / 6.96 / 7.87 | 3.145 % | f0 0.16 to 4.30 %, gain +3.67 to +5.30 dB | f0 1.97 to 6.24 %, gain -0.70 to +1.63 dB |
+| NMOS 10 um (ng 2), PMOS 2.5 um | `--calibrate 2 --lead rs1`, ratio table and trim at three corners, scratch | 5.87 / 5.00 / 6.57 / 7.17 | 3.153 % | f0 0.08 to 5.10 %, gain +2.89 to +4.32 dB | f0 1.97 to 6.23 %, gain -0.72 to +1.40 dB |
+| NMOS 5 um (ng 1), PMOS 1.25 um | `--calibrate 2 --lead rs1`, scratch | 5.69 / 5.00 / 6.38 / 6.85 | 3.257 % (law not solved again) | not run | not run |
+
+Half-size switches take about 1 dB off ss_cold and bring ff_hot's gain inside the row, but their on-resistance, now a larger part of the bypass, moves with supply and temperature, so f0 after trim at ss_cold grows from 4.30 to 5.10 % at 85 C and 3.0 V and misses. The 20 um switches were kept, because they meet f0 after trim at two corners where the smaller ones meet it at one. ss_cold trims to code 14, where the two add up, and misses the row by 2.2 to 3.8 dB. The lead Rs1 is fixed, so its own RC corner adds to the mid-code term: it leads about 9.5 deg at tt and more at ss_cold, where RC is high, which pulls that corner's mid code down to -1.95 dB. A lead on the trimmed code was tried again and failed (doc/design_notes/trim.md, Faults met while solving the law).
 
 The loop is stable at the high codes where the pin peak is large. A 2 ns kick on the source decays to 0.028 and 0.037 of its size in 100 ns at codes 14 and 15 at ss_cold (half-power Q 6.10 and 6.82, from 4.07 at code 0 and 4.57 at code 8), and to 0.020 to 0.030 at codes 13 to 15 at ff_hot (Q 7.69 and 8.79 at codes 14 and 15), from `python3 design/bank_solver.py --transistor --check --corner CORNER --kick CODES` on 2026-12-24, schematic core.
 
