@@ -42,17 +42,19 @@ Every run below is `signoff sim signoff/wimtrimfilter.toml BENCH --corner CORNER
 | noise_nv at -20 and 85 C | 19.6, 23.4 | 17.7, 20.9 | 22.5, 26.1 |
 | noise_nv at 27 C | 21.5 | not run | not run |
 | power_mw | 18.11 | not run | not run |
-| offset_mean, vos1_mv and vos2_mv | +0.40, +0.45 | not run | not run |
-| comp_loop, pm_deg of U1 and U2 (unity gain) | 82.6 (2.57 MHz), 72.4 (1.47 MHz) | not run | not run |
-| startup, settle_us of U1 and U2 | 1.14, 1.15 | not run | not run |
+| offset_mean, vos1_mv and vos2_mv | +0.40, +0.45 | +0.39, +0.54 | -0.55, -0.75 |
+| comp_loop, pm_deg of U1 and U2 (unity gain) | 72.4 (2.57 MHz), 82.6 (1.47 MHz) | 76.1 (2.18 MHz), 85.1 (1.15 MHz) | 68.6 (2.94 MHz), 79.8 (1.57 MHz) |
+| startup, settle_us (both cores) | 1.14 to 1.15 | 1.25 to 1.31 | 1.00 to 1.03 |
 | model, f0_err_pct | 0.61 (model 71.37 MHz, transistors 71.81 MHz) | not run | not run |
 | im3 at -20 and 85 C | no value: the tones compress at 74/66 and 79/71 mVpp from 190 mVpp of source, with products of -13.0/-15.4 and -14.3/-16.3 dBc there | not run | not run |
+
+Noise at 85 C lands below the dynamic-range study's 28.1 nV/rtHz for this point (23.4 at tt, 26.1 at ff_hot). Power is 18.11 mW against 17.75 mW with the previous top on the same cell (doc/design_notes/cfoa.md), a difference that was not isolated.
 
 The model bench parses the new top (three R1 banks, two C1 plates) and stays within 0.6 % of f0. Its peak gain is -3.0 dB against -0.04 dB on the transistors, which no row judges.
 
 The im3 bench searched three source levels at each temperature and stopped, because the output rose by -0.45 dB (-20 C) and -0.09 dB (85 C) per dB of source below 100 mVpp. At G = 3 the swing inside the loop is larger than at G = 2 (O2 about Q G/(a (G + 1)) times the pin), and the study's windows (Y1 at about +/-0.36 V, Z at +/-0.44 V at ss_cold) are not yet those of the cell, so the tones compress before they reach the row's level. The study itself found no point that meets noise and IM3 together (doc/design_notes/dynamic_range.md).
 
-Rows met: noise at every corner (30 nV/rtHz; the 20 nV/rtHz stretch only at -20 C), power, offset_mean, comp_loop, startup, model, trim_low and trim_high at the three corners, f0 after trim at tt and ss_cold, and the peak gain at tt. Rows missed: the step row at every corner (see doc/design_notes/trim.md), f0 after trim at ff_hot (6.24 % at -20 C and 3.6 V), the peak gain at ss_cold (+3.67 to +5.30 dB) and ff_hot (+1.63 dB at -20 C and 3.0 V), and im3.
+Rows met: noise at every corner (30 nV/rtHz; the 20 nV/rtHz stretch only at -20 C at tt and ss_cold), power, offset_mean, comp_loop and startup at every corner run, model, trim_low and trim_high at the three corners, f0 after trim at tt and ss_cold, and the peak gain at tt. Rows missed: the step row at every corner (see doc/design_notes/trim.md), f0 after trim at ff_hot (6.24 % at -20 C and 3.6 V), the peak gain at ss_cold (+3.67 to +5.30 dB) and ff_hot (+1.63 dB at -20 C and 3.0 V), and im3.
 
 ### Peak gain after trim
 
