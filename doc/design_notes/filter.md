@@ -74,7 +74,7 @@ The code term is the largest. On the netlisted banks at tt Q runs from 4.32 at c
 | NMOS 10 um (ng 2), PMOS 2.5 um | `--calibrate 2 --lead rs1`, ratio table and trim at three corners, scratch | 5.87 / 5.00 / 6.57 / 7.17 | 3.153 % | f0 0.08 to 5.10 %, gain +2.89 to +4.32 dB | f0 1.97 to 6.23 %, gain -0.72 to +1.40 dB |
 | NMOS 5 um (ng 1), PMOS 1.25 um | `--calibrate 2 --lead rs1`, scratch | 5.69 / 5.00 / 6.38 / 6.85 | 3.257 % (law not solved again) | not run | not run |
 
-Half-size switches take about 1 dB off ss_cold and bring ff_hot's gain inside the row, but their on-resistance, now a larger part of the bypass, moves with supply and temperature, so f0 after trim at ss_cold grows from 4.30 to 5.10 % at 85 C and 3.0 V and misses. The 20 um switches were kept, because they meet f0 after trim at two corners where the smaller ones meet it at one. ss_cold trims to code 14, where the two add up, and misses the row by 2.2 to 3.8 dB. The lead Rs1 is fixed, so its own RC corner adds to the mid-code term: it leads about 9.5 deg at tt and more at ss_cold, where RC is high, which pulls that corner's mid code down to -1.95 dB. A lead on the trimmed code was tried again and failed (doc/design_notes/trim.md, Faults met while solving the law).
+Half-size switches take about 1 dB off ss_cold and bring ff_hot's gain inside the row, but their on-resistance, now a larger part of the bypass, moves with supply and temperature, so f0 after trim at ss_cold grows from 4.30 to 5.10 % at 85 C and 3.0 V and misses. The 20 um switches were kept, because they meet f0 after trim at two corners where the smaller ones meet it at one. A louder out_buf (divider top 200 ohm in place of 300 ohm, -0.4 dB) lets the mid-code solve pick a smaller lead (Rs1 94 ohm, C1 3.95 pF) and leaves Q over the code as it was (6.88 at code 14, `--mid-only --lead rs1` without `--write`, scratch), so the divider stays at 1/G. ss_cold trims to code 14, where the two add up, and misses the row by 2.2 to 3.8 dB. The lead Rs1 is fixed, so its own RC corner adds to the mid-code term: it leads about 9.5 deg at tt and more at ss_cold, where RC is high, which pulls that corner's mid code down to -1.95 dB. A lead on the trimmed code was tried again and failed (doc/design_notes/trim.md, Faults met while solving the law).
 
 The loop is stable at the high codes where the pin peak is large. A 2 ns kick on the source decays to 0.028 and 0.037 of its size in 100 ns at codes 14 and 15 at ss_cold (half-power Q 6.10 and 6.82, from 4.07 at code 0 and 4.57 at code 8), and to 0.020 to 0.030 at codes 13 to 15 at ff_hot (Q 7.69 and 8.79 at codes 14 and 15), from `python3 design/bank_solver.py --transistor --check --corner CORNER --kick CODES` on 2026-12-24, schematic core.
 
