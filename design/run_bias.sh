@@ -1,11 +1,12 @@
 #!/bin/sh
 # Bias servo decks at one corner
+# TEMP_OVERRIDE and VDD_OVERRIDE move the conditions
 set -e
 corner=${1:-tt}
 root=$(cd "$(dirname "$0")/.." && pwd)
 kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 models=$kit/libs.tech/ngspice/models
-work=$root/build/design/bias_$corner
+work=$root/build/design/bias_$corner${TEMP_OVERRIDE:+_t$TEMP_OVERRIDE}${VDD_OVERRIDE:+_v$VDD_OVERRIDE}
 mkdir -p "$work"
 
 # pick the corner
@@ -20,6 +21,8 @@ sf_rcbcs) mos=mos_sf; res=res_bcs; cap=cap_bcs; vdd=3.3; temp=27 ;;
 fs_rcwcs) mos=mos_fs; res=res_wcs; cap=cap_wcs; vdd=3.3; temp=27 ;;
 *) echo "run_bias: unknown corner $corner" >&2; exit 2 ;;
 esac
+temp=${TEMP_OVERRIDE:-$temp}
+vdd=${VDD_OVERRIDE:-$vdd}
 
 # write the kit start-up file and the corner header
 cat > "$work/.spiceinit" <<INIT

@@ -1,6 +1,7 @@
 #!/bin/sh
 # CFOA design benches at one corner: tt, ss_cold, ff_hot, tt_hot or ff_hot_3v0
-# TEMP_OVERRIDE and VDD_OVERRIDE move the conditions, DECKS picks the decks
+# TEMP_OVERRIDE and VDD_OVERRIDE move the conditions, DECKS picks the decks,
+# IB_OVERRIDE replaces the ideal 20 uA bias of every core (for example the servo's current)
 set -e
 corner=${1:-tt}
 view=${2:-schematic}
@@ -8,8 +9,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 models=$kit/libs.tech/ngspice/models
 case $view in
-schematic) work=$root/build/design/$corner${TEMP_OVERRIDE:+_t$TEMP_OVERRIDE}${VDD_OVERRIDE:+_v$VDD_OVERRIDE} ;;
-extracted) work=$root/build/design/$corner${TEMP_OVERRIDE:+_t$TEMP_OVERRIDE}${VDD_OVERRIDE:+_v$VDD_OVERRIDE}-extracted ;;
+schematic) work=$root/build/design/$corner${TEMP_OVERRIDE:+_t$TEMP_OVERRIDE}${VDD_OVERRIDE:+_v$VDD_OVERRIDE}${IB_OVERRIDE:+_ib$IB_OVERRIDE} ;;
+extracted) work=$root/build/design/$corner${TEMP_OVERRIDE:+_t$TEMP_OVERRIDE}${VDD_OVERRIDE:+_v$VDD_OVERRIDE}${IB_OVERRIDE:+_ib$IB_OVERRIDE}-extracted ;;
 *) echo "run_cfoa: unknown view $view, expected schematic or extracted" >&2; exit 2 ;;
 esac
 mkdir -p "$work"
@@ -63,7 +64,8 @@ python3 "$root/design/core_view.py" margins "$view" > "$work/margins.inc"
 # run every deck
 for deck in ${DECKS:-cfoa_ac cfoa_noise cfoa_im3 cfoa_headroom cfoa_startup}; do
     python3 "$root/design/core_view.py" rewrite "$view" "$root/design/$deck.sp" |
-        sed -e "/^\* device margins/r $work/margins.inc" > "$work/$deck.sp"
+        sed -e "/^\* device margins/r $work/margins.inc" \
+            -e "${IB_OVERRIDE:+s/^\(ib[0-9]* ib[0-9]* 0\) 20u\$/\1 ${IB_OVERRIDE}u/}" > "$work/$deck.sp"
     echo "run_cfoa: $deck at $corner ($vdd V, $temp C), $view view"
     (cd "$work" && ngspice -b "$deck.sp" > "$deck.log" 2>&1) || { echo "run_cfoa: $deck failed, see $work/$deck.log" >&2; exit 1; }
     # gmin and source stepping may give way to the transient operating point outside the window

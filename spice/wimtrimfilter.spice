@@ -24,13 +24,13 @@ xrf rqf x1 VSS rppd w=10e-6 l=1.655e-6 b=0
 * feedback resistor, switches at x2
 xrb VDD VSS o1 x2 TRIM0 TRIM1 TRIM2 TRIM3 trim_shunt
 
-* C1, 3.44 pF: Q of 5 with Rq at code 8
-xc1a z1 c1r cap_cmim w=33.81e-6 l=33.81e-6
-xc1b z1 c1r cap_cmim w=33.81e-6 l=33.81e-6
-* lead in series with C1, 107 ohm: tracks the cores' lag over the code
-xrs1 c1r VSS VSS rppd w=4e-6 l=1.385e-6 b=0
-* C2, 1.04 pF: f0 at the trim aim (71.8 MHz) at code 8
-xc2a z2 VSS cap_cmim w=26.27e-6 l=26.27e-6
+* C1, 3.60 pF: Q of 5 with Rq at code 8
+xc1a z1 c1r cap_cmim w=34.57e-6 l=34.57e-6
+xc1b z1 c1r cap_cmim w=34.57e-6 l=34.57e-6
+* lead in series with C1, 185 ohm: tracks the cores' lag over the code
+xrs1 c1r VSS VSS rppd w=4e-6 l=2.586e-6 b=0
+* C2, 0.96 pF: f0 at the trim aim (71.8 MHz) at code 8
+xc2a z2 VSS cap_cmim w=25.27e-6 l=25.27e-6
 
 * pin driver outside the loop
 xob VDD VSS ib3 o1 OUT out_buf

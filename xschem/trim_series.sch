@@ -112,7 +112,7 @@ C {lab_pin.sym} 2040 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2040 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RF
 w=4e-6
-l=2.523e-6
+l=2.494e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -121,10 +121,10 @@ m=1
 }
 C {lab_pin.sym} 200 170 0 0 {name=l33 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 200 230 0 0 {name=l34 sig_type=std_logic lab=B}
-T {fixed part, 181 ohm, at the B end} 240 240 0 0 0.18 0.18 {}
+T {fixed part, 179 ohm, at the B end} 240 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 460 200 0 0 {name=RS0_0
 w=4e-6
-l=3.574e-6
+l=3.65e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -133,10 +133,10 @@ m=1
 }
 C {lab_pin.sym} 460 170 0 0 {name=l35 sig_type=std_logic lab=A}
 C {lab_pin.sym} 460 230 0 0 {name=l36 sig_type=std_logic lab=n0}
-T {bit 0: 1 units of 249.1 ohm} 500 240 0 0 0.18 0.18 {}
+T {bit 0: 1 units of 254.0 ohm} 500 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=RB0_0
 w=4e-6
-l=1.515e-6
+l=1.555e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -371,7 +371,7 @@ C {lab_pin.sym} 1760 570 0 0 {name=l109 sig_type=std_logic lab=h0_0}
 C {lab_pin.sym} 1760 630 0 0 {name=l110 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 2020 600 0 0 {name=RS1_0
 w=4e-6
-l=3.057e-6
+l=3.082e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -380,10 +380,10 @@ m=1
 }
 C {lab_pin.sym} 2020 570 0 0 {name=l111 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 2020 630 0 0 {name=l112 sig_type=std_logic lab=g1_0}
-T {bit 1: 2 units of 215.6 ohm} 2060 640 0 0 0.18 0.18 {}
+T {bit 1: 2 units of 217.2 ohm} 2060 640 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=RS1_1
 w=4e-6
-l=3.057e-6
+l=3.082e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -394,7 +394,7 @@ C {lab_pin.sym} 200 770 0 0 {name=l113 sig_type=std_logic lab=g1_0}
 C {lab_pin.sym} 200 830 0 0 {name=l114 sig_type=std_logic lab=n1}
 C {sg13g2_pr/rppd.sym} 460 800 0 0 {name=RB1_0
 w=4e-6
-l=1.237e-6
+l=1.25e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -406,7 +406,7 @@ C {lab_pin.sym} 460 830 0 0 {name=l116 sig_type=std_logic lab=h1_1}
 T {bypass 0.54 of the segment with its gates} 500 840 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 720 800 0 0 {name=RB1_1
 w=4e-6
-l=1.237e-6
+l=1.25e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -542,7 +542,7 @@ C {lab_pin.sym} 1760 970 0 0 {name=l157 sig_type=std_logic lab=h1_0}
 C {lab_pin.sym} 1760 1030 0 0 {name=l158 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 2020 1000 0 0 {name=RS2_0
 w=4e-6
-l=2.783e-6
+l=2.786e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -551,10 +551,10 @@ m=1
 }
 C {lab_pin.sym} 2020 970 0 0 {name=l159 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2020 1030 0 0 {name=l160 sig_type=std_logic lab=g2_0}
-T {bit 2: 4 units of 197.8 ohm} 2060 1040 0 0 0.18 0.18 {}
+T {bit 2: 4 units of 198.1 ohm} 2060 1040 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=RS2_1
 w=4e-6
-l=2.783e-6
+l=2.786e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -565,7 +565,7 @@ C {lab_pin.sym} 200 1170 0 0 {name=l161 sig_type=std_logic lab=g2_0}
 C {lab_pin.sym} 200 1230 0 0 {name=l162 sig_type=std_logic lab=g2_1}
 C {sg13g2_pr/rppd.sym} 460 1200 0 0 {name=RS2_2
 w=4e-6
-l=2.783e-6
+l=2.786e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -576,7 +576,7 @@ C {lab_pin.sym} 460 1170 0 0 {name=l163 sig_type=std_logic lab=g2_1}
 C {lab_pin.sym} 460 1230 0 0 {name=l164 sig_type=std_logic lab=g2_2}
 C {sg13g2_pr/rppd.sym} 720 1200 0 0 {name=RS2_3
 w=4e-6
-l=2.783e-6
+l=2.786e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -587,7 +587,7 @@ C {lab_pin.sym} 720 1170 0 0 {name=l165 sig_type=std_logic lab=g2_2}
 C {lab_pin.sym} 720 1230 0 0 {name=l166 sig_type=std_logic lab=n2}
 C {sg13g2_pr/rppd.sym} 980 1200 0 0 {name=RB2_0
 w=4e-6
-l=1.09e-6
+l=1.091e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -599,7 +599,7 @@ C {lab_pin.sym} 980 1230 0 0 {name=l168 sig_type=std_logic lab=h2_1}
 T {bypass 0.54 of the segment with its gates} 1020 1240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1240 1200 0 0 {name=RB2_1
 w=4e-6
-l=1.09e-6
+l=1.091e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -610,7 +610,7 @@ C {lab_pin.sym} 1240 1170 0 0 {name=l169 sig_type=std_logic lab=h2_1}
 C {lab_pin.sym} 1240 1230 0 0 {name=l170 sig_type=std_logic lab=h2_2}
 C {sg13g2_pr/rppd.sym} 1500 1200 0 0 {name=RB2_2
 w=4e-6
-l=1.09e-6
+l=1.091e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -621,7 +621,7 @@ C {lab_pin.sym} 1500 1170 0 0 {name=l171 sig_type=std_logic lab=h2_2}
 C {lab_pin.sym} 1500 1230 0 0 {name=l172 sig_type=std_logic lab=h2_3}
 C {sg13g2_pr/rppd.sym} 1760 1200 0 0 {name=RB2_3
 w=4e-6
-l=1.09e-6
+l=1.091e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -709,7 +709,7 @@ C {lab_pin.sym} 1760 1370 0 0 {name=l197 sig_type=std_logic lab=h2_0}
 C {lab_pin.sym} 1760 1430 0 0 {name=l198 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 2020 1400 0 0 {name=RS3_0
 w=4e-6
-l=2.611e-6
+l=2.598e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -718,10 +718,10 @@ m=1
 }
 C {lab_pin.sym} 2020 1370 0 0 {name=l199 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2020 1430 0 0 {name=l200 sig_type=std_logic lab=g3_0}
-T {bit 3: 8 units of 186.7 ohm} 2060 1440 0 0 0.18 0.18 {}
+T {bit 3: 8 units of 185.8 ohm} 2060 1440 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 200 1600 0 0 {name=RS3_1
 w=4e-6
-l=2.611e-6
+l=2.598e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -732,7 +732,7 @@ C {lab_pin.sym} 200 1570 0 0 {name=l201 sig_type=std_logic lab=g3_0}
 C {lab_pin.sym} 200 1630 0 0 {name=l202 sig_type=std_logic lab=g3_1}
 C {sg13g2_pr/rppd.sym} 460 1600 0 0 {name=RS3_2
 w=4e-6
-l=2.611e-6
+l=2.598e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -743,7 +743,7 @@ C {lab_pin.sym} 460 1570 0 0 {name=l203 sig_type=std_logic lab=g3_1}
 C {lab_pin.sym} 460 1630 0 0 {name=l204 sig_type=std_logic lab=g3_2}
 C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=RS3_3
 w=4e-6
-l=2.611e-6
+l=2.598e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -754,7 +754,7 @@ C {lab_pin.sym} 720 1570 0 0 {name=l205 sig_type=std_logic lab=g3_2}
 C {lab_pin.sym} 720 1630 0 0 {name=l206 sig_type=std_logic lab=g3_3}
 C {sg13g2_pr/rppd.sym} 980 1600 0 0 {name=RS3_4
 w=4e-6
-l=2.611e-6
+l=2.598e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -765,7 +765,7 @@ C {lab_pin.sym} 980 1570 0 0 {name=l207 sig_type=std_logic lab=g3_3}
 C {lab_pin.sym} 980 1630 0 0 {name=l208 sig_type=std_logic lab=g3_4}
 C {sg13g2_pr/rppd.sym} 1240 1600 0 0 {name=RS3_5
 w=4e-6
-l=2.611e-6
+l=2.598e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -776,7 +776,7 @@ C {lab_pin.sym} 1240 1570 0 0 {name=l209 sig_type=std_logic lab=g3_4}
 C {lab_pin.sym} 1240 1630 0 0 {name=l210 sig_type=std_logic lab=g3_5}
 C {sg13g2_pr/rppd.sym} 1500 1600 0 0 {name=RS3_6
 w=4e-6
-l=2.611e-6
+l=2.598e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -787,7 +787,7 @@ C {lab_pin.sym} 1500 1570 0 0 {name=l211 sig_type=std_logic lab=g3_5}
 C {lab_pin.sym} 1500 1630 0 0 {name=l212 sig_type=std_logic lab=g3_6}
 C {sg13g2_pr/rppd.sym} 1760 1600 0 0 {name=RS3_7
 w=4e-6
-l=2.611e-6
+l=2.598e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -798,7 +798,7 @@ C {lab_pin.sym} 1760 1570 0 0 {name=l213 sig_type=std_logic lab=g3_6}
 C {lab_pin.sym} 1760 1630 0 0 {name=l214 sig_type=std_logic lab=n3}
 C {sg13g2_pr/rppd.sym} 2020 1600 0 0 {name=RB3_0
 w=4e-6
-l=0.9977e-6
+l=0.9902e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -810,7 +810,7 @@ C {lab_pin.sym} 2020 1630 0 0 {name=l216 sig_type=std_logic lab=h3_1}
 T {bypass 0.54 of the segment with its gates} 2060 1640 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 200 1800 0 0 {name=RB3_1
 w=4e-6
-l=0.9977e-6
+l=0.9902e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -821,7 +821,7 @@ C {lab_pin.sym} 200 1770 0 0 {name=l217 sig_type=std_logic lab=h3_1}
 C {lab_pin.sym} 200 1830 0 0 {name=l218 sig_type=std_logic lab=h3_2}
 C {sg13g2_pr/rppd.sym} 460 1800 0 0 {name=RB3_2
 w=4e-6
-l=0.9977e-6
+l=0.9902e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -832,7 +832,7 @@ C {lab_pin.sym} 460 1770 0 0 {name=l219 sig_type=std_logic lab=h3_2}
 C {lab_pin.sym} 460 1830 0 0 {name=l220 sig_type=std_logic lab=h3_3}
 C {sg13g2_pr/rppd.sym} 720 1800 0 0 {name=RB3_3
 w=4e-6
-l=0.9977e-6
+l=0.9902e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -843,7 +843,7 @@ C {lab_pin.sym} 720 1770 0 0 {name=l221 sig_type=std_logic lab=h3_3}
 C {lab_pin.sym} 720 1830 0 0 {name=l222 sig_type=std_logic lab=h3_4}
 C {sg13g2_pr/rppd.sym} 980 1800 0 0 {name=RB3_4
 w=4e-6
-l=0.9977e-6
+l=0.9902e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -854,7 +854,7 @@ C {lab_pin.sym} 980 1770 0 0 {name=l223 sig_type=std_logic lab=h3_4}
 C {lab_pin.sym} 980 1830 0 0 {name=l224 sig_type=std_logic lab=h3_5}
 C {sg13g2_pr/rppd.sym} 1240 1800 0 0 {name=RB3_5
 w=4e-6
-l=0.9977e-6
+l=0.9902e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -865,7 +865,7 @@ C {lab_pin.sym} 1240 1770 0 0 {name=l225 sig_type=std_logic lab=h3_5}
 C {lab_pin.sym} 1240 1830 0 0 {name=l226 sig_type=std_logic lab=h3_6}
 C {sg13g2_pr/rppd.sym} 1500 1800 0 0 {name=RB3_6
 w=4e-6
-l=0.9977e-6
+l=0.9902e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -876,7 +876,7 @@ C {lab_pin.sym} 1500 1770 0 0 {name=l227 sig_type=std_logic lab=h3_6}
 C {lab_pin.sym} 1500 1830 0 0 {name=l228 sig_type=std_logic lab=h3_7}
 C {sg13g2_pr/rppd.sym} 1760 1800 0 0 {name=RB3_7
 w=4e-6
-l=0.9977e-6
+l=0.9902e-6
 model=rppd
 body=VSS
 spiceprefix=X
