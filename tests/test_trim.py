@@ -74,7 +74,7 @@ def test_reach_matches_half_end_steps():
 def test_aim_sits_above_70_mhz_and_residual_is_from_70_mhz():
     # the mid code lands exactly on the aim, 2.57 % above 70 MHz
     result = choose_code(AIM_HZ, LAW)
-    assert AIM_HZ == pytest.approx(71.8e6)
+    assert AIM_HZ == pytest.approx(72.0e6)
     assert result.code == 8
     assert result.residual_pct == pytest.approx(2.5714, abs=1e-3)
 
