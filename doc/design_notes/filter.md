@@ -78,6 +78,78 @@ Half-size switches take about 1 dB off ss_cold and bring ff_hot's gain inside th
 
 The loop is stable at the high codes where the pin peak is large. A 2 ns kick on the source decays to 0.028 and 0.037 of its size in 100 ns at codes 14 and 15 at ss_cold (half-power Q 6.10 and 6.82, from 4.07 at code 0 and 4.57 at code 8), and to 0.020 to 0.030 at codes 13 to 15 at ff_hot (Q 7.69 and 8.79 at codes 14 and 15), from `python3 design/bank_solver.py --transistor --check --corner CORNER --kick CODES` on 2026-12-24, schematic core.
 
+## Top on the extracted third-revision core
+
+On the drawn core the schematic-solved top ran at Q far above 5 (pin peak +13.1 to +15.2 dB at ff_hot), because the extracted loop lags -21.6 deg against -15.0 deg. C1, C2 and Rs1 were solved again on the extracted core at tt, with the series bit weights calibrated once on it, and the ratio table was generated again from the extracted core (2026-12-24):
+
+```
+python3 design/bank_solver.py --transistor --extracted build/extracted/cfoa_core.spice --calibrate 1 --lead rs1
+python3 design/ratio_table.py --extracted build/extracted/cfoa_core.spice
+```
+
+| Element | Schematic solve | Extracted solve |
+|---|---|---|
+| C1 | 3.44 pF | 3.596 pF |
+| C2 | 1.04 pF | 0.9615 pF |
+| Rs1 | 107 ohm | 185 ohm |
+| law (series, shunt) | 0.0623, 0.0345 | kept |
+
+The solver's own sweep of the netlisted banks at tt gives -20.88/+23.22 % with a largest step of 3.196 %, and Q from 4.25 at code 0 to 8.47 at code 15 (5.00 at code 8).
+
+### f0 drift after trim
+
+`python3 design/drift_scan.py --corner C --code N --extracted build/extracted/cfoa_core.spice` on the new top (2026-12-24) gave a span of f0 over the four trim conditions of 8.6 % at tt (code 8), 8.5 % at ss_cold (code 13) and 12.1 % at ff_hot (code 3, +2.84 % at -20 C and 3.6 V, -8.25 % at 85 C and 3.0 V). A span above 10 % cannot be held within 5 % by any aim.
+
+The drift was split with `design/cfoa_ac.sp` on the extracted core at ff (`TEMP_OVERRIDE`, `VDD_OVERRIDE` and `IB_OVERRIDE` of `design/run_cfoa.sh`, with IB set to the servo's current printed by `design/run_bias.sh ff_hot` at the same conditions: 20.3 uA at -20 C, 23.0 uA at 27 C, 26.7 uA at 85 C).
+
+| ff, extracted | Rn/rppd | Rz (kohm) | Cz (fF) | U2 Iz/Ix | U1 Vx/Vy | Summed lag |
+|---|---|---|---|---|---|---|
+| 27 C, 3.3 V, servo (23.0 uA) | 0.0787 | 127 | 129 | 0.893 | 0.671 | -18.9 deg |
+| -20 C, 3.6 V, servo (20.4 uA) | 0.0803 | 290 | 106 | 0.909 | 0.679 | -19.0 deg |
+| 85 C, 3.6 V, servo (26.8 uA) | 0.0774 | 41 | 203 | 0.859 | 0.653 | -18.0 deg |
+| 85 C, 3.6 V, fixed 23.0 uA | 0.0838 | 78 | 144 | 0.874 | 0.656 | -20.4 deg |
+| 85 C, 3.0 V, fixed 20 uA | 0.0931 | 120 | 119 | 0.869 | 0.645 | -23.0 deg |
+
+The servo keeps Rn and Ro on rppd within 2 to 4 %, so their tracking is not the drift. At 85 C the Z node of the core loses Rz (to 41 kohm) and gains Cz (to 203 fF) as the servo raises the current, and U2's Iz/Ix and U1's Vx/Vy fall by 3 to 5 %. Cz alone adds about 10 % to C2 (0.96 pF), about -4 % of f0. At a fixed current Cz and Rz hold better, but Rn rises 6 to 9 % against rppd and the lag grows. The lag falls at 85 C with the servo, so it moves Q more than f0.
+
+The supply term (85 C, 3.6 to 3.0 V) is 2.2 % at ff_hot, 3.4 % at tt and 6.1 % at ss_cold, and it follows VCM, which vcm_gen made from a fixed 20 uA into an rppd, so VCM followed the RC corner (1.20 V at ff_hot, 1.43 V at ss_cold). The same drift scans with IB4 10 % lower or higher (scratch netlists) showed that ss_cold wants a lower VCM and ff_hot a higher one, both near the tt value. IB4 is therefore fed half from IREF and half from the servo, which holds VCM over the RC corners. The scans then gave spans of 6.7 % at tt, 7.2 % at ss_cold and 8.7 % at ff_hot, each centred 2.7 to 2.9 % below f0 at 27 C and 3.3 V, so the trim aim moved to 72.0 MHz.
+
+| Bias change, drift scan on the extracted core | tt, 8 | ss_cold, 13 | ff_hot, 3 |
+|---|---|---|---|
+| none (every core output on the servo, IB4 from IREF) | 8.6 % | 8.5 % | 12.1 % |
+| IB1 and IB2 half from IREF (the earlier split) | 10.6 % | 13.5 % (code 14) | 10.6 % |
+| IB1 and IB2 from IREF alone | not run | not run | 12.3 % |
+| IB4 10 % lower | 9.2 % | 6.8 % | 13.1 % |
+| IB4 10 % higher | 9.4 % | 16.8 % | 11.2 % |
+| IB4 half from the servo (kept) | 6.7 % | 7.2 % | 8.7 % |
+| IB4 three quarters from the servo | 6.5 % | 8.1 % | 8.7 % (code 2) |
+| IB4 one quarter from the servo | 7.9 % | 8.1 % | 10.3 % (code 2) |
+
+### Runs on the extracted core
+
+`signoff sim signoff/wimtrimfilter.toml trim --corner C -j 1`, 2026-12-24, extracted core, the kept bias and aim:
+
+| Corner | Code | f0_err_pct at 27 C / corner's own, -20 C 3.0 V, -20 C 3.6 V, 85 C 3.0 V, 85 C 3.6 V | gain_db over the same |
+|---|---|---|---|
+| tt | 8 | 2.68, 0.91, 3.16, 3.34, 1.47 | -0.04, +0.56, +0.28, -0.99, -0.86 |
+| ss_cold | 14 | 1.27, 1.27, 1.81, 4.27, 2.85 | +4.72, +4.72, +4.06, +3.83, +3.32 |
+| ff_hot | 1 | 1.44, 1.58, 3.33, 5.05, 1.44 | -0.99, +1.45, +1.00, -1.51, -0.99 |
+
+The other benches were run the same way on 2026-12-24 (`signoff sim signoff/wimtrimfilter.toml BENCH --corner C -j 1`, extracted core). Benches not listed were not run on this top.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trim_range, low, high, step | -20.90 %, +23.26 %, 3.196 % | -20.18 %, +22.37 %, 3.116 % | -21.23 %, +23.55 %, 3.231 % |
+| trim_range, gain at codes 0 / 8 / 15 | -2.95 / -0.04 / +28.2 dB | -4.27 / -2.44 / +8.68 dB | -1.90 / +2.47 / +9.42 dB |
+| noise_nv at -20 and 85 C | 19.2, 23.0 | 17.3, 20.5 | 22.5, 26.6 |
+| model, f0_err_pct | 0.29 (model 71.67 MHz, transistors 71.88 MHz) | see below | see below |
+| power_mw | 18.15 | not run | not run |
+| offset_mean, vos1_mv and vos2_mv | +0.42, +0.47 | not run | not run |
+| comp_loop, pm_deg of U1 and U2 (unity gain) | 68.6 (2.46 MHz), 80.4 (1.44 MHz) | not run | not run |
+| startup, settle_us (both cores) | 1.056 | not run | not run |
+
+f0_after_trim is met at tt and ss_cold and missed at ff_hot by 0.05 % at 85 C and 3.0 V. ff_hot trims to code 1, 1.1 % under the ideal point for its own drift, and code 2 would put -20 C and 3.6 V at about +6.4 %. The peak gain is met at tt, missed at ss_cold (+3.3 to +4.7 dB, code 14, where Q is about 7.3) and at ff_hot by 0.01 dB (-1.51 dB at 85 C and 3.0 V).
+
 ## Phase lead and stability
 
 The drawn core lags about 24 deg more around the loop at 70 MHz than an ideal integrator pair, and the lag grows with frequency like a delay. A capacitor across Rb gives a phase lead whose time constant is fixed after trim, so it is the same at every code, while the lag moves by about 8 deg over the trim range. With Cc = 4.2 pF the Q at tt ran from 2.3 at code 0 to 18 at code 15. An rppd in series with C1 gives a lead of about ωRs1C1, which follows the lag over the code. Its RC corner also moves the lead in the direction of the MOS corner (RC high with slow devices), so after trim it helps rather than spreads. Rs1 sits at the VSS end of C1 to keep its body capacitance off Z1.
@@ -225,4 +297,6 @@ All runs on 2026-12-23, schematic view, `signoff sim` with a scratch copy of the
 | f0 after trim at ff_hot 6.24 % at -20 C and 3.6 V on the G = 3 top | the third-revision cell drifts over 10 % at ff_hot (-7.5 % at 85 C and 3.0 V, -5.4 % at 85 C even at 3.6 V, +2.5 % at -20 C and 3.6 V), and code 2 sits 0.9 % above the aim | open: the aim at the centre of the drift (71.8 MHz) cannot hold a 10 % drift within 5 %; the temperature drift at ff_hot is the cell's |
 | Peak gain +3.67 to +5.30 dB at ss_cold on the G = 3 top | ss_cold trims to code 14, where Q is 6.1 against 4.6 at code 8, because the lag grows with f0 faster than the fixed lead, and Q also rises with the number of bank bits that are on | open: a lead on the trimmed code failed again (doc/design_notes/trim.md); the bit-count term was not isolated |
 | im3 gives no value on the G = 3 top | the tones compress at 66 to 79 mVpp with products of -13 to -16 dBc, since the swing inside the loop at G = 3 exceeds the cell's windows | open: noise is met first, as the dynamic-range study chose |
+| Pin peak +13.1 to +15.2 dB and f0 after trim 6.34 % at ff_hot with the schematic-solved top on the drawn core | the extracted loop lags 6.6 deg more than the schematic, so Q rose far above 5 | C1, C2 and Rs1 solved again on the extracted core (3.596 pF, 0.9615 pF, 185 ohm) |
+| f0 spanned 12.1 % over the trim conditions at ff_hot on the extracted core | VCM followed the rppd corner down to 1.20 V at ff_hot and up to 1.43 V at ss_cold, and at ff_hot the servo's higher current at 85 C cut Rz to 41 kohm and raised Cz to 203 fF | IB4 half from the servo, so VCM holds over the RC corners (span 8.7 %), and the aim at 72.0 MHz; f0 after trim still misses at ff_hot by 0.05 % (open) |
 | f0 at code 8 spreads from 53.4 MHz (ss_cold) to 88.2 MHz (ff_hot) | rppd and cap_cmim corners alone move RC by +20 and -18 %, and the core adds about 7 % | open: ss_cold cannot be trimmed to within 5 % |
