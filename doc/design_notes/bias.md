@@ -2,9 +2,9 @@
 
 ## Bias mirrors and gm servo
 
-The bias cell sinks one current for each CFOA core (IB1, IB2), one for out_buf (IB3) and one for vcm_gen (IB4). IB1 to IB3 are each the sum of two cascoded 10 uA copies of the gm servo's current at tt, so they move with it. IB3 is built the same way, because the output resistance of out_buf sits in series with its rppd divider. IB4 is a fixed 20 uA copy of IREF, because VCM must not follow the servo over temperature.
+The bias cell sinks one current for each CFOA core (IB1, IB2), one for out_buf (IB3) and one for vcm_gen (IB4). IB1 to IB3 are each the sum of two cascoded 10 uA copies of the gm servo's current at tt, so they move with it. IB3 is built the same way, because the output resistance of out_buf sits in series with its rppd divider. IB4 is 10 uA copied from IREF and 10 uA from the servo, so that VCM holds over the RC corners (doc/design_notes/filter.md, f0 drift after trim).
 
-The servo is a constant-gm loop in the manner of a beta multiplier, built from a replica of the CFOA's X follower pair. Each of its two branches holds an NMOS diode (MRN1, MRN2) under a PMOS diode in its own well (MRP1, MRP2), so the stack voltage is Vgs + Vsg of the pair and neither device has body effect. The second branch is `branch_ratio` times wider and carries the rppd RG in series. The amplifier MA, MB, MLA and MLB drives the common gate of the PMOS sources MP1 and MP2 until both stacks reach the same voltage at equal currents. The small-signal resistance of the replica pair, 1/(gm_n + gm_p), is then a fixed fraction of RG at every corner and temperature. MP3 copies 7/8 of the branch current into the output mirror (MCS, MOS), whose half-size copies MC1 to MC3, MO1 to MO3, MCR1 to MCR3 and MOR1 to MOR3 give the outputs. MCR4 and MOR4 copy the IREF diodes MCI and MI into IB4.
+The servo is a constant-gm loop in the manner of a beta multiplier, built from a replica of the CFOA's X follower pair. Each of its two branches holds an NMOS diode (MRN1, MRN2) under a PMOS diode in its own well (MRP1, MRP2), so the stack voltage is Vgs + Vsg of the pair and neither device has body effect. The second branch is `branch_ratio` times wider and carries the rppd RG in series. The amplifier MA, MB, MLA and MLB drives the common gate of the PMOS sources MP1 and MP2 until both stacks reach the same voltage at equal currents. The small-signal resistance of the replica pair, 1/(gm_n + gm_p), is then a fixed fraction of RG at every corner and temperature. MP3 copies 7/8 of the branch current into the output mirror (MCS, MOS), whose half-size copies MC1 to MC3, MO1 to MO3, MCR1 to MCR3 and MOR1 to MOR3 give the outputs. MCR4 and MOR4 copy the IREF diodes into half of IB4, and MCS4 and MOS4 copy the servo's output mirror into the other half.
 
 The replica is one finger of each X follower of `cfoa` (MXN, 48/0.45 um in 8 fingers, and MXP, 40/0.45 um in 8 fingers), so it has their length and finger width. At tt it carries 22.9 uA, which is the density of the 183 uA that the followers carry with 20 uA at IB. One parameter line in the schematic sets both ratios:
 
@@ -23,7 +23,7 @@ The 20 uA that the bench sources into IREF also sets the servo amplifier's tail 
 | IREF | input | 20 uA sourced by the bench, pin at two gate-source voltages above VSS |
 | IB1, IB2 | output | one core each, 20 uA at tt, servo-scaled |
 | IB3 | output | out_buf, 20 uA at tt, servo-scaled |
-| IB4 | output | vcm_gen, 20 uA fixed copy of IREF |
+| IB4 | output | vcm_gen, 20 uA at tt, half from IREF and half servo-scaled |
 
 ### Loop and start-up
 

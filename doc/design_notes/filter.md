@@ -142,7 +142,8 @@ The other benches were run the same way on 2026-12-24 (`signoff sim signoff/wimt
 | trim_range, low, high, step | -20.90 %, +23.26 %, 3.196 % | -20.18 %, +22.37 %, 3.116 % | -21.23 %, +23.55 %, 3.231 % |
 | trim_range, gain at codes 0 / 8 / 15 | -2.95 / -0.04 / +28.2 dB | -4.27 / -2.44 / +8.68 dB | -1.90 / +2.47 / +9.42 dB |
 | noise_nv at -20 and 85 C | 19.2, 23.0 | 17.3, 20.5 | 22.5, 26.6 |
-| model, f0_err_pct | 0.29 (model 71.67 MHz, transistors 71.88 MHz) | see below | see below |
+| model, f0_err_pct | 0.29 (model 71.67 MHz, transistors 71.88 MHz) | 0.54 (57.88 against 58.20 MHz) | 1.67 (86.27 against 84.85 MHz) |
+| gm_servo, pm_deg and start_us | 80.4 deg, 0.370 us | not run | not run |
 | power_mw | 18.15 | not run | not run |
 | offset_mean, vos1_mv and vos2_mv | +0.42, +0.47 | not run | not run |
 | comp_loop, pm_deg of U1 and U2 (unity gain) | 68.6 (2.46 MHz), 80.4 (1.44 MHz) | not run | not run |
