@@ -145,9 +145,9 @@ The other benches were run the same way on 2026-12-24 (`signoff sim signoff/wimt
 | model, f0_err_pct | 0.29 (model 71.67 MHz, transistors 71.88 MHz) | 0.54 (57.88 against 58.20 MHz) | 1.67 (86.27 against 84.85 MHz) |
 | gm_servo, pm_deg and start_us | 80.4 deg, 0.370 us | not run | not run |
 | power_mw | 18.15 | not run | not run |
-| offset_mean, vos1_mv and vos2_mv | +0.42, +0.47 | not run | not run |
+| offset_mean, vos1_mv and vos2_mv | +0.42, +0.47 | +0.28, +0.30 | +0.19, +0.35 |
 | comp_loop, pm_deg of U1 and U2 (unity gain) | 68.6 (2.46 MHz), 80.4 (1.44 MHz) | not run | not run |
-| startup, settle_us (both cores) | 1.056 | not run | not run |
+| startup, settle_us (both cores) | 1.056 | 1.219 to 1.232 | not run |
 
 f0_after_trim is met at tt and ss_cold and missed at ff_hot by 0.05 % at 85 C and 3.0 V. ff_hot trims to code 1, 1.1 % under the ideal point for its own drift, and code 2 would put -20 C and 3.6 V at about +6.4 %. The peak gain is met at tt, missed at ss_cold (+3.3 to +4.7 dB, code 14, where Q is about 7.3) and at ff_hot by 0.01 dB (-1.51 dB at 85 C and 3.0 V).
 
