@@ -47,7 +47,7 @@ C {lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=VDD}
 T {holds Vsg against supply ripple} 640 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RV
 w=0.5e-6
-l=128.8e-6
+l=130.7e-6
 model=rppd
 body=VSS
 spiceprefix=X
