@@ -29,30 +29,30 @@ so the peak gain from the IN pin is Rq/R1 and the trim code moves w0 through Rb,
 
 ## Results
 
-Every figure below is from `signoff run signoff/wimtrimfilter.toml` and `signoff run signoff/cfoa_core.toml` on 2026-12-24. `doc/datasheet.md` gives the same table with the curves. The filter rows simulate the drawn and extracted cfoa_core (view "extracted") with every other cell on its schematic. The drawn core on its own is signed off (the last line of its run is SIGNOFF PASS). The macro is not: the last line of the filter run is SIGNOFF OPEN, and every unmet row stands in `signoff/pending` with its figure and reason.
+Every figure below is from the runs named under the table. `doc/datasheet.md` gives the same table with the curves. The filter rows simulate the drawn and extracted cfoa_core (view "extracted") with every other cell on its schematic. The drawn core on its own is signed off (the last line of its run is SIGNOFF PASS). The macro is not: the last line of the filter run is SIGNOFF OPEN, and every unmet row stands in `signoff/pending` with its figure and reason.
 
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|
-| f0_typical | at most 5 % | 1.42 % | tt (trim aim 71.0 MHz) | extracted | met |
-| f0_corners | at most 5 % | 2.75 % | ss_cold | extracted | met |
-| f0_after_trim | at most 5 % | 4.92 % | ss_cold, 85 °C, 3.0 V | extracted | met |
-| peak_gain | −1.5 to +1.5 dB | −3.29 to +6.25 dB | ss_cold, −20 °C, 3.6 V; ff_hot, 85 °C, 3.0 V | extracted | not met |
-| noise | at most 30 nV/√Hz | 43.4 nV/√Hz | ff_hot, 85 °C | extracted | not met |
-| im3 | at most −40 dBc | no value (−13 to −18 dBc, the tones never settle at 100 mVpp); −23.3 dBc in the best recorded attempt | | extracted | not met |
-| offset_u1, offset_u2 | sigma at most 3 mV | 3.50 mV, 2.52 mV | tt, 30 samples | extracted | U1 not met, U2 met |
-| offset_settle | at most 2 µs | 1.60 µs | ss_cold | extracted | met |
-| power | at most 20 mW | 14.00 mW | tt | extracted | met |
-| offset_loop_margin | at least 45° | 60.2° | tt | extracted | met |
-| trim_low | at most −20 % | −20.31 % | ss_cold | extracted | met |
-| trim_high | at least 20 % | +20.56 % | ff_hot | extracted | met |
-| trim_step | at most 3 % | 3.24 % | tt | extracted | not met |
-| offset_mean_u1, offset_mean_u2 (project rows) | −1 to +1 mV | 1.74 and 1.45 mV at tt, 2.73 and 4.56 mV at ff_hot; −0.62 to +0.55 mV for the third revision's schematic | ff_hot | extracted | not met until the core is drawn again |
-| gm_servo_margin (project row) | at least 45° | 80.4° | ss_cold | schematic | met |
+| f0_typical | at most 5 % | 2.96 % | tt (trim aim 72.0 MHz) | extracted | met |
+| f0_corners | at most 5 % | 2.96 % | tt | extracted | met |
+| f0_after_trim | at most 5 % | 4.90 % | ff_hot, 85 °C, 3.0 V | extracted | met |
+| peak_gain | −1.5 to +1.5 dB | −1.54 to +4.97 dB | ss_cold, −20 °C, 3.0 V | extracted | not met |
+| noise | at most 30 nV/√Hz | 26.6 nV/√Hz | ff_hot, 85 °C | extracted | met |
+| im3 | at most −40 dBc | no value at five of six runs (the upper tone compresses at 62 to 88 mVpp); −15.6 dBc at ff_hot, 85 °C | | extracted | not met |
+| offset_u1, offset_u2 | sigma at most 3 mV | 1.23 mV, 1.29 mV | tt, 30 samples | extracted | met |
+| offset_settle | at most 2 µs | 1.25 µs | ss_cold | extracted | met |
+| power | at most 20 mW | 18.20 mW | tt | extracted | met |
+| offset_loop_margin | at least 45° | 65.3° | ff_hot | extracted | met |
+| trim_low | at most −20 % | −20.22 % | ss_cold | extracted | met |
+| trim_high | at least 20 % | +22.48 % | ss_cold | extracted | met |
+| trim_step | at most 3 % | 3.23 % | ff_hot | extracted | not met |
+| offset_mean_u1, offset_mean_u2 (project rows) | −1 to +1 mV | 0.44 mV, 0.53 mV | tt | extracted | met |
+| gm_servo_margin (project row) | at least 45° | 80.2° | ss_cold | schematic | met |
 | gm_servo_start (project row) | at most 1 µs | 0.43 µs | ss_cold | schematic | met |
-| model_f0 | at most 3 % | 0.77 % (0.03 at tt, 0.61 at ff_hot) | ss_cold, code 8 | model against extracted | met |
-| core_offset (cfoa_core) | sigma at most 3 mV | 2.70 mV | tt, 30 samples | extracted | met |
+| model_f0 | at most 3 % | 1.83 % | ff_hot, code 8 | model against extracted | met |
+| core_offset (cfoa_core) | sigma at most 3 mV | 1.36 mV | tt, 30 samples | extracted | met |
 
-The figures above are those of the second revision's drawn core. The third revision's cfoa schematic is committed but not drawn yet (doc/design_notes/cfoa.md), so `make layout` stops on it until the core is drawn again. The drawn core was DRC- and LVS-clean against its own schematic, and its area is 87 272 µm² (signoff's figure cfoa_core.area_um2). Its wiring still loads the signal nodes with 60 to 150 fF, and the summed lag of the two cores around the loop at 70 MHz is −18.9° on the extracted view against −9.5° on the schematic (`design/run_cfoa.sh tt extracted`), three times the plan's budget. The top is solved on the extracted core, with the phase lead in an rppd in series with C1. doc/design_notes holds the attempts at every unmet row.
+The filter figures are from `signoff run signoff/wimtrimfilter.toml -j 8` on 2026-12-24 (SIGNOFF OPEN, faults 2 of 2 caught), and core_offset from `signoff run signoff/cfoa_core.toml -j 2` the same day (SIGNOFF PASS). The core is the third revision's cell (doc/design_notes/cfoa.md), drawn DRC- and LVS-clean in 121 576 µm² (doc/design_notes/layout.md). Its wiring adds 6.5° to the loop's summed lag at 70 MHz (−21.6° extracted against −15.0° on the schematic). The top runs at G = 3 with R1 = 700 Ω, chosen with the model (doc/design_notes/dynamic_range.md). doc/datasheet.md still holds the second revision's figures and curves until it is brought up to this run.
 
 ![Drawn cfoa_core](doc/cfoa_core_layout.png)
 

@@ -2,7 +2,7 @@
 
 wimtrimfilter is a 70 MHz second-order bandpass hard macro for the IF strip of a superheterodyne receiver, on IHP SG13G2 with sg13_hv MOS, rppd resistors and cap_cmim capacitors. Two instances of one current-feedback op-amp core (cfoa_core) form a two-integrator loop with a Q of 5 and 0 dB of peak gain. Each core nulls its own Vp − Vn offset with an on-die loop, and a static 4-bit pin code trims the centre frequency after production test.
 
-The macro is not signed off. Twelve of the seventeen rows of its specification are met, and the five that are not are stated below with their best figures.
+The macro is not signed off. This datasheet still gives the figures and curves of the second revision's drawn core. The third revision (new CFOA cell, redrawn core, top at G = 3) meets every row of its specification but three (peak_gain, im3 and trim_step), and its figures are in the README's results table from `signoff run signoff/wimtrimfilter.toml` on 2026-12-24. The tables and curves below are brought up to it in the next revision of this datasheet.
 
 ```
                  R1 (trim_series)
