@@ -316,3 +316,90 @@ changed the design or its benches.
        the rppd corners but raised it at 85 C and broke ss_cold.
      - trim_range at every corner
      - fixed: trim_high 20.56 % at ff_hot
+
+Review of the third revision
+----------------------------
+
+The third revision (dynamic range, offset null, trim law, C10 to C18) was
+reviewed by reading. Its findings are listed with the runs that cover them,
+all on 2026-12-24 and named in doc/design_notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 20 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F12
+     - The IM3 budget added the stages' products as powers, and held the X
+       peak to 2 Iq at tt only.
+     - serious
+     - Sum by amplitude; each core at -48.5 dBc; X peak within 1.7 Iq at the
+       least-current corner.
+     - design/dynamic_range.py (dynamic_range.md); design/cfoa_im3.sp
+       (cfoa.md); im3 at every corner
+     - open: IM3 of Iz is -46 dBc at a 0.71 mA peak, but the loop carries
+       each core's products about 20 log Q higher, so the model's best
+       point that meets noise gives -33 to -38 dBc; im3 is listed
+   * - F13
+     - The trim range, step and span contradicted each other.
+     - serious
+     - Series and shunt laws whose log-slopes cancel.
+     - design/ideal_banks.py (1.036 to 1.040 of the geometric step);
+       trim_range at the three corners (trim.md)
+     - open: range -20.22/+22.48 %, step 3.11 to 3.23 %; trim_step is
+       listed
+   * - F14
+     - The f0 budget left out the sinks' headroom at 85 C and 3.0 V.
+     - serious
+     - Aim at the centre of the measured drift; VCM held over the RC
+       corners.
+     - design/drift_scan.py on the extracted core (filter.md); trim at
+       every corner; design/cfoa_headroom.sp at 85 C and 3.0 V (cfoa.md)
+     - met: f0_after_trim 4.90 % at ff_hot, 85 C, 3.0 V with the aim at
+       72.0 MHz; the sinks keep 0.06 to 0.13 V, so the aim stays off 70 MHz
+   * - F15
+     - The peak-gain budget held only temperature and supply, understated
+       C11's lag and left the lead untrimmed.
+     - serious
+     - Gate-current return capacitor; lead on the trimmed code; separate
+       budget lines.
+     - design/cfoa_ac.sp (U1 Iz/Ix -1.7 deg with CGR, cfoa.md); the lead on
+       trimmed banks, tried twice (trim.md); trim gain_db at every corner
+     - open: peak gain -1.54 to +4.97 dB, met at tt; the trimmed lead ran Q
+       from 2.5 to 45 over the codes and was not kept; peak_gain is listed
+   * - F16
+     - Replica drains on the rails break the 1 mV residual.
+     - serious
+     - Replica drains on scaled dummy mirror inputs.
+     - offset_mean at the three corners (project rows) and at six crossings
+       on the schematic (cfoa.md)
+     - met: 0.24 to 0.53 mV on the extracted core, within 0.62 mV at the
+       crossings on the schematic
+   * - F17
+     - Topology B was offered for the windows without counting U2's Y.
+     - moderate
+     - B only at G of 1.5 or less or with a wider window.
+     - design/dynamic_range.py (Y and Z columns); design/cfoa_headroom.sp
+       at ss_cold with Y at VCM plus and minus 0.25 V
+     - topology A chosen; the low side of the Y window is still about
+       0.15 V short at ss_cold (cfoa.md)
+   * - F18
+     - The noise and IM3 lines assumed different R1 and Iq1.
+     - moderate
+     - Both budgeted at one R1 and Iq.
+     - design/dynamic_range.py at R1 = 700 ohm and 0.35 mA; noise at every
+       corner
+     - met: noise 26.6 nV/rtHz at ff_hot, 85 C
+   * - F19
+     - The settling budget used a VCM settling of 0.5 us.
+     - moderate
+     - Budget from the measured VCM settling.
+     - startup at the three corners; startup at fs and fs_cold on the
+       schematic (cfoa.md)
+     - met: offset_settle 1.25 us at ss_cold; 1.15 to 1.19 us at fs and
+       fs_cold; ss_cold_3v6 waits for make crossings
