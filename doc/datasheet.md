@@ -2,7 +2,7 @@
 
 wimtrimfilter is a 70 MHz second-order bandpass hard macro for the IF strip of a superheterodyne receiver, on IHP SG13G2 with sg13_hv MOS, rppd resistors and cap_cmim capacitors. Two instances of one current-feedback op-amp core (cfoa_core) form a two-integrator loop with a Q of 5 and 0 dB of peak gain. Each core nulls its own Vp − Vn offset with an on-die loop, and a static 4-bit pin code trims the centre frequency after production test.
 
-The macro is not signed off. The figures of the shipped circuit against each row are in the README's results table, with the runs that made them. This datasheet gives the rows and their limits, the operating conditions, the pins, the trim and the offset loop, and refers to that table for every measured figure.
+The macro is not signed off. The figures of the shipped circuit against each row are in the README's results table, with the runs that made them. This datasheet gives the rows and their limits, the operating conditions, the pins, the trim and the offset loop, and refers to that table for the figure of each row.
 
 ```
                  R1 (trim_series)
