@@ -31,6 +31,10 @@ FAILURE = re.compile(
 # source DC near the macro's common-mode level (vcm_gen gives about 1.31 V at tt)
 INPUT_DC = 1.28
 
+# series capacitor of a source coupled through a capacitor: 0.2 ohm at 70 MHz,
+# so IN sits at the macro's own level and the source's DC is 0 V
+COUPLING_CAP = "10n"
+
 LEAF_CELLS = ("cfoa", "offset_comp", "trim_shunt", "trim_series", "bias", "vcm_gen", "out_buf")
 
 CORNER_LIBS = {
@@ -144,28 +148,33 @@ def local_run(directory, corner="tt", vdd=3.3, temp=27.0, extracted=None):
     return Run(directory, header, netlist, float(vdd), float(temp), corner)
 
 
-def fixture(code, tones=()):
+def fixture(code, tones=(), coupled=False):
     """Filter with the pin drive and load of every bench.
 
     With tones, a list of (frequency, amplitude) pairs, the source carries
-    those sines in place of its AC stimulus.
+    those sines in place of its AC stimulus. With coupled, the source sits at
+    0 V DC and reaches IN through a series capacitor after its 200 ohm.
     """
     lines = ["vsupply vdd 0 {vdd}", "iref vdd iref 20u"]
+    level = 0.0 if coupled else INPUT_DC
 
     # source behind 200 ohm, with one series generator for each further tone;
     # the first sine carries the DC level, since a sine's offset replaces the
     # source's DC value in a transient
     if not tones:
-        lines.append(f"vemf emf 0 dc {INPUT_DC:g} ac 1")
+        lines.append(f"vemf emf 0 dc {level:g} ac 1")
     else:
         nodes = ["emf"] + [f"tone{index}" for index in range(1, len(tones))] + ["0"]
-        lines.append(f"vemf emf {nodes[1]} dc {INPUT_DC:g} "
-                     f"sin({INPUT_DC:g} {tones[0][1]:.6g} {tones[0][0]:.9g})")
+        lines.append(f"vemf emf {nodes[1]} dc {level:g} "
+                     f"sin({level:g} {tones[0][1]:.6g} {tones[0][0]:.9g})")
         for index, (freq, amplitude) in enumerate(tones[1:], start=1):
             lines.append(f"vtone{index} {nodes[index]} {nodes[index + 1]} "
                          f"sin(0 {amplitude:.6g} {freq:.9g})")
+    if coupled:
+        lines += ["rsource emf src 200 noisy=0", f"ccouple src in {COUPLING_CAP}"]
+    else:
+        lines.append("rsource emf in 200 noisy=0")
     lines += [
-        "rsource emf in 200 noisy=0",
         "cload out 0 2p",
         "xdut vdd 0 iref in out t0 t1 t2 t3 wimtrimfilter",
     ]
@@ -268,10 +277,10 @@ def sweep_codes(run, name, codes):
     return {code: sweep(run, f"{name}_code{code}", code) for code in codes}
 
 
-def ac_body(code, name, more=()):
+def ac_body(code, name, more=(), coupled=False):
     """Filter at one code with an AC sweep written to NAME.txt, and more commands after it."""
     return "\n".join([
-        fixture(code),
+        fixture(code, coupled=coupled),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -282,9 +291,9 @@ def ac_body(code, name, more=()):
     ])
 
 
-def sweep(run, name, code, at_trim=False):
+def sweep(run, name, code, at_trim=False, coupled=False):
     """AC sweep of the filter at one code, as frequency, Vout/Vemf and Vout/Vin."""
-    simulate(run, write_deck(run, name, ac_body(code, name), at_trim))
+    simulate(run, write_deck(run, name, ac_body(code, name, coupled=coupled), at_trim))
     return response(read_wrdata(run.directory / f"{name}.txt"), f"{name}.txt")
 
 
@@ -298,10 +307,10 @@ def response(vectors, source):
     return freq, out / emf, out / pin
 
 
-def trim(run, bench):
+def trim(run, bench, coupled=False):
     """Mid-code f0 at 27 C and 3.3 V, and the code that the procedure gives for it."""
     say(bench, f"trimming at {TRIM_TEMP:g} C and {TRIM_VDD:g} V (corner {run.corner})")
-    freq, to_emf, _ = sweep(run, "trim_mid_code", MID_CODE, at_trim=True)
+    freq, to_emf, _ = sweep(run, "trim_mid_code", MID_CODE, at_trim=True, coupled=coupled)
     measured = peak(freq, to_emf, "Vout/Vemf at the mid code")
     result = choose_code(measured.freq_hz, load_ratio_table())
     say(bench, f"mid-code f0 {measured.freq_hz / 1e6:.3f} MHz, code {result.code}, "

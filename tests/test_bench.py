@@ -105,6 +105,15 @@ def test_fixture_drives_each_trim_pin(code, levels):
     assert "cload out 0 2p" in lines
 
 
+def test_coupled_fixture_blocks_the_source_level():
+    lines = fixture(8, coupled=True).splitlines()
+    assert "vemf emf 0 dc 0 ac 1" in lines
+    assert "rsource emf src 200 noisy=0" in lines
+    assert "ccouple src in 10n" in lines
+    assert not any(line.startswith("rsource emf in ") for line in lines)
+    assert "cload out 0 2p" in lines
+
+
 def test_fixture_puts_tones_in_series():
     lines = fixture(8, [(69.5e6, 0.07), (71.5e6, 0.08)]).splitlines()
     assert "vemf emf tone1 dc 1.28 sin(1.28 0.07 69500000)" in lines
