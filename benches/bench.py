@@ -28,7 +28,7 @@ FAILURE = re.compile(
     r"no such vector|can't find|cannot open|not found|transient op failed",
     re.IGNORECASE | re.MULTILINE)
 
-# source DC near the macro's common-mode level (vcm_gen gives about 1.31 V at tt)
+# source DC level of the benches; CIN on chip blocks it, so it sets no node of the filter
 INPUT_DC = 1.28
 
 # series capacitor of a source coupled through a capacitor: 0.2 ohm at 70 MHz,

@@ -299,7 +299,11 @@ def admittance(raw, freq_hz):
 
 
 def passive_parameters(raw, freq_hz=FIT_HZ):
-    """Banks, capacitors and lead as the model's passives at one frequency."""
+    """Banks, capacitors and lead as the model's passives at one frequency.
+
+    The R1 branch's resistance is r1 and its series capacitance cin (infinite
+    when the branch shows no capacitive reactance).
+    """
     omega = 2 * math.pi * freq_hz
     y = admittance(raw, freq_hz)
     index = {port: number for number, port in enumerate(PORTS)}
@@ -310,10 +314,13 @@ def passive_parameters(raw, freq_hz=FIT_HZ):
     def shunt(port):
         return y[index[port]].sum().imag / omega
 
+    # R1 and the coupling capacitor in series: the branch's reactance is the capacitor's
+    input_branch = -1 / y[index["IN"], index["x1"]]
+    cin = -1 / (omega * input_branch.imag) if input_branch.imag < 0 else math.inf
     lead = 1 / y[index["z1"], index["z1"]]
     buffer_gain, buffer_tau = single_pole(at(raw, "v(ob_out)", freq_hz), omega)
     return {
-        "r1": series("IN", "x1"), "rq": series("x1", "o1"), "rb": series("o1", "x2"),
+        "r1": input_branch.real, "cin": cin, "rq": series("x1", "o1"), "rb": series("o1", "x2"),
         "in_cap": shunt("IN"), "x1_cap": shunt("x1"), "o1_cap": shunt("o1"), "x2_cap": shunt("x2"),
         "c1": -1 / (omega * lead.imag), "rs1": lead.real,
         "c2": y[index["z2"], index["z2"]].imag / omega,

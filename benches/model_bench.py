@@ -17,7 +17,7 @@ def model_parameters(raw, freq_hz, temp):
     core = model.cfoa_from_dict(blocks.core_parameters(raw, freq_hz))
     fitted = blocks.passive_parameters(raw, freq_hz)
     passives = model.passives_from_dict({
-        "rs": 200.0,
+        "rs": 200.0, "cin": fitted["cin"],
         "r1": fitted["r1"], "r1_in_cap": fitted["in_cap"], "r1_x_cap": fitted["x1_cap"],
         "rq": fitted["rq"], "rq_o_cap": fitted["o1_cap"], "rq_x_cap": 0.0,
         "rb": fitted["rb"], "rb_o_cap": 0.0, "rb_x_cap": fitted["x2_cap"],

@@ -42,6 +42,12 @@ NEWTON_STEPS = 12
 LEAD_STEPS = 6
 CALIBRATIONS = 4
 TRANSISTOR_RF_OHM = 50.0
+
+# input coupling capacitor: six plates of the kit's largest cap_cmim (75 um
+# square, 8.45 pF each), 51 pF in all, 45 ohm at 70 MHz against the 900 ohm of
+# the source and R1, and a high-pass corner near 3.5 MHz
+COUPLING_PLATES = 6
+COUPLING_SIDE_UM = 75.0
 BISECTIONS = 9
 SHUNT_STEPS = np.linspace(0.034, 0.038, 3)
 
@@ -446,7 +452,7 @@ def top_text(design, ideal=False, probe=False):
     With probe=True it is the comp_loop bench's copy, named wimtrimfilter_loop,
     with a Tian probe in each offset loop between VINT and VCTL.
     """
-    from schematic import cmim_side_um, rppd_length_um
+    from schematic import cmim_farad, cmim_side_um, rppd_length_um
 
     def capacitor(name, plus, farad, note):
         series = design.get(f"rs{name}", 0.0)
@@ -488,8 +494,13 @@ def top_text(design, ideal=False, probe=False):
         "* inverting integrator",
         f"xu2 VDD VSS ib2 vcm x2 z2 o2 vint2 {'vctl2' if probe else 'vint2'} cfoa_core",
         "",
-        f"* input resistor, {int(design.get('r1_banks', R1_BANKS))} banks in parallel with their switches at IN",
-        *[f"xr1{chr(97 + bank)} VDD VSS IN x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series"
+        "* input coupling capacitor, bottom plates at the pin: INC rests at X1's level,",
+        "* and so at VCM, whatever the source's DC level",
+        *([f"ccin INC IN {COUPLING_PLATES * cmim_farad(COUPLING_SIDE_UM):.6g}"] if ideal else
+          [f"xcin{chr(97 + plate)} INC IN cap_cmim w={COUPLING_SIDE_UM:g}e-6 l={COUPLING_SIDE_UM:g}e-6"
+           for plate in range(COUPLING_PLATES)]),
+        f"* input resistor, {int(design.get('r1_banks', R1_BANKS))} banks in parallel with their switches at INC",
+        *[f"xr1{chr(97 + bank)} VDD VSS INC x1 TRIM0 TRIM1 TRIM2 TRIM3 trim_series"
           for bank in range(int(design.get("r1_banks", R1_BANKS)))],
         "* damping resistor, one bank matched to them with its switches at o1, and a fixed part at x1",
         "xrq VDD VSS o1 rqf TRIM0 TRIM1 TRIM2 TRIM3 trim_series",

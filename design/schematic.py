@@ -89,6 +89,12 @@ def rppd_length_um(ohm, width_um):
     return length
 
 
+def cmim_farad(side_um):
+    """Capacitance of a square cap_cmim of this side at tt, as cmim_side_um counts it."""
+    area, edge = 1.5e-15, 0.04e-15
+    return area * side_um ** 2 + edge * 4 * side_um
+
+
 def cmim_side_um(farad):
     """Side of a square cap_cmim at tt, 1.5 fF/um2 and 0.04 fF/um of edge."""
     area, edge = 1.5e-15, 0.04e-15

@@ -4,7 +4,7 @@ Trims the filter at 27 C and 3.3 V in the chosen input set-up with the shipped
 ratio table, then measures f0 at the four ends of supply and temperature. The
 input is coupled through 10 nF (IN at the macro's own level) or driven at a DC
 level, and VCM comes from vcm_gen or from an ideal source in its place, so that
-the level that the cores want can be settled before vcm_gen is drawn for it.
+the level that the cores want can be settled before vcm_gen is designed for it.
 """
 
 import argparse

@@ -351,7 +351,7 @@ all on 2026-12-24 and named in doc/design_notes.
      - Series and shunt laws whose log-slopes cancel.
      - design/ideal_banks.py (1.036 to 1.040 of the geometric step);
        trim_range at the three corners (trim.md)
-     - open: range -20.22/+22.48 %, step 3.11 to 3.23 %; trim_step is
+     - open: range -20.26/+22.02 %, step 3.13 to 3.22 %; trim_step is
        listed
    * - F14
      - The f0 budget left out the sinks' headroom at 85 C and 3.0 V.
@@ -360,8 +360,8 @@ all on 2026-12-24 and named in doc/design_notes.
        corners.
      - design/drift_scan.py on the extracted core (filter.md); trim at
        every corner; design/cfoa_headroom.sp at 85 C and 3.0 V (cfoa.md)
-     - met: f0_after_trim 4.90 % at ff_hot, 85 C, 3.0 V with the aim at
-       72.0 MHz; the sinks keep 0.06 to 0.13 V, so the aim stays off 70 MHz
+     - met: f0_after_trim 4.41 % at ff_hot, 85 C, 3.0 V with the aim at
+       71.2 MHz; the sinks keep 0.06 to 0.13 V, so the aim stays off 70 MHz
    * - F15
      - The peak-gain budget held only temperature and supply, understated
        C11's lag and left the lead untrimmed.
@@ -370,7 +370,7 @@ all on 2026-12-24 and named in doc/design_notes.
        budget lines.
      - design/cfoa_ac.sp (U1 Iz/Ix -1.7 deg with CGR, cfoa.md); the lead on
        trimmed banks, tried twice (trim.md); trim gain_db at every corner
-     - open: peak gain -1.54 to +4.97 dB, met at tt; the trimmed lead ran Q
+     - open: peak gain -1.86 to +4.11 dB; the trimmed lead ran Q
        from 2.5 to 45 over the codes and was not kept; peak_gain is listed
    * - F16
      - Replica drains on the rails break the 1 mV residual.
@@ -394,12 +394,18 @@ all on 2026-12-24 and named in doc/design_notes.
      - Both budgeted at one R1 and Iq.
      - design/dynamic_range.py at R1 = 700 ohm and 0.35 mA; noise at every
        corner
-     - met: noise 26.6 nV/rtHz at ff_hot, 85 C
+     - met: noise 26.1 nV/rtHz at ff_hot, 85 C
    * - F19
      - The settling budget used a VCM settling of 0.5 us.
      - moderate
      - Budget from the measured VCM settling.
      - startup at the three corners; startup at fs and fs_cold on the
        schematic (cfoa.md)
-     - met: offset_settle 1.25 us at ss_cold; 1.15 to 1.19 us at fs and
-       fs_cold; ss_cold_3v6 waits for make crossings
+     - met: offset_settle 1.60 us at ss_cold; 1.15 to 1.19 us at fs and
+       fs_cold before CIN; ss_cold_3v6 waits for make crossings
+   * - F20
+     - IN's DC level set U1's common mode, untested when coupled.
+     - serious
+     - CIN on chip; VCM from a servo-fed diode.
+     - trim_coupled at the three corners (filter.md)
+     - met: 4.40 % at ff_hot, 85 C, 3.0 V

@@ -15,7 +15,7 @@ S = 2j * np.pi * FREQ
 CORE = {"ax": 0.82, "tx": 190e-12, "rn": 345.0, "ln": 30e-9, "hz": -0.008, "th": 290e-12,
         "kz": 0.96, "tz": 158e-12, "gn": 80e-6, "cn": 277e-15, "rz": 400e3, "cz": 127e-15,
         "ao": 0.83, "to": -40e-12, "ro": 190.0, "cy": 200e-15}
-PASSIVES = {"r1": 718.0, "rq": 1487.0, "rb": 449.5, "in_cap": 466e-15, "x1_cap": 499e-15,
+PASSIVES = {"r1": 718.0, "cin": 25.3e-12, "rq": 1487.0, "rb": 449.5, "in_cap": 466e-15, "x1_cap": 499e-15,
             "o1_cap": 350e-15, "x2_cap": 152e-15, "c1": 4.05e-12, "rs1": 143.0, "c2": 0.597e-12}
 BUFFER = {"buffer_gain": 0.547, "buffer_tau": 1.07e-9, "buffer_cap": 6.4e-15}
 
@@ -62,14 +62,15 @@ def passive_vectors(p):
     index = {port: number for number, port in enumerate(blocks.PORTS)}
     y = np.zeros((S.size, 6, 6), dtype=complex)
 
-    def branch(a, b, resistance):
-        g = 1 / resistance
+    def branch(a, b, impedance):
+        g = 1 / impedance
         y[:, index[a], index[a]] += g
         y[:, index[b], index[b]] += g
         y[:, index[a], index[b]] -= g
         y[:, index[b], index[a]] -= g
 
-    branch("IN", "x1", p["r1"])
+    reactance = 1 / (S * p["cin"]) if math.isfinite(p["cin"]) else 0
+    branch("IN", "x1", p["r1"] + reactance)
     branch("x1", "o1", p["rq"])
     branch("o1", "x2", p["rb"])
     for port, key in (("IN", "in_cap"), ("x1", "x1_cap"), ("o1", "o1_cap"), ("x2", "x2_cap")):
@@ -119,6 +120,12 @@ def test_passive_fit_recovers_the_network():
     fitted = blocks.passive_parameters(raw_run(), 70e6)
     for name, value in {**PASSIVES, **BUFFER}.items():
         assert fitted[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_passive_fit_without_a_coupling_capacitor():
+    fitted = blocks.passive_parameters(raw_run(passives=dict(PASSIVES, cin=math.inf)), 70e6)
+    assert fitted["r1"] == pytest.approx(PASSIVES["r1"], rel=1e-6)
+    assert fitted["cin"] == math.inf
 
 
 def test_a_missing_vector_or_frequency_fails():

@@ -52,6 +52,30 @@ def test_ideal_cores_give_textbook_response():
         assert np.angle(measured / expected) == pytest.approx(0.0, abs=1e-3)
 
 
+def test_coupling_capacitor_sits_in_series_with_r1():
+    # with ideal cores the capacitor only adds its reactance to the branch
+    cin = 25e-12
+    freq = np.array([1e6, 20e6, 70e6, 150e6])
+    reactance = 1 / (2j * np.pi * freq * cin)
+    result = response(freq, IDEAL, IDEAL, dataclasses.replace(PASSIVES, cin=cin))
+    for measured, expected in ((result.from_emf, 0.5 * textbook(freq, R1 + RS + reactance)),
+                               (result.from_pin, 0.5 * textbook(freq, R1 + reactance))):
+        assert np.abs(measured) == pytest.approx(np.abs(expected), rel=1e-3)
+        assert np.angle(measured / expected) == pytest.approx(0.0, abs=1e-3)
+
+    # and blocks DC: far below f0 the response falls 20 dB a decade faster
+    low = np.array([1e4, 1e5])
+    plain = np.abs(response(low, IDEAL, IDEAL, PASSIVES).from_emf)
+    coupled = np.abs(response(low, IDEAL, IDEAL, dataclasses.replace(PASSIVES, cin=cin)).from_emf)
+    assert (coupled[1] / coupled[0]) / (plain[1] / plain[0]) == pytest.approx(10, rel=0.02)
+
+
+@pytest.mark.parametrize("cin", [0.0, -1e-12, float("nan")])
+def test_coupling_capacitor_must_be_positive(cin):
+    with pytest.raises(ModelError, match="cin"):
+        dataclasses.replace(PASSIVES, cin=cin)
+
+
 def test_closed_forms_reduce_to_textbook():
     w0_ideal = math.sqrt((1 / (R1 + RS) + 1 / RQ) / (C1 * C2 * RB))
     assert w0(IDEAL, IDEAL, PASSIVES) == pytest.approx(w0_ideal, rel=1e-12)

@@ -72,11 +72,11 @@ def test_reach_matches_half_end_steps():
 
 
 def test_aim_sits_above_70_mhz_and_residual_is_from_70_mhz():
-    # the mid code lands exactly on the aim, 2.86 % above 70 MHz
+    # the mid code lands exactly on the aim, 1.71 % above 70 MHz
     result = choose_code(AIM_HZ, LAW)
-    assert AIM_HZ == pytest.approx(72.0e6)
+    assert AIM_HZ == pytest.approx(71.2e6)
     assert result.code == 8
-    assert result.residual_pct == pytest.approx(2.8571, abs=1e-3)
+    assert result.residual_pct == pytest.approx(1.7143, abs=1e-3)
 
 
 def test_aim_moves_the_code_up_by_its_ratio():

@@ -21,6 +21,7 @@ ANY = "any finite value"
 NON_NEGATIVE = "finite and not negative"
 POSITIVE = "finite and positive"
 NON_ZERO_OR_INFINITE = "non-zero (infinite allowed)"
+POSITIVE_OR_INFINITE = "positive (infinite allowed)"
 ABOVE_ZERO_KELVIN = "finite and above -273.15 C"
 
 
@@ -46,6 +47,8 @@ def _number(value, name, rule):
         raise ModelError(f"{name} is NaN")
     if rule == NON_ZERO_OR_INFINITE:
         valid = number != 0
+    elif rule == POSITIVE_OR_INFINITE:
+        valid = number > 0
     elif not math.isfinite(number):
         valid = False
     elif rule == NON_NEGATIVE:
@@ -132,10 +135,13 @@ class Passives:
     """Filter elements at one trim code, SI units.
 
     Each bank is a series resistance with a shunt capacitance to ground at
-    either end. The buffer gain and tau take O1 to OUT with the pin load.
+    either end. cin is the input coupling capacitor between the pin and the R1
+    bank (infinite for none). The buffer gain and tau take O1 to OUT with the
+    pin load.
     """
 
     rs: float = _param(POSITIVE, 200.0)
+    cin: float = _param(POSITIVE_OR_INFINITE, math.inf)
     r1: float = _param(POSITIVE)
     r1_in_cap: float = _param(NON_NEGATIVE, 0.0)
     r1_x_cap: float = _param(NON_NEGATIVE, 0.0)
@@ -167,6 +173,7 @@ class PassivesB:
     """
 
     rs: float = _param(POSITIVE, 200.0)
+    cin: float = _param(POSITIVE_OR_INFINITE, math.inf)
     r1: float = _param(POSITIVE)
     r1_in_cap: float = _param(NON_NEGATIVE, 0.0)
     r1_x_cap: float = _param(NON_NEGATIVE, 0.0)
@@ -235,6 +242,13 @@ KCL_IN, KCL_X1, PORT_X1, KCL_Z1, PORT_O1, KCL_O1 = range(6)
 KCL_X2, PORT_X2, KCL_Z2, PORT_O2, KCL_O2, BUFFER = range(6, 12)
 
 
+def _r1_branch(s, passives):
+    """Admittance from the pin to X1: the R1 bank behind the coupling capacitor."""
+    if math.isinf(passives.cin):
+        return np.full(s.shape, 1.0 / passives.r1, dtype=complex)
+    return 1.0 / (passives.r1 + 1.0 / (s * passives.cin))
+
+
 def _c1_branch(s, passives):
     # C1 to ground through the lead resistor: sC1/(1 + s Rs1 C1)
     return s * passives.c1 / (1.0 + s * passives.rs1 * passives.c1)
@@ -259,12 +273,12 @@ def _matrix(s, u1, u2, p):
     if is_topology_b(p):
         return _matrix_b(s, u1, u2, p)
     a = np.zeros((s.size, SIZE, SIZE), dtype=complex)
-    g1, gq, gb = 1.0 / p.r1, 1.0 / p.rq, 1.0 / p.rb
+    g1, gq, gb = _r1_branch(s, p), 1.0 / p.rq, 1.0 / p.rb
 
     def put(row, column, value):
         a[:, row, column] += value
 
-    # KCL at IN: source through rs, R1 bank
+    # KCL at IN: source through rs, R1 bank behind the coupling capacitor
     put(KCL_IN, IN, 1.0 / p.rs + g1 + s * p.r1_in_cap)
     put(KCL_IN, X1, -g1)
 
@@ -329,12 +343,12 @@ def _matrix(s, u1, u2, p):
 def _matrix_b(s, u1, u2, p):
     """Nodal matrix of topology B, with the rows and unknowns of topology A."""
     a = np.zeros((s.size, SIZE, SIZE), dtype=complex)
-    g1, g2, gz, gb = 1.0 / p.r1, 1.0 / p.r2, 1.0 / p.rz, 1.0 / p.rb
+    g1, g2, gz, gb = _r1_branch(s, p), 1.0 / p.r2, 1.0 / p.rz, 1.0 / p.rb
 
     def put(row, column, value):
         a[:, row, column] += value
 
-    # KCL at IN: source through rs, R1 bank
+    # KCL at IN: source through rs, R1 bank behind the coupling capacitor
     put(KCL_IN, IN, 1.0 / p.rs + g1 + s * p.r1_in_cap)
     put(KCL_IN, X1, -g1)
 
@@ -455,7 +469,7 @@ class LagFree:
 
 
 def lag_free(u1, u2, passives):
-    """Exact biquad of the network without lags, ln, hz, gn, cn, cy, bank caps, buffer cap and Rs1.
+    """Exact biquad of the network without lags, ln, hz, gn, cn, cy, bank caps, buffer cap, Rs1 and cin.
 
     Rs1 is set to zero because with cz1 it would add a third pole. With
     Ga = 1/(R1 + rs), Gq = 1/Rq, Gb = 1/(Rb + rn2), P = sC1' + 1/rz1,
@@ -596,16 +610,18 @@ def _noise_sources(s, u1, u2, passives):
     add("eo2", u2.eo, [(PORT_O2, 1.0)])
     add("iz2", u2.iz, [(KCL_Z2, 1.0)])
 
-    # thermal current noise across each bank resistor
+    # thermal current noise across each bank resistor; R1's voltage noise sits
+    # in series with the coupling capacitor, its Norton current g1 v
+    g1 = _r1_branch(s, p)
     if is_topology_b(p):
-        add("r1", math.sqrt(four_kt / p.r1), [(KCL_IN, 1.0), (KCL_X1, -1.0)])
+        add("r1", math.sqrt(four_kt * p.r1), [(KCL_IN, g1), (KCL_X1, -g1)])
         add("r2", math.sqrt(four_kt / p.r2), [(KCL_O2, 1.0), (KCL_X1, -1.0)])
         add("rz", math.sqrt(four_kt / p.rz), [(KCL_Z1, 1.0)])
         add("rb", math.sqrt(four_kt / p.rb), [(KCL_X2, 1.0)])
         add("rs1", math.sqrt(four_kt * p.rs1), [(KCL_Z1, _c1_branch(s, p))])
         add("rs2", math.sqrt(four_kt * p.rs2), [(KCL_Z2, _c2_branch(s, p))])
         return sources
-    add("r1", math.sqrt(four_kt / p.r1), [(KCL_IN, 1.0), (KCL_X1, -1.0)])
+    add("r1", math.sqrt(four_kt * p.r1), [(KCL_IN, g1), (KCL_X1, -g1)])
     add("rq", math.sqrt(four_kt / p.rq), [(KCL_O1, 1.0), (KCL_X1, -1.0)])
     add("rb", math.sqrt(four_kt / p.rb), [(KCL_O1, 1.0), (KCL_X2, -1.0)])
 

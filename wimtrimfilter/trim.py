@@ -7,11 +7,11 @@ from dataclasses import dataclass
 
 TARGET_HZ = 70e6
 
-# The trim at 27 C and 3.3 V aims 2.8 % above 70 MHz, the centre of the drift
+# The trim at 27 C and 3.3 V aims 1.7 % above 70 MHz, the centre of the drift
 # measured on the extracted core at the trimmed codes of the three corners:
-# f0 falls by up to 6.7 % towards 85 C and 3.0 V and rises by up to 1.4 %
-# towards -20 C and 3.6 V.
-AIM_HZ = 72.0e6
+# f0 falls by up to 4.9 % towards 85 C and 3.0 V and rises by up to 1.3 %
+# towards 85 C and 3.6 V (doc/design_notes/trim.md).
+AIM_HZ = 71.2e6
 MID_CODE = 8
 CODES = 16
 

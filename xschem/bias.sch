@@ -489,10 +489,10 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 2170 0 0 {name=l151 sig_type=std_logic lab=IB4}
-C {lab_pin.sym} -20 2200 0 1 {name=l152 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} -20 2200 0 1 {name=l152 sig_type=std_logic lab=no}
 C {lab_pin.sym} 20 2230 0 0 {name=l153 sig_type=std_logic lab=nr4}
 C {lab_pin.sym} 20 2200 0 0 {name=l154 sig_type=std_logic lab=VSS}
-T {cascode, fixed copy} 30 2240 0 0 0.18 0.18 {}
+T {cascode, servo copy} 30 2240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2200 0 0 {name=MOR4
 l=2u
 w=2u
@@ -502,10 +502,10 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 320 2170 0 0 {name=l155 sig_type=std_logic lab=nr4}
-C {lab_pin.sym} 280 2200 0 1 {name=l156 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 280 2200 0 1 {name=l156 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 320 2230 0 0 {name=l157 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 2200 0 0 {name=l158 sig_type=std_logic lab=VSS}
-T {10 uA from IREF} 330 2240 0 0 0.18 0.18 {}
+T {10 uA from the servo} 330 2240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 2200 0 0 {name=MCS4
 l=1u
 w=2u
@@ -531,7 +531,7 @@ C {lab_pin.sym} 920 2170 0 0 {name=l165 sig_type=std_logic lab=ns4}
 C {lab_pin.sym} 880 2200 0 1 {name=l166 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 920 2230 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 2200 0 0 {name=l168 sig_type=std_logic lab=VSS}
-T {10 uA from the servo, so VCM holds over the RC corners instead of following rppd} 930 2240 0 0 0.18 0.18 {}
+T {10 uA from the servo: the whole of IB4 follows it, so VCM holds over the RC corners and climbs with temperature as the cores want} 930 2240 0 0 0.18 0.18 {}
 T {Wire load estimates} -300 2440 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2500 0 0 {name=CWI model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 2470 0 0 {name=l137 sig_type=std_logic lab=IREF}

@@ -112,7 +112,7 @@ C {lab_pin.sym} 2040 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2040 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RF
 w=4e-6
-l=8.79e-6
+l=8.892e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -121,10 +121,10 @@ m=1
 }
 C {lab_pin.sym} 200 170 0 0 {name=l33 sig_type=std_logic lab=A}
 C {lab_pin.sym} 200 230 0 0 {name=l34 sig_type=std_logic lab=B}
-T {fixed part, 587 ohm} 240 240 0 0 0.18 0.18 {}
+T {fixed part, 594 ohm} 240 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 460 200 0 0 {name=R0
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -133,7 +133,7 @@ m=1
 }
 C {lab_pin.sym} 460 170 0 0 {name=l35 sig_type=std_logic lab=A}
 C {lab_pin.sym} 460 230 0 0 {name=l36 sig_type=std_logic lab=s0_0}
-T {one branch, 11.83 kohm with its gate; bit k repeats it 2^k times} 500 240 0 0 0.18 0.18 {}
+T {one branch, 11.49 kohm with its gate; bit k repeats it 2^k times} 500 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=MN0
 l=0.45u
 w=6u
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1500 170 0 0 {name=l47 sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 1500 230 0 0 {name=l48 sig_type=std_logic lab=GP0}
 C {sg13g2_pr/rppd.sym} 1760 200 0 0 {name=R1
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -219,7 +219,7 @@ C {lab_pin.sym} 220 430 0 0 {name=l57 sig_type=std_logic lab=B}
 C {lab_pin.sym} 220 400 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 460 400 0 0 {name=R2
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -276,7 +276,7 @@ C {lab_pin.sym} 1500 370 0 0 {name=l71 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 1500 430 0 0 {name=l72 sig_type=std_logic lab=GP1}
 C {sg13g2_pr/rppd.sym} 1760 400 0 0 {name=R3
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -311,7 +311,7 @@ C {lab_pin.sym} 220 630 0 0 {name=l81 sig_type=std_logic lab=B}
 C {lab_pin.sym} 220 600 0 0 {name=l82 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 460 600 0 0 {name=R4
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -346,7 +346,7 @@ C {lab_pin.sym} 1000 630 0 0 {name=l91 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1000 600 0 0 {name=l92 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 1240 600 0 0 {name=R5
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -381,7 +381,7 @@ C {lab_pin.sym} 1780 630 0 0 {name=l101 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1780 600 0 0 {name=l102 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 2020 600 0 0 {name=R6
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -438,7 +438,7 @@ C {lab_pin.sym} 980 770 0 0 {name=l115 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} 980 830 0 0 {name=l116 sig_type=std_logic lab=GP2}
 C {sg13g2_pr/rppd.sym} 1240 800 0 0 {name=R7
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -473,7 +473,7 @@ C {lab_pin.sym} 1780 830 0 0 {name=l125 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1780 800 0 0 {name=l126 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 2020 800 0 0 {name=R8
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -508,7 +508,7 @@ C {lab_pin.sym} 480 1030 0 0 {name=l135 sig_type=std_logic lab=B}
 C {lab_pin.sym} 480 1000 0 0 {name=l136 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 720 1000 0 0 {name=R9
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -543,7 +543,7 @@ C {lab_pin.sym} 1260 1030 0 0 {name=l145 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1260 1000 0 0 {name=l146 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 1500 1000 0 0 {name=R10
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -578,7 +578,7 @@ C {lab_pin.sym} 2040 1030 0 0 {name=l155 sig_type=std_logic lab=B}
 C {lab_pin.sym} 2040 1000 0 0 {name=l156 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=R11
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -613,7 +613,7 @@ C {lab_pin.sym} 740 1230 0 0 {name=l165 sig_type=std_logic lab=B}
 C {lab_pin.sym} 740 1200 0 0 {name=l166 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 980 1200 0 0 {name=R12
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -648,7 +648,7 @@ C {lab_pin.sym} 1520 1230 0 0 {name=l175 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1520 1200 0 0 {name=l176 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 1760 1200 0 0 {name=R13
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -683,7 +683,7 @@ C {lab_pin.sym} 220 1430 0 0 {name=l185 sig_type=std_logic lab=B}
 C {lab_pin.sym} 220 1400 0 0 {name=l186 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 460 1400 0 0 {name=R14
 w=1e-6
-l=45.8e-6
+l=44.45e-6
 model=rppd
 body=VSS
 spiceprefix=X

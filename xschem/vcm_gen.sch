@@ -9,7 +9,7 @@ C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=IBV}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=VCM}
-T {VCM is 20 uA from IREF into 67 kohm of rppd, so it stays put as VDD moves} -200 -330 0 0 0.25 0.25 {}
+T {VCM is the Vgs of an NMOS diode carrying the servo-scaled 20 uA of IB4, so it stays put as VDD moves and climbs with temperature as the cores' window does} -200 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPV1
 l=4u
 w=32u
@@ -45,18 +45,19 @@ spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=IBV}
 C {lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=VDD}
 T {holds Vsg against supply ripple} 640 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RV
-w=0.5e-6
-l=130.7e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MNV
+l=2u
+w=2u
+ng=1
 m=1
+model=sg13_hv_nmos
+spiceprefix=X
 }
-C {lab_pin.sym} 0 370 0 0 {name=l11 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 0 430 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {67 kohm, about 1.31 V at tt, high enough for the level-shifter sinks at ff_hot} 40 440 0 0 0.18 0.18 {}
+C {lab_pin.sym} 20 370 0 0 {name=l11 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} -20 400 0 1 {name=l17 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 20 430 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 400 0 0 {name=l18 sig_type=std_logic lab=VSS}
+T {diode 2/2 um: at this density Vgs is about 1.24 V at tt in the filter and rises about 1.3 mV/K, which centres f0's drift after trim with IN at VCM (design/vcm_scan.py); the servo's current holds it over the RC corners} 40 440 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CD
 model=cap_cmim
 w=36.5e-6

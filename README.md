@@ -3,8 +3,8 @@
 wimtrimfilter is a 70 MHz second-order bandpass hard macro for the IF strip of a superheterodyne receiver, on IHP SG13G2 with sg13_hv MOS, rppd resistors and cap_cmim capacitors. It runs from 3.0 to 3.6 V over −20 to 85 °C. Two instances of one current-feedback op-amp (CFOA) cell form a two-integrator loop with Q = 5 and 0 dB peak gain. Each CFOA nulls its own Vp − Vn offset with an on-die loop, and a static 4-bit pin code trims the centre frequency after production test.
 
 ```
-                 R1 (trim_series)
- EMF ─200 Ω─ IN ───/\/\/\────┐
+                CIN R1 (trim_series)
+ EMF ─200 Ω─ IN ─┤├─/\/\/\───┐
                              │     Rq (trim_series + fixed rppd)
                              ├─────/\/\/\──────┐
                              X1                │
@@ -26,6 +26,8 @@ H(s) = −(s / R1C1) / (s² + s / RqC1 + (1/(R1 + 200 Ω) + 1/Rq) / (C1C2Rb))
 
 so the peak gain from the IN pin is Rq/R1 and the trim code moves w0 through Rb, R1 and Rq together. Each CFOA's Rn, Cn, Rz, Cz, output resistance and follower gains enter these terms; doc/design_notes holds their values.
 
+CIN (51 pF on chip) blocks the source's DC level, so U1, like U2, rests at VCM whatever that level is. At 70 MHz it adds 45 Ω of reactance to the 900 Ω of the source and R1, which H(s) leaves out and the solved C1, C2 and the trim take in.
+
 
 ## Results
 
@@ -33,26 +35,27 @@ Every figure below is from the runs named under the table, and `doc/datasheet.md
 
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|
-| f0_typical | at most 5 % | 2.96 % | tt (trim aim 72.0 MHz) | extracted | met |
-| f0_corners | at most 5 % | 2.96 % | tt | extracted | met |
-| f0_after_trim | at most 5 % | 4.90 % | ff_hot, 85 °C, 3.0 V | extracted | met |
-| peak_gain | −1.5 to +1.5 dB | −1.54 to +4.97 dB | ss_cold, −20 °C, 3.0 V | extracted | not met |
-| noise | at most 30 nV/√Hz | 26.6 nV/√Hz | ff_hot, 85 °C | extracted | met |
-| im3 | at most −40 dBc | no value at five of six runs (the upper tone compresses at 62 to 88 mVpp); −15.6 dBc at ff_hot, 85 °C | | extracted | not met |
-| offset_u1, offset_u2 | sigma at most 3 mV | 1.23 mV, 1.29 mV | tt, 30 samples | extracted | met |
-| offset_settle | at most 2 µs | 1.25 µs | ss_cold | extracted | met |
-| power | at most 20 mW | 18.20 mW | tt | extracted | met |
+| f0_typical | at most 5 % | 1.72 % | tt (trim aim 71.2 MHz) | extracted | met |
+| f0_corners | at most 5 % | 2.30 % | ss_cold | extracted | met |
+| f0_after_trim | at most 5 % | 4.41 % | ff_hot, 85 °C, 3.0 V | extracted | met |
+| f0_after_trim_coupled (project row: the source at 0 V DC behind 10 nF) | at most 5 % | 4.40 % | ff_hot, 85 °C, 3.0 V | extracted | met |
+| peak_gain | −1.5 to +1.5 dB | −1.86 to +4.11 dB | ss_cold, −20 °C, 3.0 V | extracted | not met |
+| noise | at most 30 nV/√Hz | 26.1 nV/√Hz | ff_hot, 85 °C | extracted | met |
+| im3 | at most −40 dBc | no value at five of six runs (tt at −20 °C ran past signoff's 30-minute time-out; the other four compress, 62.6 to 88.6 mVpp at the output with products of −12.7 to −13.5 dBc at their last logged try); −16.5 dBc at ff_hot, 85 °C | | extracted | not met |
+| offset_u1, offset_u2 | sigma at most 3 mV | 1.40 mV, 1.41 mV | tt, 30 samples | extracted | met |
+| offset_settle | at most 2 µs | 1.60 µs | ss_cold | extracted | met |
+| power | at most 20 mW | 17.83 mW | tt | extracted | met |
 | offset_loop_margin | at least 45° | 65.3° | ff_hot | extracted | met |
-| trim_low | at most −20 % | −20.22 % | ss_cold | extracted | met |
-| trim_high | at least 20 % | +22.48 % | ss_cold | extracted | met |
-| trim_step | at most 3 % | 3.23 % | ff_hot | extracted | not met |
-| offset_mean_u1, offset_mean_u2 (project rows) | −1 to +1 mV | 0.44 mV, 0.53 mV | tt | extracted | met |
+| trim_low | at most −20 % | −20.26 % | ss_cold | extracted | met |
+| trim_high | at least 20 % | +22.02 % | ss_cold | extracted | met |
+| trim_step | at most 3 % | 3.22 % | ff_hot | extracted | not met |
+| offset_mean_u1, offset_mean_u2 (project rows) | −1 to +1 mV | 0.21 mV, 0.20 mV | tt | extracted | met |
 | gm_servo_margin (project row) | at least 45° | 80.2° | ss_cold | schematic | met |
 | gm_servo_start (project row) | at most 1 µs | 0.43 µs | ss_cold | schematic | met |
-| model_f0 | at most 3 % | 1.83 % | ff_hot, code 8 | model against extracted | met |
+| model_f0 | at most 3 % | 1.67 % | ff_hot, code 8 | model against extracted | met |
 | core_offset (cfoa_core) | sigma at most 3 mV | 1.36 mV | tt, 30 samples | extracted | met |
 
-The filter figures are from `signoff run signoff/wimtrimfilter.toml -j 8` on 2026-12-24 (SIGNOFF OPEN, faults 2 of 2 caught), and core_offset from `signoff run signoff/cfoa_core.toml -j 2` the same day (SIGNOFF PASS). The core is the third revision's cell (doc/design_notes/cfoa.md), drawn DRC- and LVS-clean in 121 576 µm² (doc/design_notes/layout.md). Its wiring adds 6.5° to the loop's summed lag at 70 MHz (−21.6° extracted against −15.0° on the schematic). The top runs at G = 3 with R1 = 700 Ω, chosen with the model (doc/design_notes/dynamic_range.md).
+The filter figures are from `signoff run signoff/wimtrimfilter.toml -j 8` on 2026-12-25 (SIGNOFF OPEN, faults 2 of 2 caught), and core_offset from `signoff run signoff/cfoa_core.toml -j 2` on 2026-12-24 (SIGNOFF PASS), since which the core has not changed. The core is the third revision's cell (doc/design_notes/cfoa.md), drawn DRC- and LVS-clean in 121 576 µm² (doc/design_notes/layout.md). Its wiring adds 6.5° to the loop's summed lag at 70 MHz (−21.6° extracted against −15.0° on the schematic). The top runs at G = 3 with R1 = 700 Ω, chosen with the model (doc/design_notes/dynamic_range.md).
 
 ![Drawn cfoa_core](doc/cfoa_core_layout.png)
 
@@ -60,15 +63,15 @@ The filter figures are from `signoff run signoff/wimtrimfilter.toml -j 8` on 202
 
 | Cell | View | Contents |
 |---|---|---|
-| wimtrimfilter | SPICE top (`spice/wimtrimfilter.spice`, written by `design/bank_solver.py`) | U1, U2, R1 (two trim_series in parallel), Rq (trim_series and a fixed rppd), Rb (trim_shunt), C1 with its lead rppd, C2, out_buf, bias, vcm_gen |
+| wimtrimfilter | SPICE top (`spice/wimtrimfilter.spice`, written by `design/bank_solver.py`) | U1, U2, the input coupling capacitor CIN (six cap_cmim, 51 pF), R1 (three trim_series in parallel), Rq (trim_series and a fixed rppd), Rb (trim_shunt), C1 with its lead rppd, C2, out_buf, bias, vcm_gen |
 | cfoa_core | SPICE (`spice/cfoa_core.spice`), drawn by `layout/cfoa_core.tcl` | cfoa and offset_comp; the offset loop closes outside it (VINT to VCTL) so that comp_loop can break it on the extracted netlist |
 | cfoa | xschem leaf (written by `design/cfoa_schematic.py`) | class-AB translinear CCII: complementary level shifters and X followers, push-pull Z mirrors that carry only the followers' currents, cascoded on the Z side with gates that track the mirror gates, class-AB follower output, Vnr replica on dummy mirror inputs, steering of Icp and Icn |
 | offset_comp | xschem leaf | averaging RC, common-centroid error quad, split loop capacitor behind a zero resistor, subtractors setting VCP and VCN |
 | trim_series | xschem leaf | binary rppd segments in series, each bypassed by an rppd and a transmission gate |
 | trim_shunt | xschem leaf | binary rppd branches in parallel, each switched by a transmission gate at the X2 end |
 | out_buf | xschem leaf | class-AB follower from O1 and a 1/G rppd divider driving OUT outside the loop |
-| bias | xschem leaf | IREF diode and cascoded mirrors, with a gm servo that holds a replica of the X followers to an rppd; the core and out_buf currents follow the servo, vcm_gen's current is a fixed copy of IREF |
-| vcm_gen | xschem leaf | fixed 20 µA from IREF into an rppd, so VCM (about 1.31 V) does not move with VDD, with cap_cmim decoupling |
+| bias | xschem leaf | IREF diode and cascoded mirrors, with a gm servo that holds a replica of the X followers to an rppd; the core, out_buf and vcm_gen currents follow the servo |
+| vcm_gen | xschem leaf | NMOS diode carrying the servo-scaled 20 µA, so VCM (about 1.24 V at tt in the filter) does not move with VDD and climbs about 1.3 mV/K as the cores' common-mode window does, with cap_cmim decoupling |
 
 ## Pins
 
@@ -76,11 +79,13 @@ The filter figures are from `signoff run signoff/wimtrimfilter.toml -j 8` on 202
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | IREF | input | 20 µA reference current, sunk by the macro |
-| IN | input | signal at about 1.3 V DC (VCM), driven from 200 Ω, or coupled through a capacitor |
+| IN | input | signal from 200 Ω, at any DC level from VSS to VDD, DC-coupled or through a capacitor: CIN on chip blocks the level |
 | OUT | output | bandpass output, up to 2 pF |
 | TRIM0 to TRIM3 | input | static trim code at VDD levels, TRIM3 the MSB, code 8 the mid code, f0 rising with the code |
 
 f0 is the peak of |V(OUT)/V(EMF)|, where EMF is the source voltage behind the 200 Ω, because the source is part of the resonator. Gain and noise are taken at the IN pin.
+
+IN may sit at any DC level from VSS to VDD and may be coupled through a capacitor, because CIN keeps its level out of the filter. The rows hold in both set-ups: f0_after_trim, with the source at 1.28 V DC, gives 4.41 %, and f0_after_trim_coupled, with the source at 0 V DC behind 10 nF, gives 4.40 % (results table). At ss_cold, trimmed at 27 °C and 3.3 V in each set-up, f0 at the four ends of supply and temperature agrees to 1 kHz with the source at 0 V and at 3.3 V DC, worst 3.17 % from 70 MHz (`python3 design/vcm_scan.py --corner ss_cold --in-dc 0` and `--in-dc 3.3`, extracted core, 2026-12-25).
 
 ## Trim
 
@@ -92,7 +97,7 @@ result = choose_code(67.9e6, load_ratio_table())
 result.code, result.residual_pct
 ```
 
-It returns the code whose designed ratio brings f0 nearest to the aim of 72.0 MHz, with the predicted residual from 70 MHz, and raises `TrimError` for a missing, non-numeric, non-finite, non-positive or out-of-reach measurement. The ratio table is generated by `python3 design/ratio_table.py` from a tt run of the transistor filter. The aim sits 2.9 % above 70 MHz, at the centre of f0's drift after trim over supply and temperature, so a part trimmed for an IF of 70 MHz sits near 72 MHz at 27 °C and 3.3 V. The datasheet's Trim section gives the drift and the run that measured it.
+It returns the code whose designed ratio brings f0 nearest to the aim of 71.2 MHz, with the predicted residual from 70 MHz, and raises `TrimError` for a missing, non-numeric, non-finite, non-positive or out-of-reach measurement. The ratio table is generated by `python3 design/ratio_table.py` from a tt run of the transistor filter. The aim sits 1.7 % above 70 MHz, at the centre of f0's drift after trim over supply and temperature, so a part trimmed for an IF of 70 MHz sits near 71.2 MHz at 27 °C and 3.3 V. The datasheet's Trim section gives the drift and the run that measured it.
 
 ## Commands
 

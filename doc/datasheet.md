@@ -5,8 +5,8 @@ wimtrimfilter is a 70 MHz second-order bandpass hard macro for the IF strip of a
 The macro is not signed off. The figures of the shipped circuit against each row are in the README's results table, with the runs that made them. This datasheet gives the rows and their limits, the operating conditions, the pins, the trim and the offset loop, and refers to that table for the figure of each row.
 
 ```
-                 R1 (trim_series)
- EMF ─200 Ω─ IN ───/\/\/\────┐
+                CIN R1 (trim_series)
+ EMF ─200 Ω─ IN ─┤├─/\/\/\───┐
                              │     Rq (trim_series + fixed rppd)
                              ├─────/\/\/\──────┐
                              X1                │
@@ -31,6 +31,7 @@ The corners are tt (3.3 V, 27 °C), ss_cold (ss devices, RC worst case, 3.0 V, �
 | f0 after trim, typical (f0_typical) | at most 5 % from 70 MHz |
 | f0 after trim, each corner (f0_corners) | at most 5 % |
 | f0 after trim over supply and temperature (f0_after_trim) | at most 5 % |
+| the same with the source at 0 V DC behind 10 nF (f0_after_trim_coupled, a project row) | at most 5 % |
 | peak gain after trim over supply and temperature (peak_gain) | −1.5 to +1.5 dB |
 | input-referred noise at f0 (noise) | at most 30 nV/√Hz |
 | two-tone IM3, 100 mVpp per tone at OUT (im3) | at most −40 dBc |
@@ -56,10 +57,12 @@ The stretch rows, noise at most 20 nV/√Hz and IM3 at most −50 dBc, are print
 | Supply VDD | 3.0 to 3.6 V |
 | Junction temperature | −20 to 85 °C |
 | Reference current into IREF | 20 µA, sunk by the macro |
-| Source | 200 Ω, at about 1.3 V DC (VCM) or coupled through a capacitor |
+| Source | 200 Ω, at any DC level from VSS to VDD, DC-coupled or through a capacitor: CIN on chip (51 pF) blocks the level |
 | Load on OUT | up to 2 pF |
 
 f0 is the peak of |V(OUT)/V(EMF)|, where EMF is the source voltage behind the 200 Ω, because the source is part of the resonator. A source of another impedance moves f0. Gain and noise are taken at the IN pin.
+
+IN may sit at any DC level from VSS to VDD and may be coupled through a capacitor, because CIN keeps its level out of the filter. The rows hold in both set-ups: f0_after_trim, with the source at 1.28 V DC, gives 4.41 %, and f0_after_trim_coupled, with the source at 0 V DC behind 10 nF, gives 4.40 % (the README's results table). At ss_cold, trimmed at 27 °C and 3.3 V in each set-up, f0 at the four ends of supply and temperature agrees to 1 kHz with the source at 0 V and at 3.3 V DC, worst 3.17 % from 70 MHz (`python3 design/vcm_scan.py --corner ss_cold --in-dc 0` and `--in-dc 3.3`, extracted core, 2026-12-25).
 
 ## Pins
 
@@ -67,13 +70,13 @@ f0 is the peak of |V(OUT)/V(EMF)|, where EMF is the source voltage behind the 20
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | IREF | input | 20 µA reference current |
-| IN | input | signal input |
+| IN | input | signal input, behind CIN on chip |
 | OUT | output | bandpass output |
 | TRIM0 to TRIM3 | input | static trim code at VDD levels, TRIM3 the MSB, code 8 the mid code |
 
 ## Trim
 
-f0 rises with the code. R1 and Rq (matched series banks) and Rb (a shunt bank) move together, so Q and the gain hold roughly over the code. The designed ratio f0(code)/f0(8), taken from an AC sweep of the transistor filter at tt, 27 °C and 3.3 V on the extracted core (`python3 design/ratio_table.py`, in `wimtrimfilter/ratio_table.py`), runs from 0.791 at code 0 to 1.232 at code 15 in steps of 2.87 to 3.20 %.
+f0 rises with the code. R1 and Rq (matched series banks) and Rb (a shunt bank) move together, so Q and the gain hold roughly over the code. The designed ratio f0(code)/f0(8), taken from an AC sweep of the transistor filter at tt, 27 °C and 3.3 V on the extracted core (`python3 design/ratio_table.py`, in `wimtrimfilter/ratio_table.py`), runs from 0.791 at code 0 to 1.227 at code 15 in steps of 2.84 to 3.21 %.
 
 To trim a part, you measure f0 at code 8 at 27 °C and 3.3 V and call the procedure:
 
@@ -83,7 +86,7 @@ result = choose_code(67.9e6, load_ratio_table())
 result.code, result.residual_pct
 ```
 
-It returns the code whose designed ratio brings f0 nearest to the aim of 72.0 MHz, with the predicted residual from 70 MHz, and raises `TrimError` for a missing, non-numeric, non-finite, non-positive or out-of-reach measurement. The aim sits 2.9 % above 70 MHz, at the centre of the drift after trim. From its value at 27 °C and 3.3 V, f0 falls by 5.9 to 6.7 % towards 85 °C and 3.0 V and rises by at most 1.4 % towards −20 °C and 3.6 V at the codes that tt, ss_cold and ff_hot trim to (`python3 design/drift_scan.py` on the extracted core, 2026-12-24). A part trimmed for an IF of 70 MHz therefore sits near 72 MHz at 27 °C and 3.3 V. `make run` trims the filter at tt and draws the response at every code.
+It returns the code whose designed ratio brings f0 nearest to the aim of 71.2 MHz, with the predicted residual from 70 MHz, and raises `TrimError` for a missing, non-numeric, non-finite, non-positive or out-of-reach measurement. The aim sits 1.7 % above 70 MHz, at the centre of the drift after trim. From its value at 27 °C and 3.3 V, f0 falls by 3.9 to 4.9 % towards 85 °C and 3.0 V and rises by at most 1.3 % (towards 85 °C and 3.6 V at ss_cold, −20 °C and 3.6 V at ff_hot) at the codes that tt, ss_cold and ff_hot trim to: 8, 14 and 1 (`python3 design/drift_scan.py` on the extracted core, 2026-12-25). A part trimmed for an IF of 70 MHz therefore sits near 71.2 MHz at 27 °C and 3.3 V. `make run` trims the filter at tt and draws the response at every code.
 
 ## Offset loop
 

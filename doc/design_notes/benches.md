@@ -1,16 +1,17 @@
 # Trim procedure and benches
 
-The centre frequency is trimmed once, at 27 C and 3.3 V. You measure f0 at the mid code 8, and the procedure in `wimtrimfilter/trim.py` multiplies it by each ratio of the designed table r(c) = f0(c)/f0(8) in `wimtrimfilter/ratio_table.py`. It returns the code whose product lies nearest to 70 MHz in hertz, with the predicted f0 and its signed residual. When two codes are equally near, the lower one is returned. A measurement that is missing, not a number, not finite, not positive or outside the reach of the table raises `TrimError`. The reach is the range of mid-code f0 that the end codes bring to within half an end step of 70 MHz.
+The centre frequency is trimmed once, at 27 C and 3.3 V. You measure f0 at the mid code 8, and the procedure in `wimtrimfilter/trim.py` multiplies it by each ratio of the designed table r(c) = f0(c)/f0(8) in `wimtrimfilter/ratio_table.py`. It returns the code whose product lies nearest to the aim (71.2 MHz, doc/design_notes/trim.md) in hertz, with the predicted f0 and its signed residual from 70 MHz. When two codes are equally near, the lower one is returned. A measurement that is missing, not a number, not finite, not positive or outside the reach of the table raises `TrimError`. The reach is the range of mid-code f0 that the end codes bring to within half an end step of the aim.
 
 f0 is always the peak of |V(OUT)/V(EMF)|, where EMF is the source voltage behind the 200 ohm source resistor, because R1 ends at X1 and the source is part of the resonator. Gain and noise are taken at the IN pin.
 
 ## Benches
 
-Every bench drives the macro as the receiver does: a 200 ohm source at DC 1.28 V (near VCM), 2 pF on OUT, 20 uA into IREF from VDD, and each trim pin through 1 kohm from VDD or ground.
+Every bench drives the macro as the receiver does: a 200 ohm source at DC 1.28 V, 2 pF on OUT, 20 uA into IREF from VDD, and each trim pin through 1 kohm from VDD or ground. CIN on chip blocks the source's DC level, so the 1.28 V sets no node of the filter. The bench trim_coupled drives the source at 0 V DC through 10 nF after its 200 ohm instead.
 
 | Bench | Form | Conditions | Prints |
 |---|---|---|---|
 | trim | command `python3 -m benches.trim_bench` | trimmed at 27 C and 3.3 V, measured at the run's own | `code`, `f0_mhz`, `f0_err_pct` (absolute), `gain_db` |
+| trim_coupled | command `python3 -m benches.trim_coupled_bench` | as trim, with the source at 0 V DC behind 200 ohm and 10 nF, in the trim and in the measurement | as trim; judged by the project row f0_after_trim_coupled |
 | noise | command `python3 -m benches.noise_bench` | as trim, at the trimmed code and its own f0 | `noise_nv` |
 | im3 | command `python3 -m benches.im3_bench` | as trim, at the trimmed code and its own f0; the source level is searched in at most 5 transients until both tones are within 5 % of 100 mVpp at OUT | `im3_dbc` there, or an error with the levels reached |
 | offset | deck `benches/offset.sp` | operating point at code 8, one mismatch sample a run | `vos1_mv`, `vos2_mv` (Y minus X, signed) |

@@ -2,9 +2,9 @@
 
 ## Bias mirrors and gm servo
 
-The bias cell sinks one current for each CFOA core (IB1, IB2), one for out_buf (IB3) and one for vcm_gen (IB4). IB1 to IB3 are each the sum of two cascoded 10 uA copies of the gm servo's current at tt, so they move with it. IB3 is built the same way, because the output resistance of out_buf sits in series with its rppd divider. IB4 is 10 uA copied from IREF and 10 uA from the servo, so that VCM holds over the RC corners (doc/design_notes/filter.md, f0 drift after trim).
+The bias cell sinks one current for each CFOA core (IB1, IB2), one for out_buf (IB3) and one for vcm_gen (IB4). IB1 to IB3 are each the sum of two cascoded 10 uA copies of the gm servo's current at tt, so they move with it. IB3 is built the same way, because the output resistance of out_buf sits in series with its rppd divider. IB4 is two 10 uA copies of the servo as well, so that VCM, the Vgs of a diode in vcm_gen, holds over the RC corners and climbs with temperature as the cores' window does (Common-mode reference below).
 
-The servo is a constant-gm loop in the manner of a beta multiplier, built from a replica of the CFOA's X follower pair. Each of its two branches holds an NMOS diode (MRN1, MRN2) under a PMOS diode in its own well (MRP1, MRP2), so the stack voltage is Vgs + Vsg of the pair and neither device has body effect. The second branch is `branch_ratio` times wider and carries the rppd RG in series. The amplifier MA, MB, MLA and MLB drives the common gate of the PMOS sources MP1 and MP2 until both stacks reach the same voltage at equal currents. The small-signal resistance of the replica pair, 1/(gm_n + gm_p), is then a fixed fraction of RG at every corner and temperature. MP3 copies 7/8 of the branch current into the output mirror (MCS, MOS), whose half-size copies MC1 to MC3, MO1 to MO3, MCR1 to MCR3 and MOR1 to MOR3 give the outputs. MCR4 and MOR4 copy the IREF diodes into half of IB4, and MCS4 and MOS4 copy the servo's output mirror into the other half.
+The servo is a constant-gm loop in the manner of a beta multiplier, built from a replica of the CFOA's X follower pair. Each of its two branches holds an NMOS diode (MRN1, MRN2) under a PMOS diode in its own well (MRP1, MRP2), so the stack voltage is Vgs + Vsg of the pair and neither device has body effect. The second branch is `branch_ratio` times wider and carries the rppd RG in series. The amplifier MA, MB, MLA and MLB drives the common gate of the PMOS sources MP1 and MP2 until both stacks reach the same voltage at equal currents. The small-signal resistance of the replica pair, 1/(gm_n + gm_p), is then a fixed fraction of RG at every corner and temperature. MP3 copies 7/8 of the branch current into the output mirror (MCS, MOS), whose half-size copies MC1 to MC3, MO1 to MO3, MCR1 to MCR3 and MOR1 to MOR3 give the outputs. MCR4, MOR4, MCS4 and MOS4 copy the servo's output mirror into IB4.
 
 The replica is one finger of each X follower of `cfoa` (MXN, 48/0.45 um in 8 fingers, and MXP, 40/0.45 um in 8 fingers), so it has their length and finger width. At tt it carries 22.9 uA, which is the density of the 183 uA that the followers carry with 20 uA at IB. One parameter line in the schematic sets both ratios:
 
@@ -23,7 +23,7 @@ The 20 uA that the bench sources into IREF also sets the servo amplifier's tail 
 | IREF | input | 20 uA sourced by the bench, pin at two gate-source voltages above VSS |
 | IB1, IB2 | output | one core each, 20 uA at tt, servo-scaled |
 | IB3 | output | out_buf, 20 uA at tt, servo-scaled |
-| IB4 | output | vcm_gen, 20 uA at tt, half from IREF and half servo-scaled |
+| IB4 | output | vcm_gen, 20 uA at tt, servo-scaled |
 
 ### Loop and start-up
 
@@ -93,18 +93,24 @@ At 70 MHz the output as a current source (IB2 held at a fixed voltage against VS
 
 ## Common-mode reference
 
-vcm_gen mirrors the fixed 20 uA of IB4 through a PMOS pair (MPV1, MPV2, 32/4 um) into a 67 kohm rppd (RV) to VSS, so VCM is about 1.31 V at tt and hardly moves with the supply. A 2 pF cap_cmim (CD) decouples VCM to VSS and filters the resistor's noise above 1.2 MHz, and CPV holds the mirror's Vsg against supply ripple. VCM follows the rppd corner by plus or minus 10 %, which the f0 trim takes out with the rest of the RC spread.
+vcm_gen mirrors the 20 uA of IB4 through a PMOS pair (MPV1, MPV2, 32/4 um) into an NMOS diode (MNV, 2/2 um) to VSS, so VCM is the diode's Vgs: 1.24 V at tt, and it hardly moves with the supply. At this density the diode runs above its zero-temperature-coefficient point, so VCM climbs about 1.3 mV/K. Because IB4 follows the servo, whose current is set against an rppd, VCM does not follow the RC corner, and it sits about 28 mV higher at ss and 15 mV lower at ff than at tt at the same temperature. A 2 pF cap_cmim (CD) decouples VCM to VSS, and CPV holds the mirror's Vsg against supply ripple.
 
-The divider of the earlier revision (0.45 VDD from 20 rppd units) moved VCM by 0.27 V from 3.0 to 3.6 V. That moved every level-shifter source and sink of the cores, and with them the follower current and Rn, so f0 moved by 5 to 6 % over the supply after trim (doc/design_notes/filter.md, Attempts at the f0 drift after trim). A VCM tied to VSS puts the whole supply step on the PMOS side, which has the room for it above 3.0 V.
+VCM sets both cores' common mode. It is U2's Y, and U1's X1 and Y1 rest at it too, because the input coupling capacitor of the top leaves IN's DC level out of the filter (doc/design_notes/filter.md). The cores' f0 depends on that level: f0 at code 8 rises with the common mode at low levels, where the level-shifter and steering sinks near triode, peaks near 1.35 to 1.40 V at 3.0 V, and falls above, where the PMOS sources lose their room at 85 C. `python3 design/vcm_scan.py --grid ...` prints f0 at code 8 against an ideal VCM at the trim point and the four ends of supply and temperature. On the extracted core, with the source coupled through 10 nF (2026-12-25, before the input coupling capacitor was added):
 
-The level was set between two limits. With 64 kohm (1.26 V at tt) VCM sat at 1.14 V at ff_hot, where the cores' level-shifter sinks leave saturation, and the trim range's high end fell to 19.2 % there. Feeding half of IB4 from the servo held VCM over the rppd corners but raised it 60 to 150 mV at 85 C, and ss_cold then missed the f0 drift and both ends of the trim range. 67 kohm gives 1.20 V at ff_hot and 1.43 V at ss_cold, and meets both rows.
+| Corner | f0 at 27 C, 3.3 V, VCM 1.25 / 1.35 / 1.45 V | f0 at 85 C, 3.0 V, VCM 1.25 / 1.35 / 1.45 V | f0 at -20 C, 3.6 V, VCM 1.25 / 1.35 / 1.45 V |
+|---|---|---|---|
+| ss_cold models | 58.26 / 59.70 / 60.24 MHz | 54.93 / 56.26 / 54.49 MHz | 59.03 / 60.17 / 60.77 MHz |
+| tt | 70.79 / 72.47 / 73.16 MHz | 65.86 / 67.64 / 66.30 MHz | 72.15 / 73.44 / 74.16 MHz |
+| ff_hot models | 86.57 / 88.84 / 89.84 MHz | 78.97 / 81.53 / 80.71 MHz | 89.04 / 90.72 / 91.64 MHz |
 
-| Figure | tt, 27 C, 3.3 V | ss_cold, -20 C, 3.0 V | ff_hot, 85 C, 3.6 V | ss, 85 C, 3.0 V |
-|---|---|---|---|---|
-| VCM | 1.314 V | 1.433 V | 1.197 V | 1.459 V |
-| VCM change from 3.0 to 3.6 V | 1.7 mV | 2.0 mV | 1.5 mV | 2.0 mV |
-| Within 1 mV of final, from the start of a 0.2 us ramp of supply and IREF | 1.27 us | 1.50 us | 1.06 us | 1.52 us |
+From its value at the trim point, f0 falls most at 85 C and 3.0 V. A flat VCM leaves a drift of 10.3 to 10.6 % from end to end at ff_hot (an interpolation of that grid at 1.30 and 1.35 V), more than the 10 % that the row allows with a perfect trim. A VCM that climbs with temperature keeps U1 and U2 lower on the hill at -20 C, which pulls f0 down where it runs high, and it brings them near the peak at 85 C. The same interpolation gives the narrowest drift, 6.4 % over the three corners, with a VCM near 1.25 V at 27 C that climbs 1.1 mV/K below 27 C and 1.5 mV/K above, which is the diode's own profile. The earlier vcm_gen (20 uA, half of it from the servo, into a 67 kohm rppd) climbed 2 mV/K and sat 50 mV higher at ss: with IN at VCM it left a drift of 14.1 %, and f0 after trim fell 11.7 % at ss_cold, 85 C and 3.0 V.
 
-These come from `design/vcm_gen.sp` run by hand at each corner on 2026-12-23 (schematic, with the bias cell, 1 ns steps, 4 us long).
+| Figure | tt, 27 C, 3.3 V | ss_cold, -20 C, 3.0 V | ff_hot, 85 C, 3.6 V | ss, 85 C, 3.0 V | tt, -20 C | tt, 85 C |
+|---|---|---|---|---|---|---|
+| VCM | 1.236 V | 1.214 V | 1.303 V | 1.335 V | 1.186 V | 1.318 V |
+| VCM change from 3.0 to 3.6 V | 1.3 mV | 0.9 mV | 2.5 mV | 3.3 mV | 0.8 mV | 2.7 mV |
+| Within 1 mV of final, from the start of a 0.2 us ramp of supply and IREF | 0.65 us | 0.78 us | 0.56 us | 0.78 us | 0.65 us | 0.66 us |
 
-VCM feeds only the Y2 gate of the second CFOA, so it carries no signal current. Every bench drives the source's DC level at 1.28 V, near VCM, and a user of the macro should bias IN there or couple it through a capacitor.
+These come from `design/vcm_gen.sp` run by hand at each corner on 2026-12-25 (schematic, with the bias cell, 1 ns steps, 4 us long). The diode settles faster than the rppd did, since its 1/gm, near 16 kohm, is a quarter of the 67 kohm.
+
+VCM feeds only the Y2 gate of the second CFOA, so it carries no signal current.

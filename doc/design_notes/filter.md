@@ -1,10 +1,10 @@
 # Filter top level
 
-The top level, `spice/wimtrimfilter.spice`, is written by `design/bank_solver.py`. It joins two `cfoa_core` instances, the R1, Rq and Rb banks, C1 with its series lead resistor Rs1, C2, `out_buf`, `bias` (with IB3 for out_buf and IB4 for vcm_gen) and `vcm_gen`. The resonator runs in topology A at an internal gain G of 3, the point of the dynamic-range study (doc/design_notes/dynamic_range.md), with both cores at 0.35 mA. `out_buf` drives OUT from O1 outside the loop, so the 2 pF pin load never sits on a loop node.
+The top level, `spice/wimtrimfilter.spice`, is written by `design/bank_solver.py`. It joins two `cfoa_core` instances, the input coupling capacitor CIN (six cap_cmim, 51 pF, see Input coupling and common mode), the R1, Rq and Rb banks, C1 with its series lead resistor Rs1, C2, `out_buf`, `bias` (with IB3 for out_buf and IB4 for vcm_gen) and `vcm_gen`. The resonator runs in topology A at an internal gain G of 3, the point of the dynamic-range study (doc/design_notes/dynamic_range.md), with both cores at 0.35 mA. `out_buf` drives OUT from O1 outside the loop, so the 2 pF pin load never sits on a loop node.
 
 | Element | Value at code 8 | Reason |
 |---|---|---|
-| R1 | three trim_series banks in parallel, 700 ohm | switches at IN, away from X1 |
+| R1 | three trim_series banks in parallel, 700 ohm | switches at the pin's side (INC behind CIN), away from X1 |
 | Rq | one trim_series bank, 2100 ohm, and a fixed rppd of 50 ohm at X1 | matched to R1, so G = 3 holds over the code |
 | Rb | trim_shunt, 425 ohm | with Rn2 (177 ohm) U2's Z node sees Q (Rb + Rn2)/G = 1.0 kohm |
 | C1 | cap_cmim, 3.44 pF in two plates | Q of 5 at code 8 on the schematic core |
@@ -124,6 +124,25 @@ The supply term (85 C, 3.6 to 3.0 V) is 2.2 % at ff_hot, 3.4 % at tt and 6.1 % a
 | IB4 half from the servo (kept) | 6.7 % | 7.2 % | 8.7 % |
 | IB4 three quarters from the servo | 6.5 % | 8.1 % | 8.7 % (code 2) |
 | IB4 one quarter from the servo | 7.9 % | 8.1 % | 10.3 % (code 2) |
+
+### Input coupling and common mode
+
+U1's common mode (X1 = Y1 = O2) is the DC level of the node that feeds its R1 banks, blended with VCM through R1 and Rq (about three parts to one), and the cores' f0 depends on their common mode (doc/design_notes/bias.md, Common-mode reference). Without a coupling capacitor on chip that level was the source's. A source coupled through a capacitor then left U1 at VCM, which the earlier vcm_gen raised 2 mV/K and held 50 mV high at ss, and a DC source left U1 at a fixed level while f0's best level moves with temperature. The bench `trim_coupled` (the source at 0 V DC behind 200 ohm and 10 nF, trimmed in that set-up) found f0 after trim 11.73 % low at ss_cold, 85 C and 3.0 V, against 4.66 % with the 1.28 V source (`signoff sim signoff/wimtrimfilter.toml trim_coupled --corner ss_cold --at temp=85 --at vdd=3.0`, 2026-12-25). With a DC source at ss_cold, 85 C, 3.0 V and code 14, f0 was 66.73, 66.67, 66.23, 65.34, 63.93 and 62.02 MHz at 1.28, 1.30, 1.35, 1.40, 1.45 and 1.50 V.
+
+The top now has CIN, six 75 um cap_cmim plates (51 pF, the kit's largest plate) between the pin and the R1 banks, bottom plates at the pin. The banks' node INC rests at X1's level, so both cores sit at VCM whatever the source's DC level, and vcm_gen's VCM is the Vgs of an NMOS diode on the servo's current, which climbs about 1.3 mV/K. CIN is 45 ohm at 70 MHz in series with the 900 ohm of the source and R1; it lowered Q at code 8 from 5.0 to 4.7 before C1, C2 and Rs1 were solved again, and it deepens the low end of the range at ss_cold. The system model carries it as cin in series with R1, fitted from the block run of the passive network.
+
+Each attempt below trims at 27 C and 3.3 V and holds f0 at -20 and 85 C and 3.0 and 3.6 V on the extracted core, 2026-12-25. "vcm_scan" is `python3 design/vcm_scan.py --corner C [--in-dc V] --extracted build/extracted/cfoa_core.spice`; "signoff sim" is `signoff sim signoff/wimtrimfilter.toml trim trim_coupled trim_range model -j 8`. Each figure is the worst error from 70 MHz over the corner's four ends.
+
+| Attempt | Run | Coupled through 10 nF | Source at a DC level | Other rows |
+|---|---|---|---|---|
+| before: vcm_gen 20 uA (half from the servo) into 67 kohm, aim 72.0 MHz | vcm_scan at ss_cold; signoff sim trim_coupled | 11.73 % (ss_cold, 85 C, 3.0 V) | 4.66 % at 1.28 V | |
+| 1. VCM from a 2/2 um NMOS diode on the servo's current, no CIN, aim 72.0 MHz | vcm_scan, each corner | 4.34 % (ss_cold), 3.77 % (tt), 3.71 % (ff_hot) | ff_hot 6.69, 5.83, 4.89, 5.31, 5.63 % at 1.16, 1.19, 1.22, 1.25, 1.28 V; tt and ss_cold within 4.87 % from 1.19 to 1.28 V | a DC source held the rows only near 1.22 V, so this was not kept |
+| 2. as 1 with CIN (51 pF) in a copy of the top | vcm_scan, 1.28 V and coupled | the same as at 1.28 V | ss_cold 5.38 % (code 15, 85 C, 3.6 V), tt 2.88 %, ff_hot 4.52 % | the drift from the trim point spans -4.9 to +1.5 % over the three corners, centred 1.7 % below it, so the aim became 71.2 MHz |
+| 3. as 2, aim 71.2 MHz, C1, C2 and Rs1 solved again (`design/bank_solver.py --transistor --extracted ... --mid-only --lead rs1 --write`), ratio table generated again | signoff sim | 4.08 % (ff_hot, 85 C, 3.0 V) | 4.08 % at 1.28 V | trim_low -19.98 % at ss_cold (met before at -20.22 %) |
+| 4. as 3 with CIN 25 pF and a 1.9/2 um diode (VCM about 10 mV higher), solved again | signoff sim | 5.11 % (ss_cold code 15, 85 C, 3.6 V) | 5.11 % | trim_low -19.89 % at ss_cold |
+| 5. as 3, with the shunt bank's step from 0.0345 to 0.0355 of its mid-code conductance (`design/bank_solver.py --transistor --extracted ... --calibrate 0 --lead rs1 --set shunt_step=0.0355`), ratio table generated again | signoff sim | 4.40 % (ff_hot, 85 C, 3.0 V) | 4.41 % at 1.28 V | trim_low -20.26 %, trim_high 22.02 %, trim_step 3.13 to 3.22 %, peak gain -1.86 to +4.11 dB, model_f0 1.67 % |
+
+Attempt 5 is the shipped top. Before the change, peak_gain read -1.54 to +4.97 dB and trim_step 3.11 to 3.23 % (`signoff run`, 2026-12-24); both rows stay unmet. A quick check of CIN's size on attempt 3's top at ss_cold, codes 0 and 8 (a scratch copy of the top, 2026-12-25), gave a low end of -19.78 % without CIN, -19.98 % with 51 pF and -20.07 % with 25 pF, and an ideal VCM 36 mV higher moved it by only 0.07 %, so the range came from the shunt step.
 
 ### Runs on the extracted core
 
@@ -301,3 +320,4 @@ All runs on 2026-12-23, schematic view, `signoff sim` with a scratch copy of the
 | Pin peak +13.1 to +15.2 dB and f0 after trim 6.34 % at ff_hot with the schematic-solved top on the drawn core | the extracted loop lags 6.6 deg more than the schematic, so Q rose far above 5 | C1, C2 and Rs1 solved again on the extracted core (3.596 pF, 0.9615 pF, 185 ohm) |
 | f0 spanned 12.1 % over the trim conditions at ff_hot on the extracted core | VCM followed the rppd corner down to 1.20 V at ff_hot and up to 1.43 V at ss_cold, and at ff_hot the servo's higher current at 85 C cut Rz to 41 kohm and raised Cz to 203 fF | IB4 half from the servo, so VCM holds over the RC corners (span 8.7 %), and the aim at 72.0 MHz; f0 after trim still misses at ff_hot by 0.05 % (open) |
 | f0 at code 8 spreads from 53.4 MHz (ss_cold) to 88.2 MHz (ff_hot) | rppd and cap_cmim corners alone move RC by +20 and -18 %, and the core adds about 7 % | open: ss_cold cannot be trimmed to within 5 % |
+| f0 after trim 11.73 % at ss_cold, 85 C, 3.0 V with IN coupled through 10 nF, against 4.66 % with the source at 1.28 V DC | U1's common mode was IN's DC level, and the cores' f0 depends on their common mode; VCM climbed 2 mV/K and sat 50 mV high at ss | CIN on chip puts both cores at VCM whatever IN's level, VCM is a diode's Vgs on the servo's current, the aim is 71.2 MHz and the shunt step 0.0355: 4.40 % coupled, 4.41 % at 1.28 V (Input coupling and common mode) |
