@@ -103,7 +103,7 @@ VCM sets both cores' common mode. It is U2's Y, and U1's X1 and Y1 rest at it to
 | tt | 70.79 / 72.47 / 73.16 MHz | 65.86 / 67.64 / 66.30 MHz | 72.15 / 73.44 / 74.16 MHz |
 | ff_hot models | 86.57 / 88.84 / 89.84 MHz | 78.97 / 81.53 / 80.71 MHz | 89.04 / 90.72 / 91.64 MHz |
 
-From its value at the trim point, f0 falls most at 85 C and 3.0 V. A flat VCM leaves a drift of 10.3 to 10.6 % from end to end at ff_hot (an interpolation of that grid at 1.30 and 1.35 V), more than the 10 % that the row allows with a perfect trim. A VCM that climbs with temperature keeps U1 and U2 lower on the hill at -20 C, which pulls f0 down where it runs high, and it brings them near the peak at 85 C. The same interpolation gives the narrowest drift, 6.4 % over the three corners, with a VCM near 1.25 V at 27 C that climbs 1.1 mV/K below 27 C and 1.5 mV/K above, which is the diode's own profile. The earlier vcm_gen (20 uA, half of it from the servo, into a 67 kohm rppd) climbed 2 mV/K and sat 50 mV higher at ss: with IN at VCM it left a drift of 14.1 %, and f0 after trim fell 11.7 % at ss_cold, 85 C and 3.0 V.
+From its value at the trim point, f0 falls most at 85 C and 3.0 V. A flat VCM leaves a drift of 10.3 to 10.6 % from end to end at ff_hot (an interpolation of that grid at 1.30 and 1.35 V), more than the 10 % that the row allows with a perfect trim. A VCM that climbs with temperature keeps U1 and U2 lower on the hill at -20 C, which pulls f0 down where it runs high, and it brings them near the peak at 85 C. The same interpolation gives the narrowest drift, 6.4 % over the three corners, with a VCM near 1.25 V at 27 C that climbs 1.1 mV/K below 27 C and 1.5 mV/K above, which is the diode's own profile. The earlier vcm_gen (20 uA, half of it from the servo, into a 67 kohm rppd) climbed 2 mV/K and sat 50 mV higher at ss (1.316, 1.393 and 1.502 V at -20, 27 and 85 C): with IN at VCM the same interpolation gives ss_cold a drift of -12.9 to +1.2 %, and f0 after trim fell 11.7 % at ss_cold, 85 C and 3.0 V.
 
 | Figure | tt, 27 C, 3.3 V | ss_cold, -20 C, 3.0 V | ff_hot, 85 C, 3.6 V | ss, 85 C, 3.0 V | tt, -20 C | tt, 85 C |
 |---|---|---|---|---|---|---|
@@ -111,6 +111,6 @@ From its value at the trim point, f0 falls most at 85 C and 3.0 V. A flat VCM le
 | VCM change from 3.0 to 3.6 V | 1.3 mV | 0.9 mV | 2.5 mV | 3.3 mV | 0.8 mV | 2.7 mV |
 | Within 1 mV of final, from the start of a 0.2 us ramp of supply and IREF | 0.65 us | 0.78 us | 0.56 us | 0.78 us | 0.65 us | 0.66 us |
 
-These come from `design/vcm_gen.sp` run by hand at each corner on 2026-12-25 (schematic, with the bias cell, 1 ns steps, 4 us long). The diode settles faster than the rppd did, since its 1/gm, near 16 kohm, is a quarter of the 67 kohm.
+These come from `design/vcm_gen.sp` run by hand at each corner on 2026-12-25 (schematic, with the bias cell, 1 ns steps, 4 us long). The diode settles faster than the 67 kohm rppd did, since its 1/gm at 20 uA is far smaller.
 
 VCM feeds only the Y2 gate of the second CFOA, so it carries no signal current.

@@ -129,7 +129,7 @@ The supply term (85 C, 3.6 to 3.0 V) is 2.2 % at ff_hot, 3.4 % at tt and 6.1 % a
 
 U1's common mode (X1 = Y1 = O2) is the DC level of the node that feeds its R1 banks, blended with VCM through R1 and Rq (about three parts to one), and the cores' f0 depends on their common mode (doc/design_notes/bias.md, Common-mode reference). Without a coupling capacitor on chip that level was the source's. A source coupled through a capacitor then left U1 at VCM, which the earlier vcm_gen raised 2 mV/K and held 50 mV high at ss, and a DC source left U1 at a fixed level while f0's best level moves with temperature. The bench `trim_coupled` (the source at 0 V DC behind 200 ohm and 10 nF, trimmed in that set-up) found f0 after trim 11.73 % low at ss_cold, 85 C and 3.0 V, against 4.66 % with the 1.28 V source (`signoff sim signoff/wimtrimfilter.toml trim_coupled --corner ss_cold --at temp=85 --at vdd=3.0`, 2026-12-25). With a DC source at ss_cold, 85 C, 3.0 V and code 14, f0 was 66.73, 66.67, 66.23, 65.34, 63.93 and 62.02 MHz at 1.28, 1.30, 1.35, 1.40, 1.45 and 1.50 V.
 
-The top now has CIN, six 75 um cap_cmim plates (51 pF, the kit's largest plate) between the pin and the R1 banks, bottom plates at the pin. The banks' node INC rests at X1's level, so both cores sit at VCM whatever the source's DC level, and vcm_gen's VCM is the Vgs of an NMOS diode on the servo's current, which climbs about 1.3 mV/K. CIN is 45 ohm at 70 MHz in series with the 900 ohm of the source and R1; it lowered Q at code 8 from 5.0 to 4.7 before C1, C2 and Rs1 were solved again, and it deepens the low end of the range at ss_cold. The system model carries it as cin in series with R1, fitted from the block run of the passive network.
+The top now has CIN, six 75 um cap_cmim plates (51 pF, the kit's largest plate) between the pin and the R1 banks, bottom plates at the pin. The banks' node INC rests at X1's level, so both cores sit at VCM whatever the source's DC level, and vcm_gen's VCM is the Vgs of an NMOS diode on the servo's current, which climbs about 1.3 mV/K. CIN is 45 ohm at 70 MHz in series with the 900 ohm of the source and R1; with the diode VCM it left Q at code 8 at 4.7 until C1, C2 and Rs1 were solved again, and it deepens the low end of the range at ss_cold. The system model carries it as cin in series with R1, fitted from the block run of the passive network.
 
 Each attempt below trims at 27 C and 3.3 V and holds f0 at -20 and 85 C and 3.0 and 3.6 V on the extracted core, 2026-12-25. "vcm_scan" is `python3 design/vcm_scan.py --corner C [--in-dc V] --extracted build/extracted/cfoa_core.spice`; "signoff sim" is `signoff sim signoff/wimtrimfilter.toml trim trim_coupled trim_range model -j 8`. Each figure is the worst error from 70 MHz over the corner's four ends.
 
