@@ -42,14 +42,14 @@ NEWTON_STEPS = 12
 LEAD_STEPS = 6
 CALIBRATIONS = 4
 TRANSISTOR_RF_OHM = 50.0
+BISECTIONS = 9
+SHUNT_STEPS = np.linspace(0.034, 0.038, 3)
 
 # input coupling capacitor: six plates of the kit's largest cap_cmim (75 um
 # square, 8.45 pF each), 51 pF in all, 45 ohm at 70 MHz against the 900 ohm of
 # the source and R1, and a high-pass corner near 3.5 MHz
 COUPLING_PLATES = 6
 COUPLING_SIDE_UM = 75.0
-BISECTIONS = 9
-SHUNT_STEPS = np.linspace(0.034, 0.038, 3)
 
 # core figures printed by the CFOA design benches, and the model parameter each sets
 CORE_FIGURES = {

@@ -89,13 +89,16 @@ def rppd_length_um(ohm, width_um):
     return length
 
 
+# cap_cmim at tt: 1.5 fF/um2 of area and 0.04 fF/um of edge
+CMIM_AREA_F, CMIM_EDGE_F = 1.5e-15, 0.04e-15
+
+
 def cmim_farad(side_um):
-    """Capacitance of a square cap_cmim of this side at tt, as cmim_side_um counts it."""
-    area, edge = 1.5e-15, 0.04e-15
-    return area * side_um ** 2 + edge * 4 * side_um
+    """Capacitance of a square cap_cmim of this side at tt."""
+    return CMIM_AREA_F * side_um ** 2 + CMIM_EDGE_F * 4 * side_um
 
 
 def cmim_side_um(farad):
-    """Side of a square cap_cmim at tt, 1.5 fF/um2 and 0.04 fF/um of edge."""
-    area, edge = 1.5e-15, 0.04e-15
+    """Side of a square cap_cmim at tt, the inverse of cmim_farad."""
+    area, edge = CMIM_AREA_F, CMIM_EDGE_F
     return (-4 * edge + (16 * edge ** 2 + 4 * area * farad) ** 0.5) / (2 * area)
