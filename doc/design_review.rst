@@ -360,7 +360,7 @@ all on 2026-12-24 and named in doc/design_notes.
        corners.
      - design/drift_scan.py on the extracted core (filter.md); trim at
        every corner; design/cfoa_headroom.sp at 85 C and 3.0 V (cfoa.md)
-     - met: f0_after_trim 4.41 % at ff_hot, 85 C, 3.0 V with the aim at
+     - met: f0_after_trim 4.40 % at ff_hot, 85 C, 3.0 V with the aim at
        71.2 MHz; the sinks keep 0.06 to 0.13 V, so the aim stays off 70 MHz
    * - F15
      - The peak-gain budget held only temperature and supply, understated
@@ -370,7 +370,7 @@ all on 2026-12-24 and named in doc/design_notes.
        budget lines.
      - design/cfoa_ac.sp (U1 Iz/Ix -1.7 deg with CGR, cfoa.md); the lead on
        trimmed banks, tried twice (trim.md); trim gain_db at every corner
-     - open: peak gain -1.86 to +4.11 dB; the trimmed lead ran Q
+     - open: peak gain -1.81 to +4.15 dB; the trimmed lead ran Q
        from 2.5 to 45 over the codes and was not kept; peak_gain is listed
    * - F16
      - Replica drains on the rails break the 1 mV residual.
@@ -409,3 +409,10 @@ all on 2026-12-24 and named in doc/design_notes.
      - CIN on chip; VCM from a servo-fed diode.
      - trim_coupled at the three corners (filter.md)
      - met: 4.40 % at ff_hot, 85 C, 3.0 V
+   * - F21
+     - Peak gain at ff_hot, 85 C, 3.6 V fell to -1.50 dB with CIN.
+     - moderate
+     - out_buf divider top 296 ohm, 0.05 dB louder outside the loop.
+     - trim at the three corners and crossings (row peak_gain_ff_hot,
+       filter.md)
+     - met: -1.45 dB; ff_hot -1.45 to +1.45 dB

@@ -129,7 +129,7 @@ C {lab_pin.sym} 220 200 0 0 {name=l36 sig_type=std_logic lab=fol}
 T {pull device, own well} 240 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 460 200 0 0 {name=RT
 w=2e-6
-l=2.050e-6
+l=2.015e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -138,7 +138,7 @@ m=1
 }
 C {lab_pin.sym} 460 170 0 0 {name=l37 sig_type=std_logic lab=fol}
 C {lab_pin.sym} 460 230 0 0 {name=l38 sig_type=std_logic lab=OUT}
-T {divider top, 300 ohm: the pin's 2 pF sees it with the foot's 300 ohm} 500 240 0 0 0.18 0.18 {}
+T {divider top, 296 ohm: 0.05 dB above 1/G with the foot's 300 ohm, which puts ff_hot's peak gain after trim mid-way in the row over supply and temperature; the pin's 2 pF sees it with the foot} 500 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=RB
 w=2e-6
 l=2.050e-6
@@ -150,7 +150,7 @@ m=1
 }
 C {lab_pin.sym} 720 170 0 0 {name=l39 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 720 230 0 0 {name=l40 sig_type=std_logic lab=foot}
-T {divider foot, 300 ohm: with the follower gain the pin sits at 1/G of O1 at f0 (G = 3)} 760 240 0 0 0.18 0.18 {}
+T {divider foot, 300 ohm: with the top and the follower gain the pin sits near 1/G of O1 at f0 (G = 3)} 760 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 980 200 0 0 {name=CF0
 model=cap_cmim
 w=58e-6

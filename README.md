@@ -37,11 +37,12 @@ Every figure below is from the runs named under the table, and `doc/datasheet.md
 |---|---|---|---|---|---|
 | f0_typical | at most 5 % | 1.72 % | tt (trim aim 71.2 MHz) | extracted | met |
 | f0_corners | at most 5 % | 2.30 % | ss_cold | extracted | met |
-| f0_after_trim | at most 5 % | 4.41 % | ff_hot, 85 °C, 3.0 V | extracted | met |
+| f0_after_trim | at most 5 % | 4.40 % | ff_hot, 85 °C, 3.0 V | extracted | met |
 | f0_after_trim_coupled (project row: the source at 0 V DC behind 10 nF) | at most 5 % | 4.40 % | ff_hot, 85 °C, 3.0 V | extracted | met |
-| peak_gain | −1.5 to +1.5 dB | −1.86 to +4.11 dB | ss_cold, −20 °C, 3.0 V | extracted | not met |
+| peak_gain | −1.5 to +1.5 dB | −1.81 to +4.15 dB | ss_cold, −20 °C, 3.0 V | extracted | not met |
+| peak_gain_ff_hot (project row: ff_hot's own 85 °C and 3.6 V, 2 pF on OUT) | −1.5 to +1.5 dB | −1.45 dB | ff_hot, 85 °C, 3.6 V | extracted | met |
 | noise | at most 30 nV/√Hz | 26.1 nV/√Hz | ff_hot, 85 °C | extracted | met |
-| im3 | at most −40 dBc | no value at five of six runs (tt at −20 °C ran past signoff's 30-minute time-out; the other four compress, 62.6 to 88.6 mVpp at the output with products of −12.7 to −13.5 dBc at their last logged try); −16.5 dBc at ff_hot, 85 °C | | extracted | not met |
+| im3 | at most −40 dBc | no value at five of six runs (in each, one tone stalls below 100 mVpp at the output, 61.4 to 90.8 mVpp on the last try, with products of −11.7 to −19.1 dBc); −16.6 dBc at ff_hot, 85 °C | | extracted | not met |
 | offset_u1, offset_u2 | sigma at most 3 mV | 1.40 mV, 1.41 mV | tt, 30 samples | extracted | met |
 | offset_settle | at most 2 µs | 1.60 µs | ss_cold | extracted | met |
 | power | at most 20 mW | 17.83 mW | tt | extracted | met |
@@ -69,7 +70,7 @@ The filter figures are from `signoff run signoff/wimtrimfilter.toml -j 8` on 202
 | offset_comp | xschem leaf | averaging RC, common-centroid error quad, split loop capacitor behind a zero resistor, subtractors setting VCP and VCN |
 | trim_series | xschem leaf | binary rppd segments in series, each bypassed by an rppd and a transmission gate |
 | trim_shunt | xschem leaf | binary rppd branches in parallel, each switched by a transmission gate at the X2 end |
-| out_buf | xschem leaf | class-AB follower from O1 and a 1/G rppd divider driving OUT outside the loop |
+| out_buf | xschem leaf | class-AB follower from O1 and an rppd divider (296 over 300 Ω, 0.05 dB above 1/G) driving OUT outside the loop |
 | bias | xschem leaf | IREF diode and cascoded mirrors, with a gm servo that holds a replica of the X followers to an rppd; the core, out_buf and vcm_gen currents follow the servo |
 | vcm_gen | xschem leaf | NMOS diode carrying the servo-scaled 20 µA, so VCM (about 1.24 V at tt in the filter) does not move with VDD and climbs about 1.3 mV/K as the cores' common-mode window does, with cap_cmim decoupling |
 
@@ -85,7 +86,7 @@ The filter figures are from `signoff run signoff/wimtrimfilter.toml -j 8` on 202
 
 f0 is the peak of |V(OUT)/V(EMF)|, where EMF is the source voltage behind the 200 Ω, because the source is part of the resonator. Gain and noise are taken at the IN pin.
 
-IN may sit at any DC level from VSS to VDD and may be coupled through a capacitor, because CIN keeps its level out of the filter. The rows hold in both set-ups: f0_after_trim, with the source at 1.28 V DC, gives 4.41 %, and f0_after_trim_coupled, with the source at 0 V DC behind 10 nF, gives 4.40 % (results table). At ss_cold, trimmed at 27 °C and 3.3 V in each set-up, f0 at the four ends of supply and temperature agrees to 1 kHz with the source at 0 V and at 3.3 V DC, worst 3.17 % from 70 MHz (`python3 design/vcm_scan.py --corner ss_cold --in-dc 0` and `--in-dc 3.3`, extracted core, 2026-12-25).
+IN may sit at any DC level from VSS to VDD and may be coupled through a capacitor, because CIN keeps its level out of the filter. The rows hold in both set-ups: f0_after_trim, with the source at 1.28 V DC, gives 4.40 %, and f0_after_trim_coupled, with the source at 0 V DC behind 10 nF, gives 4.40 % (results table). At ss_cold, trimmed at 27 °C and 3.3 V in each set-up, f0 at the four ends of supply and temperature agrees to 1 kHz with the source at 0 V and at 3.3 V DC, worst 3.17 % from 70 MHz (`python3 design/vcm_scan.py --corner ss_cold --in-dc 0` and `--in-dc 3.3`, extracted core, 2026-12-25).
 
 ## Trim
 

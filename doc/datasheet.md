@@ -33,6 +33,7 @@ The corners are tt (3.3 V, 27 °C), ss_cold (ss devices, RC worst case, 3.0 V, �
 | f0 after trim over supply and temperature (f0_after_trim) | at most 5 % |
 | the same with the source at 0 V DC behind 10 nF (f0_after_trim_coupled, a project row) | at most 5 % |
 | peak gain after trim over supply and temperature (peak_gain) | −1.5 to +1.5 dB |
+| the same at ff_hot's own 85 °C and 3.6 V (peak_gain_ff_hot, a project row) | −1.5 to +1.5 dB |
 | input-referred noise at f0 (noise) | at most 30 nV/√Hz |
 | two-tone IM3, 100 mVpp per tone at OUT (im3) | at most −40 dBc |
 | offset sigma of U1 and of U2, 30 samples (offset_u1, offset_u2) | at most 3 mV |
@@ -62,7 +63,7 @@ The stretch rows, noise at most 20 nV/√Hz and IM3 at most −50 dBc, are print
 
 f0 is the peak of |V(OUT)/V(EMF)|, where EMF is the source voltage behind the 200 Ω, because the source is part of the resonator. A source of another impedance moves f0. Gain and noise are taken at the IN pin.
 
-IN may sit at any DC level from VSS to VDD and may be coupled through a capacitor, because CIN keeps its level out of the filter. The rows hold in both set-ups: f0_after_trim, with the source at 1.28 V DC, gives 4.41 %, and f0_after_trim_coupled, with the source at 0 V DC behind 10 nF, gives 4.40 % (the README's results table). At ss_cold, trimmed at 27 °C and 3.3 V in each set-up, f0 at the four ends of supply and temperature agrees to 1 kHz with the source at 0 V and at 3.3 V DC, worst 3.17 % from 70 MHz (`python3 design/vcm_scan.py --corner ss_cold --in-dc 0` and `--in-dc 3.3`, extracted core, 2026-12-25).
+IN may sit at any DC level from VSS to VDD and may be coupled through a capacitor, because CIN keeps its level out of the filter. The rows hold in both set-ups: f0_after_trim, with the source at 1.28 V DC, gives 4.40 %, and f0_after_trim_coupled, with the source at 0 V DC behind 10 nF, gives 4.40 % (the README's results table). At ss_cold, trimmed at 27 °C and 3.3 V in each set-up, f0 at the four ends of supply and temperature agrees to 1 kHz with the source at 0 V and at 3.3 V DC, worst 3.17 % from 70 MHz (`python3 design/vcm_scan.py --corner ss_cold --in-dc 0` and `--in-dc 3.3`, extracted core, 2026-12-25).
 
 ## Pins
 
