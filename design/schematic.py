@@ -100,5 +100,4 @@ def cmim_farad(side_um):
 
 def cmim_side_um(farad):
     """Side of a square cap_cmim at tt, the inverse of cmim_farad."""
-    area, edge = CMIM_AREA_F, CMIM_EDGE_F
-    return (-4 * edge + (16 * edge ** 2 + 4 * area * farad) ** 0.5) / (2 * area)
+    return (-4 * CMIM_EDGE_F + (16 * CMIM_EDGE_F ** 2 + 4 * CMIM_AREA_F * farad) ** 0.5) / (2 * CMIM_AREA_F)
