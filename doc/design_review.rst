@@ -322,7 +322,7 @@ Review of the third revision
 
 The third revision (dynamic range, offset null, trim law, C10 to C18) was
 reviewed by reading. Its findings are listed with the runs that cover them,
-all on 2026-12-24 and named in doc/design_notes.
+on 2026-12-24 and 2026-12-25 and named in doc/design_notes.
 
 .. list-table::
    :header-rows: 1
@@ -376,10 +376,10 @@ all on 2026-12-24 and named in doc/design_notes.
      - Replica drains on the rails break the 1 mV residual.
      - serious
      - Replica drains on scaled dummy mirror inputs.
-     - offset_mean at the three corners (project rows) and at six crossings
-       on the schematic (cfoa.md)
-     - met: 0.24 to 0.53 mV on the extracted core, within 0.62 mV at the
-       crossings on the schematic
+     - offset_mean at the three corners (project rows) and at the ten
+       crossings, extracted core (crossings.md)
+     - met: -0.04 to +0.21 mV at the three corners, -0.29 to +0.94 mV at
+       the crossings
    * - F17
      - Topology B was offered for the windows without counting U2's Y.
      - moderate

@@ -30,9 +30,32 @@ The script writes one folder for each crossing and deck under `build/crossings/`
 | vcm_gen | `design/vcm_gen.sp` | schematic | VCM/VDD, divider current, settling from a 0.2 us ramp |
 | out_buf | `design/out_buf.sp` | schematic, 20 uA ideal IB | supply current, DC shift, gain and phase at 70 MHz, VDD to OUT |
 
-The findings below were written before the crossings moved into signoff, when `design/crossings.py` still ran trim_range, startup, comp_loop and gm_servo itself and compared their figures with the rows.
+## The shipped top at the crossings
 
-## Findings
+`make crossings` has not been run as a whole on the shipped top (the third-revision core with CIN, the diode VCM and the 71.2 MHz aim), so `signoff/pending` keeps the row `crossings_run`. Three of its benches have been run one crossing at a time, on 2026-12-25, with the core extracted and the other cells as schematics: `signoff sim signoff/crossings.toml trim --corner C -j 8` and `signoff sim signoff/crossings.toml offset_mean --corner C -j 8` at each of the ten crossings, and `signoff sim signoff/crossings.toml startup --corner fs_cold -j 8`.
+
+The trim bench trims at 27 C and 3.3 V on the crossing's MOS and RC corners and then holds the code over supply and temperature, so the three sf crossings share one code and four cases, as do the three fs crossings; ff_hot_3v0 has ff_hot's models and ss_cold_3v6 ss_cold's, so they repeat those corners' cases. The table gives f0 after trim as the error from 70 MHz and the peak gain after trim, with 2 pF on OUT, at the four ends. VCM is from the same trimmed deck with `op` in place of the AC sweep (scratch copies, 2026-12-25).
+
+| MOS, RC (crossings) | Code | f0 error at -20 C, 3.0 / 3.6 V | f0 error at 85 C, 3.0 / 3.6 V | Peak gain at -20 C, 3.0 / 3.6 V | Peak gain at 85 C, 3.0 / 3.6 V | VCM at 3.0 V, -20 / 85 C |
+|---|---|---|---|---|---|---|
+| ff, bcs (ff_hot_3v0) | 1 | +0.49 / +1.66 % | -4.40 / -1.53 % | +1.45 / +1.25 dB | -1.81 / -1.45 dB | 1.16 / 1.30 V |
+| ss, wcs (ss_cold_3v6) | 14 | -2.30 / +0.13 % | -3.17 / +2.12 % | +4.15 / +4.11 dB | +1.58 / +1.72 dB | 1.21 / 1.33 V |
+| sf, typ (sf, sf_cold, sf_hot) | 7 | -1.27 / +0.99 % | -4.85 / +0.58 % | +2.72 / +1.42 dB | +1.04 / +0.77 dB | 1.21 / 1.34 V |
+| fs, typ (fs, fs_cold, fs_hot) | 9 | -1.81 / -0.61 % | -2.46 / +0.23 % | +10.89 / +12.39 dB | +1.20 / +1.49 dB | 1.16 / 1.29 V |
+| ss, bcs (ss_rcbcs_cold) | 2 | +0.24 / +2.46 % | **-13.67** / +0.21 % | +3.18 / +2.96 dB | -0.94 / +0.35 dB | 1.30 / 1.44 V |
+| ff, wcs (ff_rcwcs_hot) | 13 | -0.81 / +0.79 % | -0.99 / +0.98 % | +2.15 / +2.08 dB | -0.12 / -0.45 dB | 1.08 / 1.19 V |
+
+At the crossings' own supply and temperature the sf and fs cases read: sf +0.53 % and +1.63 dB, sf_cold +0.04 % and +1.92 dB, sf_hot -0.86 % and +1.06 dB, fs +0.35 % and +5.33 dB, fs_cold -1.08 % and +11.65 dB, fs_hot -0.60 % and +1.49 dB.
+
+- **f0 after trim** holds the specification's 5 % at every crossing but one. At slow MOS with best-case passives (ss_rcbcs_cold), trimmed to code 2 (mid-code f0 83.90 MHz), f0 falls to 60.43 MHz at 3.0 V and 85 C, -13.67 %, and holds at -20 C and at 3.6 V. VCM there is 1.44 V, the highest of any crossing. It follows both corners (at the same end, 1.33 V at slow MOS with worst-case passives, 1.19 V at fast MOS with worst-case passives), as a diode fed from the gm servo's current does: that current rises as rppd falls, and the diode's Vgs rises with slow NMOS. At 85 C and 3.6 V, with VCM at 1.47 V, f0 holds, which points at headroom above VCM at the low supply; which devices leave saturation there has not been looked at. The next worst is sf at 85 C and 3.0 V, -4.85 %. Fast MOS with worst-case passives holds within 0.99 %.
+- **Peak gain after trim** misses the specification's +/-1.5 dB in 12 of the 24 cases of the table: 9 of the 12 at -20 C (all but ff with bcs at both supplies and sf at 3.6 V), ss with wcs at 85 C (+1.58 and +1.72 dB, ss_cold's listed miss) and ff with bcs at 85 C and 3.0 V (-1.81 dB, ff_hot's listed miss). Of the crossings' own cases, sf, sf_cold, fs and fs_cold miss. The gain is highest at fs, where code 9 reaches +10.89 dB at -20 C and 3.0 V and +12.39 dB at 3.6 V. The start-up at fs_cold (code 8, -20 C, 3.3 V) still settles, in 1.31 and 1.44 us.
+- **Offset residual without mismatch** (offset_mean, U1 and U2) stays within -0.29 and +0.94 mV at the ten crossings, against the specification's 1 mV. The nearest is ff_hot_3v0, +0.94 mV; ss_rcbcs_cold gives +0.52 and +0.50 mV, ff_rcwcs_hot -0.29 mV, and the sf and fs crossings -0.17 to +0.39 mV.
+
+The other benches of the filter (trim_coupled, trim_range, noise, im3, model, offset with mismatch, comp_loop, power, gm_servo, and startup but at fs_cold) and the design decks of `design/crossings.py` have not been run on the shipped top at the crossings.
+
+## Findings on the second revision
+
+The findings in this section and the table at the end are of the second revision, before the third-revision core and top. They were written before the crossings moved into signoff, when `design/crossings.py` still ran trim_range, startup, comp_loop and gm_servo itself and compared their figures with the rows.
 
 The table at the end was written by `make crossings` on 2026-12-23 on the design with every bias output servo-scaled, vcm_gen tied to VSS (20 uA from IREF into 67 kohm) and the trim aimed at 71.0 MHz. The whole target took 19.5 min on two job slots. 108 runs gave every figure, 11 missed a row and two failed, so the target exits with an error. The design decks of cfoa and out_buf hold VCM at 1.28 V at every crossing, while vcm_gen gives 1.17 to 1.46 V over the crossings, so their headroom figures stand for the nominal level only.
 
@@ -44,11 +67,11 @@ The filter settles from the supply ramp at every crossing, in 1.18 to 1.93 us (f
 
 ### Trim range
 
-The largest step misses the specification's 3 % at 10 of the 11 crossings (3.10 to 3.57 %), as it does at the three CI corners (signoff/pending, trim_step). The range holds at every crossing but ss_rcbcs_cold (slow devices with RC low, 3.0 V, -20 C), which reaches only -18.0 and +14.3 %, against -19.1 and +18.5 % before the change. VCM there is 1.17 V, because IREF into an rppd follows the RC corner, while the headroom of the cores' level-shifter sinks follows the MOS corner, and slow devices at -20 C need a higher VCM. ff_hot_3v0, which missed the low end before, now reaches -20.1 and +20.1 %. The case stays in signoff/pending (crossings_trim_range).
+The largest step misses the specification's 3 % at 10 of the 11 crossings (3.10 to 3.57 %), as it does at the three CI corners (signoff/pending, trim_step). The range holds at every crossing but ss_rcbcs_cold (slow devices with RC low, 3.0 V, -20 C), which reaches only -18.0 and +14.3 %, against -19.1 and +18.5 % before the change. VCM there is 1.17 V, because IREF into an rppd follows the RC corner, while the headroom of the cores' level-shifter sinks follows the MOS corner, and slow devices at -20 C need a higher VCM. ff_hot_3v0, which missed the low end before, now reaches -20.1 and +20.1 %.
 
 ### Offset loop
 
-comp_loop gives 59.2 to 78.6 deg of margin wherever it gives a figure. At fs and fs_cold it stops with an error, because U1's loop gain never falls through 1 in the sweep, and core_offset without mismatch gives -22.0 mV at fs_cold against +2.1 mV at tt. The idle headroom run puts offset_comp's MML2 0.33 V into triode at fs_cold. Fast NMOS with slow PMOS at the lower VCM give an X - Y offset larger than the steering covers. sf_hot, where the loop ran out of range before the change, now gives 67.4 deg and -2.8 mV. The case stays in signoff/pending (crossings_offset_range).
+comp_loop gives 59.2 to 78.6 deg of margin wherever it gives a figure. At fs and fs_cold it stops with an error, because U1's loop gain never falls through 1 in the sweep, and core_offset without mismatch gives -22.0 mV at fs_cold against +2.1 mV at tt. The idle headroom run puts offset_comp's MML2 0.33 V into triode at fs_cold. Fast NMOS with slow PMOS at the lower VCM give an X - Y offset larger than the steering covers. sf_hot, where the loop ran out of range before the change, now gives 67.4 deg and -2.8 mV.
 
 ### CFOA
 
@@ -62,7 +85,7 @@ These three work at every crossing. The gm servo keeps 80.0 to 81.5 deg of margi
 
 With VCM at 0.45 VDD and half-servo bias outputs, comp_loop failed at sf_hot (U1's steering range used up, core_offset +6.1 mV), the trim range missed at ss_rcbcs_cold (-19.1/+18.5 %) and at ff_hot_3v0 (-19.97 %), and the start-up settled in 0.72 to 1.93 us.
 
-## What was not run
+### What that run left out
 
 The full-filter `offset` and `power` decks and the command benches (trim, noise, im3, model) were not run at the crossings, because the shorter benches above already show each block. No mismatch samples were run.
 
