@@ -26,7 +26,7 @@ The macro is not signed off. The figures of the shipped circuit against each row
 
 The corners are tt (3.3 V, 27 °C), ss_cold (ss devices, RC worst case, 3.0 V, −20 °C) and ff_hot (ff devices, RC best case, 3.6 V, 85 °C). Rows marked "over supply and temperature" run at −20 and 85 °C and at 3.0 and 3.6 V at each corner, after a trim at 27 °C and 3.3 V. The filter rows simulate the drawn and extracted cfoa_core with every other cell on its schematic.
 
-The crossings between these corners (sf and fs devices, ss and ff devices each with the other RC corner, and the ends of supply swapped) are corners of `signoff/crossings.toml`, which CI does not run (`make crossings`), and the shipped circuit misses there: f0 after trim reaches −13.67 % with ss devices, RC best case, 85 °C and 3.0 V, and the peak gain after trim reaches +12.39 dB with fs devices, −20 °C and 3.6 V (`signoff sim signoff/crossings.toml trim --corner C`, extracted core, 2026-12-25; doc/design_notes/crossings.md). The row crossings_run in `signoff/pending` holds them.
+The crossings between these corners (sf and fs devices, ss and ff devices each with the other RC corner, and the ends of supply swapped) are corners of `signoff/crossings.toml`, which CI does not run (`make crossings`), and the shipped circuit misses there: f0 after trim with ss devices, RC best case, at 85 °C and 3.0 V, and the peak gain after trim at most crossings at −20 °C. The row crossings_run in `signoff/pending` gives the figures, and doc/design_notes/crossings.md the table and its runs.
 
 | Row | Limit |
 |---|---|

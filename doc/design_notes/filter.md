@@ -321,4 +321,4 @@ All runs on 2026-12-23, schematic view, `signoff sim` with a scratch copy of the
 | f0 spanned 12.1 % over the trim conditions at ff_hot on the extracted core | VCM followed the rppd corner down to 1.20 V at ff_hot and up to 1.43 V at ss_cold, and at ff_hot the servo's higher current at 85 C cut Rz to 41 kohm and raised Cz to 203 fF | IB4 half from the servo, so VCM holds over the RC corners (span 8.7 %), and the aim at 72.0 MHz; f0 after trim still misses at ff_hot by 0.05 % (open) |
 | f0 at code 8 spreads from 53.4 MHz (ss_cold) to 88.2 MHz (ff_hot) | rppd and cap_cmim corners alone move RC by +20 and -18 %, and the core adds about 7 % | open: ss_cold cannot be trimmed to within 5 % |
 | f0 after trim 11.73 % at ss_cold, 85 C, 3.0 V with IN coupled through 10 nF, against 4.66 % with the source at 1.28 V DC | U1's common mode was IN's DC level, and the cores' f0 depends on their common mode; VCM climbed 2 mV/K and sat 50 mV high at ss | CIN on chip puts both cores at VCM whatever IN's level, VCM is a diode's Vgs on the servo's current, the aim is 71.2 MHz and the shunt step 0.0355: 4.40 % coupled, 4.41 % at 1.28 V (Input coupling and common mode) |
-| Peak gain after trim -1.502 dB at ff_hot, 85 C, 3.6 V with 2 pF on OUT, code 1, on the top with CIN and the diode VCM (row peak_gain_ff_hot; `signoff sim signoff/wimtrimfilter.toml trim --corner ff_hot`, 2026-12-25) | ff_hot's gain at code 1 spans 2.91 dB over supply and temperature (+1.405 dB at -20 C and 3.0 V), and the middle of that span sat 0.05 dB below 0 dB, since Q falls as the temperature rises | out_buf's divider top from 300 to 296 ohm, 0.05 dB louder outside the loop: -1.45 and +1.45 dB at ff_hot's two ends. Tried first on copies of the top, trim at the three corners and at the crossings, 2026-12-25, not kept: (1) VCM 24 mV higher (diode 1.85/2 um) narrows ff's span, -1.42 dB, but tt at 85 C and 3.0 V falls to -1.53 dB; (2) the same with the divider top at 291 ohm keeps every case that held within 1.38 dB, but f0 after trim at the crossing sf, 85 C, 3.0 V moves from 4.85 to 5.34 % and at ss_rcbcs_cold from 13.68 to 16.14 %; (3) Rs1 as a 1.03/0.5 um rppd, a third of it contact resistance, whose negative temperature coefficient narrows tt's span from 2.47 to 2.00 dB, but the lead loses its RC tracking, so ss_cold rises to +4.75 dB and ff_hot reads -1.52 dB |
+| Peak gain after trim -1.502 dB at ff_hot, 85 C, 3.6 V with 2 pF on OUT, code 1, on the top with CIN and the diode VCM (row peak_gain_ff_hot; `signoff sim signoff/wimtrimfilter.toml trim --corner ff_hot`, 2026-12-25) | ff_hot's gain at code 1 spans 2.91 dB over supply and temperature (+1.405 dB at -20 C and 3.0 V), and the middle of that span sat 0.05 dB below 0 dB, since Q falls as the temperature rises | out_buf's divider top from 300 to 296 ohm, 0.05 dB louder outside the loop: -1.45 and +1.45 dB at ff_hot's two ends. Tried first on copies of the top, trim at the three corners and at the crossings, 2026-12-25, not kept: (1) VCM 24 mV higher (diode 1.85/2 um) narrows ff's span, -1.42 dB, but tt at 85 C and 3.0 V falls to -1.53 dB; (2) the same with the divider top at 291 ohm keeps every case that held within 1.38 dB, but f0 after trim at the crossing sf, 85 C, 3.0 V moves from 4.85 to 5.34 % and at ss_rcbcs_cold from 13.67 to 16.14 %; (3) Rs1 as a 1.03/0.5 um rppd, a third of it contact resistance, whose negative temperature coefficient narrows tt's span from 2.47 to 2.00 dB, but the lead loses its RC tracking, so ss_cold rises to +4.75 dB and ff_hot reads -1.52 dB |
